@@ -1,0 +1,49 @@
+"""Write acorn/rules_kit.py from the kit's tech JSON: rule names and values, never retyped.
+
+Usage: python scripts/make_rules.py [OUT]   (default acorn/rules_kit.py)
+Only the rule families that our generators draw with are taken.
+"""
+import json
+import pathlib
+import re
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+from acorn import kit  # noqa: E402
+
+# Families we draw: Activ, GatPoly, pSD, NWell, Cont, Metal1..Metal3 (M1, Mn), Via1..Via2 (V1, Vn).
+LAYERS = ("Activ", "GatPoly", "Cont", "nSD", "pSD", "NWell", "Metal1", "Via1", "Metal2",
+          "Via2", "Metal3", "TEXT", "prBoundary", "ThickGateOx", "Substrate")
+LYP = "libs.tech/klayout/tech/sg13g2.lyp"
+FAMILIES = ("grid", "NW", "Act", "Gat", "pSD", "Cnt", "M1", "V1", "Mn", "Vn", "LU")
+
+
+def main(out: str) -> None:
+    src = kit.path(kit.TECH_JSON)
+    try:
+        rules = json.loads(src.read_text())["drc_rules"]
+    except (ValueError, KeyError) as e:
+        sys.exit(f"{src}: not a tech JSON with drc_rules ({e})")
+    keep = {k: v for k, v in rules.items()
+            if re.match(r"^(%s)(_|$)" % "|".join(FAMILIES), k) and isinstance(v, (int, float))}
+    lines = [
+        '"""Kit rule values (um, um2), written by scripts/make_rules.py from',
+        f"   $PDK_ROOT/{kit.KIT_NAME}/{kit.TECH_JSON}. Do not edit: regenerate.",
+        '   Names are the kit\'s, with "." written "_" (Act.b -> Act_b)."""',
+        "",
+    ]
+    lines += [f"{k} = {v!r}" for k, v in sorted(keep.items())]
+    lyp = kit.path(LYP)
+    pairs = re.findall(r"<name>([\w.]+)</name>\s*<source>(\d+)/(\d+)", lyp.read_text())
+    if not pairs:
+        sys.exit(f"{lyp}: no <name>/<source> layer entries found")
+    lines += ["", f"# Layers (layer, datatype) from $PDK_ROOT/{kit.KIT_NAME}/{LYP}, as NAME_PURPOSE."]
+    for name, layer, dt in pairs:
+        base, _, purpose = name.partition(".")
+        if base in LAYERS:
+            lines.append(f"{base}_{purpose} = ({layer}, {dt})")
+    pathlib.Path(out).write_text("\n".join(lines) + "\n")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "acorn/rules_kit.py")
