@@ -204,3 +204,14 @@ TEXT_drawing = (63, 0)
 prBoundary_drawing = (189, 0)
 prBoundary_label = (189, 1)
 prBoundary_boundary = (189, 4)
+
+# Row facts: SITE CoreSite from $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef;
+# rails, taps and NWell from sg13g2_fill_1 in $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds.
+ROW_site_w = 0.48
+ROW_h = 3.78
+ROW_rail_w = 0.44
+ROW_tap_h = 0.3
+ROW_tap_psd_h = 0.36
+ROW_tap_psd_overhang = 0.07
+ROW_nwell_y0 = 1.75
+ROW_nwell_overhang = 0.24

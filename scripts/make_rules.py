@@ -18,6 +18,51 @@ LYP = "libs.tech/klayout/tech/sg13g2.lyp"
 FAMILIES = ("grid", "NW", "Act", "Gat", "pSD", "Cnt", "M1", "V1", "Mn", "Vn", "LU")
 
 
+TECH_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
+ROW_CELL = "sg13g2_fill_1"  # the kit's simplest cell: its rails, taps and wells define a row
+
+
+def kit_row_facts() -> list:
+    """Site size from the kit's tech LEF; rail, tap strip and NWell band from the kit's filler GDS."""
+    import klayout.db as db
+    lef = kit.path(TECH_LEF)
+    m = re.search(r"SITE\s+CoreSite.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", lef.read_text(), re.S)
+    if not m:
+        sys.exit(f"{lef}: no SITE CoreSite SIZE found")
+    ly = db.Layout()
+    gds = kit.path(kit.STDCELL_GDS)
+    ly.read(str(gds))
+    cell = ly.cell(ROW_CELL)
+    if cell is None:
+        sys.exit(f"{gds}: no cell {ROW_CELL}")
+
+    def box(layer, pick):
+        boxes = [s.bbox() for s in cell.shapes(ly.layer(*layer)).each() if not s.is_text()]
+        if not boxes:
+            sys.exit(f"{gds}: {ROW_CELL} has no shape on {layer}")
+        return pick(boxes)
+
+    dbu = ly.dbu
+    lowest = lambda bs: min(bs, key=lambda b: b.bottom)  # noqa: E731
+    rail = box((8, 0), lowest)
+    nw = box((31, 0), lowest)
+    tap = box((1, 0), lowest)
+    psd = box((14, 0), lowest)
+    return [
+        "",
+        f"# Row facts: SITE CoreSite from $PDK_ROOT/{kit.KIT_NAME}/{TECH_LEF};",
+        f"# rails, taps and NWell from {ROW_CELL} in $PDK_ROOT/{kit.KIT_NAME}/{kit.STDCELL_GDS}.",
+        f"ROW_site_w = {float(m.group(1))!r}",
+        f"ROW_h = {float(m.group(2))!r}",
+        f"ROW_rail_w = {round(rail.height() * dbu, 4)!r}",
+        f"ROW_tap_h = {round(tap.height() * dbu, 4)!r}",
+        f"ROW_tap_psd_h = {round(psd.height() * dbu, 4)!r}",
+        f"ROW_tap_psd_overhang = {round(-psd.left * dbu, 4)!r}",
+        f"ROW_nwell_y0 = {round(nw.bottom * dbu, 4)!r}",
+        f"ROW_nwell_overhang = {round(-nw.left * dbu, 4)!r}",
+    ]
+
+
 def main(out: str) -> None:
     src = kit.path(kit.TECH_JSON)
     try:
@@ -42,6 +87,7 @@ def main(out: str) -> None:
         base, _, purpose = name.partition(".")
         if base in LAYERS:
             lines.append(f"{base}_{purpose} = ({layer}, {dt})")
+    lines += kit_row_facts()
     pathlib.Path(out).write_text("\n".join(lines) + "\n")
 
 

@@ -1,0 +1,89 @@
+"""Write a cell's LEF (MACRO, CLASS CORE, SYMMETRY Y) from its Drawing.
+
+Pins are the shapes drawn with Drawing.pin; everything else on Metal1-Metal3 is OBS.
+Output is deterministic: the same drawing gives the same bytes.
+"""
+import klayout.db as db
+
+from acorn import slice as S
+from acorn.draw import METALS
+
+DBU = 1000
+DIRECTIONS = {"A": "INPUT", "AB": "INPUT", "F": "OUTPUT", "FB": "OUTPUT",
+              "PC": "INPUT", "PCB": "INPUT", "VDD": "INOUT", "VSS": "INOUT"}
+USES = {"PC": "CLOCK", "PCB": "CLOCK", "VDD": "POWER", "VSS": "GROUND"}
+
+
+def _region(boxes):
+    r = db.Region()
+    for b in boxes:
+        r.insert(db.Box(round(b.x0 * DBU), round(b.y0 * DBU), round(b.x1 * DBU), round(b.y1 * DBU)))
+    return r.merged()
+
+
+def _rects(region):
+    """Rectangles covering a merged rectilinear region, in a fixed order."""
+    out = []
+    for poly in region.each():
+        for t in db.Region(poly).decompose_trapezoids_to_region().each():
+            b = t.bbox()
+            out.append((b.left, b.bottom, b.right, b.top))
+    return sorted(out)
+
+
+def _fmt(v):
+    return f"{v / DBU:.3f}"
+
+
+def write(drawing, name, width, height):
+    pins = {}
+    for s in drawing.shapes:
+        if s.tag == f"pin:{s.net}" and s.layer in METALS:
+            pins.setdefault(s.net, {}).setdefault(s.layer, []).append(s.box)
+    lines = [
+        "VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
+        f"MACRO {name}",
+        "  CLASS CORE ;",
+        "  ORIGIN 0 0 ;",
+        f"  FOREIGN {name} 0 0 ;",
+        f"  SIZE {width:.3f} BY {height:.3f} ;",
+        "  SYMMETRY Y ;",
+        "  SITE CoreSite ;",
+    ]
+    pin_region = {m: db.Region() for m in METALS}
+    for net in sorted(pins, key=lambda n: list(DIRECTIONS).index(n) if n in DIRECTIONS else 99):
+        lines.append(f"  PIN {net}")
+        lines.append(f"    DIRECTION {DIRECTIONS.get(net, 'INOUT')} ;")
+        if net in USES:
+            lines.append(f"    USE {USES[net]} ;")
+        if net in ("VDD", "VSS"):
+            lines.append("    SHAPE ABUTMENT ;")
+        lines.append("    PORT")
+        for metal in METALS:
+            if metal not in pins[net]:
+                continue
+            reg = _region(pins[net][metal])
+            pin_region[metal] += reg
+            lines.append(f"      LAYER {metal} ;")
+            for r in _rects(reg):
+                lines.append("        RECT " + " ".join(_fmt(v) for v in r) + " ;")
+        lines.append("    END")
+        lines.append(f"  END {net}")
+    lines.append("  OBS")
+    for metal in METALS:
+        everything = _region([s.box for s in drawing.shapes if s.layer == metal])
+        obs = everything - pin_region[metal].merged()
+        rects = _rects(obs)
+        if rects:
+            lines.append(f"    LAYER {metal} ;")
+            for r in rects:
+                lines.append("      RECT " + " ".join(_fmt(v) for v in r) + " ;")
+    lines.append("  END")
+    lines.append(f"END {name}")
+    lines.append("")
+    lines.append("END LIBRARY")
+    return "\n".join(lines) + "\n"
+
+
+def slice_size(sites):
+    return round(sites * S.SITE, 3), S.HEIGHT

@@ -1,0 +1,42 @@
+"""The acorn slice template: our own numbers, in um. Kit values come from rules_kit.
+
+A slice is two kit rows tall (VSS-VDD-VSS rails on Metal1), a whole number of kit
+sites wide, with the PC and PCB power-clock straps on Metal3 running through it.
+The README quotes these numbers; tests check the README against this file.
+"""
+from acorn import rules_kit as K
+
+ROWS = 2                                  # kit rows per slice
+HEIGHT = round(ROWS * K.ROW_h, 3)         # 7.56
+SITE = K.ROW_site_w                       # 0.48: cell widths are multiples of this
+RAIL_W = K.ROW_rail_w                     # 0.44, as the kit's rails and followpin straps
+MID_Y = K.ROW_h                           # the VDD rail's centre line
+
+# Guard rings (our rule GR.a/GR.b): every NMOS sits in a closed ptap ring, every PMOS in a
+# closed ntap ring. GR.a: a contacted ring side is GUARD_W wide; GR.b: no ring side is narrower
+# than GUARD_W_MIN (the inner sides that signals cross on Metal1 carry no contacts).
+GUARD_W = 0.30
+GUARD_W_MIN = 0.25
+
+# F/FB rule (our own, FFB.a): F and FB metal keeps FFB_EDGE from the cell's left and right
+# edges, so a neighbour's metal is never nearer than FFB_EDGE (the kit allows 0.18-0.21).
+# FFB.b: the F shapes, turned 180 degrees about the cell centre, are exactly the FB shapes.
+FFB_EDGE = SITE
+
+# Devices keep one site from the side edges: the kit cells' NWell overhangs 0.24 into a
+# neighbour, and our substrate ties must keep NW.f from it.
+EDGE = SITE
+
+# Power-clock straps on Metal3: centre lines, measured from the slice bottom, and width.
+STRAP_W = 0.38
+STRAP_Y = {"PC": round(MID_Y - 0.60, 3), "PCB": round(MID_Y + 0.60, 3)}
+
+# The PAL devices.
+L = K.Gat_a            # 0.13: minimum gate length
+WN = 1.5               # pass NMOS width (Wn/Wp >= 3 needed: measured at ss, 10 MHz)
+WP = 0.30              # cross-coupled PMOS width
+
+
+def snap(v: float) -> float:
+    """Round to the kit's grid."""
+    return round(round(v / K.grid) * K.grid, 4)
