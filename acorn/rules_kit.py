@@ -215,3 +215,6 @@ ROW_tap_psd_h = 0.36
 ROW_tap_psd_overhang = 0.07
 ROW_nwell_y0 = 1.75
 ROW_nwell_overhang = 0.24
+# the largest side overhang of any kit cell: what a kit neighbour may put in our cell
+ROW_max_psd_overhang = 0.3
+ROW_max_nwell_overhang = 0.3

@@ -6,6 +6,12 @@ The README quotes these numbers; tests check the README against this file.
 """
 from acorn import rules_kit as K
 
+
+def snap(v: float) -> float:
+    """Round to the kit's grid."""
+    return round(round(v / K.grid) * K.grid, 4)
+
+
 ROWS = 2                                  # kit rows per slice
 HEIGHT = round(ROWS * K.ROW_h, 3)         # 7.56
 SITE = K.ROW_site_w                       # 0.48: cell widths are multiples of this
@@ -23,9 +29,11 @@ GUARD_W_MIN = 0.25
 # FFB.b: the F shapes, turned 180 degrees about the cell centre, are exactly the FB shapes.
 FFB_EDGE = SITE
 
-# Devices keep one site from the side edges: the kit cells' NWell overhangs 0.24 into a
-# neighbour, and our substrate ties must keep NW.f from it.
-EDGE = SITE
+# Side margins set by kit neighbours, whose pSD and NWell reach into our cell by up to
+# ROW_max_*_overhang: our ptap rings keep pSD.b from their pSD, our NWell islands (on PC or
+# PCB, never VDD) keep NW.b1 (different nets) from their NWell.
+EDGE = snap(K.ROW_max_psd_overhang + K.pSD_b + K.pSD_c1)
+ISLAND_EDGE = snap(K.ROW_max_nwell_overhang + K.NW_b1)
 
 # Power-clock straps on Metal3: centre lines, measured from the slice bottom, and width.
 STRAP_W = 0.38
@@ -35,8 +43,3 @@ STRAP_Y = {"PC": round(MID_Y - 0.60, 3), "PCB": round(MID_Y + 0.60, 3)}
 L = K.Gat_a            # 0.13: minimum gate length
 WN = 1.5               # pass NMOS width (Wn/Wp >= 3 needed: measured at ss, 10 MHz)
 WP = 0.30              # cross-coupled PMOS width
-
-
-def snap(v: float) -> float:
-    """Round to the kit's grid."""
-    return round(round(v / K.grid) * K.grid, 4)

@@ -48,6 +48,17 @@ def kit_row_facts() -> list:
     nw = box((31, 0), lowest)
     tap = box((1, 0), lowest)
     psd = box((14, 0), lowest)
+    # the most any kit cell pushes a layer past its boundary into a neighbour
+    over = {}
+    bnd_li = ly.layer(189, 4)
+    for c in ly.each_cell():
+        bnd = c.bbox_per_layer(bnd_li)
+        if bnd.empty():
+            continue
+        for key, layer in (("psd", (14, 0)), ("nwell", (31, 0))):
+            b = c.bbox_per_layer(ly.layer(*layer))
+            if not b.empty():
+                over[key] = max(over.get(key, 0), bnd.left - b.left, b.right - bnd.right)
     return [
         "",
         f"# Row facts: SITE CoreSite from $PDK_ROOT/{kit.KIT_NAME}/{TECH_LEF};",
@@ -60,6 +71,9 @@ def kit_row_facts() -> list:
         f"ROW_tap_psd_overhang = {round(-psd.left * dbu, 4)!r}",
         f"ROW_nwell_y0 = {round(nw.bottom * dbu, 4)!r}",
         f"ROW_nwell_overhang = {round(-nw.left * dbu, 4)!r}",
+        "# the largest side overhang of any kit cell: what a kit neighbour may put in our cell",
+        f"ROW_max_psd_overhang = {round(over['psd'] * dbu, 4)!r}",
+        f"ROW_max_nwell_overhang = {round(over['nwell'] * dbu, 4)!r}",
     ]
 
 

@@ -106,28 +106,61 @@ def subckt_ports(path, cell):
     raise RunError(f"{path}: no .SUBCKT {cell}")
 
 
-def subckt_body_nets(path, cell):
-    """Every net named on an element line inside .SUBCKT CELL (params dropped)."""
-    nets, inside = set(), False
+def subckts(path, _seen=None):
+    """{NAME: (ports, [(element line tokens)])} for every .SUBCKT in a SPICE/CDL file and
+    the files it .INCLUDEs (paths relative to the including file)."""
+    path = pathlib.Path(path)
+    _seen = set() if _seen is None else _seen
+    if path.resolve() in _seen:
+        return {}
+    _seen.add(path.resolve())
+    out, cur = {}, None
     for ln in spice_lines(path):
         tok = ln.split()
         if not tok or tok[0].startswith("*"):
             continue
         head = tok[0].upper()
-        if head == ".SUBCKT":
-            inside = len(tok) > 1 and tok[1].upper() == cell.upper()
-            continue
-        if head.startswith(".ENDS"):
-            inside = False
-            continue
-        if inside and not head.startswith("."):
-            # element: name, nets..., model/subckt name, params (x=y)
-            plain = [t for t in tok[1:] if "=" not in t]
-            nets.update(t.upper() for t in plain[:-1])
-    return nets
+        if head == ".INCLUDE":
+            inc = path.parent / tok[1].strip("'\"")
+            if not inc.is_file():
+                raise RunError(f"{path}: .INCLUDE {tok[1]} not found")
+            out.update(subckts(inc, _seen))
+        elif head == ".SUBCKT":
+            cur = tok[1].upper()
+            out[cur] = ([t for t in tok[2:] if "=" not in t and t.upper() != "PARAMS:"], [])
+        elif head.startswith(".ENDS"):
+            cur = None
+        elif cur and not head.startswith("."):
+            out[cur][1].append([t for t in tok if "=" not in t])
+    return out
 
 
 def floating_ports(path, cell):
-    """Ports of CELL that no element inside it touches: straps and rails that only pass through."""
-    body = subckt_body_nets(path, cell)
-    return [p for p in subckt_ports(path, cell) if p.upper() not in body]
+    """Ports of CELL that reach no device, through any depth of subcircuits: straps and rails
+    that only pass through. A device is an element whose model is not a subckt of the file."""
+    subs = subckts(path)
+    memo = {}
+
+    def live(name):
+        name = name.upper()
+        if name in memo:
+            return memo[name]
+        memo[name] = set()
+        ports, elems = subs[name]
+        nets = set()
+        for tok in elems:
+            model = tok[-1].upper()
+            pins = tok[1:-1]
+            if model in subs:
+                sub_ports = subs[model][0]
+                sub_live = live(model)
+                nets.update(p.upper() for p, sp in zip(pins, sub_ports) if sp.upper() in sub_live)
+            else:
+                nets.update(p.upper() for p in pins)
+        memo[name] = {p.upper() for p in ports if p.upper() in nets}
+        return memo[name]
+
+    if cell.upper() not in subs:
+        raise RunError(f"{path}: no .SUBCKT {cell}")
+    alive = live(cell)
+    return [p for p in subs[cell.upper()][0] if p.upper() not in alive]

@@ -24,7 +24,7 @@ from acorn.draw import Box, Drawing, centred  # noqa: E402
 from acorn.slice import snap  # noqa: E402
 
 NAME = "pal_buf"
-SITES = 10
+SITES = 14
 WIDTH = SITES * S.SITE
 PHASES = {"p0": "PC", "p1": "PCB"}
 MIRROR = {"F": "FB", "FB": "F", "A": "AB", "AB": "A"}
@@ -32,6 +32,7 @@ MIRROR = {"F": "FB", "FB": "F", "A": "AB", "AB": "A"}
 SD = snap(K.Cnt_f + K.Cnt_a + K.Cnt_c)      # source/drain length beside a gate: 0.34
 CPAD = snap(K.Cnt_a + 2 * K.Cnt_d)          # poly pad around a gate contact: 0.30
 CPITCH = snap(K.Cnt_a + K.Cnt_b)            # contact pitch in a row: 0.34
+Q_PAD_DX = 0.50                             # Q1's gate pad (FB) right of the spine; F hop left
 
 
 def geometry():
@@ -47,14 +48,16 @@ def geometry():
     ring_x0 = S.EDGE
     g["pring_out"] = Box(ring_x0, -K.ROW_tap_h / 2, WIDTH - ring_x0,
                          g["n_act"].y1 + K.Act_b + S.GUARD_W_MIN)
-    # A gate pad just inside the ring's left side, N1 right of it
-    pad_x0 = ring_x0 + S.GUARD_W + K.Gat_d
-    g["a_pad"] = Box(pad_x0, 0, pad_x0 + CPAD, 0)
-    n_x0 = snap(g["a_pad"].cx + K.Cnt_a / 2 + K.Cnt_e)
-    g["n_act"] = Box(n_x0, g["n_act"].y0, n_x0 + S.WN, g["n_act"].y1)
-    # NWell island: NW.f above the ptap ring, one NW.b plus the kit's overhang from the edges
+    # N1 reaches one contact past the spine column; its A gate pad lies left of it
+    n_x1 = snap(xc + K.Cnt_a / 2 + K.Cnt_c + K.Cnt_b)
+    g["n_act"] = Box(n_x1 - S.WN, g["n_act"].y0, n_x1, g["n_act"].y1)
+    pad_cx = snap(n_x1 - S.WN - K.Cnt_e - K.Cnt_a / 2)
+    g["a_pad"] = Box(pad_cx - CPAD / 2, 0, pad_cx + CPAD / 2, 0)
+    assert g["a_pad"].x0 >= ring_x0 + S.GUARD_W + K.Gat_d, "A pad runs into the ptap ring"
+    # NWell island (net PC or PCB): NW.f above the ptap ring; NW.b1 (different nets) from a
+    # neighbour's NWell, which may be a kit cell's VDD well overhanging into this cell
     nw_y0 = snap(g["pring_out"].y1 + K.NW_f)
-    nw_x0 = snap(K.ROW_nwell_overhang + K.NW_b)
+    nw_x0 = S.ISLAND_EDGE
     g["nwell"] = Box(nw_x0, nw_y0, WIDTH - nw_x0, S.HEIGHT - nw_y0)
     g["nring_out"] = g["nwell"].grow(-K.NW_e)
     # Q1: horizontal gate across a WP-wide activ, centred on the spine column
@@ -62,7 +65,8 @@ def geometry():
     g["q_act"] = Box(xc - S.WP / 2, q_y0, xc + S.WP / 2, q_y0 + 2 * SD + S.L)
     g["q_gate_y"] = (q_y0 + SD, q_y0 + SD + S.L)
     # Q1's gate pad (net FB) to the right; the F column of the top half mirrors it
-    g["q_pad_x"] = snap(xc + 0.60)
+    g["q_pad_x"] = snap(xc + Q_PAD_DX)
+    assert g["q_pad_x"] + CPAD / 2 + K.Gat_d <= g["nring_out"].x1 - S.GUARD_W + 1e-6, "Q1 pad in ntap ring"
     return g
 
 
@@ -185,7 +189,7 @@ def draw(phase: str) -> Drawing:
     d.add("Metal1", Box(xc - K.Cnt_a / 2, rows["F"] - K.Cnt_a / 2, xc + K.Cnt_a / 2, q_f + K.Cnt_a / 2 + K.M1_c1),
           "F", "wire:F:col")
     d.add("Metal1", Box(hop_x, q_f - K.Cnt_a / 2, xc + K.Cnt_a / 2, q_f + K.Cnt_a / 2), "F", "wire:F:jog")
-    d.via(1, hop_x, q_f, "F", "via:F:hop", below="h", above="v")
+    d.via(1, hop_x, q_f, "F", "via:F:hop", below="v", above="v")
     # the hop climbs on Metal2 to the mirror image of Q1's gate pad (Q2's gate, net F)
     top = 2 * half - qcy
     d.add("Metal2", Box(hop_x - K.Mn_a / 2, q_f, hop_x + K.Mn_a / 2, top), "F", "wire:F:hop")
@@ -202,7 +206,7 @@ def draw(phase: str) -> Drawing:
     d.pin("Metal1", Box(0, half - S.RAIL_W / 2, W, half + S.RAIL_W / 2), "VDD")
     for net, y in S.STRAP_Y.items():
         d.pin("Metal3", Box(0, y - S.STRAP_W / 2, W, y + S.STRAP_W / 2), net)
-    d.via(2, xc, S.STRAP_Y[pc], pc, f"via:tap:{pc}", below="sq", above="sq")
+    d.via(2, xc, S.STRAP_Y[pc], pc, f"via:tap:{pc}", below="v", above="h")
     d.add("prBoundary", Box(0, 0, W, H))
     # nets: in p1 the stage's clock is PCB
     if pc != "PC":

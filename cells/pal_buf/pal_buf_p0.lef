@@ -6,35 +6,35 @@ MACRO pal_buf_p0
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN pal_buf_p0 0 0 ;
-  SIZE 4.800 BY 7.560 ;
+  SIZE 6.720 BY 7.560 ;
   SYMMETRY Y ;
   SITE CoreSite ;
   PIN A
     DIRECTION INPUT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.895 0.465 1.105 1.065 ;
+        RECT 1.865 0.465 2.075 1.065 ;
     END
   END A
   PIN AB
     DIRECTION INPUT ;
     PORT
       LAYER Metal1 ;
-        RECT 3.695 6.495 3.905 7.095 ;
+        RECT 4.645 6.495 4.855 7.095 ;
     END
   END AB
   PIN F
     DIRECTION OUTPUT ;
     PORT
       LAYER Metal1 ;
-        RECT 1.285 0.940 2.565 1.100 ;
+        RECT 2.255 0.940 3.535 1.100 ;
     END
   END F
   PIN FB
     DIRECTION OUTPUT ;
     PORT
       LAYER Metal1 ;
-        RECT 2.235 6.460 3.515 6.620 ;
+        RECT 3.185 6.460 4.465 6.620 ;
     END
   END FB
   PIN PC
@@ -42,7 +42,7 @@ MACRO pal_buf_p0
     USE CLOCK ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 2.990 4.800 3.370 ;
+        RECT 0.000 2.990 6.720 3.370 ;
     END
   END PC
   PIN PCB
@@ -50,7 +50,7 @@ MACRO pal_buf_p0
     USE CLOCK ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 4.190 4.800 4.570 ;
+        RECT 0.000 4.190 6.720 4.570 ;
     END
   END PCB
   PIN VDD
@@ -59,7 +59,7 @@ MACRO pal_buf_p0
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 3.560 4.800 4.000 ;
+        RECT 0.000 3.560 6.720 4.000 ;
     END
   END VDD
   PIN VSS
@@ -68,68 +68,66 @@ MACRO pal_buf_p0
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 4.800 0.220 ;
-        RECT 0.000 7.340 4.800 7.780 ;
+        RECT 0.000 -0.220 6.720 0.220 ;
+        RECT 0.000 7.340 6.720 7.780 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.550 0.220 0.710 1.560 ;
-      RECT 0.550 6.000 0.710 7.340 ;
-      RECT 1.145 2.115 1.355 2.405 ;
-      RECT 1.145 5.155 1.355 5.445 ;
-      RECT 1.170 2.405 1.330 3.070 ;
-      RECT 1.170 4.490 1.330 5.155 ;
-      RECT 1.285 0.430 2.565 0.590 ;
-      RECT 1.655 2.615 1.945 2.640 ;
-      RECT 1.655 2.640 2.480 2.800 ;
-      RECT 1.655 2.800 1.945 2.825 ;
-      RECT 1.695 4.370 1.905 4.800 ;
-      RECT 2.235 3.030 2.565 3.310 ;
-      RECT 2.235 4.250 2.565 4.530 ;
-      RECT 2.235 6.970 3.515 7.130 ;
-      RECT 2.255 0.405 2.545 0.430 ;
-      RECT 2.255 0.590 2.545 0.615 ;
-      RECT 2.255 3.310 2.545 3.335 ;
-      RECT 2.255 4.225 2.545 4.250 ;
-      RECT 2.255 6.945 2.545 6.970 ;
-      RECT 2.255 7.130 2.545 7.155 ;
-      RECT 2.320 1.100 2.480 2.640 ;
-      RECT 2.320 2.800 2.480 2.850 ;
-      RECT 2.320 4.710 2.480 4.760 ;
-      RECT 2.320 4.760 3.145 4.920 ;
-      RECT 2.320 4.920 2.480 6.460 ;
-      RECT 2.855 4.735 3.145 4.760 ;
-      RECT 2.855 4.920 3.145 4.945 ;
-      RECT 2.895 2.760 3.105 3.190 ;
-      RECT 3.445 2.115 3.655 2.405 ;
-      RECT 3.445 5.155 3.655 5.445 ;
-      RECT 3.470 2.405 3.630 3.070 ;
-      RECT 3.470 4.490 3.630 5.155 ;
-      RECT 4.090 0.220 4.250 1.560 ;
-      RECT 4.090 6.000 4.250 7.340 ;
+      RECT 0.710 0.220 0.870 1.560 ;
+      RECT 0.710 6.000 0.870 7.340 ;
+      RECT 2.255 0.430 3.535 0.590 ;
+      RECT 2.385 2.115 2.595 2.405 ;
+      RECT 2.385 5.155 2.595 5.445 ;
+      RECT 2.410 2.405 2.570 3.070 ;
+      RECT 2.410 4.490 2.570 5.155 ;
+      RECT 2.755 2.575 2.965 2.640 ;
+      RECT 2.755 2.640 3.440 2.800 ;
+      RECT 2.755 2.800 2.965 2.865 ;
+      RECT 2.755 4.370 2.965 4.800 ;
+      RECT 3.185 6.970 4.465 7.130 ;
+      RECT 3.195 3.030 3.525 3.310 ;
+      RECT 3.195 4.250 3.525 4.530 ;
+      RECT 3.215 0.405 3.505 0.430 ;
+      RECT 3.215 0.590 3.505 0.615 ;
+      RECT 3.215 3.310 3.505 3.335 ;
+      RECT 3.215 4.225 3.505 4.250 ;
+      RECT 3.215 6.945 3.505 6.970 ;
+      RECT 3.215 7.130 3.505 7.155 ;
+      RECT 3.280 1.100 3.440 2.640 ;
+      RECT 3.280 2.800 3.440 2.850 ;
+      RECT 3.280 4.710 3.440 4.760 ;
+      RECT 3.280 4.760 3.965 4.920 ;
+      RECT 3.280 4.920 3.440 6.460 ;
+      RECT 3.755 2.760 3.965 3.190 ;
+      RECT 3.755 4.695 3.965 4.760 ;
+      RECT 3.755 4.920 3.965 4.985 ;
+      RECT 4.125 2.115 4.335 2.405 ;
+      RECT 4.125 5.155 4.335 5.445 ;
+      RECT 4.150 2.405 4.310 3.070 ;
+      RECT 4.150 4.490 4.310 5.155 ;
+      RECT 5.850 0.220 6.010 1.560 ;
+      RECT 5.850 6.000 6.010 7.340 ;
     LAYER Metal2 ;
-      RECT 1.105 2.155 1.395 2.160 ;
-      RECT 1.105 2.160 3.695 2.360 ;
-      RECT 1.105 2.360 1.395 2.365 ;
-      RECT 1.105 5.195 1.395 5.200 ;
-      RECT 1.105 5.200 3.695 5.400 ;
-      RECT 1.105 5.400 1.395 5.405 ;
-      RECT 1.695 2.575 1.905 2.865 ;
-      RECT 1.695 4.440 1.905 4.730 ;
-      RECT 1.700 2.865 1.900 4.440 ;
-      RECT 2.210 2.990 2.590 3.370 ;
-      RECT 2.255 0.405 2.545 2.160 ;
-      RECT 2.255 2.360 2.545 2.990 ;
-      RECT 2.255 3.370 2.545 5.200 ;
-      RECT 2.255 5.400 2.545 7.155 ;
-      RECT 2.895 2.830 3.105 3.120 ;
-      RECT 2.895 4.695 3.105 4.985 ;
-      RECT 2.900 3.120 3.100 4.695 ;
-      RECT 3.405 2.155 3.695 2.160 ;
-      RECT 3.405 2.360 3.695 2.365 ;
-      RECT 3.405 5.195 3.695 5.200 ;
-      RECT 3.405 5.400 3.695 5.405 ;
+      RECT 2.345 2.155 2.635 2.160 ;
+      RECT 2.345 2.160 4.375 2.360 ;
+      RECT 2.345 2.360 2.635 2.365 ;
+      RECT 2.345 5.195 2.635 5.200 ;
+      RECT 2.345 5.200 4.375 5.400 ;
+      RECT 2.345 5.400 2.635 5.405 ;
+      RECT 2.755 2.575 2.965 2.865 ;
+      RECT 2.755 4.440 2.965 4.730 ;
+      RECT 2.760 2.865 2.960 4.440 ;
+      RECT 3.215 0.405 3.505 2.160 ;
+      RECT 3.215 2.360 3.505 5.200 ;
+      RECT 3.215 5.400 3.505 7.155 ;
+      RECT 3.755 2.830 3.965 3.120 ;
+      RECT 3.755 4.695 3.965 4.985 ;
+      RECT 3.760 3.120 3.960 4.695 ;
+      RECT 4.085 2.155 4.375 2.160 ;
+      RECT 4.085 2.360 4.375 2.365 ;
+      RECT 4.085 5.195 4.375 5.200 ;
+      RECT 4.085 5.400 4.375 5.405 ;
   END
 END pal_buf_p0
 
