@@ -1,0 +1,167 @@
+"""Planted faults: damaged copies of good outputs, each with the check that must catch it.
+
+Every fault edits a copy (never the original) and names the catcher:
+  drc    the kit's DRC                 lvs    the kit's LVS against the hand CDL
+  extra  signoff.extra (our rules)     lef    signoff.lefcheck
+  resim  signoff.sim.resim (a Liberty arc re-simulated)
+
+    $PYTHON_EXE -m signoff.faults list
+"""
+import pathlib
+import re
+import sys
+
+import klayout.db as db
+
+from acorn import rules_kit as K
+from acorn import slice as S
+from acorn.library import generator
+
+CELL = "pal_buf_p0"
+BUF = generator("pal_buf")
+
+
+def _shapes(tag_prefix, layer=None):
+    """Boxes of the p0 drawing whose tag starts with tag_prefix (optionally on one layer)."""
+    return [s.box for s in BUF.draw("p0").shapes
+            if s.tag.startswith(tag_prefix) and (layer is None or s.layer == layer)]
+
+
+def _edit(src, dst, fn):
+    ly = db.Layout()
+    ly.read(str(src))
+    top = ly.cell(CELL)
+    fn(ly, top, lambda v: round(v / ly.dbu))
+    ly.write(str(dst))
+    return dst
+
+
+def _add(ly, top, layer, box):
+    top.shapes(ly.layer(*layer)).insert(box)
+
+
+def _cut(ly, top, layer, box):
+    li = ly.layer(*layer)
+    r = db.Region(top.shapes(li)) - db.Region(box)
+    top.shapes(li).clear()
+    top.shapes(li).insert(r)
+
+
+def _remove_inside(ly, top, layer, box):
+    li = ly.layer(*layer)
+    doomed = [s for s in top.shapes(li).each() if box.contains(s.bbox().center())]
+    if not doomed:
+        raise RuntimeError(f"fault: nothing on {layer} at {box}")
+    for s in doomed:
+        top.shapes(li).erase(s)
+
+
+def drc_spacing(src, dst):
+    """N1's PC row Metal1 pushed down to 0.10 um from the VSS rail (M1.b is 0.18)."""
+    row = [b for b in _shapes("sd:N1:PC", "Metal1")][0]
+
+    def fn(ly, top, u):
+        _add(ly, top, K.Metal1_drawing, db.Box(u(row.x0), u(S.RAIL_W / 2 + 0.10), u(row.x1), u(row.y0) + 1))
+    return _edit(src, dst, fn)
+
+
+def lvs_only_contact(src, dst):
+    """The A gate contact removed: it is the only contact of node A (N1's gate)."""
+    c = _shapes("gcont:N1", "Cont")[0]
+    return _edit(src, dst, lambda ly, top, u: _remove_inside(
+        ly, top, K.Cont_drawing, db.Box(u(c.x0), u(c.y0), u(c.x1), u(c.y1))))
+
+
+def lvs_swap_a_ab(src, dst):
+    """The labels A and AB swapped."""
+    def fn(ly, top, u):
+        li = ly.layer(*K.Metal1_text)
+        for s in top.shapes(li).each():
+            if s.is_text() and s.text_string in ("A", "AB"):
+                t = s.text
+                t.string = "AB" if t.string == "A" else "A"
+                s.text = t
+    return _edit(src, dst, fn)
+
+
+def lvs_inner_cut(src, dst):
+    """The F column cut between N1's drain row and Q1's drain: an inner node split in two."""
+    col = _shapes("wire:F:col", "Metal1")[0]
+    g = BUF.geometry()
+    y = (g["pring_out"].y1 + g["nwell"].y0) / 2
+    return _edit(src, dst, lambda ly, top, u: _cut(
+        ly, top, K.Metal1_drawing, db.Box(u(col.x0 - 0.1), u(y - 0.1), u(col.x1 + 0.1), u(y + 0.1))))
+
+
+def lvs_pc_vdd(src, dst):
+    """The PC strap shorted onto the VDD rail by a Via2-Metal2-Via1 stack near the left edge."""
+    x, ys, yr = 0.40, S.STRAP_Y["PC"], S.MID_Y
+
+    def fn(ly, top, u):
+        v = K.Vn_a / 2
+        _add(ly, top, K.Via2_drawing, db.Box(u(x - v), u(ys - v), u(x + v), u(ys + v)))
+        _add(ly, top, K.Metal2_drawing, db.Box(u(x - 0.15), u(ys - 0.2), u(x + 0.15), u(yr + 0.2)))
+        _add(ly, top, K.Via1_drawing, db.Box(u(x - v), u(yr - v), u(x + v), u(yr + v)))
+    return _edit(src, dst, fn)
+
+
+def extra_ffb(src, dst):
+    """A Metal2 stub on F run out to 0.30 um from the left edge: kit-legal, below FFB_EDGE."""
+    hop = _shapes("wire:F:hop", "Metal2")[0]
+    y = S.snap(S.STRAP_Y["PC"] + 0.05)
+
+    def fn(ly, top, u):
+        _add(ly, top, K.Metal2_drawing, db.Box(u(0.30), u(y - 0.1), u(hop.x1), u(y + 0.1)))
+    return _edit(src, dst, fn)
+
+
+def lvs_q1_gate(src, dst):
+    """The gate contact of Q1 cut."""
+    c = _shapes("gcont:Q1", "Cont")[0]
+    return _edit(src, dst, lambda ly, top, u: _remove_inside(
+        ly, top, K.Cont_drawing, db.Box(u(c.x0), u(c.y0), u(c.x1), u(c.y1))))
+
+
+def lef_pin_moved(src, dst):
+    """PIN A's rectangle moved 2 um right, off its shape."""
+    text = pathlib.Path(src).read_text()
+    m = re.search(r"(PIN A\n.*?RECT )([\d.]+) ([\d.]+) ([\d.]+) ([\d.]+)", text, re.S)
+    if not m:
+        raise RuntimeError(f"fault: no PIN A RECT in {src}")
+    x0, y0, x1, y1 = (float(m.group(i)) for i in range(2, 6))
+    moved = f"{m.group(1)}{x0 + 2:.3f} {y0:.3f} {x1 + 2:.3f} {y1:.3f}"
+    pathlib.Path(dst).write_text(text[:m.start()] + moved + text[m.end():])
+    return dst
+
+
+def lib_delay_halved(src, dst):
+    """Every cell_rise value of the Liberty halved."""
+    text = pathlib.Path(src).read_text()
+
+    def halve(m):
+        nums = re.sub(r"-?\d+\.?\d*(?:[eE][-+]?\d+)?", lambda n: f"{float(n.group(0)) / 2:.6g}", m.group(2))
+        return m.group(1) + nums
+    out, n = re.subn(r"(cell_rise\s*\([^)]*\)\s*\{.*?values\s*\()(.*?\))", halve, text, flags=re.S)
+    if not n:
+        raise RuntimeError(f"fault: no cell_rise tables in {src}")
+    pathlib.Path(dst).write_text(out)
+    return dst
+
+
+# name -> (function, catcher, input kind)
+FAULTS = {
+    "drc_spacing": (drc_spacing, "drc", "gds"),
+    "lvs_only_contact": (lvs_only_contact, "lvs", "gds"),
+    "lvs_swap_a_ab": (lvs_swap_a_ab, "lvs", "gds"),
+    "lvs_inner_cut": (lvs_inner_cut, "lvs", "gds"),
+    "lvs_pc_vdd": (lvs_pc_vdd, "lvs", "gds"),
+    "extra_ffb": (extra_ffb, "extra", "gds"),
+    "lvs_q1_gate": (lvs_q1_gate, "lvs", "gds"),
+    "lef_pin_moved": (lef_pin_moved, "lef", "lef"),
+    "lib_delay_halved": (lib_delay_halved, "resim", "lib"),
+}
+
+if __name__ == "__main__":
+    for name, (fn, catcher, kind) in FAULTS.items():
+        print(f"{name:18s} {catcher:6s} {fn.__doc__.strip()}")
+    sys.exit(0)
