@@ -37,9 +37,10 @@ ISLAND_EDGE = snap(K.ROW_max_nwell_overhang + K.NW_b1)
 
 # Power-clock straps on Metal3: centre lines, measured from the slice bottom, and width.
 STRAP_W = 0.38
-STRAP_Y = {"PC": round(MID_Y - 0.60, 3), "PCB": round(MID_Y + 0.60, 3)}
+STRAP_Y = {"PC": round(MID_Y - 0.40, 3), "PCB": round(MID_Y + 0.40, 3)}
 
 # The PAL devices.
 L = K.Gat_a            # 0.13: minimum gate length
-WN = 1.5               # pass NMOS width (Wn/Wp >= 3 needed: measured at ss, 10 MHz)
+WN = 2.5               # pass NMOS width: with the layout's F-to-PC coupling (about 1 fF)
+                       # Wn 1.5 fails at ss 10 MHz, 2.5 passes (measured, CDL + coupling)
 WP = 0.30              # cross-coupled PMOS width

@@ -50,7 +50,7 @@ def _tcl_word(s):
     return str(s)
 
 
-def _script(gds, cell, ports, out_name):
+def _script(gds, cell, ports, out_name, hier=False):
     lines = [f"gds read {_tcl_word(gds)}",
              f"load {_tcl_word(cell)}",
              "select top cell"]
@@ -59,6 +59,7 @@ def _script(gds, cell, ports, out_name):
     lines += ["extract all",
               "ext2spice format ngspice",
               "ext2spice subcircuit top on",
+              f"ext2spice hierarchy {'on' if hier else 'off'}",
               "ext2spice cthresh 0",
               f"ext2spice -o {_tcl_word(out_name)}",
               "puts PEX_DONE",
@@ -76,7 +77,7 @@ def parse_value(v):
     return float(m.group(1)) * mult
 
 
-def run(gds, cell, run_dir, ports=None, cdl=None):
+def run(gds, cell, run_dir, ports=None, cdl=None, hier=False):
     run_dir = pathlib.Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     out = run_dir / f"{cell}.pex.spice"
@@ -88,7 +89,7 @@ def run(gds, cell, run_dir, ports=None, cdl=None):
         ports = list(ports or [])
         work = runutil.fresh_dir(run_dir / "_work")
         tmp_name = f"{cell}.pex.spice"
-        (work / "extract.tcl").write_text(_script(gds, cell, ports, tmp_name))
+        (work / "extract.tcl").write_text(_script(gds, cell, ports, tmp_name, hier))
         cmd = ["magic", "-dnull", "-noconsole", "-rcfile", kit.path(kit.MAGICRC), "extract.tcl"]
         rc, seconds = runutil.run(cmd, work / "magic.log", env=kit.env(), cwd=work, timeout=600)
         log = (work / "magic.log").read_text(errors="replace")
@@ -136,8 +137,12 @@ def main(argv=None):
     g = ap.add_mutually_exclusive_group(required=True)
     g.add_argument("--cdl", help="take port names and order from .SUBCKT CELL of this CDL")
     g.add_argument("--ports", help="comma-separated port names in order, e.g. A,AB,F,FB,PC,PCB,VDD,VSS")
+    ap.add_argument("--hier", action="store_true",
+                    help="keep subcells as subcircuits (each with its own device areas and caps); "
+                         "flattening lumps junction areas of a merged node onto one device")
     a = ap.parse_args(argv)
-    r = run(a.gds, a.cell, a.run_dir, ports=a.ports.split(",") if a.ports else None, cdl=a.cdl)
+    r = run(a.gds, a.cell, a.run_dir, ports=a.ports.split(",") if a.ports else None, cdl=a.cdl,
+            hier=a.hier)
     print(r.text())
     return 0 if r.ok else 1
 

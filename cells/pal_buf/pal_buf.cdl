@@ -4,15 +4,15 @@
 * clock. pal_buf_p0 is clocked by PC, pal_buf_p1 by PCB; the other strap and
 * the VDD rail only pass through the cell.
 .SUBCKT pal_buf_p0 A AB F FB PC PCB VDD VSS
-MN1 F A PC VSS sg13_lv_nmos W=1.5u L=0.13u ng=1 m=1
-MN2 FB AB PC VSS sg13_lv_nmos W=1.5u L=0.13u ng=1 m=1
+MN1 F A PC VSS sg13_lv_nmos W=2.5u L=0.13u ng=1 m=1
+MN2 FB AB PC VSS sg13_lv_nmos W=2.5u L=0.13u ng=1 m=1
 MQ1 F FB PC PC sg13_lv_pmos W=0.3u L=0.13u ng=1 m=1
 MQ2 FB F PC PC sg13_lv_pmos W=0.3u L=0.13u ng=1 m=1
 .ENDS pal_buf_p0
 
 .SUBCKT pal_buf_p1 A AB F FB PC PCB VDD VSS
-MN1 F A PCB VSS sg13_lv_nmos W=1.5u L=0.13u ng=1 m=1
-MN2 FB AB PCB VSS sg13_lv_nmos W=1.5u L=0.13u ng=1 m=1
+MN1 F A PCB VSS sg13_lv_nmos W=2.5u L=0.13u ng=1 m=1
+MN2 FB AB PCB VSS sg13_lv_nmos W=2.5u L=0.13u ng=1 m=1
 MQ1 F FB PCB PCB sg13_lv_pmos W=0.3u L=0.13u ng=1 m=1
 MQ2 FB F PCB PCB sg13_lv_pmos W=0.3u L=0.13u ng=1 m=1
 .ENDS pal_buf_p1

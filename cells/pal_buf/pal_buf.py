@@ -6,8 +6,10 @@
 The bottom half (N1, Q1, F) is drawn; the top half is the same drawing turned 180 degrees
 about the cell centre with F<->FB, A<->AB, N1<->N2, Q1<->Q2, so F and FB are exact images.
 N1/N2 sit in ptap rings merged with the VSS tap strips; Q1/Q2 share one ntap ring on an
-NWell island tied to the stage's own power clock. The PC spine (Metal2, centre column)
-taps the PC strap (pal_buf_p0) or the PCB strap (pal_buf_p1) on Metal3 with one Via2.
+NWell island tied to the stage's own power clock. The PC spine (Metal2) runs up beside
+the F column (never over it), steps to the centre column between the PMOS and taps the PC
+strap (pal_buf_p0) or the PCB strap (pal_buf_p1) on Metal3 with one Via2. F climbs to
+Q2's gate on a Metal2 hop kept as far from the spine as the ntap ring allows.
 
 Usage: python cells/pal_buf/pal_buf.py GDSDIR [LEFDIR]
    -> GDSDIR/pal_buf_p{0,1}.gds and, with LEFDIR, LEFDIR/pal_buf_p{0,1}.lef
@@ -24,7 +26,7 @@ from acorn.draw import Box, Drawing, centred  # noqa: E402
 from acorn.slice import snap  # noqa: E402
 
 NAME = "pal_buf"
-SITES = 14
+SITES = 16
 WIDTH = SITES * S.SITE
 PHASES = {"p0": "PC", "p1": "PCB"}
 MIRROR = {"F": "FB", "FB": "F", "A": "AB", "AB": "A"}
@@ -32,7 +34,12 @@ MIRROR = {"F": "FB", "FB": "F", "A": "AB", "AB": "A"}
 SD = snap(K.Cnt_f + K.Cnt_a + K.Cnt_c)      # source/drain length beside a gate: 0.34
 CPAD = snap(K.Cnt_a + 2 * K.Cnt_d)          # poly pad around a gate contact: 0.30
 CPITCH = snap(K.Cnt_a + K.Cnt_b)            # contact pitch in a row: 0.34
-Q_PAD_DX = 0.50                             # Q1's gate pad (FB) right of the spine; F hop left
+SPINE_DX = 0.30                             # the lower spine's offset right of the F column
+# Contacts only where a net leaves a diffusion: the currents are sub-uA (C dV/dt), so a
+# few contacts cost nothing, and F's metal then never runs beside PC's (coupling).
+N1_F_CONTACTS = 3                           # N1 drain (F) contacts, ending at the F column
+N1_PC_CONTACTS = 2                          # N1 source (PC) contacts, from the lower spine
+RING_CONTACTS = 2                           # ntap ring contacts a side, at the link's end
 
 
 def geometry():
@@ -42,14 +49,17 @@ def geometry():
     g["xc"] = xc
     tap_top = K.ROW_tap_h / 2                                   # VSS tap strip top
     # N1: horizontal gate, width along x
-    n_y0 = snap(tap_top + K.Act_b)
+    # the PC row (with its Via1 pad) keeps the wide-metal M1.e from the VSS rail
+    pc_row = S.RAIL_W / 2 + K.M1_e + K.V1_a / 2 + K.V1_c
+    n_y0 = snap(max(tap_top + K.Act_b, pc_row - K.Cnt_a / 2 - K.Cnt_c))
     g["n_act"] = Box(0, n_y0, 0, n_y0 + 2 * SD + S.L)            # x filled below
     g["n_gate_y"] = (n_y0 + SD, n_y0 + SD + S.L)
     ring_x0 = S.EDGE
     g["pring_out"] = Box(ring_x0, -K.ROW_tap_h / 2, WIDTH - ring_x0,
                          g["n_act"].y1 + K.Act_b + S.GUARD_W_MIN)
-    # N1 reaches one contact past the spine column; its A gate pad lies left of it
-    n_x1 = snap(xc + K.Cnt_a / 2 + K.Cnt_c + K.Cnt_b)
+    # N1 reaches one contact past the lower spine; its A gate pad lies left of it
+    g["spine_x"] = snap(xc + SPINE_DX)
+    n_x1 = snap(g["spine_x"] + (N1_PC_CONTACTS - 1) * CPITCH + K.Cnt_a / 2 + K.Cnt_c)
     g["n_act"] = Box(n_x1 - S.WN, g["n_act"].y0, n_x1, g["n_act"].y1)
     pad_cx = snap(n_x1 - S.WN - K.Cnt_e - K.Cnt_a / 2)
     g["a_pad"] = Box(pad_cx - CPAD / 2, 0, pad_cx + CPAD / 2, 0)
@@ -65,8 +75,9 @@ def geometry():
     g["q_act"] = Box(xc - S.WP / 2, q_y0, xc + S.WP / 2, q_y0 + 2 * SD + S.L)
     g["q_gate_y"] = (q_y0 + SD, q_y0 + SD + S.L)
     # Q1's gate pad (net FB) to the right; the F column of the top half mirrors it
-    g["q_pad_x"] = snap(xc + Q_PAD_DX)
-    assert g["q_pad_x"] + CPAD / 2 + K.Gat_d <= g["nring_out"].x1 - S.GUARD_W + 1e-6, "Q1 pad in ntap ring"
+    # Q1's gate pad (FB) as far right as the ring allows; its turn is the F hop, far left
+    g["q_pad_x"] = snap(g["nring_out"].x1 - S.GUARD_W - K.Gat_d - CPAD / 2)
+    assert g["q_pad_x"] - xc > SPINE_DX + 0.5, "FB hop too near the lower spine"
     return g
 
 
@@ -119,13 +130,11 @@ def draw(phase: str) -> Drawing:
     d.pin("Metal1", a_m1, "A")
     # source/drain contact rows: lower = PC, upper = F
     rows = {"PC": snap(na.y0 + K.Cnt_c + K.Cnt_a / 2), "F": snap(na.y1 - K.Cnt_c - K.Cnt_a / 2)}
-    cx0 = snap(a_m1.x1 + K.M1_b + K.M1_c1 + K.Cnt_a / 2)
-    xs = []
-    x = cx0
-    while x + K.Cnt_a / 2 + K.Cnt_c <= na.x1 + 1e-6:
-        xs.append(x)
-        x = snap(x + CPITCH)
+    where = {"F": [snap(xc - i * CPITCH) for i in reversed(range(N1_F_CONTACTS))],
+             "PC": [snap(g["spine_x"] + i * CPITCH) for i in range(N1_PC_CONTACTS)]}
+    assert where["F"][0] - K.Cnt_a / 2 - K.M1_c1 >= a_m1.x1 + K.M1_b, "F row runs into the A pin"
     for net, cy in rows.items():
+        xs = where[net]
         for x in xs:
             d.contact(x, cy, net, f"sd:N1:{net}")
         m1 = Box(xs[0] - K.Cnt_a / 2 - K.M1_c1, cy - K.Cnt_a / 2, xs[-1] + K.Cnt_a / 2 + K.M1_c1, cy + K.Cnt_a / 2)
@@ -134,7 +143,7 @@ def draw(phase: str) -> Drawing:
         else:
             d.add("Metal1", m1, net, "sd:N1:PC")
     # spine landing on the PC row
-    d.via(1, xc, rows["PC"], "PC", "via:spine:N1", below="h", above="h")
+    d.via(1, g["spine_x"], rows["PC"], "PC", "via:spine:N1", below="h", above="h")
 
     # --- NWell island, ntap ring (bottom half of it; the turn closes it) ---
     nw = g["nwell"]
@@ -149,7 +158,8 @@ def draw(phase: str) -> Drawing:
     for b in nsides[:2]:
         cy = snap(nr.y0 + K.Cnt_c + K.Cnt_a / 2)
         last = cy
-        while cy + K.Cnt_a / 2 + K.M1_c1 <= rail_keep + 1e-6:
+        for _ in range(RING_CONTACTS):
+            assert cy + K.Cnt_a / 2 + K.M1_c1 <= rail_keep + 1e-6, "ring contact under the VDD rail"
             d.contact(b.cx, cy, "PC", "ring:ntap")
             last = cy
             cy = snap(cy + CPITCH)
@@ -197,7 +207,11 @@ def draw(phase: str) -> Drawing:
 
     # --- PC spine (Metal2, centre column) and the strap tap ---
     spine_w = snap(K.Vn_a + 2 * K.Vn_c1)
-    d.add("Metal2", Box(xc - spine_w / 2, rows["PC"], xc + spine_w / 2, half), "PC", "spine")
+    sx = g["spine_x"]
+    d.add("Metal2", Box(sx - spine_w / 2, rows["PC"], sx + spine_w / 2, q_pc), "PC", "spine")
+    jog = K.V1_a / 2 + K.V1_c                  # as tall as the Via1 pad it meets
+    d.add("Metal2", Box(xc - spine_w / 2, q_pc - jog, sx + spine_w / 2, q_pc + jog), "PC", "spine")
+    d.add("Metal2", Box(xc - spine_w / 2, q_pc, xc + spine_w / 2, half), "PC", "spine")
 
     # the top half: turn everything about the cell centre
     d.rot180_copy(xc, half, MIRROR)

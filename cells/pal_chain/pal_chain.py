@@ -1,6 +1,7 @@
 """pal_chain<N>: N pal_buf stages (p0, p1, p0, ...) placed by abutment, assembled by script.
 
-Stage i's F/FB reach stage i+1's A/AB on Metal3 jumpers (Via1+Via2 stacks on the pins).
+Stage i's F/FB reach stage i+1's A/AB on Metal3 jumpers (Via1, a Metal2 stub, Via2) on
+tracks beside the VSS rails.
 Top-level pins: DIN DINB (stage 0's A/AB), F<i> FB<i> (every stage's outputs, on the
 jumpers), PC PCB (the abutted straps), VDD VSS (the abutted rails).
 
@@ -35,39 +36,57 @@ def pin_points():
     return (f_x, y), (a_pin.cx, y)
 
 
+def tracks():
+    """Metal3 jumper tracks, over quiet VSS metal and away from the NWell islands that carry
+    the power clocks: even stages' F over the VSS rail's edge, odd stages' F over the ptap
+    ring's inner side. FB leaves left of AB, so alternate stages must not share a track
+    (a jumper would run over the next stage's FB stub); FB's tracks are F's turned."""
+    g = BUF.geometry()
+    a = S.snap(S.RAIL_W / 2 + K.Mn_b / 2)
+    b = S.snap(g["pring_out"].y1 - S.GUARD_W_MIN / 2)
+    return a, b
+
+
+def _stack(d, x, y_pin, y_track, net, m1_pad):
+    """Via1 on a Metal1 pin, a Metal2 stub to the track, Via2 onto it."""
+    w2 = S.snap(K.V1_a + 2 * K.V1_c)                 # as wide as the via pads it joins
+    d.via(1, x, y_pin, net, below=m1_pad, above="v")
+    need = S.snap(K.Mn_d / w2 + K.grid)              # Mn.d: the stub alone meets the area
+    lo, hi = sorted((y_pin, y_track))
+    if hi - lo < need:
+        grow = need - (hi - lo)
+        lo, hi = (lo - grow, hi) if y_pin < y_track else (lo, hi + grow)
+    d.add("Metal2", Box(x - w2 / 2, lo, x + w2 / 2, hi), net)
+    d.via(2, x, y_track, net, below="v", above="h")
+
+
 def jumpers(n, names):
     """Drawing of the Metal3 jumpers and top-level pins for an n-stage chain."""
     W, H = BUF.WIDTH, S.HEIGHT
     (fx, fy), (ax, ay) = pin_points()
     d = Drawing()
-    w3 = K.Mn_a
+    w3 = S.snap(max(K.Mn_a, K.Vn_a + 2 * max(K.Vn_c, K.grid * 2)))
+    stub = S.snap(K.Mn_d / w3 + K.grid)  # a pin stub alone meets Mn.d
+    ta, tb = tracks()
     for i in range(n):
         x0 = i * W
-        # FB leaves left of AB (the turn of F right of A), so its jumper runs on a track
-        # one via pad plus Mn.b above the pads
-        lift = S.snap(0.385 + K.Mn_b)
-        for true, fxy, axy, dy in (("F", (fx, fy), (ax, ay), 0.0),
-                                   ("FB", (W - fx, H - fy), (W - ax, H - ay), lift)):
+        t = ta if i % 2 == 0 else tb
+        for true, fxy, axy, ty in (("F", (fx, fy), (ax, ay), t),
+                                   ("FB", (W - fx, H - fy), (W - ax, H - ay), H - t)):
             net = names(i, true)
             src = (x0 + fxy[0], fxy[1])
-            d.via(1, *src, net, below="h", above="sq")
+            _stack(d, *src, ty, net, "h")
+            end = x0 + W + axy[0] if i + 1 < n else src[0] + (stub if true == "F" else -stub)
             if i + 1 < n:
-                dst = (x0 + W + axy[0], axy[1])
-                d.via(1, *dst, net, below="v", above="sq")
-                for x, y in (src, dst):
-                    d.add("Metal2", Box(x - w3 / 2, y, x + w3 / 2, y + dy), net)
-                    d.via(2, x, y + dy, net, below="sq", above="sq")
-                d.add("Metal3", Box(src[0], src[1] + dy - w3 / 2, dst[0], src[1] + dy + w3 / 2), net)
-            else:
-                d.via(2, *src, net, below="sq", above="sq")
-            py = src[1] + (dy if i + 1 < n else 0.0)
-            pad = Box(src[0] - 0.19, py - 0.19, src[0] + 0.19, py + 0.19)
-            d.pin("Metal3", pad, net)
+                _stack(d, end, axy[1], ty, net, "v")
+            d.add("Metal3", Box(src[0], ty - w3 / 2, end, ty + w3 / 2), net)
+            d.pin("Metal3", Box(src[0] - 0.1, ty - w3 / 2, src[0] + 0.1, ty + w3 / 2), net)
         if i == 0:
-            for net, axy in (("DIN", (ax, ay)), ("DINB", (W - ax, H - ay))):
-                d.via(1, *axy, net, below="v", above="sq")
-                d.via(2, *axy, net, below="sq", above="sq")
-                d.pin("Metal3", Box(axy[0] - 0.19, axy[1] - 0.19, axy[0] + 0.19, axy[1] + 0.19), net)
+            for net, axy, ty in (("DIN", (ax, ay), tb), ("DINB", (W - ax, H - ay), H - tb)):
+                _stack(d, *axy, ty, net, "v")
+                x1 = axy[0] - stub if net == "DIN" else axy[0] + stub
+                d.add("Metal3", Box(x1, ty - w3 / 2, axy[0], ty + w3 / 2), net)
+                d.pin("Metal3", Box(axy[0] - 0.1, ty - w3 / 2, axy[0] + 0.1, ty + w3 / 2), net)
     # top-level labels for the abutted straps and rails
     for net, y in S.STRAP_Y.items():
         d.pin("Metal3", Box(0, y - S.STRAP_W / 2, W, y + S.STRAP_W / 2), net)

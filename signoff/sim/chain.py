@@ -1,0 +1,81 @@
+"""CLI: simulate one PAL chain and report bits per stage, margins and energy as JSON.
+
+  $PYTHON_EXE -m signoff.sim.chain --freq 10e6 --corner tt [--stages 8]
+      [--netlist cells/pal_buf/pal_buf.cdl] [--p0 pal_buf_p0 --p1 pal_buf_p1]
+      [--steps 400] [--cload 0] [--temp C] [--out FILE.json]
+Exit 0 when every stage carries the pattern, 1 when not, 2 on bad input."""
+import argparse
+import json
+import pathlib
+import sys
+import time
+
+from . import bench, ngspice, sampler
+
+DEFAULT_NETLIST = ngspice.ROOT / "cells/pal_buf/pal_buf.cdl"
+
+
+def run(spec: bench.ChainSpec, files, p0="pal_buf_p0", p1="pal_buf_p1", tag=None) -> dict:
+    cells = bench.Cells([pathlib.Path(f) for f in files], p0, p1).resolve()
+    tag = tag or (f"{spec.corner}_{spec.freq/1e6:g}MHz_n{spec.stages}_s{spec.steps_per_period}"
+                  + ("" if spec.terminate else "_open") + (f"_{spec.chain_cell}" if spec.chain_cell else ""))
+    # one run folder per distinct run: the netlists are part of the name
+    import hashlib
+    key = hashlib.sha1(("\n".join(str(pathlib.Path(f).resolve()) for f in files)
+                        + repr(spec) + p0 + p1).encode()).hexdigest()[:8]
+    folder = ngspice.run_folder("chain", f"{tag}_{key}")
+    bench.chain(spec, cells, folder)
+    t0 = time.time()
+    ngspice.run(folder)
+    w = ngspice.read_wrdata(folder / "waves.txt")
+    r = sampler.sample(w, spec.freq, spec.stages, spec.pattern, spec.warm_periods)
+    r.update(freq_hz=spec.freq, corner=spec.corner, stages=spec.stages, pattern=spec.pattern,
+             steps_per_period=spec.steps_per_period, cload_f=spec.cload_f,
+             terminated=spec.terminate,
+             netlists=[str(f) for f in files], run_folder=str(folder),
+             seconds=round(time.time() - t0, 2))
+    (folder / "result.json").write_text(json.dumps(r, indent=1) + "\n")
+    return r
+
+
+def add_common(ap):
+    ap.add_argument("--netlist", action="append", help="netlist file(s) with the cells")
+    ap.add_argument("--p0", default="pal_buf_p0")
+    ap.add_argument("--p1", default="pal_buf_p1")
+    ap.add_argument("--stages", type=int, default=8)
+    ap.add_argument("--pattern", default=bench.PATTERN)
+    ap.add_argument("--steps", type=int, default=400, help="fixed steps per PC period")
+    ap.add_argument("--cload", type=float, default=0.0, help="load on each F/FB, farad")
+    ap.add_argument("--no-terminate", action="store_true",
+                    help="leave the last stage unloaded (no dummy stage N)")
+    ap.add_argument("--temp", type=float, default=None, help="override corner temperature, C")
+    ap.add_argument("--warm", type=float, default=bench.ChainSpec.warm_periods,
+                    help="periods dropped before sampling (start-up)")
+    ap.add_argument("--chain-cell", default=None,
+                    help="simulate this whole (extracted) chain subckt; p0/p1 only terminate it")
+
+
+def spec_from(a, freq, corner) -> bench.ChainSpec:
+    return bench.ChainSpec(freq=freq, corner=corner, temp_c=a.temp, stages=a.stages,
+                           pattern=a.pattern, steps_per_period=a.steps, cload_f=a.cload,
+                           terminate=not a.no_terminate, chain_cell=a.chain_cell,
+                           warm_periods=a.warm)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--freq", type=float, default=10e6)
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--out")
+    add_common(ap)
+    a = ap.parse_args(argv)
+    r = run(spec_from(a, a.freq, a.corner), a.netlist or [DEFAULT_NETLIST], a.p0, a.p1)
+    txt = json.dumps(r, indent=1)
+    if a.out:
+        pathlib.Path(a.out).write_text(txt + "\n")
+    print(txt)
+    return 0 if r["pass"] else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

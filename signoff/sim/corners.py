@@ -1,0 +1,32 @@
+"""Corner table. The sign-off corners are the kit's cornerMOSlv.lib sections mos_tt and
+mos_ss; they set process parameters only (no temperature, no supply). Both run at the
+models' nominal temperature, 27 C, so a corner is the process corner and nothing we chose.
+Temperature is not a free gift for PAL: cold is the bad side (measured: ss at -40 C fails
+at 10 MHz, ss at 125 C passes 100 MHz); the cold figures are rows of the not-yet-met list
+(reports/not_yet_met.txt), never folded into a corner. The power-clock peak and VDD are
+1.2 V at both corners."""
+from dataclasses import dataclass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str       # tt / ss
+    section: str    # .lib section in cornerMOSlv.lib
+    temp_c: float   # simulation temperature (.temp)
+    vpeak: float    # power-clock peak and VDD, V
+    process: float  # Liberty nom_process
+
+
+CORNERS = {
+    "tt": Corner("tt", "mos_tt", 27.0, 1.2, 1.0),
+    "ss": Corner("ss", "mos_ss", 27.0, 1.2, 1.0),
+}
+
+
+def get(name: str, temp_c: float | None = None) -> Corner:
+    if name not in CORNERS:
+        raise SystemExit(f"corner {name!r}: unknown (known: {', '.join(CORNERS)})")
+    c = CORNERS[name]
+    if temp_c is not None:
+        c = Corner(c.name, c.section, float(temp_c), c.vpeak, c.process)
+    return c
