@@ -35,7 +35,10 @@ def _fmt(v):
     return f"{v / DBU:.3f}"
 
 
-def write(drawing, name, width, height):
+def write(drawing, name, width, height, pin_clip=None):
+    """pin_clip: {net: (x0, x1)}: that net's pin shapes are cut to x0..x1; the cut-off ends
+    become OBS (the metal is still there, it just is not offered to the router as pin)."""
+    pin_clip = pin_clip or {}
     pins = {}
     for s in drawing.shapes:
         if s.tag == f"pin:{s.net}" and s.layer in METALS:
@@ -63,6 +66,9 @@ def write(drawing, name, width, height):
             if metal not in pins[net]:
                 continue
             reg = _region(pins[net][metal])
+            if net in pin_clip:
+                x0, x1 = pin_clip[net]
+                reg = reg & db.Region(db.Box(round(x0 * DBU), reg.bbox().bottom, round(x1 * DBU), reg.bbox().top))
             pin_region[metal] += reg
             lines.append(f"      LAYER {metal} ;")
             for r in _rects(reg):

@@ -35,9 +35,20 @@ FFB_EDGE = SITE
 EDGE = snap(K.ROW_max_psd_overhang + K.pSD_b + K.pSD_c1)
 ISLAND_EDGE = snap(K.ROW_max_nwell_overhang + K.NW_b1)
 
-# Power-clock straps on Metal3: centre lines, measured from the slice bottom, and width.
+# The kit's power grid (ORFS pdn.tcl) drops a Via1..Via4 stack on any rail that a TopMetal
+# stripe of its net crosses, wherever our cell sits. So no Metal2 or Metal3 of ours comes
+# near a rail's centre line: keep-out = the stack's landing pad (via + V*.c1 / Vn.c) plus
+# Mn.b. Signals cross the VDD rail's band on GatPoly or Activ only.
+PDN_KEEP_M2 = snap(K.V1_a / 2 + K.V1_c1 + K.Mn_b)      # half-height about a rail: 0.355
+PDN_KEEP_M3 = snap(K.Vn_a / 2 + K.Vn_c + K.Mn_b)       # 0.315
+
+# Power-clock straps on Metal3, just outside the VDD rail's keep-out, and their width.
 STRAP_W = 0.38
-STRAP_Y = {"PC": round(MID_Y - 0.40, 3), "PCB": round(MID_Y + 0.40, 3)}
+STRAP_Y = {"PC": snap(MID_Y - PDN_KEEP_M3 - STRAP_W / 2),
+           "PCB": snap(MID_Y + PDN_KEEP_M3 + STRAP_W / 2)}
+# LEF pins of the straps stop this far from the side edges (the ends are OBS), so a router
+# never lands a via on the shared edge of two abutted straps.
+STRAP_PIN_INSET = SITE / 2
 
 # The PAL devices.
 L = K.Gat_a            # 0.13: minimum gate length

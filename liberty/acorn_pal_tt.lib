@@ -1,8 +1,8 @@
 /* acorn-chain PAL cells, corner tt: written by signoff/sim/liberty.py from
-   ngspice runs (mos_tt, 25 C, 1.2 V sine power clocks). Do not edit: regenerate.
-   netlist(s): cells/pal_buf/pal_buf.cdl
+   ngspice runs (mos_tt, 27 C, 1.2 V sine power clocks). Do not edit: regenerate.
+   netlist(s): build/pex/pal_buf_p0/pal_buf_p0.pex.spice, build/pex/pal_buf_p1/pal_buf_p1.pex.spice
    index_1: own power-clock 10-90 % transition (ns) = 0.29517 / f, f = 50, 35, 20, 10 MHz
-   index_2: total output load (fF) = C_fanout 4.2249 (largest A/AB pin capacitance, one PAL
+   index_2: total output load (fF) = C_fanout 7.3147 (largest A/AB pin capacitance, one PAL
             stage, always present in characterization) + 0, 1, 2, 5 fF grounded
    delay: own clock 50 % -> output 50 %; transition: 2 x (50 <-> 90 %), i.e. 10-90 % equivalent
    area: pal_buf_p0: LEF SIZE, pal_buf_p1: LEF SIZE */
@@ -16,7 +16,7 @@ library (acorn_pal_tt) {
   leakage_power_unit : "1nW";
   capacitive_load_unit (1, ff);
   nom_process : 1;
-  nom_temperature : 25;
+  nom_temperature : 27;
   nom_voltage : 1.2;
   input_threshold_pct_rise : 50;
   input_threshold_pct_fall : 50;
@@ -32,20 +32,20 @@ library (acorn_pal_tt) {
   default_max_transition : 29.51672;
   voltage_map (VDD, 1.2);
   voltage_map (VSS, 0);
-  operating_conditions (tt_1p2V_25C) {
+  operating_conditions (tt_1p2V_27C) {
     process : 1;
-    temperature : 25;
+    temperature : 27;
     voltage : 1.2;
   }
-  default_operating_conditions : tt_1p2V_25C;
+  default_operating_conditions : tt_1p2V_27C;
   lu_table_template (pal_4x4) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("5.90334, 8.43335, 14.75836, 29.51672");
-    index_2 ("4.22490, 5.22490, 6.22490, 9.22490");
+    index_2 ("7.31470, 8.31470, 9.31470, 12.31470");
   }
   cell (pal_buf_p0) {
-    area : 50.8032;
+    area : 58.0608;
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
@@ -60,20 +60,20 @@ library (acorn_pal_tt) {
     }
     pin (A) {
       direction : input;
-      capacitance : 4.2249;
+      capacitance : 7.3147;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (AB) {
       direction : input;
-      capacitance : 4.2249;
+      capacitance : 7.3100;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (PC) {
       direction : input;
       clock : true;
-      capacitance : 11.3811;
+      capacitance : 22.3668;
       min_period : 20.0000;
       max_transition : 29.51672;
       related_power_pin : VDD;
@@ -82,14 +82,14 @@ library (acorn_pal_tt) {
     pin (PCB) {
       direction : input;
       clock : true;
-      capacitance : 0.0000;
+      capacitance : 1.5308;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (F) {
       direction : output;
       function : "IQ";
-      max_capacitance : 9.2249;
+      max_capacitance : 12.3147;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       timing () {
@@ -97,22 +97,22 @@ library (acorn_pal_tt) {
         timing_type : rising_edge;
         cell_rise (pal_4x4) {
           index_1 ("5.90334, 8.43335, 14.75836, 29.51672");
-          index_2 ("4.22490, 5.22490, 6.22490, 9.22490");
+          index_2 ("7.31470, 8.31470, 9.31470, 12.31470");
           values ( \
-            "1.05165, 1.30374, 1.50215, 2.03481", \
-            "1.22288, 1.56199, 1.83148, 2.41446", \
-            "1.46881, 2.00362, 2.42819, 3.33636", \
-            "1.58185, 2.49984, 3.23917, 4.82189" \
+            "1.47815, 1.60879, 1.72605, 2.06206", \
+            "1.81689, 2.00378, 2.16456, 2.56584", \
+            "2.39206, 2.70675, 2.97781, 3.61304", \
+            "3.09046, 3.65428, 4.14331, 5.30412" \
           );
         }
         rise_transition (pal_4x4) {
           index_1 ("5.90334, 8.43335, 14.75836, 29.51672");
-          index_2 ("4.22490, 5.22490, 6.22490, 9.22490");
+          index_2 ("7.31470, 8.31470, 9.31470, 12.31470");
           values ( \
-            "5.08630, 4.39242, 3.82324, 2.40217", \
-            "7.74531, 6.84448, 6.08954, 4.33372", \
-            "14.36411, 13.34034, 12.17137, 9.65644", \
-            "29.24282, 28.81119, 27.46196, 23.10576" \
+            "4.10915, 3.71520, 3.29037, 2.53470", \
+            "6.48024, 5.94010, 5.46325, 4.13459", \
+            "12.82213, 11.94522, 11.17770, 9.36430", \
+            "28.34912, 27.14548, 25.84089, 22.60237" \
           );
         }
       }
@@ -121,22 +121,22 @@ library (acorn_pal_tt) {
         timing_type : falling_edge;
         cell_fall (pal_4x4) {
           index_1 ("5.90334, 8.43335, 14.75836, 29.51672");
-          index_2 ("4.22490, 5.22490, 6.22490, 9.22490");
+          index_2 ("7.31470, 8.31470, 9.31470, 12.31470");
           values ( \
-            "2.44246, 2.48955, 2.54127, 2.69704", \
-            "3.29858, 3.37018, 3.43839, 3.62517", \
-            "5.34932, 5.46540, 5.56728, 5.83048", \
-            "9.81261, 10.01914, 10.19033, 10.60785" \
+            "2.75039, 2.75410, 2.77252, 2.86332", \
+            "3.63714, 3.65810, 3.69141, 3.81304", \
+            "5.76880, 5.83197, 5.89752, 6.08925", \
+            "10.48745, 10.61164, 10.72701, 11.04077" \
           );
         }
         fall_transition (pal_4x4) {
           index_1 ("5.90334, 8.43335, 14.75836, 29.51672");
-          index_2 ("4.22490, 5.22490, 6.22490, 9.22490");
+          index_2 ("7.31470, 8.31470, 9.31470, 12.31470");
           values ( \
-            "10.67815, 10.74354, 10.81610, 11.00209", \
-            "14.92259, 15.03862, 15.14613, 15.41622", \
-            "25.35207, 25.55851, 25.73581, 26.17630", \
-            "49.04079, 49.43020, 49.74786, 50.50427" \
+            "11.19799, 11.17466, 11.17947, 11.25567", \
+            "15.50584, 15.51849, 15.55491, 15.69934", \
+            "26.10117, 26.20048, 26.30368, 26.59830", \
+            "50.30389, 50.52709, 50.73196, 51.27954" \
           );
         }
       }
@@ -144,7 +144,7 @@ library (acorn_pal_tt) {
     pin (FB) {
       direction : output;
       function : "IQN";
-      max_capacitance : 9.2249;
+      max_capacitance : 12.3147;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       timing () {
@@ -152,22 +152,22 @@ library (acorn_pal_tt) {
         timing_type : rising_edge;
         cell_rise (pal_4x4) {
           index_1 ("5.90334, 8.43335, 14.75836, 29.51672");
-          index_2 ("4.22490, 5.22490, 6.22490, 9.22490");
+          index_2 ("7.31470, 8.31470, 9.31470, 12.31470");
           values ( \
-            "1.13862, 1.38069, 1.56827, 2.66758", \
-            "1.32967, 1.66206, 1.92087, 2.47568", \
-            "1.61045, 2.14304, 2.55921, 3.43103", \
-            "1.74646, 2.67057, 3.40661, 4.95853" \
+            "1.57862, 1.71778, 1.85960, 2.34011", \
+            "1.94519, 2.11453, 2.26476, 2.70927", \
+            "2.58426, 2.88280, 3.14082, 3.74720", \
+            "3.38543, 3.93036, 4.40420, 5.52759" \
           );
         }
         rise_transition (pal_4x4) {
           index_1 ("5.90334, 8.43335, 14.75836, 29.51672");
-          index_2 ("4.22490, 5.22490, 6.22490, 9.22490");
+          index_2 ("7.31470, 8.31470, 9.31470, 12.31470");
           values ( \
-            "5.26719, 4.55049, 3.94583, 2.49637", \
-            "7.94033, 7.06656, 6.27861, 4.39525", \
-            "14.45811, 13.67149, 12.50350, 9.85889", \
-            "29.28981, 28.98028, 27.98817, 23.51184" \
+            "4.28141, 3.83335, 3.36199, 2.44985", \
+            "6.71085, 6.12599, 5.60790, 4.12556", \
+            "13.17698, 12.27484, 11.46656, 9.53694", \
+            "28.66313, 27.68580, 26.41191, 23.02600" \
           );
         }
       }
@@ -176,29 +176,29 @@ library (acorn_pal_tt) {
         timing_type : falling_edge;
         cell_fall (pal_4x4) {
           index_1 ("5.90334, 8.43335, 14.75836, 29.51672");
-          index_2 ("4.22490, 5.22490, 6.22490, 9.22490");
+          index_2 ("7.31470, 8.31470, 9.31470, 12.31470");
           values ( \
-            "2.40839, 2.46891, 2.52685, 2.73094", \
-            "3.27506, 3.35092, 3.42234, 3.62303", \
-            "5.33157, 5.44367, 5.54461, 5.81558", \
-            "9.79391, 9.99111, 10.15511, 10.57419" \
+            "2.62744, 2.67031, 2.71379, 2.89698", \
+            "3.53431, 3.58680, 3.63908, 3.79552", \
+            "5.70880, 5.78252, 5.85493, 6.06157", \
+            "10.45020, 10.56938, 10.68052, 10.99470" \
           );
         }
         fall_transition (pal_4x4) {
           index_1 ("5.90334, 8.43335, 14.75836, 29.51672");
-          index_2 ("4.22490, 5.22490, 6.22490, 9.22490");
+          index_2 ("7.31470, 8.31470, 9.31470, 12.31470");
           values ( \
-            "10.61050, 10.70261, 10.78728, 10.98990", \
-            "14.87609, 15.00059, 15.11437, 15.40016", \
-            "25.31718, 25.51564, 25.69100, 26.14674", \
-            "49.00410, 49.37477, 49.67804, 50.43752" \
+            "10.95015, 11.00466, 11.05904, 11.20496", \
+            "15.29878, 15.37414, 15.44806, 15.64711", \
+            "25.98023, 26.10042, 26.21708, 26.54061", \
+            "50.22882, 50.44181, 50.63806, 51.18608" \
           );
         }
       }
     }
   }
   cell (pal_buf_p1) {
-    area : 50.8032;
+    area : 58.0608;
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
@@ -213,20 +213,20 @@ library (acorn_pal_tt) {
     }
     pin (A) {
       direction : input;
-      capacitance : 4.2249;
+      capacitance : 7.3100;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (AB) {
       direction : input;
-      capacitance : 4.2249;
+      capacitance : 7.3147;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (PCB) {
       direction : input;
       clock : true;
-      capacitance : 11.3811;
+      capacitance : 22.3668;
       min_period : 20.0000;
       max_transition : 29.51672;
       related_power_pin : VDD;
@@ -235,14 +235,14 @@ library (acorn_pal_tt) {
     pin (PC) {
       direction : input;
       clock : true;
-      capacitance : 0.0000;
+      capacitance : 1.5308;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (F) {
       direction : output;
       function : "IQ";
-      max_capacitance : 9.2249;
+      max_capacitance : 12.3147;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       timing () {
@@ -250,22 +250,22 @@ library (acorn_pal_tt) {
         timing_type : rising_edge;
         cell_rise (pal_4x4) {
           index_1 ("5.90334, 8.43335, 14.75836, 29.51672");
-          index_2 ("4.22490, 5.22490, 6.22490, 9.22490");
+          index_2 ("7.31470, 8.31470, 9.31470, 12.31470");
           values ( \
-            "1.17447, 1.40682, 1.62802, 2.17680", \
-            "1.37525, 1.69772, 1.95336, 3.26177", \
-            "1.67646, 2.19665, 2.60656, 3.46916", \
-            "1.83721, 2.74857, 3.47687, 5.00951" \
+            "1.61044, 1.72148, 1.82920, 2.20196", \
+            "1.99293, 2.15320, 2.29971, 2.68901", \
+            "2.66361, 2.94999, 3.19891, 3.79356", \
+            "3.51442, 4.04216, 4.50207, 5.60540" \
           );
         }
         rise_transition (pal_4x4) {
           index_1 ("5.90334, 8.43335, 14.75836, 29.51672");
-          index_2 ("4.22490, 5.22490, 6.22490, 9.22490");
+          index_2 ("7.31470, 8.31470, 9.31470, 12.31470");
           values ( \
-            "5.26949, 4.55522, 3.95467, 2.40216", \
-            "7.94126, 7.06950, 6.28386, 4.42601", \
-            "14.45821, 13.67259, 12.50596, 9.86722", \
-            "29.28982, 28.98036, 27.98876, 23.51493" \
+            "4.29140, 3.84979, 3.39668, 2.45877", \
+            "6.71700, 6.13453, 5.62036, 4.16717", \
+            "13.17976, 12.27917, 11.47252, 9.55052", \
+            "28.66350, 27.68710, 26.41430, 23.03136" \
           );
         }
       }
@@ -274,22 +274,22 @@ library (acorn_pal_tt) {
         timing_type : falling_edge;
         cell_fall (pal_4x4) {
           index_1 ("5.90334, 8.43335, 14.75836, 29.51672");
-          index_2 ("4.22490, 5.22490, 6.22490, 9.22490");
+          index_2 ("7.31470, 8.31470, 9.31470, 12.31470");
           values ( \
-            "2.42576, 2.48081, 2.54348, 2.70093", \
-            "3.27535, 3.35621, 3.43240, 3.66239", \
-            "5.33152, 5.44485, 5.55165, 5.83551", \
-            "9.79384, 9.99087, 10.15560, 10.59331" \
+            "2.62821, 2.67105, 2.71460, 2.87476", \
+            "3.53465, 3.58723, 3.63959, 3.79324", \
+            "5.70891, 5.78273, 5.85522, 6.06208", \
+            "10.45022, 10.56946, 10.68066, 10.99502" \
           );
         }
         fall_transition (pal_4x4) {
           index_1 ("5.90334, 8.43335, 14.75836, 29.51672");
-          index_2 ("4.22490, 5.22490, 6.22490, 9.22490");
+          index_2 ("7.31470, 8.31470, 9.31470, 12.31470");
           values ( \
-            "10.63131, 10.70580, 10.78724, 11.00211", \
-            "14.87598, 15.00053, 15.11712, 15.40000", \
-            "25.31708, 25.51542, 25.69449, 26.16478", \
-            "49.00400, 49.37432, 49.67707, 50.46570" \
+            "10.95133, 11.00562, 11.05988, 11.20575", \
+            "15.29925, 15.37470, 15.44863, 15.64752", \
+            "25.98040, 26.10074, 26.21751, 26.54116", \
+            "50.22890, 50.44197, 50.63832, 51.18661" \
           );
         }
       }
@@ -297,7 +297,7 @@ library (acorn_pal_tt) {
     pin (FB) {
       direction : output;
       function : "IQN";
-      max_capacitance : 9.2249;
+      max_capacitance : 12.3147;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       timing () {
@@ -305,22 +305,22 @@ library (acorn_pal_tt) {
         timing_type : rising_edge;
         cell_rise (pal_4x4) {
           index_1 ("5.90334, 8.43335, 14.75836, 29.51672");
-          index_2 ("4.22490, 5.22490, 6.22490, 9.22490");
+          index_2 ("7.31470, 8.31470, 9.31470, 12.31470");
           values ( \
-            "1.04240, 1.29196, 1.47912, 2.66768", \
-            "1.18748, 1.52968, 1.80292, 2.39610", \
-            "1.42628, 1.96929, 2.39960, 3.32174", \
-            "1.55087, 2.47628, 3.22164, 4.81464" \
+            "1.44529, 1.58874, 1.74015, 2.14352", \
+            "1.77288, 1.96642, 2.12996, 2.56653", \
+            "2.33139, 2.65202, 2.92991, 3.57742", \
+            "3.02105, 3.59514, 4.09153, 5.26923" \
           );
         }
         rise_transition (pal_4x4) {
           index_1 ("5.90334, 8.43335, 14.75836, 29.51672");
-          index_2 ("4.22490, 5.22490, 6.22490, 9.22490");
+          index_2 ("7.31470, 8.31470, 9.31470, 12.31470");
           values ( \
-            "5.08538, 4.38993, 3.81822, 2.49648", \
-            "7.74482, 6.84310, 6.08688, 4.32188", \
-            "14.36394, 13.33986, 12.17044, 9.65354", \
-            "29.24273, 28.81110, 27.46188, 23.10548" \
+            "4.10506, 3.70705, 3.26977, 2.53769", \
+            "6.47748, 5.93550, 5.45605, 4.10867", \
+            "12.82081, 11.94297, 11.17430, 9.35635", \
+            "28.34881, 27.14480, 25.83971, 22.59990" \
           );
         }
       }
@@ -329,22 +329,22 @@ library (acorn_pal_tt) {
         timing_type : falling_edge;
         cell_fall (pal_4x4) {
           index_1 ("5.90334, 8.43335, 14.75836, 29.51672");
-          index_2 ("4.22490, 5.22490, 6.22490, 9.22490");
+          index_2 ("7.31470, 8.31470, 9.31470, 12.31470");
           values ( \
-            "2.44247, 2.48953, 2.54114, 2.73094", \
-            "3.29856, 3.37015, 3.43832, 3.62551", \
-            "5.34930, 5.46539, 5.56726, 5.83038", \
-            "9.81259, 10.01914, 10.19033, 10.60784" \
+            "2.75048, 2.75405, 2.77235, 2.87128", \
+            "3.63717, 3.65805, 3.69129, 3.81260", \
+            "5.76875, 5.83192, 5.89745, 6.08906", \
+            "10.48743, 10.61165, 10.72702, 11.04072" \
           );
         }
         fall_transition (pal_4x4) {
           index_1 ("5.90334, 8.43335, 14.75836, 29.51672");
-          index_2 ("4.22490, 5.22490, 6.22490, 9.22490");
+          index_2 ("7.31470, 8.31470, 9.31470, 12.31470");
           values ( \
-            "10.67820, 10.74357, 10.81616, 10.98919", \
-            "14.92255, 15.03862, 15.14612, 15.41625", \
-            "25.35203, 25.55850, 25.73580, 26.17622", \
-            "49.04075, 49.43019, 49.74786, 50.50425" \
+            "11.19833, 11.17488, 11.17965, 11.25664", \
+            "15.50600, 15.51856, 15.55494, 15.69950", \
+            "26.10110, 26.20043, 26.30362, 26.59818", \
+            "50.30382, 50.52708, 50.73197, 51.27949" \
           );
         }
       }

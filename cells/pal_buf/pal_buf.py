@@ -6,10 +6,11 @@
 The bottom half (N1, Q1, F) is drawn; the top half is the same drawing turned 180 degrees
 about the cell centre with F<->FB, A<->AB, N1<->N2, Q1<->Q2, so F and FB are exact images.
 N1/N2 sit in ptap rings merged with the VSS tap strips; Q1/Q2 share one ntap ring on an
-NWell island tied to the stage's own power clock. The PC spine (Metal2) runs up beside
-the F column (never over it), steps to the centre column between the PMOS and taps the PC
-strap (pal_buf_p0) or the PCB strap (pal_buf_p1) on Metal3 with one Via2. F climbs to
-Q2's gate on a Metal2 hop kept as far from the spine as the ntap ring allows.
+NWell island tied to the stage's own power clock. Nothing on Metal2/Metal3 comes near the
+VDD rail (the kit's power grid drops via stacks there): F reaches Q2's gate on a GatPoly
+strip across the rail's band, and the two halves' PC meet through the ntap ring. Each half
+has a PC spine (Metal2) beside its F column, never over it; the lower spine taps the PC
+strap (pal_buf_p0), the upper one the PCB strap (pal_buf_p1), with one Via2.
 
 Usage: python cells/pal_buf/pal_buf.py GDSDIR [LEFDIR]
    -> GDSDIR/pal_buf_p{0,1}.gds and, with LEFDIR, LEFDIR/pal_buf_p{0,1}.lef
@@ -34,12 +35,13 @@ MIRROR = {"F": "FB", "FB": "F", "A": "AB", "AB": "A"}
 SD = snap(K.Cnt_f + K.Cnt_a + K.Cnt_c)      # source/drain length beside a gate: 0.34
 CPAD = snap(K.Cnt_a + 2 * K.Cnt_d)          # poly pad around a gate contact: 0.30
 CPITCH = snap(K.Cnt_a + K.Cnt_b)            # contact pitch in a row: 0.34
-SPINE_DX = 0.30                             # the lower spine's offset right of the F column
+SPINE_DX = 0.40                             # the lower spine's offset right of the F column
 # Contacts only where a net leaves a diffusion: the currents are sub-uA (C dV/dt), so a
 # few contacts cost nothing, and F's metal then never runs beside PC's (coupling).
 N1_F_CONTACTS = 3                           # N1 drain (F) contacts, ending at the F column
 N1_PC_CONTACTS = 2                          # N1 source (PC) contacts, from the lower spine
-RING_CONTACTS = 2                           # ntap ring contacts a side, at the link's end
+RING_CONTACTS = 2                           # ntap ring contacts on the spine's side, a half
+STRIP_W = 0.20                              # the GatPoly strip from F's jog to Q2's gate
 
 
 def geometry():
@@ -77,7 +79,7 @@ def geometry():
     # Q1's gate pad (net FB) to the right; the F column of the top half mirrors it
     # Q1's gate pad (FB) as far right as the ring allows; its turn is the F hop, far left
     g["q_pad_x"] = snap(g["nring_out"].x1 - S.GUARD_W - K.Gat_d - CPAD / 2)
-    assert g["q_pad_x"] - xc > SPINE_DX + 0.5, "FB hop too near the lower spine"
+    assert g["q_pad_x"] - xc > SPINE_DX + 0.5, "FB strip too near the lower spine"
     return g
 
 
@@ -137,7 +139,9 @@ def draw(phase: str) -> Drawing:
         xs = where[net]
         for x in xs:
             d.contact(x, cy, net, f"sd:N1:{net}")
-        m1 = Box(xs[0] - K.Cnt_a / 2 - K.M1_c1, cy - K.Cnt_a / 2, xs[-1] + K.Cnt_a / 2 + K.M1_c1, cy + K.Cnt_a / 2)
+        # the F row is an output pin: tall enough for a router's Via1 landing
+        h = (K.V1_a + 2 * K.V1_c1) if net == "F" else K.Cnt_a
+        m1 = Box(xs[0] - K.Cnt_a / 2 - K.M1_c1, cy - h / 2, xs[-1] + K.Cnt_a / 2 + K.M1_c1, cy + h / 2)
         if net == "F":
             d.pin("Metal1", m1, "F")
         else:
@@ -155,22 +159,19 @@ def draw(phase: str) -> Drawing:
     for b in nsides:
         d.add("Activ", b, "PC", "ring:ntap")
     rail_keep = snap(half - S.RAIL_W / 2 - K.M1_b)                  # M1 must stay below this
-    for b in nsides[:2]:
-        cy = snap(nr.y0 + K.Cnt_c + K.Cnt_a / 2)
+    b = nsides[1]                                   # the spine's side; the turn does the other
+    cy = snap(nr.y0 + K.Cnt_c + K.Cnt_a / 2)
+    link_y, last = cy, cy
+    for _ in range(RING_CONTACTS):
+        assert cy + K.Cnt_a / 2 + K.M1_c1 <= rail_keep + 1e-6, "ring contact under the VDD rail"
+        d.contact(b.cx, cy, "PC", "ring:ntap")
         last = cy
-        for _ in range(RING_CONTACTS):
-            assert cy + K.Cnt_a / 2 + K.M1_c1 <= rail_keep + 1e-6, "ring contact under the VDD rail"
-            d.contact(b.cx, cy, "PC", "ring:ntap")
-            last = cy
-            cy = snap(cy + CPITCH)
-        d.add("Metal1", Box(b.cx - K.Cnt_a / 2, nr.y0 + K.Cnt_c - K.M1_c1, b.cx + K.Cnt_a / 2,
-                            last + K.Cnt_a / 2 + K.M1_c1), "PC", "ring:ntap")
-    # ring link to the spine on Metal2, level with the lowest ring contact
-    link_y = snap(nr.y0 + K.Cnt_c + K.Cnt_a / 2)
-    for b in nsides[:2]:
-        d.via(1, b.cx, link_y, "PC", "via:ring", below="v", above="h")
-    d.add("Metal2", Box(nr.x0 + S.GUARD_W / 2, link_y - K.Mn_a / 2, nr.x1 - S.GUARD_W / 2, link_y + K.Mn_a / 2),
-          "PC", "link:ring")
+        cy = snap(cy + CPITCH)
+    d.add("Metal1", Box(b.cx - K.Cnt_a / 2, nr.y0 + K.Cnt_c - K.M1_c1, b.cx + K.Cnt_a / 2,
+                        last + K.Cnt_a / 2 + K.M1_c1), "PC", "ring:ntap")
+    # Metal1 link from the ring to the lower spine, level with the lowest ring contact
+    d.add("Metal1", Box(g["spine_x"], link_y - K.Cnt_a / 2, b.cx, link_y + K.Cnt_a / 2), "PC", "link:ring")
+    d.via(1, g["spine_x"], link_y, "PC", "via:ring", below="v", above="h")
 
     # --- Q1 ---
     qa = g["q_act"]
@@ -180,10 +181,7 @@ def draw(phase: str) -> Drawing:
     qcy = (qy0 + qy1) / 2
     qpad = centred(g["q_pad_x"], qcy, CPAD, CPAD)
     d.add("GatPoly", Box(qa.x0 - K.Gat_c, qy0, qpad.x1, qy1), "FB", "gate:Q1")
-    d.add("GatPoly", qpad, "FB", "gate:Q1")
-    d.contact(qpad.cx, qcy, "FB", "gcont:Q1")
-    pad_w = snap(K.V1_a + 2 * K.V1_c)
-    d.add("Metal1", centred(qpad.cx, qcy, pad_w, snap(K.M1_d / pad_w + K.grid)), "FB", "gcont:Q1")
+    d.add("GatPoly", qpad, "FB", "gate:Q1")   # FB's strip (the turn of F's) lands here
     q_f = snap(qa.y0 + K.Cnt_c + K.Cnt_a / 2)
     q_pc = snap(qa.y1 - K.Cnt_c - K.Cnt_a / 2)
     d.contact(xc, q_f, "F", "sd:Q1:F")
@@ -194,24 +192,29 @@ def draw(phase: str) -> Drawing:
     vpad = snap(K.M1_d / (hi - lo) + 2 * K.grid)
     d.add("Metal1", Box(xc - vpad / 2, lo, xc + vpad / 2, hi), "PC", "sd:Q1:PC")
 
-    # --- F: N1 drain row -> up the centre column -> Q1 drain -> jog left -> Metal2 hop ---
-    hop_x = snap(2 * xc - g["q_pad_x"])          # the top half's Q2 pad is the turn of Q1's
+    # --- F: N1 drain row -> up the centre column -> Q1 drain -> jog left -> GatPoly strip
+    #     across the VDD rail's band to Q2's gate pad (the turn of Q1's pad) ---
+    hop_x = snap(2 * xc - g["q_pad_x"])
     d.add("Metal1", Box(xc - K.Cnt_a / 2, rows["F"] - K.Cnt_a / 2, xc + K.Cnt_a / 2, q_f + K.Cnt_a / 2 + K.M1_c1),
           "F", "wire:F:col")
-    d.add("Metal1", Box(hop_x, q_f - K.Cnt_a / 2, xc + K.Cnt_a / 2, q_f + K.Cnt_a / 2), "F", "wire:F:jog")
-    d.via(1, hop_x, q_f, "F", "via:F:hop", below="v", above="v")
-    # the hop climbs on Metal2 to the mirror image of Q1's gate pad (Q2's gate, net F)
-    top = 2 * half - qcy
-    d.add("Metal2", Box(hop_x - K.Mn_a / 2, q_f, hop_x + K.Mn_a / 2, top), "F", "wire:F:hop")
-    d.via(1, hop_x, top, "F", "via:F:hop2", below="v", above="v")
+    d.add("Metal1", Box(hop_x - K.Cnt_a / 2 - K.M1_c1, q_f - K.Cnt_a / 2, xc + K.Cnt_a / 2, q_f + K.Cnt_a / 2),
+          "F", "wire:F:jog")
+    d.contact(hop_x, q_f, "F", "gcont:Q2")
+    d.add("GatPoly", centred(hop_x, q_f, CPAD, CPAD), "F", "strip:F")
+    top = 2 * half - qcy                          # Q2's gate line
+    d.add("GatPoly", Box(hop_x - STRIP_W / 2, q_f, hop_x + STRIP_W / 2, top), "F", "strip:F")
 
-    # --- PC spine (Metal2, centre column) and the strap tap ---
+    # --- PC spine (Metal2) beside the F column: N1's PC row, the ring link, Q1's source,
+    #     and up to the PC strap's tap (all below the VDD rail's Metal2 keep-out) ---
     spine_w = snap(K.Vn_a + 2 * K.Vn_c1)
     sx = g["spine_x"]
-    d.add("Metal2", Box(sx - spine_w / 2, rows["PC"], sx + spine_w / 2, q_pc), "PC", "spine")
+    tap_y = S.STRAP_Y["PC"]
+    spine_top = snap(tap_y + K.Vn_a / 2 + K.Vn_c1)
+    assert spine_top <= half - S.PDN_KEEP_M2 + 1e-6, "spine enters the VDD rail's Metal2 keep-out"
+    assert rows["PC"] - (K.V1_a / 2 + K.V1_c) >= S.PDN_KEEP_M2 - 1e-6, "spine near the VSS rail's stack"
+    d.add("Metal2", Box(sx - spine_w / 2, rows["PC"], sx + spine_w / 2, spine_top), "PC", "spine")
     jog = K.V1_a / 2 + K.V1_c                  # as tall as the Via1 pad it meets
     d.add("Metal2", Box(xc - spine_w / 2, q_pc - jog, sx + spine_w / 2, q_pc + jog), "PC", "spine")
-    d.add("Metal2", Box(xc - spine_w / 2, q_pc, xc + spine_w / 2, half), "PC", "spine")
 
     # the top half: turn everything about the cell centre
     d.rot180_copy(xc, half, MIRROR)
@@ -220,7 +223,9 @@ def draw(phase: str) -> Drawing:
     d.pin("Metal1", Box(0, half - S.RAIL_W / 2, W, half + S.RAIL_W / 2), "VDD")
     for net, y in S.STRAP_Y.items():
         d.pin("Metal3", Box(0, y - S.STRAP_W / 2, W, y + S.STRAP_W / 2), net)
-    d.via(2, xc, S.STRAP_Y[pc], pc, f"via:tap:{pc}", below="v", above="h")
+    # the tap: p0 on the lower spine to PC, p1 on the upper spine (the turn) to PCB
+    tx = g["spine_x"] if pc == "PC" else snap(2 * xc - g["spine_x"])
+    d.via(2, tx, S.STRAP_Y[pc], pc, f"via:tap:{pc}", below="v", above="h")
     d.add("prBoundary", Box(0, 0, W, H))
     # nets: in p1 the stage's clock is PCB
     if pc != "PC":
@@ -249,7 +254,9 @@ def build(gdsdir: pathlib.Path, lefdir: pathlib.Path = None) -> list:
         if lefdir is not None:
             out = pathlib.Path(lefdir) / f"{name}.lef"
             tmp = out.with_name(out.name + ".tmp")
-            tmp.write_text(lef.write(drawing, name, WIDTH, S.HEIGHT))
+            inset = (S.STRAP_PIN_INSET, WIDTH - S.STRAP_PIN_INSET)
+            tmp.write_text(lef.write(drawing, name, WIDTH, S.HEIGHT,
+                                     pin_clip={"PC": inset, "PCB": inset}))
             tmp.replace(out)
             written.append(out)
     return written

@@ -15,7 +15,10 @@ from . import bench, ngspice, sampler
 DEFAULT_NETLIST = ngspice.ROOT / "cells/pal_buf/pal_buf.cdl"
 
 
-def run(spec: bench.ChainSpec, files, p0="pal_buf_p0", p1="pal_buf_p1", tag=None) -> dict:
+def run(spec: bench.ChainSpec, files, p0="pal_buf_p0", p1="pal_buf_p1", tag=None,
+        group="chain") -> dict:
+    """One chain run in build/sim/<group>/<tag>_<key>/: callers that may run the same spec at
+    the same time (the sign-off run and the sweep) use different groups."""
     cells = bench.Cells([pathlib.Path(f) for f in files], p0, p1).resolve()
     tag = tag or (f"{spec.corner}_{spec.freq/1e6:g}MHz_n{spec.stages}_s{spec.steps_per_period}"
                   + ("" if spec.terminate else "_open") + (f"_{spec.chain_cell}" if spec.chain_cell else ""))
@@ -23,7 +26,7 @@ def run(spec: bench.ChainSpec, files, p0="pal_buf_p0", p1="pal_buf_p1", tag=None
     import hashlib
     key = hashlib.sha1(("\n".join(str(pathlib.Path(f).resolve()) for f in files)
                         + repr(spec) + p0 + p1).encode()).hexdigest()[:8]
-    folder = ngspice.run_folder("chain", f"{tag}_{key}")
+    folder = ngspice.run_folder(group, f"{tag}_{key}")
     bench.chain(spec, cells, folder)
     t0 = time.time()
     ngspice.run(folder)

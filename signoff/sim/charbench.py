@@ -52,7 +52,7 @@ class Point:
     corner: str = "tt"
     temp_c: float | None = None
     steps_per_period: int = 400
-    warm_periods: int = 2
+    warm_periods: int = 2 + len(PATTERN)   # start-up: a chain needs one pattern to flush
 
     def tag(self) -> str:
         return (f"{self.corner}/{self.cell}/f{self.freq/1e6:g}MHz_c{self.cload*1e15:g}fF"
@@ -173,7 +173,9 @@ def measure(w: dict, pt: Point, vpeak: float) -> dict:
 
 def simulate(pt: Point, cells: bench.Cells, folder_parts=("char",)) -> dict:
     """Write, run and measure one point; returns the measurement dict (seconds included)."""
-    folder = ngspice.run_folder(*folder_parts, pt.tag())
+    import hashlib
+    key = hashlib.sha1("\n".join(str(pathlib.Path(f).resolve()) for f in cells.files).encode()).hexdigest()[:8]
+    folder = ngspice.run_folder(*folder_parts, key, pt.tag())
     write(pt, cells, folder)
     secs = ngspice.run(folder)
     w = ngspice.read_wrdata(folder / "waves.txt")

@@ -15,11 +15,12 @@ class Corner:
     temp_c: float   # simulation temperature (.temp)
     vpeak: float    # power-clock peak and VDD, V
     process: float  # Liberty nom_process
+    char_mhz: tuple = (10, 20, 35, 50)   # Liberty index_1 frequencies: every point must pass
 
 
 CORNERS = {
     "tt": Corner("tt", "mos_tt", 27.0, 1.2, 1.0),
-    "ss": Corner("ss", "mos_ss", 27.0, 1.2, 1.0),
+    "ss": Corner("ss", "mos_ss", 27.0, 1.2, 1.0, (2.5, 5, 7.5, 10)),   # extracted: 20 MHz fails
 }
 
 
@@ -28,5 +29,5 @@ def get(name: str, temp_c: float | None = None) -> Corner:
         raise SystemExit(f"corner {name!r}: unknown (known: {', '.join(CORNERS)})")
     c = CORNERS[name]
     if temp_c is not None:
-        c = Corner(c.name, c.section, float(temp_c), c.vpeak, c.process)
+        c = Corner(c.name, c.section, float(temp_c), c.vpeak, c.process, c.char_mhz)
     return c

@@ -22,7 +22,7 @@ import time
 
 from . import bench, charbench, corners, ngspice
 
-FREQS_MHZ = (10, 20, 35, 50)     # all pass at tt and ss with EXTRA_FF up to 5 fF (measured)
+FREQS_MHZ = (10, 20, 35, 50)     # default; each corner names its own (corners.Corner.char_mhz)
 EXTRA_FF = (0, 1, 2, 5)
 CELLS = (("pal_buf_p0", 0), ("pal_buf_p1", 1))
 LEF_DIR = ngspice.ROOT / "cells/pal_buf"
@@ -228,12 +228,13 @@ def main(argv=None):
         if la is None:
             print(f"note: no {LEF_DIR / (cell + '.lef')}: area {areas[cell][0]} (parameter)", file=sys.stderr)
     t0 = time.time()
-    res = characterize(a.corner, files, a.p0, a.p1, a.workers, a.steps)
+    freqs = corners.get(a.corner).char_mhz
+    res = characterize(a.corner, files, a.p0, a.p1, a.workers, a.steps, freqs_mhz=freqs)
     names = []
     for f in files:
         r = f.resolve()
         names.append(str(r.relative_to(ngspice.ROOT)) if r.is_relative_to(ngspice.ROOT) else str(f))
-    text, summary = build(a.corner, res, areas, netlist_names=names)
+    text, summary = build(a.corner, res, areas, freqs_mhz=freqs, netlist_names=names)
     out.parent.mkdir(parents=True, exist_ok=True)
     tmp = out.with_name(out.name + ".tmp")
     tmp.write_text(text)

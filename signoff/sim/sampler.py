@@ -11,7 +11,7 @@ def sample(w: dict, freq: float, stages: int, pattern: str, warm_periods: float)
     t = w["time"]
     T = 1.0 / freq
     tend = t[-1]
-    out = {"bits": {}, "expected": {}, "stage_pass": {}, "margin_peak_v": {},
+    out = {"bits": {}, "expected": {}, "first_k": {}, "stage_pass": {}, "margin_peak_v": {},
            "margin_half_v": {}}
     worst_peak = math.inf
     worst_half = math.inf
@@ -32,6 +32,7 @@ def sample(w: dict, freq: float, stages: int, pattern: str, warm_periods: float)
         mp = float(np.min(sign * (vf - vfb))) if len(exp) else -math.inf
         mh = float(np.min(sign * (hf - hfb))) if len(exp) else -math.inf
         out["bits"][str(i)] = got
+        out["first_k"][str(i)] = int(ks[0]) if len(ks) else None
         out["expected"][str(i)] = exp
         out["stage_pass"][str(i)] = (got == exp) and len(exp) >= len(pattern)
         out["margin_peak_v"][str(i)] = round(mp, 5)

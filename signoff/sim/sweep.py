@@ -17,7 +17,7 @@ FREQS_MHZ = (10, 20, 50, 100, 150, 200, 250)
 
 def _one(job):
     spec, files, p0, p1 = job
-    return chain.run(spec, files, p0, p1)
+    return chain.run(spec, files, p0, p1, group="sweep")
 
 
 def main(argv=None):

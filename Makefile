@@ -1,0 +1,170 @@
+# acorn-chain: build the library and its sign-off reports (`make lib`), then test (`make test`).
+#
+# Every sign-off step is a file target under build/ whose recipe exits non-zero on a miss,
+# so `make lib` stops at the first DRC error, LVS mismatch, failed pattern or drifted
+# figure. `make -j$(nproc)` runs independent steps side by side (one run folder each; every
+# ngspice run is single-threaded).
+
+PY      ?= $(or $(PYTHON_EXE),python3)
+NPROC   := $(shell nproc 2>/dev/null || echo 2)
+WORKERS ?= $(NPROC)
+B       := build
+export PYTHONPATH := $(CURDIR)
+export OMP_NUM_THREADS := 1
+
+CELLS   := pal_buf_p0 pal_buf_p1
+CHAINS  := pal_chain2
+LAYOUTS := $(CELLS) $(CHAINS) pal_chain8 abut_array
+CORNERS := tt ss
+FREQ    := 10e6
+STAGES  := 8
+WARM    := 9.5          # periods dropped at start-up: 1.5 + one pattern (a chain flushes)
+RTL_DROP := 4
+CHAIN8_PORTS := DIN,DINB,$(shell seq -s, 0 7 | sed 's/\([0-9]\)/F\1,FB\1/g'),PC,PCB,VDD,VSS
+
+CDL_pal_buf_p0 := cells/pal_buf/pal_buf.cdl
+CDL_pal_buf_p1 := cells/pal_buf/pal_buf.cdl
+CDL_pal_chain2 := cells/pal_chain/pal_chain2.cdl
+
+GEN_DEPS := $(wildcard acorn/*.py) cells/pal_buf/pal_buf.py
+
+.PHONY: lib test setup rules gds lef drc lvs extra lefcheck xor pex sim rtl liberty sta \
+        sweep block reports refs clean
+.DELETE_ON_ERROR:
+.SECONDARY:
+
+lib: reports
+
+# --- layout ---------------------------------------------------------------------------
+$(B)/gds/pal_buf_p0.gds $(B)/gds/pal_buf_p1.gds $(B)/lef/pal_buf_p0.lef $(B)/lef/pal_buf_p1.lef &: $(GEN_DEPS)
+	mkdir -p $(B)/lef
+	$(PY) cells/pal_buf/pal_buf.py $(B)/gds $(B)/lef
+$(B)/gds/pal_chain%.gds: cells/pal_chain/pal_chain.py $(GEN_DEPS)
+	$(PY) cells/pal_chain/pal_chain.py $* $(B)/gds
+$(B)/gds/abut_array.gds: signoff/abut.py $(GEN_DEPS)
+	$(PY) -m signoff.abut $@
+gds: $(LAYOUTS:%=$(B)/gds/%.gds)
+
+# the rule table and the LEFs are committed: regenerated copies must equal them byte for byte
+$(B)/rules_kit.py: scripts/make_rules.py
+	mkdir -p $(B)
+	$(PY) scripts/make_rules.py $@
+rules: $(B)/rules_kit.py
+	cmp $< acorn/rules_kit.py || { echo "acorn/rules_kit.py differs from the kit: make rules-update"; exit 1; }
+lef: $(CELLS:%=$(B)/lef/%.lef)
+	for c in $(CELLS); do cmp $(B)/lef/$$c.lef cells/pal_buf/$$c.lef || { echo "cells/pal_buf/$$c.lef is stale: make lef-update"; exit 1; }; done
+lef-update: $(CELLS:%=$(B)/lef/%.lef)
+	cp $^ cells/pal_buf/
+rules-update: $(B)/rules_kit.py
+	cp $< acorn/rules_kit.py
+
+# --- kit DRC and LVS, our own checks ---------------------------------------------------
+$(B)/drc/%/summary.txt: $(B)/gds/%.gds
+	$(PY) -m signoff.drc $< $* $(@D)
+drc: $(LAYOUTS:%=$(B)/drc/%/summary.txt)
+
+.SECONDEXPANSION:
+$(B)/lvs/%/summary.txt: $(B)/gds/%.gds $$(CDL_$$*)
+	$(PY) -m signoff.lvs $< $(CDL_$*) $* $(@D)
+lvs: $(CELLS:%=$(B)/lvs/%/summary.txt) $(CHAINS:%=$(B)/lvs/%/summary.txt)
+
+$(B)/extra/%.txt: $(B)/gds/%.gds signoff/extra.py
+	mkdir -p $(@D)
+	$(PY) -m signoff.extra $< $* > $@.tmp || { cat $@.tmp; exit 1; }
+	mv $@.tmp $@
+extra: $(CELLS:%=$(B)/extra/%.txt)
+
+$(B)/lefcheck/%.txt: cells/pal_buf/%.lef $(B)/gds/%.gds signoff/lefcheck.py
+	mkdir -p $(@D)
+	$(PY) -m signoff.lefcheck $< $(B)/gds/$*.gds $* > $@.tmp || { cat $@.tmp; exit 1; }
+	mv $@.tmp $@
+lefcheck: $(CELLS:%=$(B)/lefcheck/%.txt)
+
+$(B)/xor/kit_xor.txt: $(CELLS:%=$(B)/gds/%.gds) signoff/kit_xor.py
+	mkdir -p $(@D)
+	$(PY) -m signoff.kit_xor $(filter %.gds,$^) > $@.tmp || { cat $@.tmp; exit 1; }
+	mv $@.tmp $@
+xor: $(B)/xor/kit_xor.txt
+
+# --- extraction, simulation, RTL, Liberty ----------------------------------------------
+# each cell extracted flat with Magic, then netgen against the hand CDL
+define CELL_PEX_RULE
+$(B)/pex/$(1)/$(1).pex.spice: $(B)/gds/$(1).gds $(CDL_$(1))
+	$(PY) -m signoff.pex $$< $(1) $$(@D) --cdl $(CDL_$(1))
+	$(PY) -m signoff.netgen_lvs $$@ $(CDL_$(1)) $(1) $(B)/netgen/$(1)
+endef
+$(foreach c,$(CELLS),$(eval $(call CELL_PEX_RULE,$(c))))
+$(B)/pex/pal_chain8/pal_chain8.pex.spice: $(B)/gds/pal_chain8.gds
+	$(PY) -m signoff.pex $< pal_chain8 $(@D) --ports $(CHAIN8_PORTS) --hier
+CELL_PEX := $(foreach c,$(CELLS),$(B)/pex/$(c)/$(c).pex.spice)
+pex: $(CELL_PEX) $(B)/pex/pal_chain8/pal_chain8.pex.spice
+
+# the extracted 8-stage chain at each corner, 10 MHz, pattern ...11101000...
+$(B)/sim/chain_%.json: $(B)/pex/pal_chain8/pal_chain8.pex.spice
+	mkdir -p $(@D)
+	$(PY) -m signoff.sim.chain --corner $* --freq $(FREQ) --stages $(STAGES) --warm $(WARM) \
+	  --netlist $< --chain-cell pal_chain8 --out $@.tmp > /dev/null || { cat $@.tmp; exit 1; }
+	mv $@.tmp $@
+sim: $(CORNERS:%=$(B)/sim/chain_%.json)
+
+# the Verilog models under Icarus, delays from the committed Liberty (via OpenSTA's SDF)
+$(B)/verilog/%/bits.json: liberty/acorn_pal_%.lib cells/pal_buf/pal_buf.v
+	$(PY) -m signoff.verilog.run --stages $(STAGES) --freq $(FREQ) --lib $< --out $@ \
+	  --samples 32 --drop $(RTL_DROP)
+$(B)/sim/compare_%.txt: $(B)/sim/chain_%.json $(B)/verilog/%/bits.json
+	$(PY) -m signoff.sim.compare_rtl $^ --drop $(RTL_DROP) > $@.tmp || { cat $@.tmp; exit 1; }
+	mv $@.tmp $@
+rtl: $(CORNERS:%=$(B)/sim/compare_%.txt)
+
+# Liberty regenerated from our own ngspice runs on the extracted cells; must match the
+# committed files within 1 % or 0.5 ps; one arc a cell re-simulated within 5 % or 2 ps
+$(B)/liberty/acorn_pal_%.lib: $(CELL_PEX) $(wildcard signoff/sim/*.py)
+	mkdir -p $(@D)
+	$(PY) -m signoff.sim.liberty --corner $* $(CELL_PEX:%=--netlist %) --out $@ --workers $(WORKERS) \
+	  --summary $(B)/liberty/summary_$*.json
+$(B)/liberty/compare_%.txt: $(B)/liberty/acorn_pal_%.lib liberty/acorn_pal_%.lib
+	$(PY) -m signoff.sim.libcompare liberty/acorn_pal_$*.lib $< > $@.tmp || { cat $@.tmp; exit 1; }
+	mv $@.tmp $@
+$(B)/liberty/resim_%.txt: liberty/acorn_pal_%.lib $(CELL_PEX)
+	mkdir -p $(@D)
+	for c in $(CELLS); do $(PY) -m signoff.sim.resim --lib $< $(CELL_PEX:%=--netlist %) --cell $$c \
+	  --pin F --table cell_rise --i 0 --j 0 || exit 1; done > $@.tmp || { cat $@.tmp; exit 1; }
+	mv $@.tmp $@
+liberty: $(CORNERS:%=$(B)/liberty/compare_%.txt) $(CORNERS:%=$(B)/liberty/resim_%.txt)
+
+$(B)/sta.txt: $(CORNERS:%=liberty/acorn_pal_%.lib)
+	$(PY) -m signoff.sim.stacheck > $@.tmp || { cat $@.tmp; exit 1; }
+	mv $@.tmp $@
+sta: $(B)/sta.txt
+
+# the highest passing frequency of the extracted chain (rows of the not-yet-met list)
+$(B)/sim/sweep.json: $(B)/pex/pal_chain8/pal_chain8.pex.spice
+	$(PY) -m signoff.sim.sweep --corners tt,ss --freqs-mhz 10,20,50,100,150,200 --warm $(WARM) \
+	  --netlist $< --chain-cell pal_chain8 --workers $(WORKERS) --out $@ > /dev/null
+$(B)/sim/cold_ss.json: $(B)/pex/pal_chain8/pal_chain8.pex.spice
+	$(PY) -m signoff.sim.chain --corner ss --temp -40 --freq $(FREQ) --warm $(WARM) \
+	  --netlist $< --chain-cell pal_chain8 --out $@ > /dev/null || true
+sweep: $(B)/sim/sweep.json $(B)/sim/cold_ss.json
+
+# --- the placed and routed block -------------------------------------------------------
+$(B)/flow/pal_chain8/pal_chain8.txt: $(GEN_DEPS) $(CORNERS:%=liberty/acorn_pal_%.lib) $(wildcard flow/pal_chain8/*)
+	$(MAKE) -C flow pal_chain8 PY=$(PY) NUM_CORES=$(NPROC)
+block: $(B)/flow/pal_chain8/pal_chain8.txt
+
+# --- reports ----------------------------------------------------------------------------
+SIGNOFF := rules lef drc lvs extra lefcheck xor pex sim rtl liberty sta sweep block
+reports: $(SIGNOFF)
+	$(PY) -m signoff.report --build $(B) --out $(B)/reports
+	@echo; cat $(B)/reports/not_yet_met.txt
+
+include mk/refs.mk
+
+# --- tests -------------------------------------------------------------------------------
+setup:
+	$(PY) -m pip install -q -r requirements-test.txt
+
+test: setup lib
+	$(PY) -m pytest -q -p no:cacheprovider tests
+
+clean:
+	rm -rf $(B)

@@ -1,0 +1,68 @@
+# acorn-chain block flow: ORFS place and route of a PAL block with our double-height cells,
+# then kit DRC + LVS of the merged GDS (signoff/block.py) and a text report.
+#
+#   make -C flow pal_chain8          # from a clean tree: about 2 min on 2 cores
+#   make -C flow clean
+#
+# One run folder: build/flow/pal_chain8/ (ORFS WORK_HOME: results/ logs/ reports/ objects/,
+# plus cells/ (LEF+GDS of this run), signoff/ (CDL, facts), drc/, lvs/, runtime.txt).
+# The run works in build/flow/pal_chain8.tmp/ and replaces the run folder only when DRC is
+# clean and LVS matches; then the report is copied to reports/pal_chain8.txt. A failed run
+# keeps the previous run folder and report, and leaves the .tmp folder for a look.
+#
+# Variables: PY (python with klayout), FLOW_HOME (ORFS flow/), PDK_ROOT, NUM_CORES (2),
+# ACORN_LIB_TT / ACORN_LIB_SS (default liberty/acorn_pal_{tt,ss}.lib), CELLS_FROM (a folder
+# with pal_buf_p{0,1}.{lef,gds} to use instead of running the generator: a frozen snapshot,
+# e.g. to check that two runs give the same report).
+
+ROOT      := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
+PY        ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+FLOW_HOME ?= /opt/orfs/flow
+NUM_CORES ?= 2
+ACORN_LIB_TT ?= $(ROOT)/liberty/acorn_pal_tt.lib
+ACORN_LIB_SS ?= $(ROOT)/liberty/acorn_pal_ss.lib
+
+DESIGNS := pal_chain8
+
+.PHONY: all $(DESIGNS) clean
+all: $(DESIGNS)
+
+# $(1): design name. Cells of the design: pal_buf (generator writes GDS and LEF together).
+define BLOCK_RULE
+$(1):
+	@test -f "$(ACORN_LIB_TT)" || { echo "flow: $(ACORN_LIB_TT): Liberty not found (set ACORN_LIB_TT=...)" >&2; exit 1; }
+	@test -f "$(ACORN_LIB_SS)" || { echo "flow: $(ACORN_LIB_SS): Liberty not found (set ACORN_LIB_SS=...)" >&2; exit 1; }
+	@test -d "$(FLOW_HOME)/scripts" || { echo "flow: $(FLOW_HOME): no ORFS flow folder (set FLOW_HOME=...)" >&2; exit 1; }
+	rm -rf $(ROOT)/build/flow/$(1).tmp
+	mkdir -p $(ROOT)/build/flow/$(1).tmp/cells $(ROOT)/reports
+	$$(if $$(CELLS_FROM),cp $$(CELLS_FROM)/pal_buf_p0.lef $$(CELLS_FROM)/pal_buf_p1.lef $$(CELLS_FROM)/pal_buf_p0.gds $$(CELLS_FROM)/pal_buf_p1.gds $(ROOT)/build/flow/$(1).tmp/cells/,cd $(ROOT) && $(PY) cells/pal_buf/pal_buf.py build/flow/$(1).tmp/cells build/flow/$(1).tmp/cells)
+	cd $(ROOT) && start=$$$$(date +%s) && \
+	  env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL $(MAKE) -C $(FLOW_HOME) \
+	    DESIGN_CONFIG=$(ROOT)/flow/$(1)/config.mk \
+	    WORK_HOME=$(ROOT)/build/flow/$(1).tmp FLOW_VARIANT=base \
+	    ACORN_ROOT=$(ROOT) ACORN_CELLS=$(ROOT)/build/flow/$(1).tmp/cells \
+	    ACORN_LIB_TT=$(ACORN_LIB_TT) ACORN_LIB_SS=$(ACORN_LIB_SS) \
+	    NUM_CORES=$(NUM_CORES) PYTHON_EXE=$(PY) finish \
+	    > $(ROOT)/build/flow/$(1).tmp/orfs.log 2>&1 \
+	  || { echo "flow: ORFS failed, see build/flow/$(1).tmp/orfs.log" >&2; tail -20 build/flow/$(1).tmp/orfs.log >&2; exit 1; } ; \
+	  secs=$$$$(( $$$$(date +%s) - start )) ; \
+	  same() { cmp -s build/flow/$(1).tmp/cells/$$$$1 cells/pal_buf/$$$$1 && echo same || echo DIFFERENT; } ; \
+	  $(PY) -m signoff.block $(1) build/flow/$(1).tmp build/flow/$(1).tmp/$(1).txt \
+	    --cdl cells/pal_buf/pal_buf.cdl --flow-seconds $$$$secs \
+	    --input "ORFS=$(FLOW_HOME), OpenROAD $$$$(openroad -version 2>/dev/null | head -1 | tr -d " ")" \
+	    --input "netlist=flow/$(1)/$(1).v (structural; synthesis skipped via SYNTH_NETLIST_FILES)" \
+	    --input "cells=pal_buf_p0/p1 GDS+LEF $$(if $$(CELLS_FROM),copied from $$(CELLS_FROM),from cells/pal_buf/pal_buf.py in this run); LEF vs committed: p0 $$$$(same pal_buf_p0.lef), p1 $$$$(same pal_buf_p1.lef)" \
+	    --input "CDL masters=cells/pal_buf/pal_buf.cdl and the kit's libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl" \
+	    --input "liberty=$(patsubst $(ROOT)/%,%,$(ACORN_LIB_TT)) (typ, fast), $(patsubst $(ROOT)/%,%,$(ACORN_LIB_SS)) (slow)" \
+	  || { echo "flow: sign-off of $(1) failed: build/flow/$(1).tmp/$(1).txt; previous run folder kept" >&2; exit 1; }
+	rm -rf $(ROOT)/build/flow/$(1)
+	mv $(ROOT)/build/flow/$(1).tmp $(ROOT)/build/flow/$(1)
+	cp $(ROOT)/build/flow/$(1)/$(1).txt $(ROOT)/reports/$(1).txt.tmp
+	mv $(ROOT)/reports/$(1).txt.tmp $(ROOT)/reports/$(1).txt
+	@cat $(ROOT)/build/flow/$(1)/runtime.txt
+	@echo "flow: $(1) done: reports/$(1).txt, build/flow/$(1)/"
+endef
+$(foreach d,$(DESIGNS),$(eval $(call BLOCK_RULE,$(d))))
+
+clean:
+	rm -rf $(foreach d,$(DESIGNS),$(ROOT)/build/flow/$(d) $(ROOT)/build/flow/$(d).tmp)

@@ -1,0 +1,50 @@
+# pal_chain8: every double-height pal_buf must have its origin on a row of orientation R0
+# (VSS at the bottom, VDD at mid-height on the MX row above, VSS on top) and must not be
+# flipped about the x axis (LEF SYMMETRY Y: R0 or MY only). Errors out otherwise.
+set block [ord::get_db_block]
+array set row_orient {}
+foreach r [$block getRows] { set row_orient([lindex [$r getOrigin] 1]) [$r getOrient] }
+set bad 0
+foreach inst [$block getInsts] {
+  set m [[$inst getMaster] getName]
+  if { ![string match pal_buf_p* $m] } { continue }
+  set y [lindex [$inst getLocation] 1]
+  set ro [expr { [info exists row_orient($y)] ? $row_orient($y) : "none" }]
+  set orient [$inst getOrient]
+  if { $ro ne "R0" || ($orient ne "R0" && $orient ne "MY") } {
+    puts "acorn: ERROR [$inst getName] ($m) at y=$y on a row of orientation $ro, cell orient $orient"
+    incr bad
+  } else {
+    puts "acorn: [$inst getName] ($m) y=$y row R0 orient $orient"
+  }
+}
+if { $bad } { error "acorn: $bad pal_buf instance(s) not on an R0 row / wrongly flipped" }
+
+# At least one pal_buf must sit over a VDD via stack (pre_place.tcl puts s0 there): the
+# block's DRC and LVS then show that the cell tolerates the power grid's stacks.
+set vias {}
+foreach net [$block getNets] {
+  if { [$net getSigType] ne "POWER" } { continue }
+  foreach sw_ [$net getSWires] {
+    foreach box [$sw_ getWires] {
+      if { ![$box isVia] } { continue }
+      set tv [$box getTechVia]
+      set bv [$box getBlockVia]
+      set bottom [expr { $tv ne "NULL" ? [[$tv getBottomLayer] getName] : ($bv ne "NULL" ? [[$bv getBottomLayer] getName] : "") }]
+      if { $bottom eq "Metal1" } { lappend vias [list [$box xMin] [$box yMin] [$box xMax] [$box yMax]] }
+    }
+  }
+}
+set over 0
+foreach inst [$block getInsts] {
+  if { ![string match pal_buf_p* [[$inst getMaster] getName]] } { continue }
+  set bb [$inst getBBox]
+  foreach v $vias {
+    lassign $v vx0 vy0 vx1 vy1
+    if { $vx1 > [$bb xMin] && $vx0 < [$bb xMax] && $vy1 > [$bb yMin] + 500 && $vy0 < [$bb yMax] - 500 } {
+      puts "acorn: [$inst getName] sits over a VDD via stack at ($vx0 $vy0 $vx1 $vy1)"
+      incr over
+    }
+  }
+}
+if { $over == 0 } { error "acorn: no pal_buf over a VDD via stack: the block proves nothing about it" }

@@ -1,0 +1,60 @@
+# ORFS design config: pal_chain8 (8-stage PAL chain of pal_buf_p0/p1, double-height cells).
+# Run through flow/Makefile (make -C flow pal_chain8), which sets ACORN_CELLS (LEF+GDS written
+# together by the cell generator into the run folder), the Liberty files and WORK_HOME.
+# Run directly, it takes the committed LEFs, build/gds/ and liberty/.
+ACORN_FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
+ACORN_ROOT ?= $(abspath $(ACORN_FLOW_DIR)/../..)
+ACORN_LIB_TT ?= $(ACORN_ROOT)/liberty/acorn_pal_tt.lib
+ACORN_LIB_SS ?= $(ACORN_ROOT)/liberty/acorn_pal_ss.lib
+ifneq ($(ACORN_CELLS),)
+  ACORN_LEFS := $(ACORN_CELLS)/pal_buf_p0.lef $(ACORN_CELLS)/pal_buf_p1.lef
+  ACORN_GDS  := $(ACORN_CELLS)/pal_buf_p0.gds $(ACORN_CELLS)/pal_buf_p1.gds
+else
+  ACORN_LEFS := $(ACORN_ROOT)/cells/pal_buf/pal_buf_p0.lef $(ACORN_ROOT)/cells/pal_buf/pal_buf_p1.lef
+  ACORN_GDS  := $(ACORN_ROOT)/build/gds/pal_buf_p0.gds $(ACORN_ROOT)/build/gds/pal_buf_p1.gds
+endif
+
+export DESIGN_NAME = pal_chain8
+export PLATFORM    = ihp-sg13g2
+
+# Structural netlist: no synthesis (ORFS copies it to 1_2_yosys.v), so the 8 stages survive.
+export VERILOG_FILES       = $(ACORN_FLOW_DIR)/pal_chain8.v
+export SYNTH_NETLIST_FILES = $(ACORN_FLOW_DIR)/pal_chain8.v
+export SDC_FILE            = $(ACORN_FLOW_DIR)/constraint.sdc
+
+export ADDITIONAL_LEFS     = $(ACORN_LEFS)
+export ADDITIONAL_GDS      = $(ACORN_GDS)
+# No ff Liberty of our cells yet: the fast corner reuses tt.
+export ADDITIONAL_TYP_LIBS  = $(ACORN_LIB_TT)
+export ADDITIONAL_SLOW_LIBS = $(ACORN_LIB_SS)
+export ADDITIONAL_FAST_LIBS = $(ACORN_LIB_TT)
+
+# Floorplan: core 126 sites x 16 rows = 60.48 x 60.48 um (a smaller core fails PDN-0185:
+# the platform's TopMetal1/2 straps, pitch 75.6 offset 13.6, need the room), its corner on
+# the site and row grid (37 x 0.48, 5 x 3.78), a margin of >= 17.5 um (the platform's
+# CORE_MARGIN, room for the TopMetal1/2 core ring). Rows alternate R0/MX from the bottom.
+export DIE_AREA  = 0 0 96.00 98.28
+export CORE_AREA = 17.76 18.90 78.24 79.38
+export IO_CONSTRAINTS = $(ACORN_FLOW_DIR)/io.tcl
+export PLACE_DENSITY = 0.50
+
+# Hooks: nets dont_touch (no buffers on PC/PCB or data), s0 fixed over a VDD via stack of
+# the power grid, PC/PCB kept off CTS, a check that every pal_buf sits on an R0 row
+# (VSS at its bottom), is not flipped in X, and that one sits over a VDD stack, and a guard
+# for OpenRCX against a via on the shared edge of two abutting straps (ODB-0390).
+export PRE_FLOORPLAN_TCL      = $(ACORN_FLOW_DIR)/pre_floorplan.tcl
+export PRE_GLOBAL_PLACE_TCL   = $(ACORN_FLOW_DIR)/pre_place.tcl
+export PRE_CTS_TCL            = $(ACORN_FLOW_DIR)/pre_cts.tcl
+export POST_DETAIL_PLACE_TCL  = $(ACORN_FLOW_DIR)/check_rows.tcl
+export PRE_FINAL_REPORT_TCL   = $(ACORN_FLOW_DIR)/pre_final_report.tcl
+
+export DONT_BUFFER_PORTS       = 1
+export SKIP_REPAIR_TIE_FANOUT  = 1
+export SKIP_CTS_REPAIR_TIMING  = 1
+export SKIP_INCREMENTAL_REPAIR = 1
+export SKIP_LAST_GASP          = 1
+export SKIP_GATE_CLONING       = 1
+export SKIP_PIN_SWAP           = 1
+export GPL_TIMING_DRIVEN       = 0
+export GPL_ROUTABILITY_DRIVEN  = 0
+export TNS_END_PERCENT         = 0

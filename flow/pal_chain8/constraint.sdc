@@ -1,0 +1,10 @@
+# pal_chain8: PC and PCB are the two power clocks (PCB = PC shifted by half a period).
+# 10 MHz, the ss-corner limit at a 1.2 V peak (docs: KIT.md). Timing is nominal here:
+# the router treats PC/PCB as clock-like signal nets; no CTS is built on them.
+set period 100.0
+create_clock -name PC  -period $period -waveform [list 0 [expr {$period / 2}]] [get_ports PC]
+create_clock -name PCB -period $period -waveform [list [expr {$period / 2}] $period] [get_ports PCB]
+set_input_delay  [expr {$period / 4}] -clock PCB [get_ports {DIN DINB}]
+set_output_delay [expr {$period / 4}] -clock PC  [get_ports {DOUT DOUTB}]
+set_input_transition 0.5 [get_ports {DIN DINB}]
+set_load 0.005 [get_ports {DOUT DOUTB}]

@@ -1,0 +1,56 @@
+# pal_buf — PAL buffer stage (pal_buf_p0, pal_buf_p1)
+
+acorn-chain, IHP SG13G2 · {{width_um}} × {{height_um}} µm = **{{area_um2}} µm²** (both forms) ·
+delay **{{delay_tt_ns}} ns** tt / **{{delay_ss_ns}} ns** ss · energy **{{energy_tt_fj}} fJ** per stage
+and cycle at {{freq_tt_mhz}} MHz, tt
+
+## What it is
+
+One stage of pass-transistor adiabatic logic (PAL): a dual-rail buffer that takes its
+energy from a sinusoidal power clock instead of a DC supply, and gives most of it back to
+the clock as the clock falls. Two NMOS pass devices ({{nmos}}) pass the power clock to F
+(gate A) or to FB (gate AB); a cross-coupled PMOS pair ({{pmos}}) pulls the selected rail
+the rest of the way up to the clock and holds it there once the input has gone. The PMOS
+bulk (an NWell island) sits on **the stage's own power clock**, not on VDD: with the bulk
+on VDD the chain fails at ss, 10 MHz (measured). The cell has no other supply path.
+
+## Pins (same order everywhere: `A AB F FB PC PCB VDD VSS`)
+
+| Pin | Dir | Meaning |
+|---|---|---|
+| A, AB | in | dual-rail input from the previous stage: exactly one of them pulses high ({{a_cap_ff}} fF each, tt) |
+| F, FB | out | dual-rail output, F = A, FB = AB, one clock later; both 0 while the own clock is low |
+| PC | clock | power clock, Metal3 strap through the cell; powers pal_buf_p0 ({{pc_cap_ff}} fF on p0, tt) |
+| PCB | clock | the other power clock (180° from PC), Metal3 strap; powers pal_buf_p1 |
+| VDD, VSS | power | Metal1 rails; VSS is the NMOS bulk, VDD only passes through |
+
+## Using p0 and p1
+
+The two forms have the same pins, size and drawing; they differ only in which strap the
+cell taps. pal_buf_p0 is powered by PC, pal_buf_p1 by PCB. In a chain, stage *i* is
+p(*i* mod 2): p0, p1, p0, … so every stage is fed by a stage on the other clock. Abut the
+cells: PC, PCB, VDD and VSS run through. Never drive a stage from one on its own clock.
+
+## Timing model
+
+A stage evaluates while its own clock rises, during the input's pulse, and holds while
+its clock is high; **the output is valid half a power-clock period after the input**
+({{half_period_ns}} ns at {{freq_tt_mhz}} MHz). The Liberty files model each form as a
+flip-flop clocked by its own clock (`clocked_on` PC for p0, PCB for p1; F = IQ, FB = IQN);
+the arcs run **from the power clock** to F/FB: `rising_edge` (cell_rise, output up) and
+`falling_edge` (cell_fall, output returning to 0). index_1 is the own clock's 10–90 %
+transition (0.295 / f), index_2 the total output load, one PAL input included.
+The delays above are cell_rise of pal_buf_p0 pin F at the first table point:
+tt {{delay_tt_at}}; ss {{delay_ss_at}}. Shortest period (min_period): {{min_period_tt_ns}} ns tt,
+{{min_period_ss_ns}} ns ss.
+
+## Simulated chain ({{chain_desc_tt}}, pattern {{pattern_tt}})
+
+| Corner | f (MHz) | Result | Worst margin peak / half (V) | Energy (fJ/stage/cycle) |
+|---|---|---|---|---|
+| tt | {{freq_tt_mhz}} | {{result_tt}} | {{margin_peak_tt_v}} / {{margin_half_tt_v}} | {{energy_tt_fj}} |
+| ss | {{freq_ss_mhz}} | {{result_ss}} | {{margin_peak_ss_v}} / {{margin_half_ss_v}} | {{energy_ss_fj}} |
+
+![pal_buf_p0 layout]({{layout_png}}) ![chain waveforms, tt]({{wave_svg}})
+
+*Left: pal_buf_p0 layout. Right: {{wave_caption}}*
