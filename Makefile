@@ -29,7 +29,7 @@ CDL_pal_chain2 := cells/pal_chain/pal_chain2.cdl
 GEN_DEPS := $(wildcard acorn/*.py) cells/pal_buf/pal_buf.py
 
 .PHONY: lib test setup rules gds lef drc lvs extra lefcheck xor pex sim rtl liberty sta \
-        sweep block reports refs clean
+        sweep stepcheck block reports reports-update datasheet refs clean lef-update rules-update
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -146,16 +146,36 @@ $(B)/sim/cold_ss.json: $(B)/pex/pal_chain8/pal_chain8.pex.spice
 	  --netlist $< --chain-cell pal_chain8 --out $@ > /dev/null || true
 sweep: $(B)/sim/sweep.json $(B)/sim/cold_ss.json
 
+# halving the fixed timestep must not move the figures (energy < 1 %, margins < 5 mV)
+$(B)/sim/stepcheck_%.json: $(B)/pex/pal_chain8/pal_chain8.pex.spice
+	$(PY) -m signoff.sim.stepcheck --corner $* --freq $(FREQ) --warm $(WARM) --netlist $< \
+	  --chain-cell pal_chain8 --out $@.tmp > /dev/null || { cat $@.tmp; exit 1; }
+	mv $@.tmp $@
+stepcheck: $(CORNERS:%=$(B)/sim/stepcheck_%.json)
+
 # --- the placed and routed block -------------------------------------------------------
 $(B)/flow/pal_chain8/pal_chain8.txt: $(GEN_DEPS) $(CORNERS:%=liberty/acorn_pal_%.lib) $(wildcard flow/pal_chain8/*)
 	$(MAKE) -C flow pal_chain8 PY=$(PY) NUM_CORES=$(NPROC)
 block: $(B)/flow/pal_chain8/pal_chain8.txt
 
 # --- reports ----------------------------------------------------------------------------
-SIGNOFF := rules lef drc lvs extra lefcheck xor pex sim rtl liberty sta sweep block
-reports: $(SIGNOFF)
+SIGNOFF := rules lef drc lvs extra lefcheck xor pex sim rtl liberty sta sweep stepcheck block
+reports: $(SIGNOFF) refs
 	$(PY) -m signoff.report --build $(B) --out $(B)/reports
+	cp $(B)/flow/pal_chain8/pal_chain8.txt $(B)/reports/pal_chain8.txt
+	$(MAKE) --no-print-directory datasheet
 	@echo; cat $(B)/reports/not_yet_met.txt
+
+# the committed reports are the build's: tests/test_reports.py compares them
+reports-update:
+	cp $(B)/reports/*.txt reports/
+
+# one-page datasheet: hand-written prose, figures and pictures from this build
+datasheet: $(B)/datasheet/pal_buf.md
+$(B)/datasheet/pal_buf.md: cells/pal_buf/datasheet.md signoff/datasheet.py $(CORNERS:%=$(B)/sim/chain_%.json)
+	$(PY) -m signoff.datasheet --cell pal_buf --out $@ --tt-json $(B)/sim/chain_tt.json \
+	  --ss-json $(B)/sim/chain_ss.json --gds $(B)/gds/pal_buf_p0.gds \
+	  --waves $$($(PY) -c "import json; print(json.load(open('$(B)/sim/chain_tt.json'))['run_folder'])")/waves.txt
 
 include mk/refs.mk
 

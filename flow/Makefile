@@ -7,8 +7,8 @@
 # One run folder: build/flow/pal_chain8/ (ORFS WORK_HOME: results/ logs/ reports/ objects/,
 # plus cells/ (LEF+GDS of this run), signoff/ (CDL, facts), drc/, lvs/, runtime.txt).
 # The run works in build/flow/pal_chain8.tmp/ and replaces the run folder only when DRC is
-# clean and LVS matches; then the report is copied to reports/pal_chain8.txt. A failed run
-# keeps the previous run folder and report, and leaves the .tmp folder for a look.
+# clean and LVS matches. A failed run keeps the previous run folder and report, and leaves
+# the .tmp folder for a look.
 #
 # Variables: PY (python with klayout), FLOW_HOME (ORFS flow/), PDK_ROOT, NUM_CORES (2),
 # ACORN_LIB_TT / ACORN_LIB_SS (default liberty/acorn_pal_{tt,ss}.lib), CELLS_FROM (a folder
@@ -34,7 +34,7 @@ $(1):
 	@test -f "$(ACORN_LIB_SS)" || { echo "flow: $(ACORN_LIB_SS): Liberty not found (set ACORN_LIB_SS=...)" >&2; exit 1; }
 	@test -d "$(FLOW_HOME)/scripts" || { echo "flow: $(FLOW_HOME): no ORFS flow folder (set FLOW_HOME=...)" >&2; exit 1; }
 	rm -rf $(ROOT)/build/flow/$(1).tmp
-	mkdir -p $(ROOT)/build/flow/$(1).tmp/cells $(ROOT)/reports
+	mkdir -p $(ROOT)/build/flow/$(1).tmp/cells
 	$$(if $$(CELLS_FROM),cp $$(CELLS_FROM)/pal_buf_p0.lef $$(CELLS_FROM)/pal_buf_p1.lef $$(CELLS_FROM)/pal_buf_p0.gds $$(CELLS_FROM)/pal_buf_p1.gds $(ROOT)/build/flow/$(1).tmp/cells/,cd $(ROOT) && $(PY) cells/pal_buf/pal_buf.py build/flow/$(1).tmp/cells build/flow/$(1).tmp/cells)
 	cd $(ROOT) && start=$$$$(date +%s) && \
 	  env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL $(MAKE) -C $(FLOW_HOME) \
@@ -57,10 +57,8 @@ $(1):
 	  || { echo "flow: sign-off of $(1) failed: build/flow/$(1).tmp/$(1).txt; previous run folder kept" >&2; exit 1; }
 	rm -rf $(ROOT)/build/flow/$(1)
 	mv $(ROOT)/build/flow/$(1).tmp $(ROOT)/build/flow/$(1)
-	cp $(ROOT)/build/flow/$(1)/$(1).txt $(ROOT)/reports/$(1).txt.tmp
-	mv $(ROOT)/reports/$(1).txt.tmp $(ROOT)/reports/$(1).txt
 	@cat $(ROOT)/build/flow/$(1)/runtime.txt
-	@echo "flow: $(1) done: reports/$(1).txt, build/flow/$(1)/"
+	@echo "flow: $(1) done: build/flow/$(1)/$(1).txt (the top Makefile's reports-update commits it)"
 endef
 $(foreach d,$(DESIGNS),$(eval $(call BLOCK_RULE,$(d))))
 

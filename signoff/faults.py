@@ -106,18 +106,21 @@ def lvs_pc_vdd(src, dst):
 
 
 def extra_ffb(src, dst):
-    """A Metal2 stub on F run out to 0.30 um from the left edge: kit-legal, below FFB_EDGE."""
-    hop = _shapes("wire:F:hop", "Metal2")[0]
-    y = S.snap(S.STRAP_Y["PC"] + 0.05)
+    """A Metal2 stub on F (Via1 on the F row) run out to 0.30 um from the left edge:
+    kit-legal, below our FFB_EDGE."""
+    row = [b for b in _shapes("pin:F", "Metal1")][0]
+    x, y = row.x0 + (K.V1_a / 2 + K.V1_c1), row.cy
 
     def fn(ly, top, u):
-        _add(ly, top, K.Metal2_drawing, db.Box(u(0.30), u(y - 0.1), u(hop.x1), u(y + 0.1)))
+        v = K.V1_a / 2
+        _add(ly, top, K.Via1_drawing, db.Box(u(x - v), u(y - v), u(x + v), u(y + v)))
+        _add(ly, top, K.Metal2_drawing, db.Box(u(0.30), u(y - 0.15), u(x + 0.15), u(y + 0.15)))
     return _edit(src, dst, fn)
 
 
 def lvs_q1_gate(src, dst):
-    """The gate contact of Q1 cut."""
-    c = _shapes("gcont:Q1", "Cont")[0]
+    """The gate contact of Q1 cut (on FB's jog, where FB's GatPoly strip to Q1 starts)."""
+    c = _shapes("gcont:Q2:rot", "Cont")[0]
     return _edit(src, dst, lambda ly, top, u: _remove_inside(
         ly, top, K.Cont_drawing, db.Box(u(c.x0), u(c.y0), u(c.x1), u(c.y1))))
 

@@ -45,18 +45,16 @@ def area(cell):
     return float(m.group(1)), float(m.group(2))
 
 
-def arc(lib_path, cell, table="cell_rise"):
+def arc(lib_path, cell, table="cell_rise", timing_type="rising_edge"):
+    """The first point (fastest PC transition, lightest load) of cell/F's table, in ns."""
     lib = libparse.parse(lib_path)
     c = lib.one("cell", cell)
-    pin = c.one("pin", "F")
-    for t in pin.find("timing"):
-        for g in t.find(table):
-            vals = g.attrs.get("values") or g.attrs.get("values_")
-            if vals is None:
-                continue
-            first = re.findall(r"[-+]?\d*\.?\d+(?:[eE][-+]?\d+)?", str(vals))
-            return float(first[0])
-    raise ValueError(f"{lib_path}: no {table} on {cell}/F")
+    pin = c.one("pin", "F") if c else None
+    tg = [g for g in (pin.find("timing") if pin else []) if g.attrs.get("timing_type") == timing_type
+          and g.one(table)]
+    if not tg:
+        raise ValueError(f"{lib_path}: no {timing_type} {table} on {cell}/F")
+    return libparse.table(tg[0].one(table), libparse.templates(lib))["values"][0][0]
 
 
 def pal_buf(build) -> str:
@@ -71,11 +69,13 @@ def pal_buf(build) -> str:
         L.append(f"  LEF against layout      {last_line(build / 'lefcheck' / f'{cell}.txt').split(': ', 1)[1]}")
         for corner in ("tt", "ss"):
             d = arc(ROOT / "liberty" / f"acorn_pal_{corner}.lib", cell)
-            L.append(f"  PC->F rise delay {corner}     {d:.3f} ns (Liberty, slowest PC, C_fanout)")
+            L.append(f"  PC->F rise delay {corner}     {d:.3f} ns (Liberty: fastest PC listed, C_fanout)")
     L.append(f"chain2 DRC {drc_total(build, 'pal_chain2')} errors, LVS {lvs_result(build, 'pal_chain2')}; "
              f"abutment array DRC {drc_total(build, 'abut_array')} errors")
-    L.append(f"kit XOR (Activ, GatPoly, Metal1): {last_line(build / 'xor' / 'kit_xor.txt').split(': ', 1)[1]}"
-             .replace("pal_buf_p1", "p1"))
+    xor = _read(build / "xor" / "kit_xor.txt")
+    same = xor.count("differs from every kit cell") == 2
+    L.append(f"kit XOR (Activ, GatPoly, Metal1, 8 orientations): "
+             f"{'no cell equals a kit cell' if same else 'A CELL EQUALS A KIT CELL'}")
     L.append("")
     L.append("extracted 8-stage chain (pal_chain8, Magic), 10 MHz, pattern ...11101000...")
     for corner in ("tt", "ss"):

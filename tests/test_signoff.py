@@ -3,7 +3,7 @@
     $PYTHON_EXE -m unittest discover -s tests -p 'test_signoff.py'     (from the repo root)
 
 Everything is written under a temp folder, never into the repo.  DRC/LVS take ~15 s/~5 s
-a run; set ACORN_QUICK=1 to skip them.
+a run.
 """
 import os
 import pathlib
@@ -19,7 +19,6 @@ from acorn import kit                                       # noqa: E402
 from signoff import drc, kit_xor, lvs, netgen_lvs, pex     # noqa: E402
 
 CELL = "sg13g2_inv_1"
-QUICK = os.environ.get("ACORN_QUICK") == "1"
 
 
 def _standin(tmp):
@@ -72,7 +71,6 @@ class SignoffOnKitInv(unittest.TestCase):
         r = pex.run(self.tmp / "inv.gds", CELL, self.tmp / "pex_bad", ports=["Y", "A", "VDD", "VSS", "NOPE"])
         self.assertFalse(r.ok)
 
-    @unittest.skipIf(QUICK, "ACORN_QUICK")
     def test_lvs_match_and_wrong_w(self):
         good = lvs.run(self.tmp / "inv.gds", self.tmp / "inv.cdl", CELL, self.tmp / "lvs")
         self.assertTrue(good.ok, good.text())
@@ -80,7 +78,6 @@ class SignoffOnKitInv(unittest.TestCase):
         self.assertFalse(bad.ok, bad.text())
         self.assertIn("MISMATCH", (self.tmp / "lvs_bad" / "summary.txt").read_text())
 
-    @unittest.skipIf(QUICK, "ACORN_QUICK")
     def test_drc_clean_and_flagged(self):
         good, bad = drc.run_many([(self.tmp / "inv.gds", CELL, self.tmp / "drc"),
                                   (self.tmp / "inv_drcbad.gds", CELL, self.tmp / "drc_bad")], workers=2)

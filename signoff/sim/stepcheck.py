@@ -47,7 +47,7 @@ def main(argv=None):
 
 def _one(job):
     sp, files, p0, p1 = job
-    return chain.run(sp, files, p0, p1)
+    return chain.run(sp, files, p0, p1, group="stepcheck")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,4 @@
+* a CDL without the cell it is asked for
+.SUBCKT something_else A Y VDD VSS
+MN1 Y A VSS VSS sg13_lv_nmos W=1.0u L=0.13u ng=1 m=1
+.ENDS

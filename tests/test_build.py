@@ -1,0 +1,85 @@
+"""The sign-off build: every step's result, read back from build/ (make lib made it)."""
+import json
+import re
+
+import pytest
+
+from signoff import goals
+
+LAYOUTS = ["pal_buf_p0", "pal_buf_p1", "pal_chain2", "pal_chain8", "abut_array"]
+CELLS = ["pal_buf_p0", "pal_buf_p1"]
+
+
+@pytest.mark.parametrize("name", LAYOUTS)
+def test_drc_clean(build, name):
+    text = (build / "drc" / name / "summary.txt").read_text()
+    assert re.search(r"^total 0$", text, re.M), text
+
+
+@pytest.mark.parametrize("name", CELLS + ["pal_chain2"])
+def test_lvs_match(build, name):
+    assert (build / "lvs" / name / "summary.txt").read_text().splitlines()[0] == "match"
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_extra_and_lef_checks_clean(build, name):
+    assert (build / "extra" / f"{name}.txt").read_text().strip().endswith(": clean")
+    assert (build / "lefcheck" / f"{name}.txt").read_text().strip().endswith(": clean")
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_extraction_matches_hand_cdl(build, name):
+    assert (build / "netgen" / name / "summary.txt").read_text().splitlines()[0] == "match"
+
+
+def test_no_cell_equals_a_kit_cell(build):
+    text = (build / "xor" / "kit_xor.txt").read_text()
+    assert text.count("differs from every kit cell") == len(CELLS), text
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_extracted_chain_carries_the_pattern(build, corner):
+    r = json.loads((build / "sim" / f"chain_{corner}.json").read_text())
+    assert r["pass"] and r["stages"] >= 4 and r["freq_hz"] == 10e6
+    assert r["pattern"] == "11101000"
+    assert all(len(b) >= 16 for b in r["bits"].values())
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_chain_agrees_with_icarus(build, corner):
+    assert (build / "sim" / f"compare_{corner}.txt").read_text().strip().endswith("agree (8 stages)")
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_liberty_regenerates_and_resimulates(build, corner):
+    assert "PASS" in (build / "liberty" / f"compare_{corner}.txt").read_text()
+    resim = (build / "liberty" / f"resim_{corner}.txt").read_text()
+    assert resim.count('"pass": true') == len(CELLS), resim
+
+
+def test_opensta_reads_the_liberty(build):
+    assert (build / "sta.txt").read_text().count("PASS") == 2
+
+
+def test_block_routes_and_signs_off(build):
+    text = (build / "flow" / "pal_chain8" / "pal_chain8.txt").read_text()
+    assert "DRC (kit deck, --no_density, flat): 0 violations" in text
+    assert "LVS (kit deck, deep, CDL from write_cdl -include_fillers): match" in text
+    for cell in CELLS:
+        assert re.search(rf"^\s+{cell}\s+4$", text, re.M), f"block lacks 4 x {cell}"
+
+
+@pytest.mark.parametrize("gid", [g.id for g in goals.GOALS])
+def test_goal(build, gid, request):
+    """A met goal passes; an open goal (goals.OPEN) is a strict expected failure, so meeting
+    it fails here until its row is taken out of the not-yet-met list."""
+    g = goals.BY_ID[gid]
+    if gid in goals.OPEN:
+        request.applymarker(pytest.mark.xfail(strict=True, reason=f"not yet met: {g.figure} {g.bound}"))
+    assert g.met(g.measure(build)), f"{g.figure}: bound {g.bound}, measured {g.measure(build)} {g.unit}"
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_timestep_is_fine_enough(build, corner):
+    r = json.loads((build / "sim" / f"stepcheck_{corner}.json").read_text())
+    assert r["pass"] and r["bits_equal"] and r["energy_rel_change"] < 0.01, r

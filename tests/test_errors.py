@@ -1,0 +1,68 @@
+"""Bad input: a clear error that names the file and the problem, and earlier good outputs
+stay in place."""
+import json
+import os
+import pathlib
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+
+def _run(*args):
+    env = dict(os.environ, PYTHONPATH=str(ROOT))
+    return subprocess.run([sys.executable, *args], capture_output=True, text=True, cwd=ROOT, env=env)
+
+
+def test_lvs_names_a_cdl_without_the_cell(build, tmp_path):
+    p = _run("-m", "signoff.lvs", str(build / "gds/pal_buf_p0.gds"), str(CASES / "no_subckt.cdl"),
+             "pal_buf_p0", str(tmp_path / "lvs"))
+    assert p.returncode == 1
+    assert "no_subckt.cdl" in p.stdout and "no .SUBCKT pal_buf_p0" in p.stdout
+
+
+def test_libcompare_names_a_broken_liberty():
+    p = _run("-m", "signoff.sim.libcompare", "liberty/acorn_pal_tt.lib", str(CASES / "broken.lib"))
+    assert p.returncode != 0
+    assert "broken.lib" in p.stdout + p.stderr
+
+
+def test_liberty_run_on_a_bad_netlist_keeps_the_old_file(tmp_path):
+    out = tmp_path / "acorn_pal_tt.lib"
+    shutil.copy(ROOT / "liberty/acorn_pal_tt.lib", out)
+    before = out.read_bytes()
+    p = _run("-m", "signoff.sim.liberty", "--corner", "tt", "--netlist", str(CASES / "no_subckt.cdl"),
+             "--out", str(out))
+    assert p.returncode != 0
+    assert "pal_buf_p0" in p.stdout + p.stderr
+    assert out.read_bytes() == before
+
+
+def test_generator_refuses_an_unknown_phase():
+    from acorn.library import generator
+    with pytest.raises(ValueError, match="unknown phase 'p2'"):
+        generator("pal_buf").draw("p2")
+
+
+def test_chain_refuses_no_stages(tmp_path):
+    p = _run("cells/pal_chain/pal_chain.py", "0", str(tmp_path))
+    assert p.returncode != 0 and "at least one stage" in p.stderr
+
+
+def test_report_names_what_is_missing(tmp_path):
+    p = _run("-m", "signoff.report", "--build", str(tmp_path / "nothing"), "--out", str(tmp_path / "r"))
+    assert p.returncode == 1 and "nothing" in p.stderr and "make lib" in p.stderr
+
+
+def test_rtl_comparison_catches_a_flipped_bit(build, tmp_path):
+    rtl = json.loads((build / "verilog/tt/bits.json").read_text())
+    s = rtl["3"]
+    rtl["3"] = s[:5] + ("0" if s[5] == "1" else "1") + s[6:]
+    bad = tmp_path / "bits.json"
+    bad.write_text(json.dumps(rtl))
+    p = _run("-m", "signoff.sim.compare_rtl", str(build / "sim/chain_tt.json"), str(bad), "--drop", "4")
+    assert p.returncode == 1 and "stage 3" in p.stdout

@@ -1,0 +1,20 @@
+"""The committed reports are the build's: a change in layout or figures must be committed
+with its report (make reports-update), so the reports read true in a diff."""
+import pathlib
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+NAMES = ["pal_buf.txt", "not_yet_met.txt", "pal_chain8.txt"]
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_committed_report_is_current(build, name):
+    built = (build / "reports" / name).read_text()
+    committed = (ROOT / "reports" / name).read_text()
+    assert built == committed, f"reports/{name} is stale: make reports-update"
+
+
+def test_not_yet_met_list_names_its_figures(build):
+    text = (build / "reports" / "not_yet_met.txt").read_text()
+    assert "fmax_ss" in text and "fmax_tt" in text and ">= 100 MHz" in text

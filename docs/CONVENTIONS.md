@@ -11,7 +11,7 @@
   `A AB F FB PC PCB VDD VSS`. A/AB dual-rail input, F/FB dual-rail output, PC/PCB the two
   power-clock straps (Metal3, run through every cell), VDD/VSS Metal1 rails.
   pal_buf_p0 is powered by PC, pal_buf_p1 by PCB. Stage i of a chain is p(i mod 2).
-- PAL devices: sg13_lv_nmos W=1.5u L=0.13u pass devices, sg13_lv_pmos W=0.3u L=0.13u cross-coupled,
+- PAL devices (acorn/slice.py WN, WP): sg13_lv_nmos pass devices, sg13_lv_pmos cross-coupled,
   PMOS bulk on the stage's own power clock (bulk on VDD fails at ss, 10 MHz: measured).
 - Build outputs go under `build/` (git-ignored), one run folder per tool run:
   `build/<step>/<cell or design>/`. GDS: `build/gds/<cell>.gds`.
