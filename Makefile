@@ -6,7 +6,7 @@
 # ngspice run is single-threaded).
 
 PY      ?= $(or $(PYTHON_EXE),python3)
-NPROC   := $(shell nproc 2>/dev/null || echo 2)
+NPROC   := $(shell getconf _NPROCESSORS_ONLN 2>/dev/null || echo 2)
 WORKERS ?= $(NPROC)
 B       := build
 export PYTHONPATH := $(CURDIR)

@@ -65,11 +65,15 @@ def drc_spacing(src, dst):
     return _edit(src, dst, fn)
 
 
-def lvs_only_contact(src, dst):
-    """The A gate contact removed: it is the only contact of node A (N1's gate)."""
-    c = _shapes("gcont:N1", "Cont")[0]
+def _drop_contact(src, dst, tag):
+    c = _shapes(tag, "Cont")[0]
     return _edit(src, dst, lambda ly, top, u: _remove_inside(
         ly, top, K.Cont_drawing, db.Box(u(c.x0), u(c.y0), u(c.x1), u(c.y1))))
+
+
+def lvs_only_contact(src, dst):
+    """The A gate contact removed: it is the only contact of node A (N1's gate)."""
+    return _drop_contact(src, dst, "gcont:N1")
 
 
 def lvs_swap_a_ab(src, dst):
@@ -120,9 +124,7 @@ def extra_ffb(src, dst):
 
 def lvs_q1_gate(src, dst):
     """The gate contact of Q1 cut (on FB's jog, where FB's GatPoly strip to Q1 starts)."""
-    c = _shapes("gcont:Q2:rot", "Cont")[0]
-    return _edit(src, dst, lambda ly, top, u: _remove_inside(
-        ly, top, K.Cont_drawing, db.Box(u(c.x0), u(c.y0), u(c.x1), u(c.y1))))
+    return _drop_contact(src, dst, "gcont:Q2:rot")
 
 
 def lef_pin_moved(src, dst):

@@ -22,19 +22,8 @@ if { $bad } { error "acorn: $bad pal_buf instance(s) not on an R0 row / wrongly 
 
 # At least one pal_buf must sit over a VDD via stack (pre_place.tcl puts s0 there): the
 # block's DRC and LVS then show that the cell tolerates the power grid's stacks.
-set vias {}
-foreach net [$block getNets] {
-  if { [$net getSigType] ne "POWER" } { continue }
-  foreach sw_ [$net getSWires] {
-    foreach box [$sw_ getWires] {
-      if { ![$box isVia] } { continue }
-      set tv [$box getTechVia]
-      set bv [$box getBlockVia]
-      set bottom [expr { $tv ne "NULL" ? [[$tv getBottomLayer] getName] : ($bv ne "NULL" ? [[$bv getBottomLayer] getName] : "") }]
-      if { $bottom eq "Metal1" } { lappend vias [list [$box xMin] [$box yMin] [$box xMax] [$box yMax]] }
-    }
-  }
-}
+source [file join [file dirname [info script]] pdn_vias.tcl]
+set vias [acorn_rail_vias $block]
 set over 0
 foreach inst [$block getInsts] {
   if { ![string match pal_buf_p* [[$inst getMaster] getName]] } { continue }

@@ -10,20 +10,11 @@ set rows [$block getRows]
 set site [[lindex $rows 0] getSite]
 set sw [$site getWidth]
 set core [$block getCoreArea]
+source [file join [file dirname [info script]] pdn_vias.tcl]
 set vias {}
-foreach net [$block getNets] {
-  if { [$net getSigType] ne "POWER" } { continue }
-  foreach sw_ [$net getSWires] {
-    foreach box [$sw_ getWires] {
-      if { ![$box isVia] } { continue }
-      set tv [$box getTechVia]
-      set bv [$box getBlockVia]
-      set bottom [expr { $tv ne "NULL" ? [[$tv getBottomLayer] getName] : ($bv ne "NULL" ? [[$bv getBottomLayer] getName] : "") }]
-      if { $bottom ne "Metal1" } { continue }
-      if { [$box xMin] < [$core xMin] || [$box xMax] > [$core xMax] } { continue }
-      lappend vias [list [$box xMin] [$box yMin] [$box xMax] [$box yMax]]
-    }
-  }
+foreach v [acorn_rail_vias $block] {
+  lassign $v vx0 vy0 vx1 vy1
+  if { $vx0 >= [$core xMin] && $vx1 <= [$core xMax] } { lappend vias $v }
 }
 if { [llength $vias] == 0 } { error "acorn: no VDD via stack on a Metal1 rail inside the core" }
 # R0 rows (VSS at the bottom) by origin y; a stack on the VDD rail at y sits in the middle
