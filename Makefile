@@ -154,7 +154,8 @@ $(B)/sim/stepcheck_%.json: $(B)/pex/pal_chain8/pal_chain8.pex.spice
 stepcheck: $(CORNERS:%=$(B)/sim/stepcheck_%.json)
 
 # --- the placed and routed block -------------------------------------------------------
-$(B)/flow/pal_chain8/pal_chain8.txt: $(GEN_DEPS) $(CORNERS:%=liberty/acorn_pal_%.lib) $(wildcard flow/pal_chain8/*)
+$(B)/flow/pal_chain8/pal_chain8.txt: $(GEN_DEPS) $(CORNERS:%=liberty/acorn_pal_%.lib) $(wildcard flow/pal_chain8/*) \
+    flow/Makefile flow/block_db.tcl signoff/block.py signoff/drc.py signoff/lvs.py
 	$(MAKE) -C flow pal_chain8 PY=$(PY) NUM_CORES=$(NPROC)
 block: $(B)/flow/pal_chain8/pal_chain8.txt
 

@@ -133,8 +133,8 @@ def report_text(design, work_home, facts, route, d, l, minutes, extra):
             f"  LVS (kit deck, deep, CDL from write_cdl -include_fillers): " + (
                 f"ERROR {l.error}" if l.error else ("match" if l.ok else "MISMATCH"))]
     out += [f"    {p}" for p in l.problems[:20]]
-    out += ["", f"run time: under {minutes} min on 2 cores (flow + sign-off; exact seconds in "
-                f"build/flow/{design}/runtime.txt)"]
+    out += ["", f"run time: not in this report (it differs from machine to machine); see "
+                f"build/flow/{design}/runtime.txt"]
     return "\n".join(out) + "\n"
 
 
