@@ -5,7 +5,6 @@ Output is deterministic: the same drawing gives the same bytes.
 """
 import klayout.db as db
 
-from acorn import slice as S
 from acorn.draw import METALS
 
 DBU = 1000
@@ -90,6 +89,3 @@ def write(drawing, name, width, height, pin_clip=None):
     lines.append("END LIBRARY")
     return "\n".join(lines) + "\n"
 
-
-def slice_size(sites):
-    return round(sites * S.SITE, 3), S.HEIGHT

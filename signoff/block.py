@@ -18,7 +18,6 @@ Exits 1 if DRC is not clean or LVS does not match; the report is written either 
 import argparse
 import collections
 import concurrent.futures
-import math
 import os
 import pathlib
 import re
@@ -105,7 +104,7 @@ def rcx_state(work_home, design):
     return "no 6_final.spef"
 
 
-def report_text(design, work_home, facts, route, d, l, minutes, extra):
+def report_text(design, work_home, facts, route, d, l, extra):
     die, core = facts["die"], facts["core"]
     wl, layers, vias, drt = route
     out = [f"{design}: ORFS place and route ({PLATFORM}) + kit sign-off",
@@ -167,10 +166,9 @@ def main(argv=None):
         fl = ex.submit(lvs.run, gds, cdl, a.design, work / "lvs")
         d, l = fd.result(), fl.result()
     seconds = a.flow_seconds + time.monotonic() - t0
-    minutes = 5 * max(1, math.ceil(seconds / 300))
     extra = [kv.split("=", 1) for kv in a.input]
     runutil.atomic_write(pathlib.Path(a.report),
-                         report_text(a.design, work, facts, route, d, l, minutes, extra))
+                         report_text(a.design, work, facts, route, d, l, extra))
     runutil.atomic_write(work / "runtime.txt",
                          f"flow {a.flow_seconds:.0f} s\nsign-off {time.monotonic() - t0:.0f} s\n"
                          f"total {seconds:.0f} s\n")

@@ -16,6 +16,7 @@ import klayout.db as db
 
 from acorn import rules_kit as K
 from acorn import slice as S
+from signoff import runutil
 
 METALS = [(K.Metal1_drawing, K.Metal1_text), (K.Metal2_drawing, K.Metal2_text),
           (K.Metal3_drawing, K.Metal3_text)]
@@ -129,10 +130,7 @@ def main(argv=None):
     ap.add_argument("--pair", nargs=2, default=["F", "FB"])
     a = ap.parse_args(argv)
     found = check(a.gds, a.cell, a.pair)
-    for line in found:
-        print(line)
-    print(f"EXTRA {a.cell}: {'clean' if not found else f'{len(found)} finding(s)'}")
-    return 1 if found else 0
+    return runutil.print_findings("EXTRA", a.cell, found)
 
 
 if __name__ == "__main__":

@@ -58,6 +58,15 @@ BY_ID = {g.id: g for g in GOALS}
 assert set(OPEN) <= set(BY_ID), "OPEN names an unknown goal"
 
 
+def test_params():
+    """pytest parameters, one a goal: a goal in OPEN carries a strict expected failure, so
+    the test fails once the figure is met, until the id leaves OPEN."""
+    import pytest
+    return [pytest.param(g.id, id=g.id, marks=[pytest.mark.xfail(
+                strict=True, reason=f"not yet met: {g.figure} {g.bound}")] if g.id in OPEN else [])
+            for g in GOALS]
+
+
 def table(build) -> str:
     rows = [("figure", "bound", "measured")]
     for gid in OPEN:

@@ -10,6 +10,7 @@ import sys
 import klayout.db as db
 
 from acorn import rules_kit as K
+from signoff import runutil
 
 LAYERS = {"Metal1": (K.Metal1_pin, K.Metal1_text), "Metal2": (K.Metal2_pin, K.Metal2_text),
           "Metal3": (K.Metal3_pin, K.Metal3_text)}
@@ -96,10 +97,7 @@ def main(argv=None):
         found = check(*argv)
     except (LefError, OSError) as e:
         found = [str(e)]
-    for ln in found:
-        print(ln)
-    print(f"LEFCHECK {argv[2]}: {'clean' if not found else f'{len(found)} finding(s)'}")
-    return 1 if found else 0
+    return runutil.print_findings("LEFCHECK", argv[2], found)
 
 
 if __name__ == "__main__":

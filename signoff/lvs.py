@@ -179,8 +179,7 @@ def run(gds, cdl, cell, run_dir):
         res = LvsResult(cell, run_dir, False, [], seconds, error=str(e))
     except RuntimeError as e:          # klayout failed to read the lvsdb
         res = LvsResult(cell, run_dir, False, [], seconds, error=f"reading lvsdb: {e}")
-    summary = [("match" if res.ok else "MISMATCH") if not res.error else f"ERROR {res.error}"] + res.problems
-    runutil.atomic_write(run_dir / "summary.txt", "\n".join(summary) + "\n")
+    runutil.write_verdict(run_dir, res)
     return res
 
 

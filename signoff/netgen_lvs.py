@@ -108,8 +108,7 @@ def run(layout_spice, cdl, cell, run_dir, allow_symmetric=False):
         res = NetgenResult(cell, match, problems, seconds)
     except (runutil.RunError, kit.NoKit, json.JSONDecodeError) as e:
         res = NetgenResult(cell, False, [], seconds, error=str(e))
-    summary = [("match" if res.ok else "MISMATCH") if not res.error else f"ERROR {res.error}"] + res.problems
-    runutil.atomic_write(run_dir / "summary.txt", "\n".join(summary) + "\n")
+    runutil.write_verdict(run_dir, res)
     return res
 
 

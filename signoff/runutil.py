@@ -68,6 +68,21 @@ def promote(work, run_dir):
     work.rmdir()
 
 
+def write_verdict(run_dir, res):
+    """RUN_DIR/summary.txt of a comparison (LVS, netgen): match, MISMATCH or ERROR, then
+    the problems, one a line."""
+    head = ("match" if res.ok else "MISMATCH") if not res.error else f"ERROR {res.error}"
+    atomic_write(pathlib.Path(run_dir) / "summary.txt", "\n".join([head] + res.problems) + "\n")
+
+
+def print_findings(tag, name, found):
+    """Print each finding, then 'TAG NAME: clean' or 'TAG NAME: N finding(s)'; return the exit code."""
+    for line in found:
+        print(line)
+    print(f"{tag} {name}: {'clean' if not found else f'{len(found)} finding(s)'}")
+    return 1 if found else 0
+
+
 def need_file(path, what):
     """The resolved path, or RunError naming the file if it does not exist."""
     p = pathlib.Path(path)

@@ -69,13 +69,10 @@ def test_block_routes_and_signs_off(build):
         assert re.search(rf"^\s+{cell}\s+4$", text, re.M), f"block lacks 4 x {cell}"
 
 
-@pytest.mark.parametrize("gid", [g.id for g in goals.GOALS])
-def test_goal(build, gid, request):
-    """A met goal passes; an open goal (goals.OPEN) is a strict expected failure, so meeting
-    it fails here until its row is taken out of the not-yet-met list."""
+@pytest.mark.parametrize("gid", goals.test_params())
+def test_goal(build, gid):
+    """Each figure meets its bound; the not-yet-met list (goals.OPEN) marks its own rows."""
     g = goals.BY_ID[gid]
-    if gid in goals.OPEN:
-        request.applymarker(pytest.mark.xfail(strict=True, reason=f"not yet met: {g.figure} {g.bound}"))
     assert g.met(g.measure(build)), f"{g.figure}: bound {g.bound}, measured {g.measure(build)} {g.unit}"
 
 
