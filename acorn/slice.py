@@ -50,8 +50,11 @@ STRAP_Y = {"PC": snap(MID_Y - PDN_KEEP_M3 - STRAP_W / 2),
 # never lands a via on the shared edge of two abutted straps.
 STRAP_PIN_INSET = SITE / 2
 
-# The PAL devices.
+# The PAL devices: every one minimum width (at 2.5 um, pass-device leakage lifted the
+# floating loser to 0.45 V at ff 125 C, 1 MHz; measured at schematic level).
 L = K.Gat_a            # 0.13: minimum gate length
-WN = 2.5               # pass NMOS width: with the layout's F-to-PC coupling (about 1 fF)
-                       # Wn 1.5 fails at ss 10 MHz, 2.5 passes (measured, CDL + coupling)
-WP = 0.30              # cross-coupled PMOS width
+WN = 0.15              # every NMOS (pass, clamp, reset)
+WP = 0.15              # every PMOS (the cross-coupled pair, the clamp-gate PMOS)
+L_CLAMP_P = 0.50       # the clamp-gate PMOS PF/PB: long, so that while the clock passes
+                       # 0.2-0.6 V it drains little through the reset (ff 125 C 0.3 MHz fails
+                       # with 0.13, passes with 0.5; schematic, 8-stage chain)

@@ -5,6 +5,8 @@
         ntap ring (N+ Activ in NWell);  GR.w  no ring is narrower than GUARD_W_MIN.
   FFB.a F and FB metal keeps FFB_EDGE from the cell's left and right edges.
   FFB.b the F metal turned 180 degrees about the cell centre is exactly the FB metal.
+  FFB.c the whole cell (every drawn layer but Via2, which holds the one strap tap) is its
+        own 180-degree turn, so every dual-rail pair, labelled or not (gF/gB), is an image.
 
     $PYTHON_EXE -m signoff.extra GDS CELL [--pair F FB]
 Prints one line per finding and exits 1 on any.
@@ -114,13 +116,30 @@ def ffb(ly, cell, f="F", fb="FB"):
     return out
 
 
+TURNED = ("Activ", "GatPoly", "Cont", "pSD", "NWell", "Metal1", "Via1", "Metal2", "Metal3")
+
+
+def turned(ly, cell):
+    out = []
+    bnd = cell.bbox_per_layer(ly.find_layer(*K.prBoundary_boundary))
+    if bnd.empty():
+        return [f"{cell.name}: no prBoundary"]
+    turn = db.Trans(db.Trans.R180, bnd.left + bnd.right, bnd.bottom + bnd.top)
+    for name in TURNED:
+        r = _region(ly, cell, getattr(K, f"{name}_drawing"))
+        diff = r.transformed(turn) ^ r
+        if not diff.is_empty():
+            out.append(f"FFB.c: {name} is not its own 180-degree turn at {diff.bbox()}")
+    return out
+
+
 def check(gds, cellname, pair=("F", "FB")):
     ly = db.Layout()
     ly.read(str(gds))
     cell = ly.cell(cellname)
     if cell is None:
         return [f"{gds}: no cell {cellname}"]
-    return guard_rings(ly, cell) + ffb(ly, cell, *pair)
+    return guard_rings(ly, cell) + ffb(ly, cell, *pair) + turned(ly, cell)
 
 
 def main(argv=None):

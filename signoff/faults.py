@@ -57,8 +57,8 @@ def _remove_inside(ly, top, layer, box):
 
 
 def drc_spacing(src, dst):
-    """N1's PC row Metal1 pushed down to 0.10 um from the VSS rail (M1.b is 0.18)."""
-    row = [b for b in _shapes("sd:N1:PC", "Metal1")][0]
+    """Metal1 under N1's source landing pushed down to 0.10 um from the VSS rail (M1.b 0.18)."""
+    row = [b for b in _shapes("via:spine:N1", "Metal1")][0]
 
     def fn(ly, top, u):
         _add(ly, top, K.Metal1_drawing, db.Box(u(row.x0), u(S.RAIL_W / 2 + 0.10), u(row.x1), u(row.y0) + 1))
@@ -92,7 +92,7 @@ def lvs_inner_cut(src, dst):
     """The F column cut between N1's drain row and Q1's drain: an inner node split in two."""
     col = _shapes("wire:F:col", "Metal1")[0]
     g = BUF.geometry()
-    y = (g["pring_out"].y1 + g["nwell"].y0) / 2
+    y = (g["ring_top"] + g["well_y0"]) / 2
     return _edit(src, dst, lambda ly, top, u: _cut(
         ly, top, K.Metal1_drawing, db.Box(u(col.x0 - 0.1), u(y - 0.1), u(col.x1 + 0.1), u(y + 0.1))))
 
@@ -110,10 +110,10 @@ def lvs_pc_vdd(src, dst):
 
 
 def extra_ffb(src, dst):
-    """A Metal2 stub on F (Via1 on the F row) run out to 0.30 um from the left edge:
-    kit-legal, below our FFB_EDGE."""
+    """A Metal2 stub on F (Via1 at the top of the F pin) run out to 0.30 um from the left
+    edge: kit-legal, below our FFB_EDGE."""
     row = [b for b in _shapes("pin:F", "Metal1")][0]
-    x, y = row.x0 + (K.V1_a / 2 + K.V1_c1), row.cy
+    x, y = row.cx, row.y1 - 0.15
 
     def fn(ly, top, u):
         v = K.V1_a / 2
@@ -122,9 +122,38 @@ def extra_ffb(src, dst):
     return _edit(src, dst, fn)
 
 
+def extra_gb_turn(src, dst):
+    """gB's Metal2 run lengthened 0.2 um to the left: kit-legal, gB no longer gF's image."""
+    run = [b for b in _shapes("wire:GB", "Metal2") if not b.x0 > BUF.WIDTH / 2][0]
+    return _edit(src, dst, lambda ly, top, u: _add(
+        ly, top, K.Metal2_drawing, db.Box(u(run.x0 - 0.2), u(run.y0), u(run.x0 + 0.1), u(run.y1))))
+
+
 def lvs_q1_gate(src, dst):
     """The gate contact of Q1 cut (on FB's jog, where FB's GatPoly strip to Q1 starts)."""
     return _drop_contact(src, dst, "gcont:Q2:rot")
+
+
+def lvs_clamp_gate(src, dst):
+    """The gate contact of the clamp CB cut: CB's gate (gB) floats."""
+    return _drop_contact(src, dst, "gcont:CB")
+
+
+def lvs_clamp_bulk(src, dst):
+    """PB's well tied to the stage's own clock instead of VDD: the ring's contacts under the
+    VDD rail removed, one contact put under PB's gate link (PC) on the ring's side."""
+    left = BUF.WIDTH / 2                       # PB's ring is the left one (PF's is its turn)
+    under_rail = [c for c in _shapes("ring:vdd", "Cont") if c.x1 < left]
+    sides = [b for b in _shapes("ring:vdd", "Activ") if b.y1 - b.y0 > b.x1 - b.x0 and b.x1 < left]
+    side = max(sides, key=lambda b: b.x0)      # its right side, under the link
+    link = _shapes("link:PB", "Metal1")[0]
+
+    def fn(ly, top, u):
+        for c in under_rail:
+            _remove_inside(ly, top, K.Cont_drawing, db.Box(u(c.x0), u(c.y0), u(c.x1), u(c.y1)))
+        h = K.Cnt_a / 2
+        _add(ly, top, K.Cont_drawing, db.Box(u(side.cx - h), u(link.cy - h), u(side.cx + h), u(link.cy + h)))
+    return _edit(src, dst, fn)
 
 
 def lef_pin_moved(src, dst):
@@ -161,7 +190,10 @@ FAULTS = {
     "lvs_inner_cut": (lvs_inner_cut, "lvs", "gds"),
     "lvs_pc_vdd": (lvs_pc_vdd, "lvs", "gds"),
     "extra_ffb": (extra_ffb, "extra", "gds"),
+    "extra_gb_turn": (extra_gb_turn, "extra", "gds"),
     "lvs_q1_gate": (lvs_q1_gate, "lvs", "gds"),
+    "lvs_clamp_gate": (lvs_clamp_gate, "lvs", "gds"),
+    "lvs_clamp_bulk": (lvs_clamp_bulk, "lvs", "gds"),
     "lef_pin_moved": (lef_pin_moved, "lef", "lef"),
     "lib_delay_halved": (lib_delay_halved, "resim", "lib"),
 }

@@ -46,7 +46,7 @@ def cdl_to_x(cdl_text):
     subcircuits); CDL-only lines (*.PININFO etc.) are comments already and stay."""
     out = []
     for ln in cdl_text.splitlines():
-        if ln[:1] in "mM":
+        if ln[:1] and ln[:1] in "mM":         # ("" is in every string: keep blank lines)
             ln = "X" + ln
         out.append(ln)
     return "\n".join(out) + "\n"

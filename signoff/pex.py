@@ -101,6 +101,10 @@ def run(gds, cell, run_dir, ports=None, cdl=None, hier=False):
         if noport:
             raise runutil.RunError(f"no port (label + pin box) in the layout for {' '.join(noport)} "
                                    f"(log {work / 'magic.log'})")
+        # ext2spice marks caps of nets without a port '$ **FLOATING': an inline comment
+        # that ngspice skips but netgen reads as a device; drop it
+        text = produced.read_text()
+        produced.write_text(re.sub(r"(?m)^([^*\n][^$\n]*?)\s+\$.*$", r"\1", text))
         got, devices, caps, ctot = None, 0, 0, 0.0
         for ln in runutil.spice_lines(produced):
             tok = ln.split()

@@ -37,6 +37,9 @@ def test_cdl_device_sizes_are_the_slice_s():
     cdl = (ROOT / "cells/pal_buf/pal_buf.cdl").read_text()
     assert f"sg13_lv_nmos W={S.WN:g}u L={S.L:g}u" in cdl
     assert f"sg13_lv_pmos W={S.WP:g}u L={S.L:g}u" in cdl
+    assert f"sg13_lv_pmos W={S.WP:g}u L={S.L_CLAMP_P:g}u" in cdl
+    sizes = re.findall(r"W=([\d.]+)u L=([\d.]+)u", cdl)
+    assert len(sizes) == 24 and {w for w, _ in sizes} == {f"{S.WN:g}"}, sizes
 
 
 def test_straps_keep_out_of_the_power_grid_stacks():

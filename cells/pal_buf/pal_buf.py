@@ -1,16 +1,26 @@
-"""pal_buf: one PAL buffer stage, drawn with klayout.db from the rule table.
+"""pal_buf: one PAL buffer stage with a clocked loser clamp, drawn with klayout.db from the
+rule table. Twelve devices, every one W 0.15 um; own clock PC (p0) or PCB (p1):
 
-    N1: PC -> F, gate A        Q1: PC -> F, gate FB  (PMOS, bulk = PC)
-    N2: PC -> FB, gate AB      Q2: PC -> FB, gate F
+    N1: PC -> F, gate A          Q1: PC -> F, gate FB   (PMOS on the PC island)
+    CF: F -> VSS, gate gF        PF: AB -> gF, gate PC  (PMOS, L 0.5, bulk VDD)
+    RF1, RF2: gF -> VSS in series, gates PC
+and the same on FB (N2, Q2, CB, PB, RB1, RB2 with A and gB). gF is "AB high while the own
+clock is low": the clamp empties the loser at the bottom of the clock, and is off while the
+next stage reads this one.
 
-The bottom half (N1, Q1, F) is drawn; the top half is the same drawing turned 180 degrees
-about the cell centre with F<->FB, A<->AB, N1<->N2, Q1<->Q2, so F and FB are exact images.
-N1/N2 sit in ptap rings merged with the VSS tap strips; Q1/Q2 share one ntap ring on an
-NWell island tied to the stage's own power clock. Nothing on Metal2/Metal3 comes near the
-VDD rail (the kit's power grid drops via stacks there): F reaches Q2's gate on a GatPoly
-strip across the rail's band, and the two halves' PC meet through the ntap ring. Each half
-has a PC spine (Metal2) beside its F column, never over it; the lower spine taps the PC
-strap (pal_buf_p0), the upper one the PCB strap (pal_buf_p1), with one Via2.
+The bottom half (N1, Q1 and the FB clamp CB/PB/RB, whose inputs A and FB both live here) is
+drawn; the top half is the same drawing turned 180 degrees about the cell centre with
+F<->FB, A<->AB, gF<->gB, so F and FB, gF and gB are exact images.
+- NMOS: one ptap ring a half, merged with the VSS tap strip; horizontal strips, gates up.
+- Q1/Q2: an NWell island on the own clock in the middle of the cell, inside one ntap ring.
+  F and FB cross the VDD rail's band on GatPoly: each strip is the far PMOS's gate.
+- PB/PF: each on an NWell at a side edge, on VDD (the kit's wells are VDD too, so a kit
+  neighbour's overhang merges), in an ntap ring whose contacted side lies under the VDD
+  rail. They are NW.b1 from the island.
+- Nothing on Metal2/Metal3 comes near a rail's centre line (the kit's PDN via stacks).
+- PC reaches N1's source and the RB gates on Metal2 from a spine at the right, which meets
+  the island's ring; PB's gate on a Metal1 link from the island's ring. The p0 spine taps
+  the PC strap, the p1 spine (the turn) the PCB strap.
 
 Usage: python cells/pal_buf/pal_buf.py GDSDIR [LEFDIR]
    -> GDSDIR/pal_buf_p{0,1}.gds and, with LEFDIR, LEFDIR/pal_buf_p{0,1}.lef
@@ -21,66 +31,119 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
+from acorn import mos  # noqa: E402
 from acorn import rules_kit as K  # noqa: E402
 from acorn import slice as S  # noqa: E402
 from acorn.draw import Box, Drawing, centred  # noqa: E402
 from acorn.slice import snap  # noqa: E402
 
 NAME = "pal_buf"
-SITES = 16
-WIDTH = SITES * S.SITE
+SITES = 27
+WIDTH = round(SITES * S.SITE, 3)
 PHASES = {"p0": "PC", "p1": "PCB"}
-MIRROR = {"F": "FB", "FB": "F", "A": "AB", "AB": "A"}
-
-SD = snap(K.Cnt_f + K.Cnt_a + K.Cnt_c)      # source/drain length beside a gate: 0.34
-CPAD = snap(K.Cnt_a + 2 * K.Cnt_d)          # poly pad around a gate contact: 0.30
-CPITCH = snap(K.Cnt_a + K.Cnt_b)            # contact pitch in a row: 0.34
-SPINE_DX = 0.40                             # the lower spine's offset right of the F column
-# Contacts only where a net leaves a diffusion: the currents are sub-uA (C dV/dt), so a
-# few contacts cost nothing, and F's metal then never runs beside PC's (coupling).
-N1_F_CONTACTS = 3                           # N1 drain (F) contacts, ending at the F column
-N1_PC_CONTACTS = 2                          # N1 source (PC) contacts, from the lower spine
-RING_CONTACTS = 2                           # ntap ring contacts on the spine's side, a half
-STRIP_W = 0.20                              # the GatPoly strip from F's jog to Q2's gate
+MIRROR = {"F": "FB", "FB": "F", "A": "AB", "AB": "A", "GB": "GF", "GF": "GB"}
+L_PB = S.L_CLAMP_P             # the clamp-gate PMOS: long (acorn/slice.py says why)
+N1_ITEMS = [("c", "PC"), ("g", "A", K.Gat_a), ("c", "F")]
+Q1_ITEMS = [("c", "F"), ("g", "FB", K.Gat_a), ("c", "PC")]
+PB_ITEMS = [("c", "A"), ("g", "PC", L_PB), ("c", "GB")]
+CONT_PITCH = snap(K.Cnt_a + K.Cnt_b)
+M1_VIA = snap(K.V1_a + 2 * K.V1_c)          # a Metal1 line a router's Via1 can land on: 0.21
+HALF_CUT = K.Cnt_a / 2
 
 
 def geometry():
-    """Every coordinate of the bottom half, derived from the kit rules and the slice."""
+    """Every anchor of the bottom half, derived from the kit rules and the slice."""
     g = {}
+    half = S.MID_Y
     xc = WIDTH / 2
     g["xc"] = xc
-    tap_top = K.ROW_tap_h / 2                                   # VSS tap strip top
-    # N1: horizontal gate, width along x
-    # the PC row (with its Via1 pad) keeps the wide-metal M1.e from the VSS rail
-    pc_row = S.RAIL_W / 2 + K.M1_e + K.V1_a / 2 + K.V1_c
-    n_y0 = snap(max(tap_top + K.Act_b, pc_row - K.Cnt_a / 2 - K.Cnt_c))
-    g["n_act"] = Box(0, n_y0, 0, n_y0 + 2 * SD + S.L)            # x filled below
-    g["n_gate_y"] = (n_y0 + SD, n_y0 + SD + S.L)
-    ring_x0 = S.EDGE
-    g["pring_out"] = Box(ring_x0, -K.ROW_tap_h / 2, WIDTH - ring_x0,
-                         g["n_act"].y1 + K.Act_b + S.GUARD_W_MIN)
-    # N1 reaches one contact past the lower spine; its A gate pad lies left of it
-    g["spine_x"] = snap(xc + SPINE_DX)
-    n_x1 = snap(g["spine_x"] + (N1_PC_CONTACTS - 1) * CPITCH + K.Cnt_a / 2 + K.Cnt_c)
-    g["n_act"] = Box(n_x1 - S.WN, g["n_act"].y0, n_x1, g["n_act"].y1)
-    pad_cx = snap(n_x1 - S.WN - K.Cnt_e - K.Cnt_a / 2)
-    g["a_pad"] = Box(pad_cx - CPAD / 2, 0, pad_cx + CPAD / 2, 0)
-    assert g["a_pad"].x0 >= ring_x0 + S.GUARD_W + K.Gat_d, "A pad runs into the ptap ring"
-    # NWell island (net PC or PCB): NW.f above the ptap ring; NW.b1 (different nets) from a
-    # neighbour's NWell, which may be a kit cell's VDD well overhanging into this cell
-    nw_y0 = snap(g["pring_out"].y1 + K.NW_f)
-    nw_x0 = S.ISLAND_EDGE
-    g["nwell"] = Box(nw_x0, nw_y0, WIDTH - nw_x0, S.HEIGHT - nw_y0)
-    g["nring_out"] = g["nwell"].grow(-K.NW_e)
-    # Q1: horizontal gate across a WP-wide activ, centred on the spine column
-    q_y0 = snap(g["nring_out"].y0 + S.GUARD_W_MIN + K.Act_b)
-    g["q_act"] = Box(xc - S.WP / 2, q_y0, xc + S.WP / 2, q_y0 + 2 * SD + S.L)
-    g["q_gate_y"] = (q_y0 + SD, q_y0 + SD + S.L)
-    # Q1's gate pad (net FB) to the right; the F column of the top half mirrors it
-    # Q1's gate pad (FB) as far right as the ring allows; its turn is the F hop, far left
-    g["q_pad_x"] = snap(g["nring_out"].x1 - S.GUARD_W - K.Gat_d - CPAD / 2)
-    assert g["q_pad_x"] - xc > SPINE_DX + 0.5, "FB strip too near the lower spine"
+    clear = mos.PAD_CLEAR
+    # --- y: Q1 as high as the VDD rail allows; the wells below it; the NMOS ring below them
+    m1_top = half - S.RAIL_W / 2 - K.M1_b                          # 3.38
+    g["y_q"] = snap(m1_top - HALF_CUT)                              # Q1 strip centre
+    g["y_fpad"] = snap(g["y_q"] - mos.CW / 2 - clear)               # F/FB pads under Q1
+    ring_in = snap(g["y_fpad"] - mos.PAD / 2 - K.Gat_d)             # island ring, inner bottom
+    g["well_y0"] = snap(ring_in - S.GUARD_W_MIN - K.NW_e)
+    # PB: its pSD (pSD.i beyond the gate's W) keeps 0.03 from its ring's inner side
+    g["y_pb"] = snap(g["well_y0"] + K.NW_e + S.GUARD_W_MIN + K.pSD_c1 + K.pSD_i + mos.W / 2)
+    assert g["y_pb"] + HALF_CUT + K.M1_c1 <= m1_top + 1e-6, "PB's contacts under the VDD rail"
+    g["ring_top"] = snap(g["well_y0"] - K.NW_f)                     # ptap ring, outer top
+    g["y_n"] = 0.62                                                 # NMOS strips' centre
+    assert g["y_n"] - mos.CW / 2 >= K.ROW_tap_h / 2 + K.Act_b - 1e-6
+    assert g["y_n"] - K.V1_a / 2 - K.V1_c >= S.RAIL_W / 2 + K.M1_e - 1e-6
+    # NMOS gate pads: their contacts' Metal1 (with end caps) keeps M1.b from the S/D's
+    g["y_pad"] = snap(g["y_n"] + 2 * (HALF_CUT + K.M1_c1) + K.M1_b)
+    assert g["y_pad"] >= g["y_n"] + mos.CW / 2 + clear - 1e-6
+    g["y_ch"] = snap(g["y_pad"] + K.V1_a / 2 + K.V1_c + K.M1_b + M1_VIA / 2)   # M1 channel
+    assert g["y_pad"] + mos.PAD / 2 + K.Gat_d <= g["ring_top"] - S.GUARD_W_MIN + 1e-6
+    g["y_gb2"] = snap(g["ring_top"] - S.GUARD_W_MIN / 2)            # gB's Metal2 run
+    # --- x: PB at the left edge, the island in the middle
+    ring_m1 = S.EDGE + S.GUARD_W / 2 + HALF_CUT                     # ptap ring's M1, right edge
+    g["x_a"] = snap(ring_m1 + K.M1_b + HALF_CUT)                    # the A line, PB's source
+    g["pb_x0"] = snap(g["x_a"] - mos.CW / 2)
+    g["vring_x0"] = snap(g["pb_x0"] - K.Act_b - S.GUARD_W_MIN)      # PB's ring, outer left
+    assert g["vring_x0"] >= K.ROW_max_psd_overhang + K.pSD_d - 1e-6, "kit pSD over PB's ring"
+    pb_x1 = mos.place(g["pb_x0"], 0, PB_ITEMS).x1
+    g["pb_pad_x"] = snap(pb_x1 + clear + 0.02)   # its M1 keeps M1.b from the gB contact's
+    g["vring_x1"] = snap(g["pb_pad_x"] + mos.PAD / 2 + K.Gat_d + S.GUARD_W_MIN)
+    g["vwell_x1"] = snap(g["vring_x1"] + K.NW_e)
+    # island: Q1 [F | gate FB | PC], the F strip's pad below Q1's left end, FB's below its gate
+    qa0 = snap(xc - 0.15)
+    g["q_x0"] = qa0
+    qx0, qx1, _ = mos.place(qa0, 0, Q1_ITEMS).gate(0)
+    g["x_fb"] = snap((qx0 + qx1) / 2)
+    g["x_f"] = snap(2 * xc - g["x_fb"])
+    assert g["x_f"] + K.Gat_a / 2 + K.Gat_d <= qa0 + 1e-6, "F strip on Q1"
+    q_x1 = mos.place(qa0, 0, Q1_ITEMS).x1
+    q2_x0 = snap(2 * xc - q_x1)
+    g["iring_in_x0"] = snap(min(q2_x0 - K.Act_b, g["x_f"] - mos.PAD / 2 - K.Gat_d))
+    g["iring_x0"] = snap(g["iring_in_x0"] - S.GUARD_W)
+    g["iwell_x0"] = snap(g["iring_x0"] - K.NW_e)
+    assert g["iwell_x0"] - g["vwell_x1"] >= K.NW_b1 - 1e-6, "island too near PB's well"
     return g
+
+
+def _ring(d, outer, sides, net, kind, tag):
+    """A guard ring: sides {'l','r','b','t'} -> width; Activ (+pSD for ptap)."""
+    o = outer
+    boxes = {"l": Box(o.x0, o.y0, o.x0 + sides["l"], o.y1),
+             "r": Box(o.x1 - sides["r"], o.y0, o.x1, o.y1),
+             "b": Box(o.x0, o.y0, o.x1, o.y0 + sides["b"]),
+             "t": Box(o.x0, o.y1 - sides["t"], o.x1, o.y1)}
+    for b in boxes.values():
+        d.add("Activ", b, net, tag)
+        if kind == "ptap":
+            d.add("pSD", b.grow(K.pSD_c1), net, tag)
+    return boxes
+
+
+def _col_contacts(d, side, y0, y1, net, tag):
+    """Contacts up a ring side between y0 and y1, with their Metal1 strip."""
+    cy = snap(y0 + HALF_CUT)
+    last = None
+    while cy + HALF_CUT <= y1 + 1e-6:
+        d.contact(side.cx, cy, net, tag)
+        last = cy
+        cy = snap(cy + CONT_PITCH)
+    d.add("Metal1", Box(side.cx - HALF_CUT, y0 - K.M1_c1, side.cx + HALF_CUT, last + HALF_CUT + K.M1_c1),
+          net, tag)
+
+
+def _vline(d, x, y0, y1, net, tag, w=K.M1_a):
+    return d.add("Metal1", Box(x - w / 2, y0, x + w / 2, y1), net, tag)
+
+
+def _hline(d, y, x0, x1, net, tag, w=K.M1_a):
+    return d.add("Metal1", Box(x0, y - w / 2, x1, y + w / 2), net, tag)
+
+
+def _m1_area(d, x, y, net, tag, left):
+    """Widen a Via1's Metal1 landing sideways until it meets M1.d."""
+    h = K.V1_a + 2 * K.V1_c
+    w = snap(K.M1_d / h + K.grid)
+    x0, x1 = (x + (K.V1_a / 2 + K.V1_c1) - w, x + (K.V1_a / 2 + K.V1_c1)) if left else \
+             (x - (K.V1_a / 2 + K.V1_c1), x - (K.V1_a / 2 + K.V1_c1) + w)
+    d.add("Metal1", Box(x0, y - h / 2, x1, y + h / 2), net, tag)
 
 
 def draw(phase: str) -> Drawing:
@@ -90,9 +153,10 @@ def draw(phase: str) -> Drawing:
     g = geometry()
     d = Drawing()
     xc, H, W = g["xc"], S.HEIGHT, WIDTH
-    half = S.HEIGHT / 2
+    half = S.MID_Y
+    hc = HALF_CUT
 
-    # --- rails and VSS tap strip (bottom half; the top half comes from the turn) ---
+    # --- VSS rail and tap strip (the top ones come from the turn) ---
     d.pin("Metal1", Box(0, -S.RAIL_W / 2, W, S.RAIL_W / 2), "VSS")
     d.add("Activ", Box(0, -K.ROW_tap_h / 2, W, K.ROW_tap_h / 2), "VSS")
     d.add("pSD", Box(-K.ROW_tap_psd_overhang, -K.ROW_tap_psd_h / 2,
@@ -100,121 +164,156 @@ def draw(phase: str) -> Drawing:
     for i in range(SITES):
         d.contact((i + 0.5) * S.SITE, 0, "VSS", "tap:VSS")
 
-    # --- ptap ring around N1 (joins the tap strip) ---
-    ro = g["pring_out"]
-    sides = [Box(ro.x0, ro.y0, ro.x0 + S.GUARD_W, ro.y1),            # left, contacted
-             Box(ro.x1 - S.GUARD_W, ro.y0, ro.x1, ro.y1),            # right, contacted
-             Box(ro.x0, ro.y1 - S.GUARD_W_MIN, ro.x1, ro.y1)]        # inner side, crossed by F
-    for b in sides:
-        d.add("Activ", b, "VSS", "ring:ptap")
-        d.add("pSD", b.grow(K.pSD_c1), "VSS", "ring:ptap")
-    for b in sides[:2]:
+    # --- ptap ring around the NMOS (joins the tap strip); contacted sides left and right ---
+    pr = Box(S.EDGE, -K.ROW_tap_h / 2, W - S.EDGE, g["ring_top"])
+    ps = _ring(d, pr, {"l": S.GUARD_W, "r": S.GUARD_W, "b": K.ROW_tap_h, "t": S.GUARD_W_MIN},
+               "VSS", "ptap", "ring:ptap")
+    for k in ("l", "r"):
+        side = ps[k]
         ys = snap(K.ROW_tap_h / 2 + K.Cnt_b)
-        cy = ys + K.Cnt_a / 2
-        while cy + K.Cnt_a / 2 + K.Cnt_c <= ro.y1 + 1e-6:
-            d.contact(b.cx, cy, "VSS", "ring:ptap")
-            cy = snap(cy + CPITCH)
-        d.add("Metal1", Box(b.cx - K.Cnt_a / 2, 0, b.cx + K.Cnt_a / 2, cy - CPITCH + K.Cnt_a / 2 + K.M1_c1),
-              "VSS", "ring:ptap")
+        top = g["ring_top"] - K.Cnt_c
+        _col_contacts(d, side, ys, top, "VSS", "ring:ptap")
+        d.add("Metal1", Box(side.cx - hc, 0, side.cx + hc, ys), "VSS", "ring:ptap")
 
-    # --- N1 ---
-    na = g["n_act"]
-    gy0, gy1 = g["n_gate_y"]
-    d.add("Activ", na, "", "dev:N1")
-    pad = g["a_pad"]
-    gcy = (gy0 + gy1) / 2
-    pad = Box(pad.x0, gcy - CPAD / 2, pad.x1, gcy + CPAD / 2)
-    d.add("GatPoly", Box(pad.x0, gy0, na.x1 + K.Gat_c, gy1), "A", "gate:N1")
-    d.add("GatPoly", pad, "A", "gate:N1")
-    d.contact(pad.cx, gcy, "A", "gcont:N1")
-    pin_w = snap(K.V1_a + 2 * K.V1_c)        # wide enough for a router's Via1 landing
-    a_m1 = Box(pad.cx - pin_w / 2, pad.y0 - 0.15, pad.cx + pin_w / 2, pad.y1 + 0.15)
-    d.pin("Metal1", a_m1, "A")
-    # source/drain contact rows: lower = PC, upper = F
-    rows = {"PC": snap(na.y0 + K.Cnt_c + K.Cnt_a / 2), "F": snap(na.y1 - K.Cnt_c - K.Cnt_a / 2)}
-    where = {"F": [snap(xc - i * CPITCH) for i in reversed(range(N1_F_CONTACTS))],
-             "PC": [snap(g["spine_x"] + i * CPITCH) for i in range(N1_PC_CONTACTS)]}
-    assert where["F"][0] - K.Cnt_a / 2 - K.M1_c1 >= a_m1.x1 + K.M1_b, "F row runs into the A pin"
-    for net, cy in rows.items():
-        xs = where[net]
-        for x in xs:
-            d.contact(x, cy, net, f"sd:N1:{net}")
-        # the F row is an output pin: tall enough for a router's Via1 landing
-        h = (K.V1_a + 2 * K.V1_c1) if net == "F" else K.Cnt_a
-        m1 = Box(xs[0] - K.Cnt_a / 2 - K.M1_c1, cy - h / 2, xs[-1] + K.Cnt_a / 2 + K.M1_c1, cy + h / 2)
-        if net == "F":
-            d.pin("Metal1", m1, "F")
-        else:
-            d.add("Metal1", m1, net, "sd:N1:PC")
-    # spine landing on the PC row
-    d.via(1, g["spine_x"], rows["PC"], "PC", "via:spine:N1", below="h", above="h")
+    # --- NMOS: N1 [PC | A | F] under the F line; CB/RB [FB | gB | VSS | PC PC | gB] ---
+    yn, yp, ych = g["y_n"], g["y_pad"], g["y_ch"]
+    x_f, x_fb = g["x_f"], g["x_fb"]
+    probe = mos.place(0, yn, N1_ITEMS)
+    n1 = mos.strip(d, x_f - probe.contact("F"), yn, N1_ITEMS, "N1")
+    assert abs(n1.contact("F") - x_f) < 1e-6, n1.contacts
+    a_pad_x = snap(x_f - M1_VIA / 2 - K.M1_b - hc)     # A's pad M1 clears the F line
+    mos.gate_to_pad(d, n1, 0, a_pad_x, yp, "A", "N1")
+    cl = mos.strip(d, x_fb - mos.CW / 2, yn,
+                   [("c", "FB"), ("g", "GB", K.Gat_a), ("c", "VSS"),
+                    ("g", pc, K.Gat_a), ("s", K.Gat_b), ("g", pc, K.Gat_a), ("c", "GB")], "CB")
+    # CB's pad M1 (and gB's Via1 above it) clears the FB line
+    cb_pad_x = snap(x_fb + hc + K.M1_b + M1_VIA / 2)
+    mos.gate_to_pad(d, cl, 0, cb_pad_x, yp, "GB", "CB")
+    # RB1/RB2: both gates up to one poly bar with one contact
+    (r2x0, _, _), (_, r1x1, _) = cl.gate(1), cl.gate(2)
+    rb_x = snap((r2x0 + r1x1) / 2)
+    ny0, _ = cl.narrow
+    for gx0, gx1, _ in (cl.gate(1), cl.gate(2)):
+        d.add("GatPoly", Box(gx0, ny0 - K.Gat_c, gx1, yp), pc, "gate:RB")
+    d.add("GatPoly", Box(r2x0, yp - mos.PAD / 2, r1x1, yp + mos.PAD / 2), pc, "gate:RB")
+    d.contact(rb_x, yp, pc, "gcont:RB")
+    # VSS: CB's source straight down to the rail
+    x_vss = cl.contact("VSS")
+    _vline(d, x_vss, 0, yn + hc + K.M1_c1, "VSS", "sd:CB:VSS")
 
-    # --- NWell island, ntap ring (bottom half of it; the turn closes it) ---
-    nw = g["nwell"]
-    d.add("NWell", Box(nw.x0, nw.y0, nw.x1, half), "PC")
-    nr = g["nring_out"]
-    nsides = [Box(nr.x0, nr.y0, nr.x0 + S.GUARD_W, half),          # left, contacted
-              Box(nr.x1 - S.GUARD_W, nr.y0, nr.x1, half),          # right, contacted
-              Box(nr.x0, nr.y0, nr.x1, nr.y0 + S.GUARD_W_MIN)]     # inner side, crossed by F
-    for b in nsides:
-        d.add("Activ", b, "PC", "ring:ntap")
-    rail_keep = snap(half - S.RAIL_W / 2 - K.M1_b)                  # M1 must stay below this
-    b = nsides[1]                                   # the spine's side; the turn does the other
-    cy = snap(nr.y0 + K.Cnt_c + K.Cnt_a / 2)
-    link_y, last = cy, cy
-    for _ in range(RING_CONTACTS):
-        assert cy + K.Cnt_a / 2 + K.M1_c1 <= rail_keep + 1e-6, "ring contact under the VDD rail"
-        d.contact(b.cx, cy, "PC", "ring:ntap")
-        last = cy
-        cy = snap(cy + CPITCH)
-    d.add("Metal1", Box(b.cx - K.Cnt_a / 2, nr.y0 + K.Cnt_c - K.M1_c1, b.cx + K.Cnt_a / 2,
-                        last + K.Cnt_a / 2 + K.M1_c1), "PC", "ring:ntap")
-    # Metal1 link from the ring to the lower spine, level with the lowest ring contact
-    d.add("Metal1", Box(g["spine_x"], link_y - K.Cnt_a / 2, b.cx, link_y + K.Cnt_a / 2), "PC", "link:ring")
-    d.via(1, g["spine_x"], link_y, "PC", "via:ring", below="v", above="h")
+    # --- the NWell island (own clock) and its ntap ring ---
+    iw = Box(g["iwell_x0"], g["well_y0"], 2 * xc - g["iwell_x0"], half)
+    d.add("NWell", iw, "PC")
+    ir = Box(g["iring_x0"], g["well_y0"] + K.NW_e, 2 * xc - g["iring_x0"], half)
+    isides = _ring(d, ir, {"l": S.GUARD_W, "r": S.GUARD_W, "b": S.GUARD_W_MIN, "t": 0},
+                   "PC", "ntap", "ring:ntap")
+    del isides["t"]
 
-    # --- Q1 ---
-    qa = g["q_act"]
-    qy0, qy1 = g["q_gate_y"]
-    d.add("Activ", qa, "", "dev:Q1")
-    d.add("pSD", Box(qa.x0 - K.pSD_i, qa.y0 - K.pSD_c, qa.x1 + K.pSD_i, qa.y1 + K.pSD_c), "PC", "dev:Q1")
-    qcy = (qy0 + qy1) / 2
-    qpad = centred(g["q_pad_x"], qcy, CPAD, CPAD)
-    d.add("GatPoly", Box(qa.x0 - K.Gat_c, qy0, qpad.x1, qy1), "FB", "gate:Q1")
-    d.add("GatPoly", qpad, "FB", "gate:Q1")   # FB's strip (the turn of F's) lands here
-    q_f = snap(qa.y0 + K.Cnt_c + K.Cnt_a / 2)
-    q_pc = snap(qa.y1 - K.Cnt_c - K.Cnt_a / 2)
-    d.contact(xc, q_f, "F", "sd:Q1:F")
-    d.contact(xc, q_pc, "PC", "sd:Q1:PC")
-    d.via(1, xc, q_pc, "PC", "via:spine:Q1", below="h", above="h")
-    # widen the landing downwards (to M1.b from the F column) and sideways to meet M1.d
-    lo, hi = q_f + K.Cnt_a / 2 + K.M1_c1 + K.M1_b, q_pc + K.Cnt_a / 2
-    vpad = snap(K.M1_d / (hi - lo) + 2 * K.grid)
-    d.add("Metal1", Box(xc - vpad / 2, lo, xc + vpad / 2, hi), "PC", "sd:Q1:PC")
+    # --- Q1 [F | FB | PC] and the two strips' pads below it ---
+    yq, yfp = g["y_q"], g["y_fpad"]
+    q1 = mos.strip(d, g["q_x0"], yq, Q1_ITEMS, "Q1", pmos=True, psd_to=half)   # Q2's pSD joins it
+    qx0, qx1, _ = q1.gate(0)
+    assert abs((qx0 + qx1) / 2 - x_fb) < 1e-6
+    # FB's strip: Q1's gate, from its pad under Q1 up to the cell centre (the turn goes on)
+    d.add("GatPoly", Box(qx0, yfp, qx1, half), "FB", "strip:FB")
+    d.add("GatPoly", centred(x_fb, yfp, mos.PAD, mos.PAD), "FB", "strip:FB")
+    d.contact(x_fb, yfp, "FB", "gcont:FB")
+    # F's strip: from its pad under Q1's left end up to the centre (the turn: Q2's gate)
+    d.add("GatPoly", Box(x_f - K.Gat_a / 2, yfp, x_f + K.Gat_a / 2, half), "F", "strip:F")
+    d.add("GatPoly", centred(x_f, yfp, mos.PAD, mos.PAD), "F", "strip:F")
+    d.contact(x_f, yfp, "F", "gcont:Q2")
+    # F: Q1's drain -> left -> down to its pad -> down the F line to N1's drain
+    xq_f = q1.contact("F")
+    _hline(d, yq, x_f - hc, xq_f + hc + K.M1_c1, "F", "wire:F:hop")
+    _vline(d, x_f, yfp - hc - K.M1_c1, yq + hc, "F", "wire:F:hop")
+    _vline(d, x_f, yn - hc - K.M1_c1, yfp, "F", "wire:F:col")
+    # the F pin: the line, widened for a router's Via1, where nothing else is beside it
+    f_pin = Box(x_f - M1_VIA / 2, snap(ych + M1_VIA / 2 + K.M1_b), x_f + M1_VIA / 2, snap(yfp - hc - K.M1_c1))
+    d.pin("Metal1", f_pin, "F")
+    # FB: its pad down the FB line to CB's drain
+    _vline(d, x_fb, yn - hc - K.M1_c1, yfp + hc, "FB", "wire:FB:col")
+    _hline(d, yfp, x_fb - hc - K.M1_c1, x_fb + hc + K.M1_c1, "FB", "wire:FB:col")   # Q1 above
 
-    # --- F: N1 drain row -> up the centre column -> Q1 drain -> jog left -> GatPoly strip
-    #     across the VDD rail's band to Q2's gate pad (the turn of Q1's pad) ---
-    hop_x = snap(2 * xc - g["q_pad_x"])
-    d.add("Metal1", Box(xc - K.Cnt_a / 2, rows["F"] - K.Cnt_a / 2, xc + K.Cnt_a / 2, q_f + K.Cnt_a / 2 + K.M1_c1),
-          "F", "wire:F:col")
-    d.add("Metal1", Box(hop_x - K.Cnt_a / 2 - K.M1_c1, q_f - K.Cnt_a / 2, xc + K.Cnt_a / 2, q_f + K.Cnt_a / 2),
-          "F", "wire:F:jog")
-    d.contact(hop_x, q_f, "F", "gcont:Q2")
-    d.add("GatPoly", centred(hop_x, q_f, CPAD, CPAD), "F", "strip:F")
-    top = 2 * half - qcy                          # Q2's gate line
-    d.add("GatPoly", Box(hop_x - STRIP_W / 2, q_f, hop_x + STRIP_W / 2, top), "F", "strip:F")
+    # --- the island ring: contacts left (PB's gate link) and right (Q1's source, the spine) ---
+    yl = g["y_pb"]
+    il, irr = isides["l"], isides["r"]
+    d.contact(il.cx, yl, "PC", "ring:ntap")
+    d.add("Metal1", Box(il.cx - hc, yl - hc - K.M1_c1, il.cx + hc, yl + hc + K.M1_c1), "PC", "ring:ntap")
+    y_spine_link = snap(yfp)
+    _col_contacts(d, irr, snap(ir.y0 + K.Cnt_c), yq - hc - K.M1_c1, "PC", "ring:ntap")
+    d.add("Metal1", Box(irr.cx - hc, y_spine_link, irr.cx + hc, yq + hc), "PC", "ring:ntap")
+    xq_pc = q1.contact("PC")
+    _hline(d, yq, xq_pc - hc - K.M1_c1, irr.cx + hc, "PC", "sd:Q1:PC")
 
-    # --- PC spine (Metal2) beside the F column: N1's PC row, the ring link, Q1's source,
-    #     and up to the PC strap's tap (all below the VDD rail's Metal2 keep-out) ---
+    # --- PC spine (Metal2) at the right: the island ring, N1's source, the RB gates, the strap
+    x_s = snap(cl.x1 + 0.60)
     spine_w = snap(K.Vn_a + 2 * K.Vn_c1)
-    sx = g["spine_x"]
     tap_y = S.STRAP_Y["PC"]
     spine_top = snap(tap_y + K.Vn_a / 2 + K.Vn_c1)
     assert spine_top <= half - S.PDN_KEEP_M2 + 1e-6, "spine enters the VDD rail's Metal2 keep-out"
-    assert rows["PC"] - (K.V1_a / 2 + K.V1_c) >= S.PDN_KEEP_M2 - 1e-6, "spine near the VSS rail's stack"
-    d.add("Metal2", Box(sx - spine_w / 2, rows["PC"], sx + spine_w / 2, spine_top), "PC", "spine")
-    jog = K.V1_a / 2 + K.V1_c                  # as tall as the Via1 pad it meets
-    d.add("Metal2", Box(xc - spine_w / 2, q_pc - jog, sx + spine_w / 2, q_pc + jog), "PC", "spine")
+    _hline(d, y_spine_link, irr.cx - hc, x_s + M1_VIA / 2, "PC", "link:spine", w=M1_VIA)
+    d.via(1, x_s, y_spine_link, "PC", "via:spine:ring", below="h", above="h")
+    d.add("Metal2", Box(x_s - spine_w / 2, yn - spine_w / 2, x_s + spine_w / 2, spine_top), "PC", "spine")
+    # Metal2 run left to N1's source, a stub up to the RB pad
+    x_n1pc = n1.contact("PC")
+    d.via(1, x_n1pc, yn, "PC", "via:spine:N1", below="h", above="h")
+    _m1_area(d, x_n1pc, yn, "PC", "via:spine:N1", left=True)
+    d.add("Metal2", Box(x_n1pc, yn - spine_w / 2, x_s, yn + spine_w / 2), "PC", "spine")
+    d.via(1, rb_x, yp, "PC", "via:spine:RB", below="h", above="h")
+    _m1_area(d, rb_x, yp, "PC", "via:spine:RB", left=False)
+    d.add("Metal2", Box(rb_x - spine_w / 2, yn, rb_x + spine_w / 2, yp), "PC", "spine")
+    assert yn - spine_w / 2 >= S.PDN_KEEP_M2 - 1e-6, "Metal2 near the VSS rail's stack"
+
+    # --- PB's well (VDD) at the left edge, its ntap ring (contacted under the VDD rail) ---
+    vw_y1 = snap(half + K.ROW_rail_w / 2 + 0.08 + K.NW_e)
+    vring_y1 = snap(half + S.GUARD_W / 2)
+    d.add("NWell", Box(0, g["well_y0"], g["vwell_x1"], vw_y1), "VDD")
+    vr = Box(g["vring_x0"], g["well_y0"] + K.NW_e, g["vring_x1"], vring_y1)
+    vs = _ring(d, vr, {"l": S.GUARD_W_MIN, "r": S.GUARD_W_MIN, "b": S.GUARD_W_MIN, "t": S.GUARD_W},
+               "VDD", "ntap", "ring:vdd")
+    cx = snap(vr.x0 + K.Cnt_c + hc + 0.05)
+    while cx + hc + K.Cnt_c <= vr.x1 + 1e-6:
+        d.contact(cx, half, "VDD", "ring:vdd")
+        cx = snap(cx + CONT_PITCH)
+
+    # --- PB [A | PC, L 0.5 | gB]: gate up over the strip, across to a pad at the right ---
+    ypb = g["y_pb"]
+    pb = mos.strip(d, g["pb_x0"], ypb, [("c", "A"), ("g", pc, L_PB), ("c", "GB")], "PB", pmos=True)
+    assert pb.x1 == mos.place(g["pb_x0"], 0, PB_ITEMS).x1
+    gx0, gx1, _ = pb.gate(0)
+    ny0, ny1 = pb.narrow
+    wy0, wy1 = pb.wide
+    bar_y0 = snap(wy1 + K.Gat_d)
+    bar = Box(gx0, bar_y0, g["pb_pad_x"] + mos.PAD / 2, bar_y0 + K.Gat_a)
+    d.add("GatPoly", Box(gx0, ny0 - K.Gat_c, gx1, bar.y1), pc, "gate:PB")
+    d.add("GatPoly", bar, pc, "gate:PB")
+    pad = centred(g["pb_pad_x"], ypb, mos.PAD, mos.PAD)
+    d.add("GatPoly", Box(pad.x0, pad.y0, pad.x1, bar.y1), pc, "gate:PB")
+    d.contact(g["pb_pad_x"], ypb, pc, "gcont:PB")
+    # PB's gate link to the island ring
+    _hline(d, ypb, g["pb_pad_x"] - hc - K.M1_c1, il.cx + hc, "PC", "link:PB")
+
+    # --- A: PB's source down, along the channel, down to N1's pad ---
+    x_a = g["x_a"]
+    _vline(d, x_a, ych - M1_VIA / 2, ypb + hc + K.M1_c1, "A", "wire:A")
+    a_run = Box(x_a - hc, ych - M1_VIA / 2, a_pad_x + hc, ych + M1_VIA / 2)
+    d.pin("Metal1", a_run, "A")
+    _vline(d, a_pad_x, yp - hc - K.M1_c1, ych, "A", "wire:A")
+
+    # --- gB: PB's drain down to a Via1, Metal2 right, Via1 down to CB's pad; the channel to
+    #     the strip's gB contact (which leaves right, then up) ---
+    x_gb = pb.contact("GB")
+    y2 = g["y_gb2"]
+    _vline(d, x_gb, y2, ypb + hc + K.M1_c1, "GB", "wire:GB")
+    d.via(1, x_gb, y2, "GB", "via:GB", below="h", above="h")     # flat: the A run is below
+    d.add("Metal2", Box(x_gb, y2 - spine_w / 2, cb_pad_x, y2 + spine_w / 2), "GB", "wire:GB")
+    d.via(1, cb_pad_x, y2, "GB", "via:GB", below="v", above="h")
+    _vline(d, cb_pad_x, yp - hc - K.M1_c1, y2, "GB", "wire:GB")
+    x_gbc = cl.contact("GB")
+    x_gbr = snap(x_gbc + hc + K.M1_b + 0.10)
+    _hline(d, yn, x_gbc - hc - K.M1_c1, x_gbr + hc, "GB", "wire:GB")
+    _vline(d, x_gbr, yn - hc, ych + hc, "GB", "wire:GB")
+    _hline(d, ych, cb_pad_x - hc, x_gbr + hc, "GB", "wire:GB")
 
     # the top half: turn everything about the cell centre
     d.rot180_copy(xc, half, MIRROR)
@@ -224,15 +323,32 @@ def draw(phase: str) -> Drawing:
     for net, y in S.STRAP_Y.items():
         d.pin("Metal3", Box(0, y - S.STRAP_W / 2, W, y + S.STRAP_W / 2), net)
     # the tap: p0 on the lower spine to PC, p1 on the upper spine (the turn) to PCB
-    tx = g["spine_x"] if pc == "PC" else snap(2 * xc - g["spine_x"])
-    d.via(2, tx, S.STRAP_Y[pc], pc, f"via:tap:{pc}", below="v", above="h")
+    tx = x_s if pc == "PC" else snap(2 * xc - x_s)
+    ty = S.STRAP_Y["PC"] if pc == "PC" else snap(H - S.STRAP_Y["PC"])
+    d.via(2, tx, ty, pc, f"via:tap:{pc}", below="v", above="h")
     d.add("prBoundary", Box(0, 0, W, H))
-    # nets: in p1 the stage's clock is PCB
+    # nets: in p1 the stage's clock is PCB (the turned copy was drawn as PC too)
     if pc != "PC":
         for s in d.shapes:
             if s.net == "PC" and not s.tag.startswith("pin:"):
                 s.net = pc
     return d
+
+
+def jumper_points():
+    """Where a chain's jumpers land on a stage: (F via, A via), both in the bottom half; the
+    FB/AB points are their turns. The F via sits on the F pin above gB's Metal2 run, the A
+    via on the A run left of gB's drop."""
+    g = geometry()
+    d = draw("p0")
+    f_pin = next(s.box for s in d.shapes if s.tag == "pin:F" and s.layer == "Metal1")
+    a_pin = next(s.box for s in d.shapes if s.tag == "pin:A" and s.layer == "Metal1")
+    y2 = g["y_gb2"]
+    spine_w = snap(K.Vn_a + 2 * K.Vn_c1)
+    f_y = snap(y2 + spine_w / 2 + K.Mn_b + K.V1_a / 2 + K.V1_c1)
+    assert f_pin.y0 < f_y < f_pin.y1, "F jumper via off the F pin"
+    a_x = snap(g["x_a"] + K.M1_a / 2 + K.M1_b + K.V1_a / 2 + K.V1_c)   # M1.b from the A line
+    return (g["x_f"], f_y), (a_x, a_pin.cy)
 
 
 def build(gdsdir: pathlib.Path, lefdir: pathlib.Path = None) -> list:

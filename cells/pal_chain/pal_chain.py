@@ -25,26 +25,20 @@ BUF = generator("pal_buf")
 
 def pin_points():
     """Where the jumpers land, relative to a pal_buf: (F via, A via); FB/AB are their turns."""
-    g = BUF.geometry()
-    d = BUF.draw("p0")
-    f_pin = next(s.box for s in d.shapes if s.tag == "pin:F" and s.layer == "Metal1")
-    a_pin = next(s.box for s in d.shapes if s.tag == "pin:A" and s.layer == "Metal1")
-    y = f_pin.cy
-    # on the F row, one via pad plus Mn.b clear of the spine
-    f_x = S.snap(g["xc"] - 0.6)
-    assert f_pin.x0 < f_x < f_pin.x1, "F jumper via off the F row"
-    return (f_x, y), (a_pin.cx, y)
+    return BUF.jumper_points()
 
 
 def tracks():
-    """Metal3 jumper tracks, over quiet VSS metal and away from the NWell islands that carry
-    the power clocks: even stages' F over the VSS rail's edge, odd stages' F over the ptap
-    ring's inner side. FB leaves left of AB, so alternate stages must not share a track
-    (a jumper would run over the next stage's FB stub); FB's tracks are F's turned."""
-    g = BUF.geometry()
-    a = S.snap(S.RAIL_W / 2 + K.Mn_b / 2)
-    b = S.snap(g["pring_out"].y1 - S.GUARD_W_MIN / 2)
-    return a, b
+    """Metal3 jumper tracks in the bottom half, between gB's Metal2 run and the PC strap's
+    Metal3 (Mn.b from both): even stages' F on the lower, odd stages' on the upper. A stage's
+    FB jumper (the turn of F's) reaches past the next stage's FB stub, so alternate stages
+    must not share a track; FB's tracks are F's turned."""
+    (_, fy), _ = pin_points()
+    w3 = S.snap(max(K.Mn_a, K.Vn_a + 2 * max(K.Vn_c, K.grid * 2)))
+    hi = S.snap(S.STRAP_Y["PC"] - S.STRAP_W / 2 - K.Mn_b - w3 / 2)
+    lo = S.snap(hi - w3 - K.Mn_b)
+    assert lo >= fy - 1e-6, "jumper track below the F via"
+    return lo, hi
 
 
 def _stack(d, x, y_pin, y_track, net, m1_pad):
@@ -55,7 +49,8 @@ def _stack(d, x, y_pin, y_track, net, m1_pad):
     lo, hi = sorted((y_pin, y_track))
     if hi - lo < need:
         grow = need - (hi - lo)
-        lo, hi = (lo - grow, hi) if y_pin < y_track else (lo, hi + grow)
+        # towards the slice's centre line, away from the stage's own Metal2 near its rails
+        lo, hi = (lo, hi + grow) if y_pin < S.MID_Y else (lo - grow, hi)
     d.add("Metal2", Box(x - w2 / 2, lo, x + w2 / 2, hi), net)
     d.via(2, x, y_track, net, below="v", above="h")
 
