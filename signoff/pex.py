@@ -77,6 +77,31 @@ def parse_value(v):
     return float(m.group(1)) * mult
 
 
+def _own_subcells(text, top):
+    """With hierarchy on, a subcell exports the nets that couple to its parent's wires (its
+    clamp nodes, say), so its port list is not the library cell's: name every subcell
+    <top>__<name> so that the netlist never clashes with the cell's own extraction."""
+    subs = {m for m in re.findall(r"(?mi)^\.subckt\s+(\S+)", text) if m != top}
+    lines = []
+    for ln in text.splitlines():                  # join '+' continuations: one line a card
+        if ln.startswith("+") and lines:
+            lines[-1] += " " + ln[1:].strip()
+        else:
+            lines.append(ln)
+    out = []
+    for ln in lines:
+        tok = ln.split()
+        if tok and tok[0].lower() in (".subckt", ".ends") and len(tok) > 1 and tok[1] in subs:
+            tok[1] = f"{top}__{tok[1]}"
+            ln = " ".join(tok)
+        elif tok and tok[0][:1] in "xX" and tok[-1] in subs:
+            tok[-1] = f"{top}__{tok[-1]}"
+            ln = " ".join(tok)
+        out.append(ln)
+    text = "\n".join(out) + "\n"
+    return text
+
+
 def run(gds, cell, run_dir, ports=None, cdl=None, hier=False):
     run_dir = pathlib.Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -104,7 +129,10 @@ def run(gds, cell, run_dir, ports=None, cdl=None, hier=False):
         # ext2spice marks caps of nets without a port '$ **FLOATING': an inline comment
         # that ngspice skips but netgen reads as a device; drop it
         text = produced.read_text()
-        produced.write_text(re.sub(r"(?m)^([^*\n][^$\n]*?)\s+\$.*$", r"\1", text))
+        text = re.sub(r"(?m)^([^*\n][^$\n]*?)\s+\$.*$", r"\1", text)
+        if hier:
+            text = _own_subcells(text, cell)
+        produced.write_text(text)
         got, devices, caps, ctot = None, 0, 0, 0.0
         for ln in runutil.spice_lines(produced):
             tok = ln.split()

@@ -45,7 +45,9 @@ MIRROR = {"F": "FB", "FB": "F", "A": "AB", "AB": "A", "GB": "GF", "GF": "GB"}
 L_PB = S.L_CLAMP_P             # the clamp-gate PMOS: long (acorn/slice.py says why)
 N1_ITEMS = [("c", "PC"), ("g", "A", K.Gat_a), ("c", "F")]
 Q1_ITEMS = [("c", "F"), ("g", "FB", K.Gat_a), ("c", "PC")]
-PB_ITEMS = [("c", "A"), ("g", "PC", L_PB), ("c", "GB")]
+PB_ITEMS = [("c", "GB"), ("g", "PC", L_PB), ("c", "A")]
+CLAMP_ITEMS = [("c", "GB"), ("g", "PC", K.Gat_a), ("s", K.Gat_b), ("g", "PC", K.Gat_a), ("c", "VSS"),
+               ("g", "GB", K.Gat_a), ("c", "FB")]          # RB1, RB2, CB
 CONT_PITCH = snap(K.Cnt_a + K.Cnt_b)
 M1_VIA = snap(K.V1_a + 2 * K.V1_c)          # a Metal1 line a router's Via1 can land on: 0.21
 HALF_CUT = K.Cnt_a / 2
@@ -76,11 +78,16 @@ def geometry():
     assert g["y_pad"] >= g["y_n"] + mos.CW / 2 + clear - 1e-6
     g["y_ch"] = snap(g["y_pad"] + K.V1_a / 2 + K.V1_c + K.M1_b + M1_VIA / 2)   # M1 channel
     assert g["y_pad"] + mos.PAD / 2 + K.Gat_d <= g["ring_top"] - S.GUARD_W_MIN + 1e-6
-    g["y_gb2"] = snap(g["ring_top"] - S.GUARD_W_MIN / 2)            # gB's Metal2 run
+    # FB's Metal2 run, level with the channel: low, so that the chain's Metal3 jumpers above
+    # it keep well away from the PC strap (F-to-PC coupling cost margin and energy)
+    g["y_fb2"] = g["y_ch"]
+    # the A run: its Metal1 keeps M1.b above the (upright) Via1 landings of FB's run
+    g["y_a"] = snap(g["y_fb2"] + K.V1_a / 2 + K.V1_c1 + K.M1_b + M1_VIA / 2)
     # --- x: PB at the left edge, the island in the middle
     ring_m1 = S.EDGE + S.GUARD_W / 2 + HALF_CUT                     # ptap ring's M1, right edge
-    g["x_a"] = snap(ring_m1 + K.M1_b + HALF_CUT)                    # the A line, PB's source
-    g["pb_x0"] = snap(g["x_a"] - mos.CW / 2)
+    g["x_gb"] = snap(ring_m1 + K.M1_b + HALF_CUT)                   # gB: PB's drain, straight down
+    g["pb_x0"] = snap(g["x_gb"] - mos.CW / 2)
+    g["clamp_x0"] = snap(S.EDGE + S.GUARD_W + K.Act_b)               # Act.b from the ptap ring
     g["vring_x0"] = snap(g["pb_x0"] - K.Act_b - S.GUARD_W_MIN)      # PB's ring, outer left
     assert g["vring_x0"] >= K.ROW_max_psd_overhang + K.pSD_d - 1e-6, "kit pSD over PB's ring"
     pb_x1 = mos.place(g["pb_x0"], 0, PB_ITEMS).x1
@@ -175,29 +182,32 @@ def draw(phase: str) -> Drawing:
         _col_contacts(d, side, ys, top, "VSS", "ring:ptap")
         d.add("Metal1", Box(side.cx - hc, 0, side.cx + hc, ys), "VSS", "ring:ptap")
 
-    # --- NMOS: N1 [PC | A | F] under the F line; CB/RB [FB | gB | VSS | PC PC | gB] ---
+    # --- NMOS: N1 [PC | A | F] under the F line; the clamp [gB | PC PC | VSS | gB | FB]
+    #     right under PB, so that gB (charged and dumped every cycle) stays short ---
     yn, yp, ych = g["y_n"], g["y_pad"], g["y_ch"]
     x_f, x_fb = g["x_f"], g["x_fb"]
     probe = mos.place(0, yn, N1_ITEMS)
     n1 = mos.strip(d, x_f - probe.contact("F"), yn, N1_ITEMS, "N1")
     assert abs(n1.contact("F") - x_f) < 1e-6, n1.contacts
-    a_pad_x = snap(x_f - M1_VIA / 2 - K.M1_b - hc)     # A's pad M1 clears the F line
+    a_pad_x = snap(x_f - M1_VIA / 2 - K.M1_b - hc)     # A's pad M1 clears the F pin
     mos.gate_to_pad(d, n1, 0, a_pad_x, yp, "A", "N1")
-    cl = mos.strip(d, x_fb - mos.CW / 2, yn,
-                   [("c", "FB"), ("g", "GB", K.Gat_a), ("c", "VSS"),
-                    ("g", pc, K.Gat_a), ("s", K.Gat_b), ("g", pc, K.Gat_a), ("c", "GB")], "CB")
-    # CB's pad M1 (and gB's Via1 above it) clears the FB line
-    cb_pad_x = snap(x_fb + hc + K.M1_b + M1_VIA / 2)
-    mos.gate_to_pad(d, cl, 0, cb_pad_x, yp, "GB", "CB")
+    cl = mos.strip(d, g["clamp_x0"], yn, [(it[0], pc, *it[2:]) if it[1] == "PC" else it for it in CLAMP_ITEMS],
+                   "CB")
     # RB1/RB2: both gates up to one poly bar with one contact
-    (r2x0, _, _), (_, r1x1, _) = cl.gate(1), cl.gate(2)
-    rb_x = snap((r2x0 + r1x1) / 2)
+    (r1x0, _, _), (_, r2x1, _) = cl.gate(0), cl.gate(1)
+    rb_x = snap((r1x0 + r2x1) / 2)
     ny0, _ = cl.narrow
-    for gx0, gx1, _ in (cl.gate(1), cl.gate(2)):
+    for gx0, gx1, _ in (cl.gate(0), cl.gate(1)):
         d.add("GatPoly", Box(gx0, ny0 - K.Gat_c, gx1, yp), pc, "gate:RB")
-    d.add("GatPoly", Box(r2x0, yp - mos.PAD / 2, r1x1, yp + mos.PAD / 2), pc, "gate:RB")
+    d.add("GatPoly", Box(r1x0, yp - mos.PAD / 2, r2x1, yp + mos.PAD / 2), pc, "gate:RB")
     d.contact(rb_x, yp, pc, "gcont:RB")
-    # VSS: CB's source straight down to the rail
+    # CB's pad ends flush with its gate's right edge: Gat.b from the RB bar, its Metal1
+    # M1.b from FB's drop at the strip's end
+    cb_x0, cb_x1, _ = cl.gate(2)
+    cb_pad_x = snap(cb_x1 - mos.PAD / 2)
+    assert cb_pad_x - mos.PAD / 2 - r2x1 >= K.Gat_b - 1e-6
+    mos.gate_to_pad(d, cl, 2, cb_pad_x, yp, "GB", "CB")
+    # VSS: CB/RB2's source straight down to the rail
     x_vss = cl.contact("VSS")
     _vline(d, x_vss, 0, yn + hc + K.M1_c1, "VSS", "sd:CB:VSS")
 
@@ -230,9 +240,6 @@ def draw(phase: str) -> Drawing:
     # the F pin: the line, widened for a router's Via1, where nothing else is beside it
     f_pin = Box(x_f - M1_VIA / 2, snap(ych + M1_VIA / 2 + K.M1_b), x_f + M1_VIA / 2, snap(yfp - hc - K.M1_c1))
     d.pin("Metal1", f_pin, "F")
-    # FB: its pad down the FB line to CB's drain
-    _vline(d, x_fb, yn - hc - K.M1_c1, yfp + hc, "FB", "wire:FB:col")
-    _hline(d, yfp, x_fb - hc - K.M1_c1, x_fb + hc + K.M1_c1, "FB", "wire:FB:col")   # Q1 above
 
     # --- the island ring: contacts left (PB's gate link) and right (Q1's source, the spine) ---
     yl = g["y_pb"]
@@ -245,24 +252,33 @@ def draw(phase: str) -> Drawing:
     xq_pc = q1.contact("PC")
     _hline(d, yq, xq_pc - hc - K.M1_c1, irr.cx + hc, "PC", "sd:Q1:PC")
 
-    # --- PC spine (Metal2) at the right: the island ring, N1's source, the RB gates, the strap
-    x_s = snap(cl.x1 + 0.60)
+    # --- PC spine (Metal2) on the island ring's right side: down to a Metal2 run along the
+    #     NMOS strips to N1's source and the RB gates; the strap tap at its top ---
+    x_s = irr.cx
     spine_w = snap(K.Vn_a + 2 * K.Vn_c1)
     tap_y = S.STRAP_Y["PC"]
     spine_top = snap(tap_y + K.Vn_a / 2 + K.Vn_c1)
     assert spine_top <= half - S.PDN_KEEP_M2 + 1e-6, "spine enters the VDD rail's Metal2 keep-out"
-    _hline(d, y_spine_link, irr.cx - hc, x_s + M1_VIA / 2, "PC", "link:spine", w=M1_VIA)
     d.via(1, x_s, y_spine_link, "PC", "via:spine:ring", below="h", above="h")
     d.add("Metal2", Box(x_s - spine_w / 2, yn - spine_w / 2, x_s + spine_w / 2, spine_top), "PC", "spine")
-    # Metal2 run left to N1's source, a stub up to the RB pad
     x_n1pc = n1.contact("PC")
     d.via(1, x_n1pc, yn, "PC", "via:spine:N1", below="h", above="h")
     _m1_area(d, x_n1pc, yn, "PC", "via:spine:N1", left=True)
-    d.add("Metal2", Box(x_n1pc, yn - spine_w / 2, x_s, yn + spine_w / 2), "PC", "spine")
     d.via(1, rb_x, yp, "PC", "via:spine:RB", below="h", above="h")
     _m1_area(d, rb_x, yp, "PC", "via:spine:RB", left=False)
+    d.add("Metal2", Box(rb_x - spine_w / 2, yn - spine_w / 2, x_s, yn + spine_w / 2), "PC", "spine")
     d.add("Metal2", Box(rb_x - spine_w / 2, yn, rb_x + spine_w / 2, yp), "PC", "spine")
     assert yn - spine_w / 2 >= S.PDN_KEEP_M2 - 1e-6, "Metal2 near the VSS rail's stack"
+
+    # --- FB to the clamp: its line down from its pad to a Via1, Metal2 left, down to CB ---
+    y2 = g["y_fb2"]
+    x_cfb = cl.contact("FB")
+    d.via(1, x_fb, y2, "FB", "via:FB", below="v", above="h")
+    _vline(d, x_fb, y2, yfp + hc, "FB", "wire:FB:col")
+    _hline(d, yfp, x_fb - hc - K.M1_c1, x_fb + hc + K.M1_c1, "FB", "wire:FB:col")   # Q1 above
+    d.add("Metal2", Box(x_cfb, y2 - spine_w / 2, x_fb, y2 + spine_w / 2), "FB", "wire:FB")
+    d.via(1, x_cfb, y2, "FB", "via:FB", below="v", above="h")
+    _vline(d, x_cfb, yn - hc - K.M1_c1, y2, "FB", "wire:FB")
 
     # --- PB's well (VDD) at the left edge, its ntap ring (contacted under the VDD rail) ---
     vw_y1 = snap(half + K.ROW_rail_w / 2 + 0.08 + K.NW_e)
@@ -276,10 +292,10 @@ def draw(phase: str) -> Drawing:
         d.contact(cx, half, "VDD", "ring:vdd")
         cx = snap(cx + CONT_PITCH)
 
-    # --- PB [A | PC, L 0.5 | gB]: gate up over the strip, across to a pad at the right ---
+    # --- PB [gB | PC, L 0.5 | A]: gate up over the strip, across to a pad at the right ---
     ypb = g["y_pb"]
-    pb = mos.strip(d, g["pb_x0"], ypb, [("c", "A"), ("g", pc, L_PB), ("c", "GB")], "PB", pmos=True)
-    assert pb.x1 == mos.place(g["pb_x0"], 0, PB_ITEMS).x1
+    pb = mos.strip(d, g["pb_x0"], ypb, [(it[0], pc, *it[2:]) if it[1] == "PC" else it for it in PB_ITEMS],
+                   "PB", pmos=True)
     gx0, gx1, _ = pb.gate(0)
     ny0, ny1 = pb.narrow
     wy0, wy1 = pb.wide
@@ -293,27 +309,19 @@ def draw(phase: str) -> Drawing:
     # PB's gate link to the island ring
     _hline(d, ypb, g["pb_pad_x"] - hc - K.M1_c1, il.cx + hc, "PC", "link:PB")
 
-    # --- A: PB's source down, along the channel, down to N1's pad ---
-    x_a = g["x_a"]
-    _vline(d, x_a, ych - M1_VIA / 2, ypb + hc + K.M1_c1, "A", "wire:A")
-    a_run = Box(x_a - hc, ych - M1_VIA / 2, a_pad_x + hc, ych + M1_VIA / 2)
-    d.pin("Metal1", a_run, "A")
-    _vline(d, a_pad_x, yp - hc - K.M1_c1, ych, "A", "wire:A")
+    # --- gB: PB's drain down to the channel over the RB pad, which drops to the clamp's gB
+    #     contact and to CB's pad ---
+    x_gb, x_cgb = g["x_gb"], cl.contact("GB")
+    _vline(d, x_gb, ych - M1_VIA / 2, ypb + hc + K.M1_c1, "GB", "wire:GB")
+    _hline(d, ych, x_gb - hc, cb_pad_x + hc, "GB", "wire:GB", w=M1_VIA)
+    _vline(d, x_cgb, yn - hc - K.M1_c1, ych, "GB", "wire:GB")
+    _vline(d, cb_pad_x, yp - hc - K.M1_c1, ych, "GB", "wire:GB")
 
-    # --- gB: PB's drain down to a Via1, Metal2 right, Via1 down to CB's pad; the channel to
-    #     the strip's gB contact (which leaves right, then up) ---
-    x_gb = pb.contact("GB")
-    y2 = g["y_gb2"]
-    _vline(d, x_gb, y2, ypb + hc + K.M1_c1, "GB", "wire:GB")
-    d.via(1, x_gb, y2, "GB", "via:GB", below="h", above="h")     # flat: the A run is below
-    d.add("Metal2", Box(x_gb, y2 - spine_w / 2, cb_pad_x, y2 + spine_w / 2), "GB", "wire:GB")
-    d.via(1, cb_pad_x, y2, "GB", "via:GB", below="v", above="h")
-    _vline(d, cb_pad_x, yp - hc - K.M1_c1, y2, "GB", "wire:GB")
-    x_gbc = cl.contact("GB")
-    x_gbr = snap(x_gbc + hc + K.M1_b + 0.10)
-    _hline(d, yn, x_gbc - hc - K.M1_c1, x_gbr + hc, "GB", "wire:GB")
-    _vline(d, x_gbr, yn - hc, ych + hc, "GB", "wire:GB")
-    _hline(d, ych, cb_pad_x - hc, x_gbr + hc, "GB", "wire:GB")
+    # --- A: PB's source down to the A run (above FB's Metal2), along it, down to N1's pad ---
+    x_a, ya = pb.contact("A"), g["y_a"]
+    _vline(d, x_a, ya, ypb + hc + K.M1_c1, "A", "wire:A")
+    d.pin("Metal1", Box(x_a - hc, ya - M1_VIA / 2, a_pad_x + hc, ya + M1_VIA / 2), "A")
+    _vline(d, a_pad_x, yp - hc - K.M1_c1, ya, "A", "wire:A")
 
     # the top half: turn everything about the cell centre
     d.rot180_copy(xc, half, MIRROR)
@@ -337,18 +345,21 @@ def draw(phase: str) -> Drawing:
 
 def jumper_points():
     """Where a chain's jumpers land on a stage: (F via, A via), both in the bottom half; the
-    FB/AB points are their turns. The F via sits on the F pin above gB's Metal2 run, the A
-    via on the A run left of gB's drop."""
+    FB/AB points are their turns. The F via sits on the F pin above FB's Metal2 run, the A
+    via on the A line from PB, above the A run (FB's Metal2 run passes under the run)."""
     g = geometry()
     d = draw("p0")
     f_pin = next(s.box for s in d.shapes if s.tag == "pin:F" and s.layer == "Metal1")
     a_pin = next(s.box for s in d.shapes if s.tag == "pin:A" and s.layer == "Metal1")
-    y2 = g["y_gb2"]
+    y2 = g["y_fb2"]
     spine_w = snap(K.Vn_a + 2 * K.Vn_c1)
     f_y = snap(y2 + spine_w / 2 + K.Mn_b + K.V1_a / 2 + K.V1_c1)
     assert f_pin.y0 < f_y < f_pin.y1, "F jumper via off the F pin"
-    a_x = snap(g["x_a"] + K.M1_a / 2 + K.M1_b + K.V1_a / 2 + K.V1_c)   # M1.b from the A line
-    return (g["x_f"], f_y), (a_x, a_pin.cy)
+    # A: on the A line above its run, where FB's Metal2 run (below the run) is out of reach
+    x_a = a_pin.x0 + HALF_CUT
+    a_y = snap(a_pin.y1 + K.M1_b + K.V1_a / 2 + K.V1_c1)
+    assert a_y + K.V1_a / 2 + K.V1_c1 <= g["y_pb"] - HALF_CUT - K.M1_b + 1e-6
+    return (g["x_f"], f_y), (x_a, a_y)
 
 
 def build(gdsdir: pathlib.Path, lefdir: pathlib.Path = None) -> list:

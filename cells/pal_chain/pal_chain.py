@@ -29,15 +29,16 @@ def pin_points():
 
 
 def tracks():
-    """Metal3 jumper tracks in the bottom half, between gB's Metal2 run and the PC strap's
-    Metal3 (Mn.b from both): even stages' F on the lower, odd stages' on the upper. A stage's
-    FB jumper (the turn of F's) reaches past the next stage's FB stub, so alternate stages
-    must not share a track; FB's tracks are F's turned."""
+    """Metal3 jumper tracks in the bottom half, as low as the F via (which sits above FB's
+    Metal2 run), so as far from the PC strap's Metal3 as they can be (an F jumper beside
+    the strap coupled 2 fF onto PC): even stages' F on the lower, odd stages' on the upper.
+    A stage's FB jumper (the turn of F's) reaches past the next stage's FB stub, so
+    alternate stages must not share a track; FB's tracks are F's turned."""
     (_, fy), _ = pin_points()
     w3 = S.snap(max(K.Mn_a, K.Vn_a + 2 * max(K.Vn_c, K.grid * 2)))
-    hi = S.snap(S.STRAP_Y["PC"] - S.STRAP_W / 2 - K.Mn_b - w3 / 2)
-    lo = S.snap(hi - w3 - K.Mn_b)
-    assert lo >= fy - 1e-6, "jumper track below the F via"
+    lo = fy
+    hi = S.snap(lo + w3 + K.Mn_b)
+    assert hi + w3 / 2 + K.Mn_b <= S.STRAP_Y["PC"] - S.STRAP_W / 2 + 1e-6, "jumper track on the PC strap"
     return lo, hi
 
 
@@ -70,7 +71,7 @@ def jumpers(n, names):
                                    ("FB", (W - fx, H - fy), (W - ax, H - ay), H - t)):
             net = names(i, true)
             src = (x0 + fxy[0], fxy[1])
-            _stack(d, *src, ty, net, "h")
+            _stack(d, *src, ty, net, "v")                  # as wide as the F pin
             end = x0 + W + axy[0] if i + 1 < n else src[0] + (stub if true == "F" else -stub)
             if i + 1 < n:
                 _stack(d, end, axy[1], ty, net, "v")
