@@ -29,7 +29,7 @@ CDL_pal_chain2 := cells/pal_chain/pal_chain2.cdl
 GEN_DEPS := $(wildcard acorn/*.py) cells/pal_buf/pal_buf.py
 
 .PHONY: lib test setup rules gds lef drc lvs extra lefcheck xor pex sim rtl liberty sta \
-        sweep stepcheck block reports reports-update datasheet refs clean lef-update rules-update
+        grid tiecheck block reports reports-update datasheet refs clean lef-update rules-update
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -99,11 +99,16 @@ $(B)/pex/pal_chain8/pal_chain8.pex.spice: $(B)/gds/pal_chain8.gds
 CELL_PEX := $(foreach c,$(CELLS),$(B)/pex/$(c)/$(c).pex.spice)
 pex: $(CELL_PEX) $(B)/pex/pal_chain8/pal_chain8.pex.spice
 
+# the extracted 8-stage chain, and first the per-cell extractions: its two terminating
+# stages are the first pal_buf_p0/p1 with exactly the pins A AB F FB PC PCB VDD VSS
+CHAIN8_DEPS := $(CELL_PEX) $(B)/pex/pal_chain8/pal_chain8.pex.spice
+CHAIN8_SIM  := $(CHAIN8_DEPS:%=--netlist %) --chain-cell pal_chain8
+
 # the extracted 8-stage chain at each corner, 10 MHz, pattern ...11101000...
-$(B)/sim/chain_%.json: $(B)/pex/pal_chain8/pal_chain8.pex.spice
+$(B)/sim/chain_%.json: $(CHAIN8_DEPS)
 	mkdir -p $(@D)
 	$(PY) -m signoff.sim.chain --corner $* --freq $(FREQ) --stages $(STAGES) --warm $(WARM) \
-	  --netlist $< --chain-cell pal_chain8 --out $@.tmp > /dev/null || { cat $@.tmp; exit 1; }
+	  $(CHAIN8_SIM) --out $@.tmp > /dev/null || { cat $@.tmp; exit 1; }
 	mv $@.tmp $@
 sim: $(CORNERS:%=$(B)/sim/chain_%.json)
 
@@ -137,21 +142,34 @@ $(B)/sta.txt: $(CORNERS:%=liberty/acorn_pal_%.lib)
 	mv $@.tmp $@
 sta: $(B)/sta.txt
 
-# the highest passing frequency of the extracted chain (rows of the not-yet-met list)
-$(B)/sim/sweep.json: $(B)/pex/pal_chain8/pal_chain8.pex.spice
-	$(PY) -m signoff.sim.sweep --corners tt,ss --freqs-mhz 10,20,50,100,150,200 --warm $(WARM) \
-	  --netlist $< --chain-cell pal_chain8 --workers $(WORKERS) --out $@ > /dev/null
-$(B)/sim/cold_ss.json: $(B)/pex/pal_chain8/pal_chain8.pex.spice
-	$(PY) -m signoff.sim.chain --corner ss --temp -40 --freq $(FREQ) --warm $(WARM) \
-	  --netlist $< --chain-cell pal_chain8 --out $@ > /dev/null || true
-sweep: $(B)/sim/sweep.json $(B)/sim/cold_ss.json
-
-# halving the fixed timestep must not move the figures (energy < 1 %, margins < 5 mV)
-$(B)/sim/stepcheck_%.json: $(B)/pex/pal_chain8/pal_chain8.pex.spice
-	$(PY) -m signoff.sim.stepcheck --corner $* --freq $(FREQ) --warm $(WARM) --netlist $< \
-	  --chain-cell pal_chain8 --out $@.tmp > /dev/null || { cat $@.tmp; exit 1; }
+# the sign-off grid (signoff/sim/grid_points.txt): every corner x temperature x frequency,
+# three patterns, local mismatch seeds; any miss fails. JSON build/sim/grid.json, text
+# build/reports/grid.txt. A miss leaves the earlier grid.json in place (the new one is .tmp).
+GRID_DEPS := signoff/sim/grid_points.txt $(wildcard signoff/sim/*.py)
+$(B)/sim/grid.json: $(CHAIN8_DEPS) $(GRID_DEPS)
+	$(PY) -m signoff.sim.grid $(CHAIN8_SIM) --workers $(WORKERS) --out $@.tmp > /dev/null
 	mv $@.tmp $@
-stepcheck: $(CORNERS:%=$(B)/sim/stepcheck_%.json)
+$(B)/reports/grid.txt: $(B)/sim/grid.json signoff/sim/gridreport.py
+	$(PY) -m signoff.sim.gridreport $< --out $@
+# the grid's run length at a cold and a hot point: halving the step (energy < 1 %,
+# margins < 5 mV) and sampling one pattern later (the warm-up is long enough)
+GRIDCHECK_cold := --corner ss --temp -40 --freq 100e6
+GRIDCHECK_hot  := --corner tt --temp 125 --freq 0.3e6
+GRIDCHECKS := $(foreach v,step warm,$(foreach p,cold hot,$(B)/sim/gridcheck_$(v)_$(p).json))
+$(B)/sim/gridcheck_%.json: $(CHAIN8_DEPS) $(GRID_DEPS)
+	$(PY) -m signoff.sim.stepcheck --grid --vary $(word 1,$(subst _, ,$*)) \
+	  $(GRIDCHECK_$(word 2,$(subst _, ,$*))) $(CHAIN8_SIM) --out $@.tmp > /dev/null \
+	  || { cat $@.tmp; exit 1; }
+	mv $@.tmp $@
+grid: $(B)/reports/grid.txt $(GRIDCHECKS)
+
+# PF/PB's bulk on VDD against the other clock at the grid's weak points (tie_points.txt):
+# the VDD tie must be as good (margin within 10 mV, energy within 5 %)
+$(B)/sim/tiecheck.json: $(B)/sim/grid.json signoff/sim/tie_points.txt
+	$(PY) -m signoff.sim.tiecheck --grid $< $(CHAIN8_SIM) --workers $(WORKERS) --out $@.tmp \
+	  > $@.txt || { cat $@.txt; exit 1; }
+	mv $@.tmp $@
+tiecheck: $(B)/sim/tiecheck.json
 
 # --- the placed and routed block -------------------------------------------------------
 $(B)/flow/pal_chain8/pal_chain8.txt: $(GEN_DEPS) $(CORNERS:%=liberty/acorn_pal_%.lib) $(wildcard flow/pal_chain8/*) \
@@ -160,7 +178,7 @@ $(B)/flow/pal_chain8/pal_chain8.txt: $(GEN_DEPS) $(CORNERS:%=liberty/acorn_pal_%
 block: $(B)/flow/pal_chain8/pal_chain8.txt
 
 # --- reports ----------------------------------------------------------------------------
-SIGNOFF := rules lef drc lvs extra lefcheck xor pex sim rtl liberty sta sweep stepcheck block
+SIGNOFF := rules lef drc lvs extra lefcheck xor pex sim rtl liberty sta grid tiecheck block
 reports: $(SIGNOFF) refs
 	$(PY) -m signoff.report --build $(B) --out $(B)/reports
 	cp $(B)/flow/pal_chain8/pal_chain8.txt $(B)/reports/pal_chain8.txt

@@ -2,7 +2,7 @@
    ngspice runs (mos_ss, 27 C, 1.2 V sine power clocks). Do not edit: regenerate.
    netlist(s): build/pex/pal_buf_p0/pal_buf_p0.pex.spice, build/pex/pal_buf_p1/pal_buf_p1.pex.spice
    index_1: own power-clock 10-90 % transition (ns) = 0.29517 / f, f = 10, 7.5, 5, 2.5 MHz
-   index_2: total output load (fF) = C_fanout 7.0934 (largest A/AB pin capacitance, one PAL
+   index_2: total output load (fF) = C_fanout 4.3075 (largest A/AB pin capacitance, one PAL
             stage, always present in characterization) + 0, 1, 2, 5 fF grounded
    delay: own clock 50 % -> output 50 %; transition: 2 x (50 <-> 90 %), i.e. 10-90 % equivalent
    area: pal_buf_p0: LEF SIZE, pal_buf_p1: LEF SIZE */
@@ -42,10 +42,10 @@ library (acorn_pal_ss) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("29.51672, 39.35563, 59.03345, 118.06689");
-    index_2 ("7.09340, 8.09340, 9.09340, 12.09340");
+    index_2 ("4.30750, 5.30750, 6.30750, 9.30750");
   }
   cell (pal_buf_p0) {
-    area : 58.0608;
+    area : 97.9776;
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
@@ -60,20 +60,20 @@ library (acorn_pal_ss) {
     }
     pin (A) {
       direction : input;
-      capacitance : 7.0934;
+      capacitance : 4.3075;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (AB) {
       direction : input;
-      capacitance : 7.0883;
+      capacitance : 4.2740;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (PC) {
       direction : input;
       clock : true;
-      capacitance : 22.0889;
+      capacitance : 17.1074;
       min_period : 100.0000;
       max_transition : 118.06689;
       related_power_pin : VDD;
@@ -82,14 +82,14 @@ library (acorn_pal_ss) {
     pin (PCB) {
       direction : input;
       clock : true;
-      capacitance : 1.5308;
+      capacitance : 2.5057;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (F) {
       direction : output;
       function : "IQ";
-      max_capacitance : 12.0934;
+      max_capacitance : 9.3075;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       timing () {
@@ -97,22 +97,22 @@ library (acorn_pal_ss) {
         timing_type : rising_edge;
         cell_rise (pal_4x4) {
           index_1 ("29.51672, 39.35563, 59.03345, 118.06689");
-          index_2 ("7.09340, 8.09340, 9.09340, 12.09340");
+          index_2 ("4.30750, 5.30750, 6.30750, 9.30750");
           values ( \
-            "7.10951, 7.65096, 8.12676, 9.32639", \
-            "8.64964, 9.39182, 10.01296, 11.54733", \
-            "11.20978, 12.35093, 13.30157, 15.46356", \
-            "16.66293, 18.86120, 20.73216, 24.97986" \
+            "0.96693, 1.21063, 1.43633, 2.02369", \
+            "0.84586, 1.12705, 1.39666, 2.10654", \
+            "0.56355, 0.85706, 1.16672, 2.05047", \
+            "0.41045, 0.52823, 0.66373, 1.33353" \
           );
         }
         rise_transition (pal_4x4) {
           index_1 ("29.51672, 39.35563, 59.03345, 118.06689");
-          index_2 ("7.09340, 8.09340, 9.09340, 12.09340");
+          index_2 ("4.30750, 5.30750, 6.30750, 9.30750");
           values ( \
-            "20.55918, 18.77219, 17.13486, 12.59650", \
-            "29.35603, 26.95851, 24.88613, 19.32851", \
-            "47.81475, 44.25897, 41.25510, 34.19876", \
-            "107.22638, 100.46441, 94.73118, 81.85891" \
+            "27.88560, 27.41506, 26.98730, 25.87709", \
+            "37.99302, 37.45258, 36.94253, 35.58305", \
+            "58.25494, 57.71122, 57.12233, 55.43875", \
+            "117.55390, 117.34176, 117.12146, 115.95303" \
           );
         }
       }
@@ -121,22 +121,22 @@ library (acorn_pal_ss) {
         timing_type : falling_edge;
         cell_fall (pal_4x4) {
           index_1 ("29.51672, 39.35563, 59.03345, 118.06689");
-          index_2 ("7.09340, 8.09340, 9.09340, 12.09340");
+          index_2 ("4.30750, 5.30750, 6.30750, 9.30750");
           values ( \
-            "13.14696, 13.14324, 13.24211, 13.58515", \
-            "16.80448, 16.91754, 17.06791, 17.51092", \
-            "24.03045, 24.26364, 24.49510, 25.12309", \
-            "44.73453, 45.20389, 45.63784, 46.77248" \
+            "0.45804, 0.56810, 0.67535, 1.04041", \
+            "0.78658, 1.04260, 1.30148, 2.04825", \
+            "18.39389, 18.37699, 18.39187, 18.39994", \
+            "33.97324, 33.96810, 33.97989, 34.01266" \
           );
         }
         fall_transition (pal_4x4) {
           index_1 ("29.51672, 39.35563, 59.03345, 118.06689");
-          index_2 ("7.09340, 8.09340, 9.09340, 12.09340");
+          index_2 ("4.30750, 5.30750, 6.30750, 9.30750");
           values ( \
-            "55.54290, 55.49045, 55.64045, 56.16669", \
-            "72.70303, 72.88510, 73.13923, 73.87367", \
-            "106.84145, 107.26631, 107.68565, 108.79893", \
-            "207.29764, 208.19856, 209.02713, 211.17024" \
+            "30.24592, 30.44689, 30.64242, 31.31338", \
+            "40.74108, 41.23344, 41.73297, 43.16718", \
+            "95.63294, 95.58043, 95.59108, 95.54757", \
+            "185.82417, 185.79672, 185.80035, 185.81049" \
           );
         }
       }
@@ -144,7 +144,7 @@ library (acorn_pal_ss) {
     pin (FB) {
       direction : output;
       function : "IQN";
-      max_capacitance : 12.0934;
+      max_capacitance : 9.3075;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       timing () {
@@ -152,22 +152,22 @@ library (acorn_pal_ss) {
         timing_type : rising_edge;
         cell_rise (pal_4x4) {
           index_1 ("29.51672, 39.35563, 59.03345, 118.06689");
-          index_2 ("7.09340, 8.09340, 9.09340, 12.09340");
+          index_2 ("4.30750, 5.30750, 6.30750, 9.30750");
           values ( \
-            "7.62211, 8.06307, 8.51511, 10.32644", \
-            "9.29598, 9.92332, 10.49806, 12.14776", \
-            "12.13036, 13.14808, 14.00107, 16.06265", \
-            "18.26565, 20.33436, 22.09121, 26.07752" \
+            "0.97016, 1.21405, 1.44004, 2.02706", \
+            "0.84927, 1.13100, 1.40072, 2.11070", \
+            "0.56678, 0.86112, 1.17215, 2.05588", \
+            "0.41294, 0.53066, 0.66767, 1.34175" \
           );
         }
         rise_transition (pal_4x4) {
           index_1 ("29.51672, 39.35563, 59.03345, 118.06689");
-          index_2 ("7.09340, 8.09340, 9.09340, 12.09340");
+          index_2 ("4.30750, 5.30750, 6.30750, 9.30750");
           values ( \
-            "21.49730, 19.43528, 17.57644, 11.65069", \
-            "30.54901, 27.88586, 25.60426, 19.31459", \
-            "49.54024, 45.69509, 42.45455, 34.85148", \
-            "110.30916, 103.38183, 97.29890, 83.59900" \
+            "27.88173, 27.41699, 26.98832, 25.87621", \
+            "37.99392, 37.45447, 36.94323, 35.58199", \
+            "58.25623, 57.71194, 57.12153, 55.43728", \
+            "117.54974, 117.34038, 117.11632, 115.95583" \
           );
         }
       }
@@ -176,29 +176,29 @@ library (acorn_pal_ss) {
         timing_type : falling_edge;
         cell_fall (pal_4x4) {
           index_1 ("29.51672, 39.35563, 59.03345, 118.06689");
-          index_2 ("7.09340, 8.09340, 9.09340, 12.09340");
+          index_2 ("4.30750, 5.30750, 6.30750, 9.30750");
           values ( \
-            "12.87453, 13.02875, 13.17290, 13.57970", \
-            "16.64263, 16.83398, 17.01306, 17.48794", \
-            "23.93911, 24.20407, 24.45035, 25.09853", \
-            "44.67702, 45.14781, 45.58243, 46.72619" \
+            "0.46416, 0.56887, 0.67620, 1.04097", \
+            "0.78072, 1.03087, 1.29611, 2.03016", \
+            "18.41096, 18.40874, 18.40256, 18.41890", \
+            "33.98546, 33.98414, 33.99738, 34.02171" \
           );
         }
         fall_transition (pal_4x4) {
           index_1 ("29.51672, 39.35563, 59.03345, 118.06689");
-          index_2 ("7.09340, 8.09340, 9.09340, 12.09340");
+          index_2 ("4.30750, 5.30750, 6.30750, 9.30750");
           values ( \
-            "54.99541, 55.25823, 55.49797, 56.10798", \
-            "72.37720, 72.71519, 73.02591, 73.81934", \
-            "106.65701, 107.14506, 107.59327, 108.74447", \
-            "207.18132, 208.08481, 208.91447, 211.07452" \
+            "30.25601, 30.44735, 30.64294, 31.31340", \
+            "40.72783, 41.20926, 41.72105, 43.12994", \
+            "95.66541, 95.64193, 95.61804, 95.58433", \
+            "185.85011, 185.82750, 185.83530, 185.82458" \
           );
         }
       }
     }
   }
   cell (pal_buf_p1) {
-    area : 58.0608;
+    area : 97.9776;
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
@@ -213,20 +213,20 @@ library (acorn_pal_ss) {
     }
     pin (A) {
       direction : input;
-      capacitance : 7.0882;
+      capacitance : 4.2740;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (AB) {
       direction : input;
-      capacitance : 7.0933;
+      capacitance : 4.3075;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (PCB) {
       direction : input;
       clock : true;
-      capacitance : 22.0888;
+      capacitance : 17.1074;
       min_period : 100.0000;
       max_transition : 118.06689;
       related_power_pin : VDD;
@@ -235,14 +235,14 @@ library (acorn_pal_ss) {
     pin (PC) {
       direction : input;
       clock : true;
-      capacitance : 1.5307;
+      capacitance : 2.5057;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (F) {
       direction : output;
       function : "IQ";
-      max_capacitance : 12.0934;
+      max_capacitance : 9.3075;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       timing () {
@@ -250,22 +250,22 @@ library (acorn_pal_ss) {
         timing_type : rising_edge;
         cell_rise (pal_4x4) {
           index_1 ("29.51672, 39.35563, 59.03345, 118.06689");
-          index_2 ("7.09340, 8.09340, 9.09340, 12.09340");
+          index_2 ("4.30750, 5.30750, 6.30750, 9.30750");
           values ( \
-            "7.78280, 8.18526, 8.60985, 9.46353", \
-            "9.52108, 10.08562, 10.63503, 12.10894", \
-            "12.47043, 13.39915, 14.21419, 16.24448", \
-            "18.89910, 20.84863, 22.54239, 26.39906" \
+            "0.97016, 1.21405, 1.44004, 2.02706", \
+            "0.84927, 1.13099, 1.40073, 2.11071", \
+            "0.56678, 0.86112, 1.17215, 2.05588", \
+            "0.41294, 0.53066, 0.66767, 1.34175" \
           );
         }
         rise_transition (pal_4x4) {
           index_1 ("29.51672, 39.35563, 59.03345, 118.06689");
-          index_2 ("7.09340, 8.09340, 9.09340, 12.09340");
+          index_2 ("4.30750, 5.30750, 6.30750, 9.30750");
           values ( \
-            "21.54223, 19.48860, 17.66080, 12.24513", \
-            "30.58513, 27.92678, 25.66022, 19.50127", \
-            "49.56742, 45.72774, 42.49491, 34.94198", \
-            "110.32453, 103.40368, 97.32635, 83.64872" \
+            "27.88025, 27.41106, 26.98190, 25.87183", \
+            "37.98711, 37.44687, 36.93620, 35.57690", \
+            "58.24905, 57.70485, 57.11458, 55.43111", \
+            "117.54887, 117.33905, 117.11705, 115.94794" \
           );
         }
       }
@@ -274,22 +274,22 @@ library (acorn_pal_ss) {
         timing_type : falling_edge;
         cell_fall (pal_4x4) {
           index_1 ("29.51672, 39.35563, 59.03345, 118.06689");
-          index_2 ("7.09340, 8.09340, 9.09340, 12.09340");
+          index_2 ("4.30750, 5.30750, 6.30750, 9.30750");
           values ( \
-            "12.87505, 13.02929, 13.17340, 13.58563", \
-            "16.64307, 16.83442, 17.01353, 17.48771", \
-            "23.93949, 24.20454, 24.45086, 25.09914", \
-            "44.67740, 45.14841, 45.58317, 46.72706" \
+            "0.46416, 0.56887, 0.67620, 1.04097", \
+            "0.78126, 1.03089, 1.29617, 2.03593", \
+            "18.41096, 18.40873, 18.40256, 18.41893", \
+            "33.98846, 33.98414, 33.99738, 34.02171" \
           );
         }
         fall_transition (pal_4x4) {
           index_1 ("29.51672, 39.35563, 59.03345, 118.06689");
-          index_2 ("7.09340, 8.09340, 9.09340, 12.09340");
+          index_2 ("4.30750, 5.30750, 6.30750, 9.30750");
           values ( \
-            "54.99611, 55.25873, 55.49817, 56.15957", \
-            "72.37761, 72.71572, 73.02636, 73.81888", \
-            "106.65751, 107.14565, 107.59419, 108.74469", \
-            "207.18202, 208.08592, 208.91579, 211.07563" \
+            "30.25601, 30.44735, 30.64294, 31.31340", \
+            "40.72899, 41.20930, 41.72118, 43.14143", \
+            "95.66541, 95.64191, 95.61131, 95.58438", \
+            "185.86045, 185.82750, 185.83530, 185.82458" \
           );
         }
       }
@@ -297,7 +297,7 @@ library (acorn_pal_ss) {
     pin (FB) {
       direction : output;
       function : "IQN";
-      max_capacitance : 12.0934;
+      max_capacitance : 9.3075;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       timing () {
@@ -305,22 +305,22 @@ library (acorn_pal_ss) {
         timing_type : rising_edge;
         cell_rise (pal_4x4) {
           index_1 ("29.51672, 39.35563, 59.03345, 118.06689");
-          index_2 ("7.09340, 8.09340, 9.09340, 12.09340");
+          index_2 ("4.30750, 5.30750, 6.30750, 9.30750");
           values ( \
-            "6.95823, 7.51898, 8.00000, 10.12656", \
-            "8.44865, 9.22132, 9.86085, 11.44989", \
-            "10.90923, 12.08912, 13.06892, 15.27645", \
-            "16.15837, 18.42484, 20.33385, 24.68445" \
+            "0.96693, 1.21063, 1.43633, 2.02369", \
+            "0.84586, 1.12705, 1.39666, 2.10654", \
+            "0.56355, 0.85706, 1.16672, 2.05047", \
+            "0.41045, 0.52823, 0.66373, 1.33353" \
           );
         }
         rise_transition (pal_4x4) {
           index_1 ("29.51672, 39.35563, 59.03345, 118.06689");
-          index_2 ("7.09340, 8.09340, 9.09340, 12.09340");
+          index_2 ("4.30750, 5.30750, 6.30750, 9.30750");
           values ( \
-            "20.54606, 18.74744, 17.09107, 12.24492", \
-            "29.34310, 26.93795, 24.85468, 19.21347", \
-            "47.80455, 44.24266, 41.23181, 34.13658", \
-            "107.22064, 100.45508, 94.71758, 81.82884" \
+            "27.88632, 27.42191, 26.99314, 25.88207", \
+            "37.99909, 37.46020, 36.94959, 35.58773", \
+            "58.26054, 57.71833, 57.12852, 55.44456", \
+            "117.55560, 117.34288, 117.11841, 115.96256" \
           );
         }
       }
@@ -329,22 +329,22 @@ library (acorn_pal_ss) {
         timing_type : falling_edge;
         cell_fall (pal_4x4) {
           index_1 ("29.51672, 39.35563, 59.03345, 118.06689");
-          index_2 ("7.09340, 8.09340, 9.09340, 12.09340");
+          index_2 ("4.30750, 5.30750, 6.30750, 9.30750");
           values ( \
-            "13.14990, 13.14377, 13.24226, 13.56761", \
-            "16.80543, 16.91775, 17.06795, 17.51070", \
-            "24.03062, 24.26366, 24.49505, 25.12289", \
-            "44.73452, 45.20386, 45.63777, 46.77228" \
+            "0.45805, 0.56810, 0.67535, 1.04041", \
+            "0.78659, 1.04260, 1.30147, 2.04825", \
+            "18.39389, 18.38804, 18.39187, 18.39994", \
+            "33.97324, 33.96806, 33.97989, 34.01335" \
           );
         }
         fall_transition (pal_4x4) {
           index_1 ("29.51672, 39.35563, 59.03345, 118.06689");
-          index_2 ("7.09340, 8.09340, 9.09340, 12.09340");
+          index_2 ("4.30750, 5.30750, 6.30750, 9.30750");
           values ( \
-            "55.54900, 55.49187, 55.64133, 56.10813", \
-            "72.70508, 72.88573, 73.13970, 73.87468", \
-            "106.84190, 107.26650, 107.68577, 108.79922", \
-            "207.29764, 208.19855, 209.02707, 211.17005" \
+            "30.24593, 30.44689, 30.64242, 31.31338", \
+            "40.74110, 41.23343, 41.73296, 43.16718", \
+            "95.63295, 95.61145, 95.59109, 95.54756", \
+            "185.82417, 185.79664, 185.80035, 185.81207" \
           );
         }
       }

@@ -2,7 +2,7 @@
    ngspice runs (mos_tt, 27 C, 1.2 V sine power clocks). Do not edit: regenerate.
    netlist(s): build/pex/pal_buf_p0/pal_buf_p0.pex.spice, build/pex/pal_buf_p1/pal_buf_p1.pex.spice
    index_1: own power-clock 10-90 % transition (ns) = 0.29517 / f, f = 50, 35, 20, 10 MHz
-   index_2: total output load (fF) = C_fanout 7.3147 (largest A/AB pin capacitance, one PAL
+   index_2: total output load (fF) = C_fanout 4.3742 (largest A/AB pin capacitance, one PAL
             stage, always present in characterization) + 0, 1, 2, 5 fF grounded
    delay: own clock 50 % -> output 50 %; transition: 2 x (50 <-> 90 %), i.e. 10-90 % equivalent
    area: pal_buf_p0: LEF SIZE, pal_buf_p1: LEF SIZE */
@@ -42,10 +42,10 @@ library (acorn_pal_tt) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("5.90334, 8.43335, 14.75836, 29.51672");
-    index_2 ("7.31470, 8.31470, 9.31470, 12.31470");
+    index_2 ("4.37420, 5.37420, 6.37420, 9.37420");
   }
   cell (pal_buf_p0) {
-    area : 58.0608;
+    area : 97.9776;
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
@@ -60,20 +60,20 @@ library (acorn_pal_tt) {
     }
     pin (A) {
       direction : input;
-      capacitance : 7.3147;
+      capacitance : 4.3742;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (AB) {
       direction : input;
-      capacitance : 7.3100;
+      capacitance : 4.3417;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (PC) {
       direction : input;
       clock : true;
-      capacitance : 22.3668;
+      capacitance : 17.3033;
       min_period : 20.0000;
       max_transition : 29.51672;
       related_power_pin : VDD;
@@ -82,14 +82,14 @@ library (acorn_pal_tt) {
     pin (PCB) {
       direction : input;
       clock : true;
-      capacitance : 1.5308;
+      capacitance : 2.5057;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (F) {
       direction : output;
       function : "IQ";
-      max_capacitance : 12.3147;
+      max_capacitance : 9.3742;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       timing () {
@@ -97,22 +97,22 @@ library (acorn_pal_tt) {
         timing_type : rising_edge;
         cell_rise (pal_4x4) {
           index_1 ("5.90334, 8.43335, 14.75836, 29.51672");
-          index_2 ("7.31470, 8.31470, 9.31470, 12.31470");
+          index_2 ("4.37420, 5.37420, 6.37420, 9.37420");
           values ( \
-            "1.47815, 1.60879, 1.72605, 2.06206", \
-            "1.81689, 2.00378, 2.16456, 2.56584", \
-            "2.39206, 2.70675, 2.97781, 3.61304", \
-            "3.09046, 3.65428, 4.14331, 5.30412" \
+            "0.27129, 0.34007, 0.40398, 0.57503", \
+            "0.23802, 0.31220, 0.38568, 0.59055", \
+            "0.17306, 0.23409, 0.30404, 0.53692", \
+            "0.16284, 0.20396, 0.24647, 0.39562" \
           );
         }
         rise_transition (pal_4x4) {
           index_1 ("5.90334, 8.43335, 14.75836, 29.51672");
-          index_2 ("7.31470, 8.31470, 9.31470, 12.31470");
+          index_2 ("4.37420, 5.37420, 6.37420, 9.37420");
           values ( \
-            "4.10915, 3.71520, 3.29037, 2.53470", \
-            "6.48024, 5.94010, 5.46325, 4.13459", \
-            "12.82213, 11.94522, 11.17770, 9.36430", \
-            "28.34912, 27.14548, 25.84089, 22.60237" \
+            "5.61704, 5.49339, 5.38113, 5.09212", \
+            "8.16702, 8.03159, 7.89989, 7.53789", \
+            "14.61585, 14.51246, 14.38958, 13.97490", \
+            "29.38691, 29.32077, 29.25329, 29.01408" \
           );
         }
       }
@@ -121,22 +121,22 @@ library (acorn_pal_tt) {
         timing_type : falling_edge;
         cell_fall (pal_4x4) {
           index_1 ("5.90334, 8.43335, 14.75836, 29.51672");
-          index_2 ("7.31470, 8.31470, 9.31470, 12.31470");
+          index_2 ("4.37420, 5.37420, 6.37420, 9.37420");
           values ( \
-            "2.75039, 2.75410, 2.77252, 2.86332", \
-            "3.63714, 3.65810, 3.69141, 3.81304", \
-            "5.76880, 5.83197, 5.89752, 6.08925", \
-            "10.48745, 10.61164, 10.72701, 11.04077" \
+            "0.19432, 0.23454, 0.27688, 0.44910", \
+            "0.28329, 0.35668, 0.43489, 0.67748", \
+            "0.90718, 0.98386, 1.06790, 1.36627", \
+            "1.82522, 1.93031, 2.04962, 2.44839" \
           );
         }
         fall_transition (pal_4x4) {
           index_1 ("5.90334, 8.43335, 14.75836, 29.51672");
-          index_2 ("7.31470, 8.31470, 9.31470, 12.31470");
+          index_2 ("4.37420, 5.37420, 6.37420, 9.37420");
           values ( \
-            "11.19799, 11.17466, 11.17947, 11.25567", \
-            "15.50584, 15.51849, 15.55491, 15.69934", \
-            "26.10117, 26.20048, 26.30368, 26.59830", \
-            "50.30389, 50.52709, 50.73196, 51.27954" \
+            "6.14839, 6.21325, 6.28220, 6.57904", \
+            "8.85387, 8.98504, 9.12541, 9.56256", \
+            "16.42482, 16.56119, 16.71309, 17.26173", \
+            "33.02199, 33.21263, 33.43834, 34.18124" \
           );
         }
       }
@@ -144,7 +144,7 @@ library (acorn_pal_tt) {
     pin (FB) {
       direction : output;
       function : "IQN";
-      max_capacitance : 12.3147;
+      max_capacitance : 9.3742;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       timing () {
@@ -152,22 +152,22 @@ library (acorn_pal_tt) {
         timing_type : rising_edge;
         cell_rise (pal_4x4) {
           index_1 ("5.90334, 8.43335, 14.75836, 29.51672");
-          index_2 ("7.31470, 8.31470, 9.31470, 12.31470");
+          index_2 ("4.37420, 5.37420, 6.37420, 9.37420");
           values ( \
-            "1.57862, 1.71778, 1.85960, 2.34011", \
-            "1.94519, 2.11453, 2.26476, 2.70927", \
-            "2.58426, 2.88280, 3.14082, 3.74720", \
-            "3.38543, 3.93036, 4.40420, 5.52759" \
+            "0.27207, 0.34087, 0.40484, 0.57594", \
+            "0.23878, 0.31306, 0.38658, 0.59164", \
+            "0.17374, 0.23491, 0.30500, 0.53814", \
+            "0.16354, 0.20471, 0.24724, 0.39669" \
           );
         }
         rise_transition (pal_4x4) {
           index_1 ("5.90334, 8.43335, 14.75836, 29.51672");
-          index_2 ("7.31470, 8.31470, 9.31470, 12.31470");
+          index_2 ("4.37420, 5.37420, 6.37420, 9.37420");
           values ( \
-            "4.28141, 3.83335, 3.36199, 2.44985", \
-            "6.71085, 6.12599, 5.60790, 4.12556", \
-            "13.17698, 12.27484, 11.46656, 9.53694", \
-            "28.66313, 27.68580, 26.41191, 23.02600" \
+            "5.61327, 5.48998, 5.37787, 5.09038", \
+            "8.16292, 8.02777, 7.89677, 7.53870", \
+            "14.61415, 14.50969, 14.38751, 13.97557", \
+            "29.38704, 29.32074, 29.25286, 29.01330" \
           );
         }
       }
@@ -176,29 +176,29 @@ library (acorn_pal_tt) {
         timing_type : falling_edge;
         cell_fall (pal_4x4) {
           index_1 ("5.90334, 8.43335, 14.75836, 29.51672");
-          index_2 ("7.31470, 8.31470, 9.31470, 12.31470");
+          index_2 ("4.37420, 5.37420, 6.37420, 9.37420");
           values ( \
-            "2.62744, 2.67031, 2.71379, 2.89698", \
-            "3.53431, 3.58680, 3.63908, 3.79552", \
-            "5.70880, 5.78252, 5.85493, 6.06157", \
-            "10.45020, 10.56938, 10.68052, 10.99470" \
+            "0.19450, 0.23466, 0.27679, 0.44905", \
+            "0.28329, 0.35650, 0.43457, 0.67776", \
+            "0.91439, 0.98862, 1.07186, 1.37288", \
+            "1.83492, 1.94778, 2.06173, 2.46129" \
           );
         }
         fall_transition (pal_4x4) {
           index_1 ("5.90334, 8.43335, 14.75836, 29.51672");
-          index_2 ("7.31470, 8.31470, 9.31470, 12.31470");
+          index_2 ("4.37420, 5.37420, 6.37420, 9.37420");
           values ( \
-            "10.95015, 11.00466, 11.05904, 11.20496", \
-            "15.29878, 15.37414, 15.44806, 15.64711", \
-            "25.98023, 26.10042, 26.21708, 26.54061", \
-            "50.22882, 50.44181, 50.63806, 51.18608" \
+            "6.14796, 6.21265, 6.28123, 6.57834", \
+            "8.85306, 8.98389, 9.12404, 9.56225", \
+            "16.43739, 16.57021, 16.72080, 17.27392", \
+            "33.04141, 33.25089, 33.46224, 34.20627" \
           );
         }
       }
     }
   }
   cell (pal_buf_p1) {
-    area : 58.0608;
+    area : 97.9776;
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
@@ -213,20 +213,20 @@ library (acorn_pal_tt) {
     }
     pin (A) {
       direction : input;
-      capacitance : 7.3100;
+      capacitance : 4.3417;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (AB) {
       direction : input;
-      capacitance : 7.3147;
+      capacitance : 4.3742;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (PCB) {
       direction : input;
       clock : true;
-      capacitance : 22.3668;
+      capacitance : 17.3033;
       min_period : 20.0000;
       max_transition : 29.51672;
       related_power_pin : VDD;
@@ -235,14 +235,14 @@ library (acorn_pal_tt) {
     pin (PC) {
       direction : input;
       clock : true;
-      capacitance : 1.5308;
+      capacitance : 2.5057;
       related_power_pin : VDD;
       related_ground_pin : VSS;
     }
     pin (F) {
       direction : output;
       function : "IQ";
-      max_capacitance : 12.3147;
+      max_capacitance : 9.3742;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       timing () {
@@ -250,22 +250,22 @@ library (acorn_pal_tt) {
         timing_type : rising_edge;
         cell_rise (pal_4x4) {
           index_1 ("5.90334, 8.43335, 14.75836, 29.51672");
-          index_2 ("7.31470, 8.31470, 9.31470, 12.31470");
+          index_2 ("4.37420, 5.37420, 6.37420, 9.37420");
           values ( \
-            "1.61044, 1.72148, 1.82920, 2.20196", \
-            "1.99293, 2.15320, 2.29971, 2.68901", \
-            "2.66361, 2.94999, 3.19891, 3.79356", \
-            "3.51442, 4.04216, 4.50207, 5.60540" \
+            "0.27207, 0.34087, 0.40484, 0.57594", \
+            "0.23878, 0.31306, 0.38658, 0.59164", \
+            "0.17374, 0.23491, 0.30500, 0.53814", \
+            "0.16354, 0.20471, 0.24724, 0.39669" \
           );
         }
         rise_transition (pal_4x4) {
           index_1 ("5.90334, 8.43335, 14.75836, 29.51672");
-          index_2 ("7.31470, 8.31470, 9.31470, 12.31470");
+          index_2 ("4.37420, 5.37420, 6.37420, 9.37420");
           values ( \
-            "4.29140, 3.84979, 3.39668, 2.45877", \
-            "6.71700, 6.13453, 5.62036, 4.16717", \
-            "13.17976, 12.27917, 11.47252, 9.55052", \
-            "28.66350, 27.68710, 26.41430, 23.03136" \
+            "5.61689, 5.49308, 5.38063, 5.09244", \
+            "8.16640, 8.03107, 7.89851, 7.53680", \
+            "14.61543, 14.51158, 14.38846, 13.97314", \
+            "29.38707, 29.32069, 29.25278, 29.01307" \
           );
         }
       }
@@ -274,22 +274,22 @@ library (acorn_pal_tt) {
         timing_type : falling_edge;
         cell_fall (pal_4x4) {
           index_1 ("5.90334, 8.43335, 14.75836, 29.51672");
-          index_2 ("7.31470, 8.31470, 9.31470, 12.31470");
+          index_2 ("4.37420, 5.37420, 6.37420, 9.37420");
           values ( \
-            "2.62821, 2.67105, 2.71460, 2.87476", \
-            "3.53465, 3.58723, 3.63959, 3.79324", \
-            "5.70891, 5.78273, 5.85522, 6.06208", \
-            "10.45022, 10.56946, 10.68066, 10.99502" \
+            "0.19450, 0.23466, 0.27679, 0.44905", \
+            "0.28329, 0.35650, 0.43462, 0.67777", \
+            "0.91439, 0.98862, 1.07186, 1.37288", \
+            "1.83494, 1.94781, 2.06184, 2.46129" \
           );
         }
         fall_transition (pal_4x4) {
           index_1 ("5.90334, 8.43335, 14.75836, 29.51672");
-          index_2 ("7.31470, 8.31470, 9.31470, 12.31470");
+          index_2 ("4.37420, 5.37420, 6.37420, 9.37420");
           values ( \
-            "10.95133, 11.00562, 11.05988, 11.20575", \
-            "15.29925, 15.37470, 15.44863, 15.64752", \
-            "25.98040, 26.10074, 26.21751, 26.54116", \
-            "50.22890, 50.44197, 50.63832, 51.18661" \
+            "6.14796, 6.21265, 6.28123, 6.57834", \
+            "8.85307, 8.98389, 9.12413, 9.56226", \
+            "16.43739, 16.57021, 16.72080, 17.27392", \
+            "33.04143, 33.25092, 33.46241, 34.20627" \
           );
         }
       }
@@ -297,7 +297,7 @@ library (acorn_pal_tt) {
     pin (FB) {
       direction : output;
       function : "IQN";
-      max_capacitance : 12.3147;
+      max_capacitance : 9.3742;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       timing () {
@@ -305,22 +305,22 @@ library (acorn_pal_tt) {
         timing_type : rising_edge;
         cell_rise (pal_4x4) {
           index_1 ("5.90334, 8.43335, 14.75836, 29.51672");
-          index_2 ("7.31470, 8.31470, 9.31470, 12.31470");
+          index_2 ("4.37420, 5.37420, 6.37420, 9.37420");
           values ( \
-            "1.44529, 1.58874, 1.74015, 2.14352", \
-            "1.77288, 1.96642, 2.12996, 2.56653", \
-            "2.33139, 2.65202, 2.92991, 3.57742", \
-            "3.02105, 3.59514, 4.09153, 5.26923" \
+            "0.27129, 0.34007, 0.40398, 0.57503", \
+            "0.23802, 0.31220, 0.38568, 0.59055", \
+            "0.17306, 0.23409, 0.30404, 0.53692", \
+            "0.16284, 0.20396, 0.24647, 0.39562" \
           );
         }
         rise_transition (pal_4x4) {
           index_1 ("5.90334, 8.43335, 14.75836, 29.51672");
-          index_2 ("7.31470, 8.31470, 9.31470, 12.31470");
+          index_2 ("4.37420, 5.37420, 6.37420, 9.37420");
           values ( \
-            "4.10506, 3.70705, 3.26977, 2.53769", \
-            "6.47748, 5.93550, 5.45605, 4.10867", \
-            "12.82081, 11.94297, 11.17430, 9.35635", \
-            "28.34881, 27.14480, 25.83971, 22.59990" \
+            "5.61341, 5.49025, 5.37840, 5.09008", \
+            "8.16354, 8.02828, 7.89804, 7.54000", \
+            "14.61457, 14.51059, 14.38867, 13.97734", \
+            "29.38687, 29.32080, 29.25337, 29.01432" \
           );
         }
       }
@@ -329,22 +329,22 @@ library (acorn_pal_tt) {
         timing_type : falling_edge;
         cell_fall (pal_4x4) {
           index_1 ("5.90334, 8.43335, 14.75836, 29.51672");
-          index_2 ("7.31470, 8.31470, 9.31470, 12.31470");
+          index_2 ("4.37420, 5.37420, 6.37420, 9.37420");
           values ( \
-            "2.75048, 2.75405, 2.77235, 2.87128", \
-            "3.63717, 3.65805, 3.69129, 3.81260", \
-            "5.76875, 5.83192, 5.89745, 6.08906", \
-            "10.48743, 10.61165, 10.72702, 11.04072" \
+            "0.19432, 0.23454, 0.27688, 0.44910", \
+            "0.28329, 0.35668, 0.43488, 0.67748", \
+            "0.90718, 0.98386, 1.06790, 1.36627", \
+            "1.82511, 1.93031, 2.04951, 2.44839" \
           );
         }
         fall_transition (pal_4x4) {
           index_1 ("5.90334, 8.43335, 14.75836, 29.51672");
-          index_2 ("7.31470, 8.31470, 9.31470, 12.31470");
+          index_2 ("4.37420, 5.37420, 6.37420, 9.37420");
           values ( \
-            "11.19833, 11.17488, 11.17965, 11.25664", \
-            "15.50600, 15.51856, 15.55494, 15.69950", \
-            "26.10110, 26.20043, 26.30362, 26.59818", \
-            "50.30382, 50.52708, 50.73197, 51.27949" \
+            "6.14839, 6.21325, 6.28220, 6.57904", \
+            "8.85388, 8.98504, 9.12541, 9.56256", \
+            "16.42474, 16.56119, 16.71309, 17.26173", \
+            "33.02176, 33.21262, 33.43813, 34.18124" \
           );
         }
       }

@@ -123,10 +123,12 @@ def extra_ffb(src, dst):
 
 
 def extra_gb_turn(src, dst):
-    """gB's Metal2 run lengthened 0.2 um to the left: kit-legal, gB no longer gF's image."""
-    run = [b for b in _shapes("wire:GB", "Metal2") if not b.x0 > BUF.WIDTH / 2][0]
+    """gB's line down from PB widened 0.02 um on its right: kit-legal, but gB is no longer
+    gF's image (FFB.c; gB has no label, so FFB.b cannot see it)."""
+    line = max((b for b in _shapes("wire:GB", "Metal1") if b.x1 < BUF.WIDTH / 2),
+               key=lambda b: b.y1 - b.y0)
     return _edit(src, dst, lambda ly, top, u: _add(
-        ly, top, K.Metal2_drawing, db.Box(u(run.x0 - 0.2), u(run.y0), u(run.x0 + 0.1), u(run.y1))))
+        ly, top, K.Metal1_drawing, db.Box(u(line.x1 - 0.05), u(line.y0), u(line.x1 + 0.02), u(line.y1))))
 
 
 def lvs_q1_gate(src, dst):

@@ -9,6 +9,9 @@ import pathlib
 from dataclasses import dataclass
 from typing import Callable, Optional
 
+from signoff.sim import gridtable
+from signoff.sim.liberty import lef_area
+
 
 @dataclass(frozen=True)
 class Goal:
@@ -27,32 +30,50 @@ def _json(build, rel):
     return json.loads(p.read_text())
 
 
-def _fmax(corner):
-    def f(build):
-        return _json(build, "sim/sweep.json")["corners"][corner]["max_pass_mhz"] or 0.0
-    return f
+def _grid(build):
+    return _json(build, "sim/grid.json")
 
 
-def _half_margin(build):
-    return _json(build, "sim/chain_ss.json")["worst_margin_half_v"] * 1e3
+TT10 = gridtable.Point("main", "gate", "tt", 27.0, 10.0, "11101000").id   # a grid point
 
 
-def _cold(build):
-    return 1.0 if _json(build, "sim/cold_ss.json")["pass"] else 0.0
+def _energy_tt10(build):
+    pts = [p for p in _grid(build)["points"] if p["id"] == TT10]
+    if not pts:
+        raise KeyError(f"{pathlib.Path(build) / 'sim/grid.json'}: no point {TT10}")
+    return pts[0]["energy_fj"]
 
 
+def _energy_worst(build):
+    return _grid(build)["energy_worst_fj"]
+
+
+def _fmax(build):
+    return _grid(build)["fmax_mhz"] or 0.0
+
+
+def _area(build):
+    a = lef_area("pal_buf_p0")
+    if a is None:
+        raise FileNotFoundError("cells/pal_buf/pal_buf_p0.lef: missing")
+    return round(a, 4)
+
+
+# The grid (make grid, signoff/sim/grid_points.txt) gates pass and margin (>= 100 mV from
+# half rise to peak) at every corner and temperature from 0.3 to 100 MHz and under local
+# mismatch; these rows are what it measures beyond its gates.
 GOALS = [
-    Goal("fmax_ss", "highest PC frequency passing the 8-stage extracted chain, ss 27 C",
-         ">= 100 MHz", _fmax("ss"), lambda v: v >= 100, "MHz"),
-    Goal("fmax_tt", "highest PC frequency passing the 8-stage extracted chain, tt 27 C",
-         ">= 100 MHz", _fmax("tt"), lambda v: v >= 100, "MHz"),
-    Goal("cold_ss", "extracted chain passes at ss -40 C, 10 MHz", "pass (1)", _cold,
-         lambda v: v >= 1, "pass"),
-    Goal("margin_ss", "worst winner-minus-loser at half PC, extracted chain, ss 10 MHz",
-         ">= 100 mV", _half_margin, lambda v: v >= 100, "mV"),
+    Goal("energy_tt10", "energy per stage per cycle, tt 27 C 10 MHz (grid)", "<= 1.1 fJ",
+         _energy_tt10, lambda v: v <= 1.1, "fJ"),
+    Goal("energy_worst", "worst energy per stage per cycle, grid gates", "<= 5 fJ",
+         _energy_worst, lambda v: v <= 5.0, "fJ"),
+    Goal("fmax_grid", "highest PC frequency passing the whole grid", ">= 200 MHz", _fmax,
+         lambda v: v >= 200, "MHz"),
+    Goal("area", "area of a pal_buf stage (LEF SIZE)", "<= 24.5 um2", _area,
+         lambda v: v <= 24.5, "um2"),
 ]
 
-OPEN = ["fmax_ss", "fmax_tt", "cold_ss", "margin_ss"]
+OPEN = ["energy_tt10", "energy_worst", "area"]
 
 BY_ID = {g.id: g for g in GOALS}
 assert set(OPEN) <= set(BY_ID), "OPEN names an unknown goal"

@@ -13,7 +13,7 @@ import re
 import sys
 
 from signoff import goals
-from signoff.sim import libparse
+from signoff.sim import libparse, tiecheck
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
@@ -58,7 +58,8 @@ def arc(lib_path, cell, table="cell_rise", timing_type="rising_edge"):
 
 
 def pal_buf(build) -> str:
-    L = ["pal_buf sign-off (make lib); corners tt and ss of cornerMOSlv at 27 C, 1.2 V PC peak", ""]
+    L = ["pal_buf sign-off (make lib); cornerMOSlv, 1.2 V PC peak; Liberty and the 10 MHz chain "
+         "at tt and ss 27 C, the grid at every corner", ""]
     w, h = area("pal_buf_p0")
     L.append(f"area            {w:.2f} x {h:.2f} um = {w * h:.2f} um2 (both phase forms)")
     for cell in ("pal_buf_p0", "pal_buf_p1"):
@@ -85,10 +86,16 @@ def pal_buf(build) -> str:
                  f"margin at peak {r['worst_margin_peak_v'] * 1e3:.0f} mV, at half PC "
                  f"{r['worst_margin_half_v'] * 1e3:.0f} mV")
         L.append(f"      Icarus on the Verilog models: {last_line(build / 'sim' / f'compare_{corner}.txt').split(': ', 1)[1]}")
-    sw = json.loads(_read(build / "sim" / "sweep.json"))
-    L.append("  highest passing PC frequency: " + ", ".join(
-        f"{c} {v['max_pass_mhz']:g} MHz" if v["max_pass_mhz"] else f"{c} none"
-        for c, v in sw["corners"].items()))
+    g = json.loads(_read(build / "sim" / "grid.json"))
+    gated = [r for r in g["points"] if r["kind"] in ("gate", "mismatch")]
+    worst = min(gated, key=lambda r: r["margin_mv"])
+    L.append("")
+    L.append(f"sign-off grid (reports/grid.txt): {sum(r['pass'] for r in gated)} of {len(gated)} "
+             f"gated points pass (margin >= {g['margin_bound_mv']:g} mV from half rise to peak)")
+    L.append(f"  worst margin {worst['margin_mv']:.0f} mV at {worst['id']}; "
+             f"highest frequency passing every point {g['fmax_mhz']:g} MHz")
+    L.append("")
+    L.append(tiecheck.text(json.loads(_read(build / "sim" / "tiecheck.json"))).rstrip("\n"))
     return "\n".join(L) + "\n"
 
 

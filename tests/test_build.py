@@ -76,7 +76,8 @@ def test_goal(build, gid):
     assert g.met(g.measure(build)), f"{g.figure}: bound {g.bound}, measured {g.measure(build)} {g.unit}"
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss"])
-def test_timestep_is_fine_enough(build, corner):
-    r = json.loads((build / "sim" / f"stepcheck_{corner}.json").read_text())
+@pytest.mark.parametrize("check", ["step_cold", "step_hot", "warm_cold", "warm_hot"])
+def test_grid_run_length_is_enough(build, check):
+    """Halving the grid's step, or sampling a pattern later, moves nothing that matters."""
+    r = json.loads((build / "sim" / f"gridcheck_{check}.json").read_text())
     assert r["pass"] and r["bits_equal"] and r["energy_rel_change"] < 0.01, r

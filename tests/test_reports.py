@@ -4,8 +4,10 @@ import pathlib
 
 import pytest
 
+from signoff import goals
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-NAMES = ["pal_buf.txt", "not_yet_met.txt", "pal_chain8.txt"]
+NAMES = ["pal_buf.txt", "not_yet_met.txt", "pal_chain8.txt", "grid.txt"]
 
 
 @pytest.mark.parametrize("name", NAMES)
@@ -17,4 +19,6 @@ def test_committed_report_is_current(build, name):
 
 def test_not_yet_met_list_names_its_figures(build):
     text = (build / "reports" / "not_yet_met.txt").read_text()
-    assert "fmax_ss" in text and "fmax_tt" in text and ">= 100 MHz" in text
+    for gid in goals.OPEN:
+        g = goals.BY_ID[gid]
+        assert f"{gid}: {g.figure}" in text and g.bound in text

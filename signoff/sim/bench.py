@@ -6,7 +6,14 @@ Stage i is pal_buf_p(i mod 2): stage 0 is powered by PC, so its input must look 
 PCB-phase stage output: a B-source v(PCB) * bit(t), with bit k held over
 [(k-1/2)T, (k+1/2)T] (switching where PCB = 0). Stage i then carries bit k at the
 peak of its own clock, at t = kT + (i+1)T/2.
-Devices come from any netlist file(s); cells are connected by pin NAME."""
+Devices come from any netlist file(s); cells are connected by pin NAME.
+
+Every chain ends in TERM_STAGES (two) terminating stages that are simulated but neither
+sampled nor counted in the energy: a single terminating stage whose own outputs are
+unloaded fails and sticks, and biases the last real stage (KIT.md).
+Every bench carries OPTIONS (a tight charge tolerance: with ngspice's default chgtol the
+energy integral wandered by several % with the step, KIT.md)."""
+import math
 import pathlib
 from dataclasses import dataclass, field
 
@@ -14,31 +21,53 @@ from . import corners, netlist, ngspice
 
 PINS = ("A", "AB", "F", "FB", "PC", "PCB", "VDD", "VSS")
 PATTERN = "11101000"
+TERM_STAGES = 2
+OPTIONS = ".options chgtol=1e-17 trtol=1"
 
 
 @dataclass
 class Cells:
-    """Where the two phase forms come from: files and subckt names, with their port lists."""
+    """Where the two phase forms come from: files and subckt names, with their port lists.
+    A subckt name defined again in a later file is renamed in that file's copy (ngspice
+    would keep the first and ignore the rest): a hierarchical chain extraction and the
+    per-cell extractions may each define pal_buf_p0, with other ports. The phase forms are
+    the first definitions, in file order, whose ports are exactly PINS (a chain
+    extraction's internal view with extra ports is passed over)."""
     files: list
     p0: str = "pal_buf_p0"
     p1: str = "pal_buf_p1"
     ports: dict = field(default_factory=dict)
+    renames: list = field(default_factory=list)
 
     def resolve(self):
+        self.renames = netlist.renames(self.files)
         for name in (self.p0, self.p1):
-            _, exact, pins = netlist.find_subckt(self.files, name)
-            missing = [p for p in PINS if p.lower() not in {q.lower() for q in pins}]
-            if missing:
-                raise netlist.NetlistError(f"subckt {exact}: lacks pin(s) {', '.join(missing)}")
-            self.ports[name] = (exact, pins)
+            self.ports[name] = self.find(name, PINS)
         return self
+
+    def find(self, name: str, pins=None) -> tuple[str, list[str]]:
+        """(name in the deck, ports) of the first definition of `name` (with exactly
+        `pins`, in any order, when given)."""
+        others = []
+        for i, f in enumerate(self.files):
+            for sub, ports in netlist.subckt_ports(f).items():
+                if sub.lower() != name.lower():
+                    continue
+                if pins is None or sorted(q.lower() for q in ports) == sorted(q.lower() for q in pins):
+                    return self.renames[i].get(sub.lower(), sub), ports
+                others.append(f"{f}: {' '.join(ports)}")
+        if others:
+            raise netlist.NetlistError(f"subckt {name}: no definition with exactly the pins "
+                                       f"{' '.join(pins)} ({'; '.join(others)})")
+        raise netlist.NetlistError(f"subckt {name!r} not found in "
+                                   f"{', '.join(str(f) for f in self.files)}")
 
     def includes(self, folder: pathlib.Path) -> list[str]:
         """ngspice copies of the netlist files in the run folder; .include lines."""
         lines = []
         for i, f in enumerate(self.files):
             dst = folder / f"cells{i}_{pathlib.Path(f).stem}.spice"
-            netlist.ngspice_copy(f, dst)
+            netlist.ngspice_copy(f, dst, rename=self.renames[i])
             lines.append(f".include {dst.name}")
         return lines
 
@@ -78,9 +107,18 @@ def bit_pwl(name: str, node: str, bits: str, period: float, n_periods: float,
     return f"V{name} {node} 0 PWL({body})"
 
 
-def header(corner: corners.Corner, title: str) -> list[str]:
-    return [f"* {title}", ngspice.lib_line(corner.section), f".temp {corner.temp_c:g}",
-            ".options savecurrents=0"]
+def header(corner: corners.Corner, title: str, seed: int | None = None) -> list[str]:
+    """Title, model section, temperature, options. With a seed: the corner's local-mismatch
+    section (<section>_mismatch, every device draws its own) and `.options seed=N`, the
+    one way the draws repeat (KIT.md: `set rndseed` in .spiceinit does not)."""
+    if seed is None:
+        lib = [ngspice.lib_line(corner.section)]
+    else:
+        if int(seed) != seed or seed < 1:
+            raise SystemExit(f"seed {seed!r}: need a positive whole number")
+        lib = [ngspice.lib_line(corner.section + "_mismatch"), f".options seed={int(seed)}"]
+    return [f"* {title}", *lib, f".temp {corner.temp_c:g}",
+            ".options savecurrents=0", OPTIONS]
 
 
 @dataclass
@@ -92,17 +130,25 @@ class ChainSpec:
     pattern: str = PATTERN
     steps_per_period: int = 400
     warm_periods: float = 1.5
-    periods: float | None = None    # default: warm-up + fill + two pattern repeats
+    repeats: int = 2                # whole pattern repeats sampled and integrated
+    periods: float | None = None    # default: see n_periods
     cload_f: float = 0.0            # extra load on every F/FB, farad
-    terminate: bool = True          # a dummy stage N loads the last stage (not sampled);
-                                    # an unloaded last stage fails at tt 10 MHz (measured)
+    terminate: bool = True          # TERM_STAGES dummy stages load the last stage (not
+                                    # sampled, not counted in the energy)
     chain_cell: str | None = None   # a whole extracted chain subckt (ports DIN DINB F<i>
                                     # FB<i> PC PCB VDD VSS) in place of N stage calls
+    seed: int | None = None         # local mismatch with this seed (None: nominal corner)
 
     def n_periods(self) -> float:
+        """Start (the warm-up, at least until the first terminating stage carries bit 0,
+        rounded up to a whole period) + whole pattern repeats: every stage is sampled on
+        at least `repeats` pattern lengths and the energy integral spans exactly them."""
         if self.periods is not None:
             return self.periods
-        return self.warm_periods + (self.stages + 1) / 2 + 2 * len(self.pattern)
+        if self.repeats < 1:
+            raise SystemExit(f"repeats {self.repeats}: need at least 1")
+        start = math.ceil(max(self.warm_periods, (self.stages + 1) / 2) - 1e-9)
+        return start + self.repeats * len(self.pattern)
 
 
 def chain(spec: ChainSpec, cells: Cells, folder: pathlib.Path) -> list[str]:
@@ -114,7 +160,7 @@ def chain(spec: ChainSpec, cells: Cells, folder: pathlib.Path) -> list[str]:
     c = corners.get(spec.corner, spec.temp_c)
     T = 1.0 / spec.freq
     n = spec.n_periods()
-    L = [*header(c, f"PAL chain {spec.stages} stages, {spec.freq/1e6:g} MHz, {c.name}"),
+    L = [*header(c, f"PAL chain {spec.stages} stages, {spec.freq/1e6:g} MHz, {c.name}", spec.seed),
          *cells.includes(folder), *clock_sources(spec.freq, c.vpeak),
          bit_pwl("BIT", "bit", spec.pattern, T, n),
          "BINA in_a 0 V = v(pcb) * v(bit)",
@@ -123,7 +169,7 @@ def chain(spec: ChainSpec, cells: Cells, folder: pathlib.Path) -> list[str]:
     a, ab = "in_a", "in_ab"
     first = 0
     if spec.chain_cell:
-        _, exact, pins = netlist.find_subckt(cells.files, spec.chain_cell)
+        exact, pins = cells.find(spec.chain_cell)
         conn = dict(DIN=a, DINB=ab, PC="pc", PCB="pcb", VDD="vdd", VSS="vss")
         for i in range(spec.stages):
             conn[f"F{i}"], conn[f"FB{i}"] = f"s{i}_f", f"s{i}_fb"
@@ -131,7 +177,7 @@ def chain(spec: ChainSpec, cells: Cells, folder: pathlib.Path) -> list[str]:
         L.append(netlist.call("XCHAIN", exact, pins, conn))
         first = spec.stages
         a, ab = f"s{first - 1}_f", f"s{first - 1}_fb"
-    for i in range(first, spec.stages + (1 if spec.terminate else 0)):
+    for i in range(first, spec.stages + (TERM_STAGES if spec.terminate else 0)):
         f, fb = f"s{i}_f", f"s{i}_fb"
         # 0 V meters on each stage's two clock pins: per-stage clock energy
         L += [f"VIPC{i} pc s{i}_pc 0", f"VIPCB{i} pcb s{i}_pcb 0"]

@@ -2,25 +2,31 @@
 
   $PYTHON_EXE -m signoff.sim.chain --freq 10e6 --corner tt [--stages 8]
       [--netlist cells/pal_buf/pal_buf.cdl] [--p0 pal_buf_p0 --p1 pal_buf_p1]
-      [--steps 400] [--cload 0] [--temp C] [--out FILE.json]
-Exit 0 when every stage carries the pattern, 1 when not, 2 on bad input."""
+      [--steps 400] [--cload 0] [--temp C] [--repeats 2] [--seed N]
+      [--margin-offset-mv 0] [--out FILE.json]
+Exit 0 when the point passes (every stage carries the pattern and the worst margin over
+half rise -> peak is at least sampler.MARGIN_BOUND_V), 1 when not, 2 on bad input.
+--margin-offset-mv is subtracted from every interval margin (a test knob: a point with
+margin M run with offset M - 99 must fail)."""
 import argparse
 import json
 import pathlib
 import sys
 import time
 
-from . import bench, ngspice, sampler
+from . import bench, corners, netlist, ngspice, sampler
 
 DEFAULT_NETLIST = ngspice.ROOT / "cells/pal_buf/pal_buf.cdl"
 
 
 def run(spec: bench.ChainSpec, files, p0="pal_buf_p0", p1="pal_buf_p1", tag=None,
-        group="chain") -> dict:
+        group="chain", margin_offset_v: float = 0.0) -> dict:
     """One chain run in build/sim/<group>/<tag>_<key>/: callers that may run the same spec at
-    the same time (the sign-off run and the sweep) use different groups."""
+    the same time (the sign-off run and the grid) use different groups."""
     cells = bench.Cells([pathlib.Path(f) for f in files], p0, p1).resolve()
-    tag = tag or (f"{spec.corner}_{spec.freq/1e6:g}MHz_n{spec.stages}_s{spec.steps_per_period}"
+    tag = tag or (f"{spec.corner}" + ("" if spec.temp_c is None else f"_{spec.temp_c:g}C")
+                  + f"_{spec.freq/1e6:g}MHz_n{spec.stages}_s{spec.steps_per_period}"
+                  + ("" if spec.seed is None else f"_seed{spec.seed}")
                   + ("" if spec.terminate else "_open") + (f"_{spec.chain_cell}" if spec.chain_cell else ""))
     # one run folder per distinct run: the netlists are part of the name
     import hashlib
@@ -31,10 +37,13 @@ def run(spec: bench.ChainSpec, files, p0="pal_buf_p0", p1="pal_buf_p1", tag=None
     t0 = time.time()
     ngspice.run(folder)
     w = ngspice.read_wrdata(folder / "waves.txt")
-    r = sampler.sample(w, spec.freq, spec.stages, spec.pattern, spec.warm_periods)
-    r.update(freq_hz=spec.freq, corner=spec.corner, stages=spec.stages, pattern=spec.pattern,
-             steps_per_period=spec.steps_per_period, cload_f=spec.cload_f,
-             terminated=spec.terminate,
+    r = sampler.sample(w, spec.freq, spec.stages, spec.pattern, spec.warm_periods,
+                       margin_offset_v)
+    r.update(freq_hz=spec.freq, corner=spec.corner,
+             temp_c=corners.get(spec.corner, spec.temp_c).temp_c, stages=spec.stages,
+             pattern=spec.pattern, steps_per_period=spec.steps_per_period,
+             warm_periods=spec.warm_periods, periods=spec.n_periods(), seed=spec.seed,
+             cload_f=spec.cload_f, terminated=spec.terminate,
              netlists=[str(f) for f in files], run_folder=str(folder),
              seconds=round(time.time() - t0, 2))
     (folder / "result.json").write_text(json.dumps(r, indent=1) + "\n")
@@ -56,13 +65,17 @@ def add_common(ap):
                     help="periods dropped before sampling (start-up)")
     ap.add_argument("--chain-cell", default=None,
                     help="simulate this whole (extracted) chain subckt; p0/p1 only terminate it")
+    ap.add_argument("--repeats", type=int, default=bench.ChainSpec.repeats,
+                    help="whole pattern repeats sampled and integrated after the warm-up")
+    ap.add_argument("--seed", type=int, default=None,
+                    help="local mismatch (<corner section>_mismatch) with .options seed=N")
 
 
 def spec_from(a, freq, corner) -> bench.ChainSpec:
     return bench.ChainSpec(freq=freq, corner=corner, temp_c=a.temp, stages=a.stages,
                            pattern=a.pattern, steps_per_period=a.steps, cload_f=a.cload,
                            terminate=not a.no_terminate, chain_cell=a.chain_cell,
-                           warm_periods=a.warm)
+                           warm_periods=a.warm, repeats=a.repeats, seed=a.seed)
 
 
 def main(argv=None):
@@ -70,9 +83,16 @@ def main(argv=None):
     ap.add_argument("--freq", type=float, default=10e6)
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--out")
+    ap.add_argument("--margin-offset-mv", type=float, default=0.0,
+                    help="subtracted from every interval margin (test knob)")
     add_common(ap)
     a = ap.parse_args(argv)
-    r = run(spec_from(a, a.freq, a.corner), a.netlist or [DEFAULT_NETLIST], a.p0, a.p1)
+    try:
+        r = run(spec_from(a, a.freq, a.corner), a.netlist or [DEFAULT_NETLIST], a.p0, a.p1,
+                margin_offset_v=a.margin_offset_mv * 1e-3)
+    except netlist.NetlistError as e:
+        print(f"chain: {e}", file=sys.stderr)
+        return 2
     txt = json.dumps(r, indent=1)
     if a.out:
         pathlib.Path(a.out).write_text(txt + "\n")

@@ -21,6 +21,9 @@ class Corner:
 CORNERS = {
     "tt": Corner("tt", "mos_tt", 27.0, 1.2, 1.0),
     "ss": Corner("ss", "mos_ss", 27.0, 1.2, 1.0, (2.5, 5, 7.5, 10)),   # extracted: 20 MHz fails
+    "ff": Corner("ff", "mos_ff", 27.0, 1.2, 1.0),
+    "sf": Corner("sf", "mos_sf", 27.0, 1.2, 1.0),
+    "fs": Corner("fs", "mos_fs", 27.0, 1.2, 1.0),
 }
 
 

@@ -10,6 +10,30 @@ period.
 Cells so far: `pal_buf` in two phase forms, `pal_buf_p0` (powered by PC) and `pal_buf_p1`
 (powered by PCB), and `pal_chain<N>`, a chain assembled from them by abutment.
 
+## The stage
+
+`pal_buf` is the plain PAL stage (N1/N2 pass devices from the stage's own clock, the
+cross-coupled PMOS pair Q1/Q2 with its bulk on that clock) plus a clocked clamp on each
+output, twelve lv devices in all, every one W 0.15 um (hand CDL: `cells/pal_buf/pal_buf.cdl`):
+
+| device | type | from -> to | gate | bulk | L (um) |
+|---|---|---|---|---|---|
+| N1 / N2 | sg13_lv_nmos | own clock -> F / FB | A / AB | VSS | 0.13 |
+| Q1 / Q2 | sg13_lv_pmos | own clock -> F / FB | FB / F | own clock | 0.13 |
+| CF / CB | sg13_lv_nmos | F / FB -> VSS | gF / gB | VSS | 0.13 |
+| PF / PB | sg13_lv_pmos | AB / A -> gF / gB | own clock | VDD | 0.50 |
+| RF1+RF2 / RB1+RB2 | sg13_lv_nmos, in series | gF / gB -> VSS | own clock | VSS | 0.13 |
+
+gF means "AB high while the own clock is low": the clamp empties the loser at the bottom of
+the clock (the plain stage's loser kept 0.3-0.4 V and the PMOS pair then picked the wrong
+side when cold), and is off while the next stage reads this one. PF/PB are long so that the
+window in which PF and the reset conduct together (the clock at 0.2-0.6 V) drains little: with
+L 0.13 the chain failed at ff 125 C, 0.3 MHz. PF/PB sit on VDD wells rather than on the other
+clock: both ties were simulated on the chain (schematic, 2 fF loads) and gave margins within
+5 mV of each other, the VDD tie 17 % less energy at ff 125 C 1 MHz; a VDD well also merges
+with a kit neighbour's well. VDD is therefore a real supply of the cell now (the wells of
+PF/PB), though it carries only junction leakage.
+
 ## Two commands
 
 On a fresh machine with the kit under `$PDK_ROOT` and the tools of the `chip` machine:
@@ -40,7 +64,7 @@ stdcell LEF and GDS; never typed). `tests/test_layout.py` checks this table agai
 |---|---|---|
 | slice height | 7.56 um | two kit rows (3.78 um): VSS-VDD-VSS rails on Metal1, 0.44 um wide |
 | cell pitch | 0.48 um | the kit's CoreSite width; cell widths are whole sites |
-| pal_buf width | 7.68 um | 16 sites |
+| pal_buf width | 12.96 um | 27 sites: a VDD well (PB or PF) at each side edge, NW.b1 from the clock island in the middle |
 | guard ring width | 0.30 um | contacted sides of every ptap and ntap ring (GR.a) |
 | guard ring minimum | 0.25 um | the inner sides that signals cross on Metal1 (GR.b) |
 | F/FB edge clearance | 0.48 um | our rule FFB.a: F/FB metal this far from the side edges (kit: 0.18-0.21) |
@@ -50,21 +74,27 @@ stdcell LEF and GDS; never typed). `tests/test_layout.py` checks this table agai
 
 - LEF `SYMMETRY Y` only: a slice may be mirrored left-right, never flipped onto the wrong
   rails; the placer puts it on a row whose bottom rail is VSS.
-- The PMOS bulk is the stage's own power clock (bulk on VDD fails at ss, 10 MHz: the body
-  effect stops the pair). So each cell's PMOS sit on an NWell island tied to PC or PCB, kept
-  `NW.b1` (1.80 um, different nets) from the kit's VDD wells, which overhang into a
-  neighbour by up to 0.30 um. The island lies in the kit's NWell band.
+- The PMOS pair's bulk is the stage's own power clock (bulk on VDD failed at ss, 10 MHz: the
+  body effect stops the pair). So Q1/Q2 sit on an NWell island tied to PC or PCB in the
+  middle of the cell, kept `NW.b1` (1.80 um, different nets) from PF/PB's VDD wells at the
+  side edges; a kit neighbour's VDD well overhangs into ours (same net, it merges). Both
+  lie in the kit's NWell band.
+- The clamp of FB (CB, RB1, RB2) sits right under PB, so gB, which is charged and dumped
+  every cycle, stays short (extracted: 1.0 fF); FB comes to it on Metal2 low in the cell.
+- The whole cell is its own 180-degree turn (our rule FFB.c, checked): F/FB, gF/gB and every
+  other pair are images.
 - F and FB are exact images under a 180-degree turn about the cell centre (FFB.b).
 - Nothing of ours on Metal2/Metal3 comes within 0.355/0.31 um of a rail's centre line: the
   kit's power grid drops Via1-Via4 stacks on rails wherever a TopMetal stripe crosses them.
-  F reaches the far PMOS gate on a GatPoly strip across the VDD rail's band; the two halves'
-  PC meet through the ntap ring. The block flow fixes one stage over such a stack every run.
+  F crosses the VDD rail's band on GatPoly: its strip is the far PMOS's (Q2's) gate; the two
+  halves' clock meets through the island's ntap ring. The block flow fixes one stage over
+  such a stack every run.
 
 ## Pins
 
 `A AB F FB PC PCB VDD VSS` everywhere (CDL, LEF, Verilog, Liberty). A/AB: dual-rail input;
 F/FB: dual-rail output; PC/PCB: the two power-clock straps (every cell carries both, a
-`_p0` cell taps PC, a `_p1` cell PCB); VDD/VSS: the rails (VDD only passes through).
+`_p0` cell taps PC, a `_p1` cell PCB); VDD/VSS: the rails (VDD ties PF/PB's wells only).
 
 ## Layout of the repository
 
@@ -83,16 +113,57 @@ F/FB: dual-rail output; PC/PCB: the two power-clock straps (every cell carries b
 DRC with the kit's `run_drc.py --no_density` (cells, 2- and 8-stage chains, an abutment
 array of every cell beside every cell and beside the kit's filler and decap, the routed
 block); LVS with the kit's `run_lvs.py` against the hand CDL, read from the `.lvsdb` (its
-exit code is 0 on a mismatch); our GR/FFB check; Magic extraction and netgen; ngspice at tt
-and ss (`cornerMOSlv`, 27 C, the kit's `.spiceinit`, one thread) on the extracted 8-stage
-chain at 10 MHz with the pattern ...11101000..., sampled at each clock peak and compared
-with Icarus on the Verilog models; Liberty regenerated from the extracted cells and compared
+exit code is 0 on a mismatch); our GR/FFB check (guard rings, F/FB edges and images, the
+whole cell its own 180-degree turn); Magic extraction and netgen; the sign-off grid of the
+extracted 8-stage chain at every corner, -40 to 125 C, 0.3 to 100 MHz and under local
+mismatch (below); the clamp PMOS's VDD tie against the other clock; ngspice at tt and ss
+(`cornerMOSlv`, 27 C, the kit's `.spiceinit`, one thread) on the extracted 8-stage chain at
+10 MHz with the pattern ...11101000..., sampled at each clock peak and compared with Icarus
+on the Verilog models; Liberty regenerated from the extracted cells and compared
 with the committed files (1 % or 0.5 ps), one arc a cell re-simulated (5 % or 2 ps);
 OpenSTA reads the Liberty; OpenROAD places and routes the block, whose merged GDS passes the
 kit's DRC and LVS; a KLayout XOR finds no cell equal to a kit cell.
 
-Corners: `mos_tt` and `mos_ss` at the models' nominal 27 C. A chain needs one pattern
-length to flush after power-up (the first periods are dropped; see `WARM` in the Makefile).
+The Liberty files and the 10 MHz chain runs that Icarus is compared with are at `mos_tt` and
+`mos_ss`, the models' nominal 27 C. A chain needs time to flush after power-up: those runs
+drop the first periods (`WARM` in the Makefile), the grid its own (below).
+
+### The sign-off grid (`make grid`, part of `make lib`)
+
+The extracted 8-stage chain (`pal_chain8`; two more extracted stages terminate it and are
+neither sampled nor counted) runs every point of `signoff/sim/grid_points.txt`:
+
+- corners tt, ss, ff, sf, fs x -40, 27, 125 C x 1, 10, 100 MHz, pattern 11101000;
+- 50 MHz at tt and ss 27 C; 0.3 MHz at ff and tt 125 C (leakage is worst there);
+- patterns 1100 and 10 at tt, ss and ff 27 C, 10 MHz;
+- local mismatch (`mos_<corner>_mismatch`, `.options seed=N` in each deck): 30 seeds at
+  tt and at ss 27 C 10 MHz, 10 seeds at ss -40 C 100 MHz.
+
+A point passes when every stage carries the pattern at its clock peaks **and**
+winner-minus-loser stays at or above **100 mV** over the whole interval from the stage's
+half rise (its clock at half peak, a quarter period before the peak) to the peak, at every
+sampled evaluation. Any miss fails `make lib`. 200 MHz at every corner and temperature is
+measured, not gated (the goal `fmax_grid`). Report: `reports/grid.txt`.
+
+**Supported power-clock frequency**, every corner (tt, ss, ff, sf, fs), -40 to 125 C:
+**1 to 100 MHz**, gated; down to **0.3 MHz** gated at ff and tt 125 C, where leakage drains a
+stage most; 200 MHz passes everywhere but is measured, not gated.
+
+Run length is count-based: 200 fixed steps a PC period with `.options chgtol=1e-17 trtol=1`
+(with ngspice's defaults a marginal point failed at 100 and 200 steps and passed at 400),
+4.5 periods dropped at start-up, then whole pattern repeats covering at least 8 periods, over
+which energy is integrated. `make grid` checks at ss -40 C 100 MHz and tt 125 C 0.3 MHz that
+halving the step moves energy < 1 % and margins < 5 mV, and that sampling one pattern later
+changes nothing. One ngspice thread a run, a pool of runs, one run folder each.
+
+Extracted netlists run with the kit's `pre_layout=1` on every lv MOS (written explicitly;
+`signoff/sim/netlist.py`). With 0 the model drops about 9 nm of gate overlap that Magic does
+not extract (the kit's Magic deck has no gate-to-diffusion coupling); on the extracted chain,
+0 read 18-22 % less energy and 3-8 mV less margin, i.e. it would flatter the cell.
+
+`make tiecheck` reruns the grid's weak points (`signoff/sim/tie_points.txt`) with PF/PB's
+bulk moved from VDD to the other clock and requires the VDD tie to be as good: margin at most
+10 mV lower and energy at most 5 % higher at every point (`reports/pal_buf.txt`).
 
 ## Figures not yet met
 

@@ -10,9 +10,16 @@ One stage of pass-transistor adiabatic logic (PAL): a dual-rail buffer that take
 energy from a sinusoidal power clock instead of a DC supply, and gives most of it back to
 the clock as the clock falls. Two NMOS pass devices ({{nmos}}) pass the power clock to F
 (gate A) or to FB (gate AB); a cross-coupled PMOS pair ({{pmos}}) pulls the selected rail
-the rest of the way up to the clock and holds it there once the input has gone. The PMOS
-bulk (an NWell island) sits on **the stage's own power clock**, not on VDD: with the bulk
-on VDD the chain fails at ss, 10 MHz (measured). The cell has no other supply path.
+the rest of the way up to the clock and holds it there once the input has gone. The pair's
+bulk (an NWell island) sits on **the stage's own power clock**: on VDD the body effect
+stopped the pair at ss, 10 MHz (measured).
+
+A clocked clamp on each output empties the loser at the bottom of the clock: CF pulls F to
+VSS while gF is high, and gF = "AB high while the own clock is low" (PF, a long PMOS on a
+VDD well, passes AB to gF while the clock is low; RF1+RF2 in series empty gF once the
+clock is up). The same on FB with A. Without the clamp the loser kept 0.3-0.4 V and a cold
+chain picked the wrong side; with it the extracted chain passes every corner, -40 to
+125 C, 0.3 to 100 MHz (the grid below, in CI). Twelve devices, every one W 0.15 µm.
 
 ## Pins (same order everywhere: `A AB F FB PC PCB VDD VSS`)
 
@@ -22,7 +29,7 @@ on VDD the chain fails at ss, 10 MHz (measured). The cell has no other supply pa
 | F, FB | out | dual-rail output, F = A, FB = AB, one clock later; both 0 while the own clock is low |
 | PC | clock | power clock, Metal3 strap through the cell; powers pal_buf_p0 ({{pc_cap_ff}} fF on p0, tt) |
 | PCB | clock | the other power clock (180° from PC), Metal3 strap; powers pal_buf_p1 |
-| VDD, VSS | power | Metal1 rails; VSS is the NMOS bulk, VDD only passes through |
+| VDD, VSS | power | Metal1 rails; VSS is the NMOS bulk, VDD the clamp PMOS's wells (leakage only) |
 
 ## Using p0 and p1
 
