@@ -6,7 +6,9 @@
 # ngspice run is single-threaded).
 
 PY      ?= $(or $(PYTHON_EXE),python3)
-NPROC   := $(shell getconf _NPROCESSORS_ONLN 2>/dev/null || echo 2)
+# the cores this process may use (taskset/cgroup affinity honoured; nproc would honour
+# OMP_NUM_THREADS=1 instead)
+NPROC   := $(shell $(PY) -c 'import os; print(len(os.sched_getaffinity(0)))' 2>/dev/null || getconf _NPROCESSORS_ONLN 2>/dev/null || echo 2)
 WORKERS ?= $(NPROC)
 B       := build
 export PYTHONPATH := $(CURDIR)
@@ -29,7 +31,7 @@ CDL_pal_chain2 := cells/pal_chain/pal_chain2.cdl
 GEN_DEPS := $(wildcard acorn/*.py) cells/pal_buf/pal_buf.py
 
 .PHONY: lib test setup rules gds lef drc lvs extra lefcheck xor pex sim rtl liberty sta \
-        grid tiecheck block reports reports-update datasheet refs clean lef-update rules-update
+        grid tiecheck xcheck block reports reports-update datasheet refs clean lef-update rules-update
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -171,6 +173,15 @@ $(B)/sim/tiecheck.json: $(B)/sim/grid.json signoff/sim/tie_points.txt
 	mv $@.tmp $@
 tiecheck: $(B)/sim/tiecheck.json
 
+# an independent bench (behavioural clocks, sampled PWL input, ngspice .meas) re-simulates
+# three grid points: margins within 3 mV, energies within 1 % (signoff/sim/xcheck.py)
+XCHECK_POINTS := tt_27C_10MHz_11101000,ss_-40C_100MHz_11101000,ff_125C_0.3MHz_11101000
+$(B)/sim/xcheck.json: $(B)/sim/grid.json $(CHAIN8_DEPS)
+	$(PY) -m signoff.sim.xcheck --grid $< --points $(XCHECK_POINTS) $(CHAIN8_SIM) --workers $(WORKERS) \
+	  --out $@.tmp > $@.txt || { cat $@.txt; exit 1; }
+	mv $@.tmp $@
+xcheck: $(B)/sim/xcheck.json
+
 # --- the placed and routed block -------------------------------------------------------
 $(B)/flow/pal_chain8/pal_chain8.txt: $(GEN_DEPS) $(CORNERS:%=liberty/acorn_pal_%.lib) $(wildcard flow/pal_chain8/*) \
     flow/Makefile flow/block_db.tcl signoff/block.py signoff/drc.py signoff/lvs.py
@@ -178,7 +189,7 @@ $(B)/flow/pal_chain8/pal_chain8.txt: $(GEN_DEPS) $(CORNERS:%=liberty/acorn_pal_%
 block: $(B)/flow/pal_chain8/pal_chain8.txt
 
 # --- reports ----------------------------------------------------------------------------
-SIGNOFF := rules lef drc lvs extra lefcheck xor pex sim rtl liberty sta grid tiecheck block
+SIGNOFF := rules lef drc lvs extra lefcheck xor pex sim rtl liberty sta grid tiecheck xcheck block
 reports: $(SIGNOFF) refs
 	$(PY) -m signoff.report --build $(B) --out $(B)/reports
 	cp $(B)/flow/pal_chain8/pal_chain8.txt $(B)/reports/pal_chain8.txt
@@ -191,8 +202,9 @@ reports-update:
 
 # one-page datasheet: hand-written prose, figures and pictures from this build
 datasheet: $(B)/datasheet/pal_buf.md
-$(B)/datasheet/pal_buf.md: cells/pal_buf/datasheet.md signoff/datasheet.py $(CORNERS:%=$(B)/sim/chain_%.json)
-	$(PY) -m signoff.datasheet --cell pal_buf --out $@ --tt-json $(B)/sim/chain_tt.json \
+$(B)/datasheet/pal_buf.md: cells/pal_buf/datasheet.md signoff/datasheet.py $(CORNERS:%=$(B)/sim/chain_%.json) \
+    $(B)/sim/grid.json
+	$(PY) -m signoff.datasheet --cell pal_buf --out $@ --tt-json $(B)/sim/chain_tt.json --grid $(B)/sim/grid.json \
 	  --ss-json $(B)/sim/chain_ss.json --gds $(B)/gds/pal_buf_p0.gds \
 	  --waves $$($(PY) -c "import json; print(json.load(open('$(B)/sim/chain_tt.json'))['run_folder'])")/waves.txt
 

@@ -2,6 +2,7 @@
 
   $PYTHON_EXE -m signoff.datasheet --cell pal_buf --out build/datasheet/pal_buf.md
       --tt-json TT.json --ss-json SS.json --waves build/sim/chain/<tag>/waves.txt
+      --grid build/sim/grid.json
       [--lef cells/pal_buf/pal_buf_p0.lef] [--gds build/gds/pal_buf_p0.gds]
       [--lib-tt liberty/acorn_pal_tt.lib] [--lib-ss liberty/acorn_pal_ss.lib]
       [--stages 4] [--periods 4] [--width 600]
@@ -257,6 +258,22 @@ def device_text(cdl: pathlib.Path, cell: str, model: str) -> str:
     raise DatasheetError(f"{cdl}: {cell} has no {model} device with W= L=")
 
 
+def grid_values(path) -> dict:
+    """The sign-off grid's figures for the page: gated points passing, the worst margin and
+    where, the highest frequency passing everywhere, one line a mismatch set."""
+    try:
+        g = json.loads(need_file(path, "grid JSON").read_text())
+        gated = [r for r in g["points"] if r["kind"] in ("gate", "mismatch")]
+        worst = min(gated, key=lambda r: r["margin_mv"])
+        mc = "; ".join(f"{m['corner']} {m['temp_c']:g} C {m['mhz']:g} MHz: {m['passes']}/{m['n']}, "
+                       f"min {m['min_mv']:g} mV" for m in g["mismatch"].values())
+        return {"grid_pass": str(sum(r["pass"] for r in gated)), "grid_total": str(len(gated)),
+                "grid_bound_mv": f"{g['margin_bound_mv']:g}", "grid_worst_mv": f"{worst['margin_mv']:.0f}",
+                "grid_worst_at": worst["id"], "grid_fmax_mhz": f"{g['fmax_mhz']:g}", "grid_mismatch": mc}
+    except (KeyError, TypeError, ValueError) as e:
+        raise DatasheetError(f"{path}: not a grid result ({e})")
+
+
 def render(template: pathlib.Path, values: dict) -> str:
     text = need_file(template, "datasheet template").read_text()
     used = set(re.findall(r"\{\{(\w+)\}\}", text))
@@ -280,6 +297,7 @@ def build(a) -> list[pathlib.Path]:
     w_um, h_um = lef_size(lef)
     tt = lib_figures(a.lib_tt, p0)
     ss = lib_figures(a.lib_ss, p0)
+    grid = grid_values(a.grid)
     jt = chain_json(a.tt_json, "tt")
     js = chain_json(a.ss_json, "ss")
     cdl = cdir / f"{cell}.cdl"
@@ -309,6 +327,7 @@ def build(a) -> list[pathlib.Path]:
             "chain_desc_tt": chain_desc(jt),
             "half_period_ns": f"{0.5e9 / jt['freq_hz']:.4g}",
             "layout_png": png_name, "wave_svg": svg_name, "wave_caption": caption,
+            **grid,
         }
         for c, j in (("tt", jt), ("ss", js)):
             values.update({
@@ -335,6 +354,7 @@ def main(argv=None) -> int:
     ap.add_argument("--tt-json", required=True, help="chain result JSON, corner tt")
     ap.add_argument("--ss-json", required=True, help="chain result JSON, corner ss")
     ap.add_argument("--waves", required=True, help="wrdata file of a chain run (waves.txt)")
+    ap.add_argument("--grid", required=True, help="the sign-off grid's JSON (build/sim/grid.json)")
     ap.add_argument("--lef", help="default cells/<cell>/<cell>_p0.lef")
     ap.add_argument("--gds", help="default build/gds/<cell>_p0.gds")
     ap.add_argument("--lib-tt", default=str(ROOT / "liberty/acorn_pal_tt.lib"))

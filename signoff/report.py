@@ -94,6 +94,12 @@ def pal_buf(build) -> str:
              f"gated points pass (margin >= {g['margin_bound_mv']:g} mV from half rise to peak)")
     L.append(f"  worst margin {worst['margin_mv']:.0f} mV at {worst['id']}; "
              f"highest frequency passing every point {g['fmax_mhz']:g} MHz")
+    x = json.loads(_read(build / "sim" / "xcheck.json"))
+    L.append(f"  an independent bench (signoff/sim/xcheck.py, ngspice .meas) at {len(x['points'])} points: "
+             f"{'agrees' if x['pass'] else 'DISAGREES'} (margin within {x['xmargin_mv']:g} mV, "
+             f"energy within {x['xenergy_rel']:.0%}; worst differences "
+             f"{max(abs(p['margin_diff_mv']) for p in x['points']):.2f} mV, "
+             f"{max(abs(p['energy_diff_rel']) for p in x['points']):.2%})")
     L.append("")
     L.append(tiecheck.text(json.loads(_read(build / "sim" / "tiecheck.json"))).rstrip("\n"))
     return "\n".join(L) + "\n"

@@ -1,5 +1,5 @@
 # pal_chain8: PC and PCB are the two power clocks (PCB = PC shifted by half a period).
-# 10 MHz, the ss-corner limit at a 1.2 V peak (docs: KIT.md). Timing is nominal here:
+# 10 MHz, inside the supported 0.3-100 MHz (README, the sign-off grid). Timing is nominal here:
 # the router treats PC/PCB as clock-like signal nets; no CTS is built on them.
 set period 100.0
 create_clock -name PC  -period $period -waveform [list 0 [expr {$period / 2}]] [get_ports PC]

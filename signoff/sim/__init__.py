@@ -17,6 +17,7 @@ Modules, one job each:
   gridreport CLI: the grid as short text (reports/grid.txt)
   tiecheck   CLI: the clamp-gate PMOS's bulk on VDD against the other clock, at the grid's
              weak points (tie_points.txt)
+  xcheck     CLI: grid points re-simulated by an independent bench (.meas in ngspice) -> JSON
   charbench  single-cell characterization bench (driver stage -> DUT -> load)
   liberty    CLI: characterize and write liberty/acorn_pal_<corner>.lib
   libparse   minimal Liberty reader (groups, attributes, tables)

@@ -165,6 +165,26 @@ not extract (the kit's Magic deck has no gate-to-diffusion coupling); on the ext
 bulk moved from VDD to the other clock and requires the VDD tie to be as good: margin at most
 10 mV lower and energy at most 5 % higher at every point (`reports/pal_buf.txt`).
 
+### The block (`flow/pal_chain8`)
+
+Its constraints, as `flow/pal_chain8/constraint.sdc` and `config.mk` set them
+(`tests/test_block_constraints.py` reads both and compares them with this table):
+
+| block setting | value |
+|---|---|
+| PC clock period | 100.0 ns (10 MHz), rising at 0 |
+| PCB clock | the same period, rising half a period after PC |
+| DIN/DINB input delay | 25.0 ns from PCB (a quarter period) |
+| DOUT/DOUTB output delay | 25.0 ns to PC (a quarter period) |
+| DIN/DINB input transition | 0.5 ns |
+| DOUT/DOUTB load | 0.005 pF |
+| timing derates | none |
+| max transition, capacitance, fanout | none set in the SDC (the Liberty files' own) |
+| typical corner | kit stdcell typ + acorn tt |
+| slow corner | kit stdcell slow + acorn ss |
+| fast corner | kit stdcell fast + acorn tt (no ff Liberty of ours yet) |
+| RC, every corner | the platform's one OpenRCX rule file (`rcx_patterns.rules`) |
+
 ## Figures not yet met
 
 `signoff/goals.py` holds them; `make lib` prints the table (also `reports/not_yet_met.txt`).

@@ -19,7 +19,7 @@ VSS while gF is high, and gF = "AB high while the own clock is low" (PF, a long 
 VDD well, passes AB to gF while the clock is low; RF1+RF2 in series empty gF once the
 clock is up). The same on FB with A. Without the clamp the loser kept 0.3-0.4 V and a cold
 chain picked the wrong side; with it the extracted chain passes every corner, -40 to
-125 C, 0.3 to 100 MHz (the grid below, in CI). Twelve devices, every one W 0.15 µm.
+125 C, 0.3 to 100 MHz (the sign-off grid below, in CI). Twelve devices, every one W 0.15 µm.
 
 ## Pins (same order everywhere: `A AB F FB PC PCB VDD VSS`)
 
@@ -57,6 +57,14 @@ tt {{delay_tt_at}}; ss {{delay_ss_at}}. Shortest period (min_period): {{min_peri
 |---|---|---|---|---|
 | tt | {{freq_tt_mhz}} | {{result_tt}} | {{margin_peak_tt_v}} / {{margin_half_tt_v}} | {{energy_tt_fj}} |
 | ss | {{freq_ss_mhz}} | {{result_ss}} | {{margin_peak_ss_v}} / {{margin_half_ss_v}} | {{energy_ss_fj}} |
+
+## Sign-off grid (extracted 8-stage chain, in CI)
+
+Every corner (tt, ss, ff, sf, fs) at -40, 27 and 125 C and 1, 10, 100 MHz, plus 50 MHz,
+0.3 MHz hot, other patterns and local mismatch: **{{grid_pass}} of {{grid_total}}** gated points
+keep winner-minus-loser ≥ {{grid_bound_mv}} mV from half rise to peak; the worst is
+**{{grid_worst_mv}} mV** ({{grid_worst_at}}). Every point passes up to **{{grid_fmax_mhz}} MHz**.
+Mismatch: {{grid_mismatch}}.
 
 ![pal_buf_p0 layout]({{layout_png}}) ![chain waveforms, tt]({{wave_svg}})
 
