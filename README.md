@@ -161,6 +161,11 @@ Extracted netlists run with the kit's `pre_layout=1` on every lv MOS (written ex
 not extract (the kit's Magic deck has no gate-to-diffusion coupling); on the extracted chain,
 0 read 18-22 % less energy and 3-8 mV less margin, i.e. it would flatter the cell.
 
+`make xcheck` re-simulates three grid points (tt 27 C 10 MHz, ss -40 C 100 MHz, ff 125 C
+0.3 MHz) on an independent bench (`signoff/sim/xcheck.py`: behavioural clocks, a sampled PWL
+input, the figures measured by ngspice `.meas`): the worst margin must agree within 3 mV
+and the energy within 1 %.
+
 `make tiecheck` reruns the grid's weak points (`signoff/sim/tie_points.txt`) with PF/PB's
 bulk moved from VDD to the other clock and requires the VDD tie to be as good: margin at most
 10 mV lower and energy at most 5 % higher at every point (`reports/pal_buf.txt`).
