@@ -26,7 +26,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from acorn import kit  # noqa: E402
-from signoff.sim import libparse, ngspice, waves  # noqa: E402
+from signoff.sim import grid, libparse, ngspice, waves  # noqa: E402
 
 CHAIN_KEYS = ("pass", "bits", "expected", "worst_margin_peak_v", "worst_margin_half_v",
               "energy_fj_per_stage_cycle", "freq_hz", "corner")
@@ -263,11 +263,11 @@ def grid_values(path) -> dict:
     where, the highest frequency passing everywhere, one line a mismatch set."""
     try:
         g = json.loads(need_file(path, "grid JSON").read_text())
-        gated = [r for r in g["points"] if r["kind"] in ("gate", "mismatch")]
-        worst = min(gated, key=lambda r: r["margin_mv"])
+        gs = grid.gated_summary(g)
+        worst = gs["worst"]
         mc = "; ".join(f"{m['corner']} {m['temp_c']:g} C {m['mhz']:g} MHz: {m['passes']}/{m['n']}, "
                        f"min {m['min_mv']:g} mV" for m in g["mismatch"].values())
-        return {"grid_pass": str(sum(r["pass"] for r in gated)), "grid_total": str(len(gated)),
+        return {"grid_pass": str(gs["passes"]), "grid_total": str(gs["total"]),
                 "grid_bound_mv": f"{g['margin_bound_mv']:g}", "grid_worst_mv": f"{worst['margin_mv']:.0f}",
                 "grid_worst_at": worst["id"], "grid_fmax_mhz": f"{g['fmax_mhz']:g}", "grid_mismatch": mc}
     except (KeyError, TypeError, ValueError) as e:

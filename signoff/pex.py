@@ -77,17 +77,13 @@ def parse_value(v):
     return float(m.group(1)) * mult
 
 
-def _own_subcells(text, top):
+def _own_subcells(lines, top):
     """With hierarchy on, a subcell exports the nets that couple to its parent's wires (its
     clamp nodes, say), so its port list is not the library cell's: name every subcell
-    <top>__<name> so that the netlist never clashes with the cell's own extraction."""
-    subs = {m for m in re.findall(r"(?mi)^\.subckt\s+(\S+)", text) if m != top}
-    lines = []
-    for ln in text.splitlines():                  # join '+' continuations: one line a card
-        if ln.startswith("+") and lines:
-            lines[-1] += " " + ln[1:].strip()
-        else:
-            lines.append(ln)
+    <top>__<name> so that the netlist never clashes with the cell's own extraction.
+    lines: the netlist's logical lines (runutil.spice_lines); returns the new text."""
+    subs = {t[1] for t in (ln.split() for ln in lines)
+            if len(t) > 1 and t[0].lower() == ".subckt" and t[1] != top}
     out = []
     for ln in lines:
         tok = ln.split()
@@ -98,8 +94,7 @@ def _own_subcells(text, top):
             tok[-1] = f"{top}__{tok[-1]}"
             ln = " ".join(tok)
         out.append(ln)
-    text = "\n".join(out) + "\n"
-    return text
+    return "\n".join(out) + "\n"
 
 
 def run(gds, cell, run_dir, ports=None, cdl=None, hier=False):
@@ -129,10 +124,9 @@ def run(gds, cell, run_dir, ports=None, cdl=None, hier=False):
         # ext2spice marks caps of nets without a port '$ **FLOATING': an inline comment
         # that ngspice skips but netgen reads as a device; drop it
         text = produced.read_text()
-        text = re.sub(r"(?m)^([^*\n][^$\n]*?)\s+\$.*$", r"\1", text)
+        produced.write_text(re.sub(r"(?m)^([^*\n][^$\n]*?)\s+\$.*$", r"\1", text))
         if hier:
-            text = _own_subcells(text, cell)
-        produced.write_text(text)
+            produced.write_text(_own_subcells(runutil.spice_lines(produced), cell))
         got, devices, caps, ctot = None, 0, 0, 0.0
         for ln in runutil.spice_lines(produced):
             tok = ln.split()

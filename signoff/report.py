@@ -13,7 +13,7 @@ import re
 import sys
 
 from signoff import goals
-from signoff.sim import libparse, tiecheck
+from signoff.sim import grid, libparse, tiecheck
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
@@ -87,10 +87,10 @@ def pal_buf(build) -> str:
                  f"{r['worst_margin_half_v'] * 1e3:.0f} mV")
         L.append(f"      Icarus on the Verilog models: {last_line(build / 'sim' / f'compare_{corner}.txt').split(': ', 1)[1]}")
     g = json.loads(_read(build / "sim" / "grid.json"))
-    gated = [r for r in g["points"] if r["kind"] in ("gate", "mismatch")]
-    worst = min(gated, key=lambda r: r["margin_mv"])
+    gs = grid.gated_summary(g)
+    worst = gs["worst"]
     L.append("")
-    L.append(f"sign-off grid (reports/grid.txt): {sum(r['pass'] for r in gated)} of {len(gated)} "
+    L.append(f"sign-off grid (reports/grid.txt): {gs['passes']} of {gs['total']} "
              f"gated points pass (margin >= {g['margin_bound_mv']:g} mV from half rise to peak)")
     L.append(f"  worst margin {worst['margin_mv']:.0f} mV at {worst['id']}; "
              f"highest frequency passing every point {g['fmax_mhz']:g} MHz")

@@ -97,11 +97,12 @@ def geometry():
     # island: Q1 [F | gate FB | PC], the F strip's pad below Q1's left end, FB's below its gate
     qa0 = snap(xc - 0.15)
     g["q_x0"] = qa0
-    qx0, qx1, _ = mos.place(qa0, 0, Q1_ITEMS).gate(0)
+    q1 = mos.place(qa0, 0, Q1_ITEMS)
+    qx0, qx1, _ = q1.gate(0)
     g["x_fb"] = snap((qx0 + qx1) / 2)
     g["x_f"] = snap(2 * xc - g["x_fb"])
     assert g["x_f"] + K.Gat_a / 2 + K.Gat_d <= qa0 + 1e-6, "F strip on Q1"
-    q_x1 = mos.place(qa0, 0, Q1_ITEMS).x1
+    q_x1 = q1.x1
     q2_x0 = snap(2 * xc - q_x1)
     g["iring_in_x0"] = snap(min(q2_x0 - K.Act_b, g["x_f"] - mos.PAD / 2 - K.Gat_d))
     g["iring_x0"] = snap(g["iring_in_x0"] - S.GUARD_W)
@@ -111,12 +112,14 @@ def geometry():
 
 
 def _ring(d, outer, sides, net, kind, tag):
-    """A guard ring: sides {'l','r','b','t'} -> width; Activ (+pSD for ptap)."""
+    """A guard ring's sides: {'l','r','b','t'} -> width, only the sides given (the turn
+    closes a ring that reaches the cell centre); Activ (+pSD for ptap)."""
     o = outer
-    boxes = {"l": Box(o.x0, o.y0, o.x0 + sides["l"], o.y1),
-             "r": Box(o.x1 - sides["r"], o.y0, o.x1, o.y1),
-             "b": Box(o.x0, o.y0, o.x1, o.y0 + sides["b"]),
-             "t": Box(o.x0, o.y1 - sides["t"], o.x1, o.y1)}
+    make = {"l": lambda w: Box(o.x0, o.y0, o.x0 + w, o.y1),
+            "r": lambda w: Box(o.x1 - w, o.y0, o.x1, o.y1),
+            "b": lambda w: Box(o.x0, o.y0, o.x1, o.y0 + w),
+            "t": lambda w: Box(o.x0, o.y1 - w, o.x1, o.y1)}
+    boxes = {k: make[k](w) for k, w in sides.items()}
     for b in boxes.values():
         d.add("Activ", b, net, tag)
         if kind == "ptap":
@@ -134,6 +137,11 @@ def _col_contacts(d, side, y0, y1, net, tag):
         cy = snap(cy + CONT_PITCH)
     d.add("Metal1", Box(side.cx - HALF_CUT, y0 - K.M1_c1, side.cx + HALF_CUT, last + HALF_CUT + K.M1_c1),
           net, tag)
+
+
+def _clocked(items, pc):
+    """Strip items drawn on the stage's own clock: net 'PC' becomes pc."""
+    return [(it[0], pc, *it[2:]) if it[1] == "PC" else it for it in items]
 
 
 def _vline(d, x, y0, y1, net, tag, w=K.M1_a):
@@ -191,8 +199,7 @@ def draw(phase: str) -> Drawing:
     assert abs(n1.contact("F") - x_f) < 1e-6, n1.contacts
     a_pad_x = snap(x_f - M1_VIA / 2 - K.M1_b - hc)     # A's pad M1 clears the F pin
     mos.gate_to_pad(d, n1, 0, a_pad_x, yp, "A", "N1")
-    cl = mos.strip(d, g["clamp_x0"], yn, [(it[0], pc, *it[2:]) if it[1] == "PC" else it for it in CLAMP_ITEMS],
-                   "CB")
+    cl = mos.strip(d, g["clamp_x0"], yn, _clocked(CLAMP_ITEMS, pc), "CB")
     # RB1/RB2: both gates up to one poly bar with one contact
     (r1x0, _, _), (_, r2x1, _) = cl.gate(0), cl.gate(1)
     rb_x = snap((r1x0 + r2x1) / 2)
@@ -215,9 +222,7 @@ def draw(phase: str) -> Drawing:
     iw = Box(g["iwell_x0"], g["well_y0"], 2 * xc - g["iwell_x0"], half)
     d.add("NWell", iw, "PC")
     ir = Box(g["iring_x0"], g["well_y0"] + K.NW_e, 2 * xc - g["iring_x0"], half)
-    isides = _ring(d, ir, {"l": S.GUARD_W, "r": S.GUARD_W, "b": S.GUARD_W_MIN, "t": 0},
-                   "PC", "ntap", "ring:ntap")
-    del isides["t"]
+    isides = _ring(d, ir, {"l": S.GUARD_W, "r": S.GUARD_W, "b": S.GUARD_W_MIN}, "PC", "ntap", "ring:ntap")
 
     # --- Q1 [F | FB | PC] and the two strips' pads below it ---
     yq, yfp = g["y_q"], g["y_fpad"]
@@ -285,7 +290,7 @@ def draw(phase: str) -> Drawing:
     vring_y1 = snap(half + S.GUARD_W / 2)
     d.add("NWell", Box(0, g["well_y0"], g["vwell_x1"], vw_y1), "VDD")
     vr = Box(g["vring_x0"], g["well_y0"] + K.NW_e, g["vring_x1"], vring_y1)
-    vs = _ring(d, vr, {"l": S.GUARD_W_MIN, "r": S.GUARD_W_MIN, "b": S.GUARD_W_MIN, "t": S.GUARD_W},
+    _ring(d, vr, {"l": S.GUARD_W_MIN, "r": S.GUARD_W_MIN, "b": S.GUARD_W_MIN, "t": S.GUARD_W},
                "VDD", "ntap", "ring:vdd")
     cx = snap(vr.x0 + K.Cnt_c + hc + 0.05)
     while cx + hc + K.Cnt_c <= vr.x1 + 1e-6:
@@ -294,8 +299,7 @@ def draw(phase: str) -> Drawing:
 
     # --- PB [gB | PC, L 0.5 | A]: gate up over the strip, across to a pad at the right ---
     ypb = g["y_pb"]
-    pb = mos.strip(d, g["pb_x0"], ypb, [(it[0], pc, *it[2:]) if it[1] == "PC" else it for it in PB_ITEMS],
-                   "PB", pmos=True)
+    pb = mos.strip(d, g["pb_x0"], ypb, _clocked(PB_ITEMS, pc), "PB", pmos=True)
     gx0, gx1, _ = pb.gate(0)
     ny0, ny1 = pb.narrow
     wy0, wy1 = pb.wide

@@ -42,7 +42,8 @@ def spec_for(pt: gridtable.Point, stages=STAGES, steps=STEPS_PER_PERIOD,
                            chain_cell=chain_cell, seed=pt.seed)
 
 
-def _one(job) -> dict:
+def run_point(job) -> dict:
+    """One point's run -> its grid row (also the tie check's runner)."""
     pt, spec, files, p0, p1, offset = job
     row = {"id": pt.id, "set": pt.set, "kind": pt.kind, "corner": pt.corner,
            "temp_c": pt.temp_c, "mhz": pt.mhz, "pattern": pt.pattern, "seed": pt.seed}
@@ -73,6 +74,16 @@ def mismatch_summary(rows: list[dict]) -> dict:
                       "mean_mv": round(statistics.fmean(m), 1) if m else None,
                       "sd_mv": round(statistics.stdev(m), 1) if len(m) > 1 else None}
     return summ
+
+
+def gated_summary(res: dict) -> dict:
+    """Of a grid result: how many gated points pass, of how many, and the worst gated row
+    (smallest margin). The reports and the datasheet quote these."""
+    gated = [r for r in res["points"] if r["kind"] in gridtable.GATED]
+    if not gated:
+        raise ValueError("no gated points")
+    return {"passes": sum(bool(r["pass"]) for r in gated), "total": len(gated),
+            "worst": min(gated, key=lambda r: r["margin_mv"])}
 
 
 def fmax_mhz(rows: list[dict]):
@@ -168,7 +179,7 @@ def main(argv=None):
     jobs = [(p, spec_for(p, a.stages, a.steps, a.chain_cell), a.netlist, a.p0, a.p1, offset)
             for p in points]
     t0 = time.time()
-    rows = ngspice.pool_map(_one, jobs, a.workers)
+    rows = ngspice.pool_map(run_point, jobs, a.workers)
     res = summarize(rows, a.netlist, a.chain_cell, a.stages, a.steps, offset)
     res["wall_seconds"] = round(time.time() - t0, 1)
     res["problems"] = check(res, points)

@@ -111,7 +111,7 @@ def main(argv=None):
         return 2
     jobs = [(p, grid.spec_for(p, chain_cell=a.chain_cell), files, "pal_buf_p0", "pal_buf_p1", 0.0)
             for p in points]
-    other = ngspice.pool_map(grid._one, jobs, a.workers)
+    other = ngspice.pool_map(grid.run_point, jobs, a.workers)
     rows = compare(g["points"], other)
     probs = judge(rows)
     res = {"rows": rows, "problems": probs, "pass": not probs, "margin_tol_mv": MARGIN_TOL_MV,
