@@ -3,7 +3,7 @@
 Every fault edits a copy (never the original) and names the catcher:
   drc    the kit's DRC                 lvs    the kit's LVS against the hand CDL
   extra  signoff.extra (our rules)     lef    signoff.lefcheck
-  resim  signoff.sim.resim (a Liberty arc re-simulated)
+  libcheck  signoff.sim.libcheck (the Liberty re-simulated on an independent bench)
 
     $PYTHON_EXE -m signoff.faults list
 """
@@ -170,18 +170,62 @@ def lef_pin_moved(src, dst):
     return dst
 
 
-def lib_delay_halved(src, dst):
-    """Every cell_rise value of the Liberty halved."""
-    text = pathlib.Path(src).read_text()
+def _lib_tables(text, kind):
+    """(start, end) of the values ( ... ) text of every `kind` table."""
+    return [(m.start(2), m.end(2)) for m in
+            re.finditer(r"(\b%s\s*\([^)]*\)\s*\{.*?values\s*\()(.*?)\);" % kind, text, flags=re.S)]
 
-    def halve(m):
-        nums = re.sub(r"-?\d+\.?\d*(?:[eE][-+]?\d+)?", lambda n: f"{float(n.group(0)) / 2:.6g}", m.group(2))
-        return m.group(1) + nums
-    out, n = re.subn(r"(cell_rise\s*\([^)]*\)\s*\{.*?values\s*\()(.*?\))", halve, text, flags=re.S)
-    if not n:
-        raise RuntimeError(f"fault: no cell_rise tables in {src}")
+
+def _lib_edit(src, dst, fn):
+    text = pathlib.Path(src).read_text()
+    out = fn(text)
+    if out == text:
+        raise RuntimeError(f"fault: nothing changed in {src}")
     pathlib.Path(dst).write_text(out)
     return dst
+
+
+def lib_delay_doubled(src, dst):
+    """Every cell_rise value of the Liberty doubled (a factor of 2)."""
+    def fn(text):
+        for a, b in reversed(_lib_tables(text, "cell_rise")):
+            nums = re.sub(r"-?\d+\.?\d*(?:[eE][-+]?\d+)?", lambda n: f"{float(n.group(0)) * 2:.5f}", text[a:b])
+            text = text[:a] + nums + text[b:]
+        return text
+    return _lib_edit(src, dst, fn)
+
+
+def lib_rise_fall_swapped(src, dst):
+    """cell_rise and cell_fall tables swapped (rise and fall exchanged)."""
+    def fn(text):
+        r, f = _lib_tables(text, "cell_rise"), _lib_tables(text, "cell_fall")
+        if len(r) != len(f) or not r:
+            raise RuntimeError(f"fault: {len(r)} cell_rise vs {len(f)} cell_fall tables in {src}")
+        spans = sorted([(a, b, text[c:d]) for (a, b), (c, d) in zip(r, f)]
+                       + [(c, d, text[a:b]) for (a, b), (c, d) in zip(r, f)], reverse=True)
+        for a, b, new in spans:
+            text = text[:a] + new + text[b:]
+        return text
+    return _lib_edit(src, dst, fn)
+
+
+def lib_hold_sense(src, dst):
+    """The hold check related to the own clock's rising edge (hold_rising) instead of its
+    falling edge (the wrong timing sense)."""
+    return _lib_edit(src, dst, lambda t: t.replace("timing_type : hold_falling;", "timing_type : hold_rising;"))
+
+
+def lib_cap_min_for_max(src, dst):
+    """The own clock pin's capacitance and rise_capacitance given as the smallest of the
+    table (its range's minimum) instead of the largest (a min given for a max)."""
+    def fn(text):
+        def one(m):
+            lo = m.group("lo")
+            body = re.sub(r"(\n\s*capacitance : )[\d.]+;", lambda x: f"{x.group(1)}{lo};", m.group(0), count=1)
+            return re.sub(r"(rise_capacitance : )[\d.]+;", lambda x: f"{x.group(1)}{lo};", body, count=1)
+        return re.sub(r"pin \(PCB?\) \{[^{}]*?rise_capacitance_range \((?P<lo>[\d.]+),[^{}]*?"
+                      r"(?=internal_power)", one, text, flags=re.S)
+    return _lib_edit(src, dst, fn)
 
 
 # name -> (function, catcher, input kind)
@@ -197,7 +241,10 @@ FAULTS = {
     "lvs_clamp_gate": (lvs_clamp_gate, "lvs", "gds"),
     "lvs_clamp_bulk": (lvs_clamp_bulk, "lvs", "gds"),
     "lef_pin_moved": (lef_pin_moved, "lef", "lef"),
-    "lib_delay_halved": (lib_delay_halved, "resim", "lib"),
+    "lib_delay_doubled": (lib_delay_doubled, "libcheck", "lib"),
+    "lib_rise_fall_swapped": (lib_rise_fall_swapped, "libcheck", "lib"),
+    "lib_hold_sense": (lib_hold_sense, "libcheck", "lib"),
+    "lib_cap_min_for_max": (lib_cap_min_for_max, "libcheck", "lib"),
 }
 
 if __name__ == "__main__":

@@ -5,6 +5,9 @@ import re
 import pytest
 
 from signoff import goals
+from signoff.sim import corners
+
+LIBCORNERS = list(corners.LIB_CORNERS)
 
 LAYOUTS = ["pal_buf_p0", "pal_buf_p1", "pal_chain2", "pal_chain8", "abut_array"]
 CELLS = ["pal_buf_p0", "pal_buf_p1"]
@@ -37,7 +40,7 @@ def test_no_cell_equals_a_kit_cell(build):
     assert text.count("differs from every kit cell") == len(CELLS), text
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("corner", LIBCORNERS)
 def test_extracted_chain_carries_the_pattern(build, corner):
     r = json.loads((build / "sim" / f"chain_{corner}.json").read_text())
     assert r["pass"] and r["stages"] >= 4 and r["freq_hz"] == 10e6
@@ -45,16 +48,21 @@ def test_extracted_chain_carries_the_pattern(build, corner):
     assert all(len(b) >= 16 for b in r["bits"].values())
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("corner", LIBCORNERS)
 def test_chain_agrees_with_icarus(build, corner):
     assert (build / "sim" / f"compare_{corner}.txt").read_text().strip().endswith("agree (8 stages)")
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("corner", LIBCORNERS)
 def test_liberty_regenerates_and_resimulates(build, corner):
     assert "PASS" in (build / "liberty" / f"compare_{corner}.txt").read_text()
-    resim = (build / "liberty" / f"resim_{corner}.txt").read_text()
-    assert resim.count('"pass": true') == len(CELLS), resim
+    r = json.loads((build / "liberty" / f"libcheck_{corner}.json").read_text())
+    assert r["pass"] and not r["problems"] and r["corner"] == corner
+    kinds = " ".join(c["check"] for c in r["checks"])
+    for word in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "setup_rising",
+                 "hold_falling", "energy", "leakage_power", "capacitance", "max_capacitance",
+                 "min_period"):
+        assert word in kinds, f"{corner}: no {word} check"
 
 
 def test_opensta_reads_the_liberty(build):

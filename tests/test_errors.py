@@ -26,20 +26,19 @@ def test_lvs_names_a_cdl_without_the_cell(build, tmp_path):
 
 
 def test_libcompare_names_a_broken_liberty():
-    p = _run("-m", "signoff.sim.libcompare", "liberty/acorn_pal_tt.lib", str(CASES / "broken.lib"))
+    p = _run("-m", "signoff.sim.libcompare", "liberty/acorn_pal_tt_1p20V_27C.lib", str(CASES / "broken.lib"))
     assert p.returncode != 0
     assert "broken.lib" in p.stdout + p.stderr
 
 
-def test_liberty_run_on_a_bad_netlist_keeps_the_old_file(tmp_path):
-    out = tmp_path / "acorn_pal_tt.lib"
-    shutil.copy(ROOT / "liberty/acorn_pal_tt.lib", out)
-    before = out.read_bytes()
-    p = _run("-m", "signoff.sim.liberty", "--corner", "tt", "--netlist", str(CASES / "no_subckt.cdl"),
-             "--out", str(out))
-    assert p.returncode != 0
-    assert "pal_buf_p0" in p.stdout + p.stderr
-    assert out.read_bytes() == before
+def test_charjob_on_a_bad_netlist_keeps_the_old_job(tmp_path):
+    out = tmp_path / "pal_buf_p0.json"
+    out.write_text("{}")
+    p = _run("-m", "signoff.sim.charjob", "--corner", "tt_1p20V_27C", "--cell", "pal_buf_p0",
+             "--netlist", str(CASES / "no_subckt.cdl"), "--out", str(out))
+    assert p.returncode == 2
+    assert "pal_buf_p0" in p.stdout + p.stderr and "no_subckt.cdl" in p.stdout + p.stderr
+    assert out.read_text() == "{}"
 
 
 def test_generator_refuses_an_unknown_phase():
@@ -59,10 +58,10 @@ def test_report_names_what_is_missing(tmp_path):
 
 
 def test_rtl_comparison_catches_a_flipped_bit(build, tmp_path):
-    rtl = json.loads((build / "verilog/tt/bits.json").read_text())
+    rtl = json.loads((build / "verilog/tt_1p20V_27C/bits.json").read_text())
     s = rtl["3"]
     rtl["3"] = s[:5] + ("0" if s[5] == "1" else "1") + s[6:]
     bad = tmp_path / "bits.json"
     bad.write_text(json.dumps(rtl))
-    p = _run("-m", "signoff.sim.compare_rtl", str(build / "sim/chain_tt.json"), str(bad), "--drop", "4")
+    p = _run("-m", "signoff.sim.compare_rtl", str(build / "sim/chain_tt_1p20V_27C.json"), str(bad), "--drop", "4")
     assert p.returncode == 1 and "stage 3" in p.stdout

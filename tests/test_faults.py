@@ -9,6 +9,7 @@ import pytest
 from signoff import drc, extra, faults, lefcheck, lvs
 
 CELL = faults.CELL
+LIB_CORNER = "tt_1p20V_27C"     # the Liberty damages are planted in this corner's file
 
 
 @pytest.mark.parametrize("name", list(faults.FAULTS))
@@ -20,7 +21,7 @@ def test_fault_is_caught(build, tmp_path, name):
     elif kind == "lef":
         bad = fn(build.parent / "cells/pal_buf" / f"{CELL}.lef", tmp_path / f"{name}.lef")
     else:
-        bad = fn(build.parent / "liberty/acorn_pal_tt.lib", tmp_path / f"{name}.lib")
+        bad = fn(build.parent / "liberty" / f"acorn_pal_{LIB_CORNER}.lib", tmp_path / f"{name}.lib")
 
     if catcher == "drc":
         r = drc.run(bad, CELL, tmp_path / "drc")
@@ -36,12 +37,13 @@ def test_fault_is_caught(build, tmp_path, name):
     elif catcher == "lef":
         found = lefcheck.check(bad, gds, CELL)
         assert any("not on the layout" in f for f in found), found
-    elif catcher == "resim":
+    elif catcher == "libcheck":
         pex = [build / "pex" / c / f"{c}.pex.spice" for c in ("pal_buf_p0", "pal_buf_p1")]
-        cmd = [sys.executable, "-m", "signoff.sim.resim", "--lib", str(bad), "--cell", CELL,
-               "--pin", "F", "--table", "cell_rise"] + [a for p in pex for a in ("--netlist", str(p))]
+        out = tmp_path / "libcheck.json"
+        cmd = [sys.executable, "-m", "signoff.sim.libcheck", "--lib", str(bad), "--set", "full",
+               "--workers", "2", "--out", str(out)] + [a for p in pex for a in ("--netlist", str(p))]
         p = subprocess.run(cmd, capture_output=True, text=True, cwd=build.parent)
         assert p.returncode == 1, p.stdout + p.stderr
-        assert json.loads(p.stdout)["pass"] is False
+        assert json.loads(out.read_text())["pass"] is False
     else:
         pytest.fail(f"fault {name}: unknown catcher {catcher}")

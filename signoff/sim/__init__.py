@@ -18,10 +18,17 @@ Modules, one job each:
   tiecheck   CLI: the clamp-gate PMOS's bulk on VDD against the other clock, at the grid's
              weak points (tie_points.txt)
   xcheck     CLI: grid points re-simulated by an independent bench (.meas in ngspice) -> JSON
-  charbench  single-cell characterization bench (driver stage -> DUT -> load)
-  liberty    CLI: characterize and write liberty/acorn_pal_<corner>.lib
+  corners    also the Liberty corners (process at a temperature, named like the kit's files)
+  charbench  characterization bench (source -> PRE -> DRV -> cell -> fanout stages), its
+             figures, and the same bench with the clocks stopped (leakage)
+  charsearch limits by bisection on that bench: arrival window, max load, max frequency
+  charjob    CLI: one cell at one Liberty corner -> a job JSON
+  libwriter  Liberty text of one corner from its jobs
+  liberty    CLI: merge a corner's jobs into liberty/acorn_pal_<corner>.lib
   libparse   minimal Liberty reader (groups, attributes, tables)
-  libcompare CLI: compare two Liberty files table by table
-  resim      CLI: re-simulate one arc point against a committed Liberty table
-  stacheck   CLI: OpenSTA reads the Liberty files cleanly and times a small chain
+  libcompare CLI: compare two Liberty files entry by entry (1 %)
+  libmodel   what a Liberty predicts, read as a timer reads it
+  lcbench    the independent bench of the Liberty check: a plain chain, its own measuring
+  libcheck   CLI: every kind of Liberty entry re-simulated on lcbench
+  stacheck   CLI: OpenSTA times a 2-stage netlist and the routed block at every corner
 """

@@ -81,12 +81,17 @@ def spec_from(a, freq, corner) -> bench.ChainSpec:
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--freq", type=float, default=10e6)
-    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--corner", default="tt",
+                    help="a process corner (tt, ss, ...) or a Liberty corner (tt_1p20V_27C: "
+                         "its process at its temperature)")
     ap.add_argument("--out")
     ap.add_argument("--margin-offset-mv", type=float, default=0.0,
                     help="subtracted from every interval margin (test knob)")
     add_common(ap)
     a = ap.parse_args(argv)
+    if a.corner in corners.LIB_CORNERS:
+        lc = corners.LIB_CORNERS[a.corner]
+        a.corner, a.temp = lc.process, lc.temp_c if a.temp is None else a.temp
     try:
         r = run(spec_from(a, a.freq, a.corner), a.netlist or [DEFAULT_NETLIST], a.p0, a.p1,
                 margin_offset_v=a.margin_offset_mv * 1e-3)

@@ -1,181 +1,271 @@
-"""Single-cell characterization bench and its measurements.
+"""Single-cell characterization bench: the cell among real library stages, and its figures.
 
-  B-source (bit pattern x the driver's opposite clock) -> driver stage (other phase form)
-  -> DUT (phase p) -> load: one fanout stage (other phase form) that drives one more
-     stage (as in a chain), plus an extra grounded C on F and on FB.
-A grounded C alone is not a PAL load: the next stage's gate couples the tri-stated loser
-node down while the next clock falls, and without it the charge left from the previous
-cycle wins the race (measured: tt, 1-2 fF fails at 10 MHz, every C fails from 25 MHz,
-while the chain passes to 100 MHz). So the Liberty load index is C_fanout + C_extra,
-C_fanout being the corner's largest A/AB pin capacitance.
-0 V meters sit between the driver outputs and the DUT inputs (input charge) and on both
-DUT clock pins (clock-pin charge). The DUT's own clock is PC for p0, PCB for p1.
+  B-source (pattern x the source's clock) -> PRE (phase p) -> DRV (1-p) -> DUT (p)
+  -> FANOUT stages FO1..FOn (1-p), each loaded by one stage T1 (p) whose outputs carry
+     C_TERM grounded (about one stage input: T1 is loaded and does not stick), plus an
+     extra grounded C on the DUT's F and FB.
+Every stage is driven by a real opposite-phase stage and every output is loaded by real
+next stages whose own outputs are loaded: the DUT sees what it sees in a chain with
+fanout n (1, 2, 4) plus wire C. SHIFT moves the clocks of the source, PRE and DRV (and so
+the DUT's input waveform) by a time (+: later); the arrival window (setup/hold) is found by
+shifting until the margin drops below the bound (charsearch).
 
-Time bookkeeping (T = 1/f): o = T/2 for a p0 DUT, 0 for p1. Input bit k is held over the
-window centred on kT + o; the driver carries it at its peak kT + o + T/2, the DUT at
-kT + o + T. The DUT clock crosses 50 % rising at kT + o + 3T/4 and falling at kT + o + 5T/4.
-Delay = own-clock 50 % crossing -> winning output 50 % crossing (of the 1.2 V peak).
-Transition = 10 -> 90 % equivalent, taken as twice the 50 -> 90 % (rise) or 90 -> 50 %
-(fall) time: the lower half of a PAL output is not a full swing (a tri-stated node keeps
-0.3-0.4 V from the cycle before, so it may never cross 10 %), and for the sine-like output
-the two halves are symmetric (exact for the clock itself). Per arc the worst (largest) value over the measured cycles is kept."""
+Meters (0 V sources): both DUT inputs, the DUT's PC, PCB and VDD pins, the FO1 stages'
+A pins are not metered. The DUT's own clock is PC for p0, PCB for p1.
+
+Time bookkeeping (T = 1/f): the source sits at pipeline position 0 with phase 1-p, so
+o = 0 (p = 0) or T/2 (p = 1); source bit k is held over [(k-1/2)T, (k+1/2)T] + o; the DUT
+(position 3) carries bit k at its clock peak kT + o + 3T/2.
+
+Figures per run (the conventions the Liberty header states):
+  delay       rise: own clock 50 % (rising) -> winning output 50 % (rising);
+              fall: own clock 50 % (falling) -> winning output 70 % (falling). A falling
+              output follows its clock down to about half the peak and then hangs there
+              (the PMOS pair lets go; 0.60-0.62 V at tt 27 C and ss -40 C) until the clamp
+              empties it, so its 50 % crossing lies on that plateau and is ill-defined; the
+              70 % crossing is on the clean part at every corner
+  transition  10-90 % equivalent of a signal that follows the sine: rise 2 x (50 -> 90 %),
+              fall FALL_SLEW x (90 -> 70 %), the factors of a raised cosine (exact for the
+              clock itself)
+  margin      winner - loser, smallest over [own clock half rise, peak] of every sampled
+              evaluation (sampler.interval_min); per stage (DUT, each FO1) and per bit value
+  energy      net energy into the DUT through its own-clock pin over whole pattern repeats,
+              per cycle (also through the other clock pin and VDD)
+  pin caps    charge into the winning input while its driver's clock rises / peak; charge
+              into the own-clock pin while it rises (rise) and out of it while it falls
+              (fall) / peak; other clock likewise
+Per delay/transition the worst (largest) over the sampled cycles is kept."""
+import hashlib
 import math
 import pathlib
 from dataclasses import dataclass
 
 import numpy as np
 
-from . import bench, corners, ngspice, waves
+from . import bench, corners, ngspice, sampler, waves
 
-PATTERN = "11101000"   # every history: 1->1, 1->0, 0->0, 0->1, on both rails
+PATTERN = "1100"       # every history a bit can have: 1->1, 1->0, 0->0, 0->1, on both rails
 SLEW_LO, SLEW_HI = 0.1, 0.9
-FANOUT_LOAD = 0.0      # on each output of the second fanout stage
+FALL_AT = 0.7          # a falling PAL signal is timed where it crosses 70 % of the peak
+STEPS_PER_PERIOD = 200
+WARM_PERIODS = 3.5     # dropped before sampling; the cell is 3 stages from the source
+C_TERM = 4.0e-15       # on each output of every T1 stage
+POSITION = 3           # the DUT's place after the source (source, PRE, DRV, DUT)
 
 
 def sine_transition(freq: float, lo: float = SLEW_LO, hi: float = SLEW_HI) -> float:
-    """lo -> hi fraction time of V/2 - V/2 cos(wt): (acos(1-2lo) - acos(1-2hi)) ... in s."""
-    th_lo = math.acos(1 - 2 * lo)
-    th_hi = math.acos(1 - 2 * hi)
-    return (th_hi - th_lo) / (2 * math.pi * freq)
+    """lo -> hi fraction time of V/2 - V/2 cos(wt), s."""
+    return (math.acos(1 - 2 * hi) - math.acos(1 - 2 * lo)) / (2 * math.pi * freq)
 
 
 def freq_for_transition(tr: float) -> float:
     return sine_transition(1.0) / tr
 
 
-@dataclass
+# 10-90 % time of a raised cosine over its 90 -> 70 % time
+FALL_SLEW = sine_transition(1.0) / sine_transition(1.0, FALL_AT, SLEW_HI)
+
+
+@dataclass(frozen=True)
 class Point:
-    cell: str          # subckt name of the DUT
-    phase: int         # 0 (PC) or 1 (PCB)
+    phase: int            # DUT phase form: 0 (PC) or 1 (PCB)
     freq: float
-    cload: float       # extra grounded farad on each of F and FB (besides the fanout stage)
+    fanout: int = 1       # FO1 stages on the DUT's outputs
+    cload: float = 0.0    # extra grounded farad on each of F and FB
     corner: str = "tt"
     temp_c: float | None = None
-    steps_per_period: int = 400
-    warm_periods: int = 2 + len(PATTERN)   # start-up: a chain needs one pattern to flush
+    shift: float = 0.0    # s, the DUT's input (source, PRE, DRV clocks) moved later by this
+    steps_per_period: int = STEPS_PER_PERIOD
+    warm_periods: float = WARM_PERIODS
+    pattern: str = PATTERN
+
+    @property
+    def cycles(self) -> int:
+        return len(self.pattern)
 
     def tag(self) -> str:
-        return (f"{self.corner}/{self.cell}/f{self.freq/1e6:g}MHz_c{self.cload*1e15:g}fF"
-                f"_s{self.steps_per_period}")
+        t = "" if self.temp_c is None else f"_{self.temp_c:g}C"
+        return (f"{self.corner}{t}_p{self.phase}_f{self.freq/1e6:g}MHz_n{self.fanout}"
+                f"_c{self.cload*1e15:g}fF_s{self.shift*1e12:.1f}ps_{self.steps_per_period}_{self.pattern}"
+                f"_w{self.warm_periods:g}")
+
+    def first_cycle(self) -> int:
+        """First sampled bit: the DUT's evaluation starts (own clock minimum) after the warm-up."""
+        o = self.offset()
+        return math.ceil((self.warm_periods * (1 / self.freq) - o - 1.0 / self.freq)
+                         * self.freq - 1e-9)
+
+    def offset(self) -> float:
+        return 0.0 if self.phase == 0 else 0.5 / self.freq
+
+    def periods(self) -> float:
+        """Simulated length: the last sampled cycle's next clock minimum plus T/2."""
+        T = 1 / self.freq
+        last = self.first_cycle() + self.cycles - 1
+        return (last * T + self.offset() + POSITION * T / 2 + T / 2 + T / 2) / T
 
 
-def write(pt: Point, cells: bench.Cells, folder: pathlib.Path) -> None:
+def shifted_clocks(freq: float, vpeak: float, shift: float) -> list[str]:
+    """PC/PCB copies moved later by `shift` (SIN phase: any sign)."""
+    h = vpeak / 2
+    d = 360.0 * freq * shift
+    return [f"VPCS pcs 0 SIN({h} {h} {freq:.9g} 0 0 {-90 - d:.9g})",
+            f"VPCBS pcbs 0 SIN({h} {h} {freq:.9g} 0 0 {90 - d:.9g})"]
+
+
+def write(pt: Point, cells: bench.Cells, folder: pathlib.Path) -> list[str]:
     c = corners.get(pt.corner, pt.temp_c)
     T = 1.0 / pt.freq
-    o = T / 2 if pt.phase == 0 else 0.0
-    n = pt.warm_periods + len(PATTERN) + 2.0
-    drv_clk = "pcb" if pt.phase == 0 else "pc"        # driver's clock
-    src_clk = "pc" if pt.phase == 0 else "pcb"        # the source looks like a stage on this
-    dut_own = "PC" if pt.phase == 0 else "PCB"
-    L = [*bench.header(c, f"PAL characterization {pt.cell} {pt.freq/1e6:g} MHz "
-                          f"{pt.cload*1e15:g} fF {c.name}"),
+    p, q = pt.phase, 1 - pt.phase
+    n = pt.periods()
+    clk = {0: "pc", 1: "pcb"}
+    sclk = {0: "pcs", 1: "pcbs"}
+    L = [*bench.header(c, f"PAL characterization p{p} {pt.freq/1e6:g} MHz fanout {pt.fanout} "
+                          f"+{pt.cload*1e15:g} fF shift {pt.shift*1e12:g} ps {c.name} {c.temp_c:g} C"),
          *cells.includes(folder), *bench.clock_sources(pt.freq, c.vpeak),
-         bench.bit_pwl("BIT", "bit", PATTERN, T, n, offset=o),
-         f"BINA in_a 0 V = v({src_clk}) * v(bit)",
-         f"BINAB in_ab 0 V = v({src_clk}) * (1 - v(bit))",
-         cells.call("XDRV", 1 - pt.phase, dict(A="in_a", AB="in_ab", F="d_f", FB="d_fb",
-                                                PC="pc", PCB="pcb", VDD="vdd", VSS="vss")),
+         *shifted_clocks(pt.freq, c.vpeak, pt.shift),
+         bench.bit_pwl("BIT", "bit", pt.pattern, T, n, offset=pt.offset() + pt.shift),
+         f"BINA in_a 0 V = v({sclk[q]}) * v(bit)",
+         f"BINAB in_ab 0 V = v({sclk[q]}) * (1 - v(bit))",
+         cells.call("XPRE", p, dict(A="in_a", AB="in_ab", F="pre_f", FB="pre_fb",
+                                    PC="pcs", PCB="pcbs", VDD="vdd", VSS="vss")),
+         cells.call("XDRV", q, dict(A="pre_f", AB="pre_fb", F="d_f", FB="d_fb",
+                                    PC="pcs", PCB="pcbs", VDD="vdd", VSS="vss")),
          "VMA d_f dut_a 0", "VMAB d_fb dut_ab 0",
-         "VMPC pc dut_pc 0", "VMPCB pcb dut_pcb 0",
-         cells.call("XDUT", pt.phase, dict(A="dut_a", AB="dut_ab", F="f", FB="fb",
-                                            PC="dut_pc", PCB="dut_pcb", VDD="vdd", VSS="vss"))]
-    L += [cells.call("XFO", 1 - pt.phase, dict(A="f", AB="fb", F="o_f", FB="o_fb", PC="pc",
-                                               PCB="pcb", VDD="vdd", VSS="vss")),
-          cells.call("XFO2", pt.phase, dict(A="o_f", AB="o_fb", F="o2_f", FB="o2_fb", PC="pc",
-                                            PCB="pcb", VDD="vdd", VSS="vss"))]
-    if FANOUT_LOAD > 0:
-        L += [f"CLOF o2_f 0 {FANOUT_LOAD:.6e}", f"CLOFB o2_fb 0 {FANOUT_LOAD:.6e}"]
+         "VMPC pc dut_pc 0", "VMPCB pcb dut_pcb 0", "VMVDD vdd dut_vdd 0",
+         cells.call("XDUT", p, dict(A="dut_a", AB="dut_ab", F="f", FB="fb",
+                                    PC="dut_pc", PCB="dut_pcb", VDD="dut_vdd", VSS="vss"))]
+    for k in range(pt.fanout):
+        L.append(cells.call(f"XFO{k}", q, dict(A="f", AB="fb", F=f"o{k}_f", FB=f"o{k}_fb",
+                                               PC="pc", PCB="pcb", VDD="vdd", VSS="vss")))
+        L.append(cells.call(f"XT{k}", p, dict(A=f"o{k}_f", AB=f"o{k}_fb", F=f"t{k}_f",
+                                              FB=f"t{k}_fb", PC="pc", PCB="pcb", VDD="vdd",
+                                              VSS="vss")))
+        L += [f"CT{k}F t{k}_f 0 {C_TERM:.6e}", f"CT{k}FB t{k}_fb 0 {C_TERM:.6e}"]
     if pt.cload > 0:
         L += [f"CLF f 0 {pt.cload:.6e}", f"CLFB fb 0 {pt.cload:.6e}"]
     vecs = ["v(pc)", "v(pcb)", "v(dut_a)", "v(dut_ab)", "v(f)", "v(fb)",
-            "i(vma)", "i(vmab)", "i(vmpc)", "i(vmpcb)"]
+            "i(vma)", "i(vmab)", "i(vmpc)", "i(vmpcb)", "i(vmvdd)"]
+    vecs += [f"v(o{k}_{s})" for k in range(pt.fanout) for s in ("f", "fb")]
     step = T / pt.steps_per_period
     L.append(ngspice.control(vecs, f"tran {step:.6e} {n * T:.6e} 0 {step:.6e}"))
     L.append(".end")
     (folder / "bench.cir").write_text("\n".join(L) + "\n")
-    (folder / "dut_clock.txt").write_text(dut_own + "\n")
+    return vecs
 
 
-def _first_cross(t, v, level, rising, t0, t1):
-    x = waves.crossings(t, v, level, rising)
+def _first(x, t0, t1):
     x = x[(x >= t0) & (x <= t1)]
     return float(x[0]) if len(x) else math.nan
 
 
-def _last_cross(t, v, level, rising, t0, t1):
-    x = waves.crossings(t, v, level, rising)
+def _last(x, t0, t1):
     x = x[(x >= t0) & (x <= t1)]
     return float(x[-1]) if len(x) else math.nan
 
 
 def measure(w: dict, pt: Point, vpeak: float) -> dict:
-    """Per output pin (F, FB): worst delay/transition for the rising and falling edges of the
-    DUT clock over the measured cycles, plus input and clock-pin charges (as capacitances)."""
     t = w["time"]
     T = 1.0 / pt.freq
-    o = T / 2 if pt.phase == 0 else 0.0
-    clk = w["v(pc)"] if pt.phase == 0 else w["v(pcb)"]
-    own_i = w["i(vmpc)"] if pt.phase == 0 else w["i(vmpcb)"]
-    other_i = w["i(vmpcb)"] if pt.phase == 0 else w["i(vmpc)"]
-    h, hi = 0.5 * vpeak, SLEW_HI * vpeak
-    res = {"F": {k: [] for k in ("rise_d", "rise_t", "fall_d", "fall_t")},
-           "FB": {k: [] for k in ("rise_d", "rise_t", "fall_d", "fall_t")}}
-    errors = []
+    own, other = ("pc", "pcb") if pt.phase == 0 else ("pcb", "pc")
+    vclk = w[f"v({own})"]
+    h, hi, fa = 0.5 * vpeak, SLEW_HI * vpeak, FALL_AT * vpeak
+    arcs = {pin: {k: [] for k in ("rise_d", "rise_t", "fall_d", "fall_t")} for pin in ("F", "FB")}
+    # per bit value: the DUT's and the FO1 stages' margins; input edge times
+    margin = {"1": [], "0": []}
+    margin_fo = {"1": [], "0": []}
+    edges = {"A": {"rise": [], "fall": []}, "AB": {"rise": [], "fall": []}}
+    clk_rise, errors = [], []
     bits_ok = True
-    qa, qab, qclk, qoth = [], [], [], []
-    # exactly one pattern repeat after the warm-up, the same cycles for p0 and p1
-    for k in range(pt.warm_periods, pt.warm_periods + len(PATTERN)):
-        tmin = k * T + o + T / 2          # DUT clock minimum before its peak
-        tpk = tmin + T / 2
-        tend = tpk + T / 2
+    q_in = {"A": [], "AB": []}
+    q_clk_r, q_clk_f, q_oth = [], [], []
+    k0 = pt.first_cycle()
+    cr = waves.crossings(t, vclk, h, True)
+    cf = waves.crossings(t, vclk, h, False)
+    for k in range(k0, k0 + pt.cycles):
+        tpk = k * T + pt.offset() + POSITION * T / 2
+        tmin, tend = tpk - T / 2, tpk + T / 2
         if tend + T / 4 > t[-1] + 1e-15:
             raise RuntimeError(f"{pt.tag()}: simulation too short for cycle {k}")
-        bit = PATTERN[k % len(PATTERN)]
+        bit = pt.pattern[k % len(pt.pattern)]
         win, lose = ("F", "FB") if bit == "1" else ("FB", "F")
+        pin_in = "A" if bit == "1" else "AB"
         vw, vl = w[f"v({win.lower()})"], w[f"v({lose.lower()})"]
         if not np.interp(tpk, t, vw) > np.interp(tpk, t, vl):
             bits_ok = False
             errors.append(f"cycle {k}: {lose} won, expected {win}")
-            continue
-        tc_r = _first_cross(t, clk, h, True, tmin, tpk)
-        tc_f = _first_cross(t, clk, h, False, tpk, tend)
-        to_r = _first_cross(t, vw, h, True, tmin, tend)
-        to_f = _first_cross(t, vw, h, False, tpk, tend + T / 4)
-        t90 = _first_cross(t, vw, hi, True, to_r, tend)
-        f90 = _last_cross(t, vw, hi, False, tpk, to_f)
-        r = res[win]
-        r["rise_d"].append(to_r - tc_r)
-        r["rise_t"].append(2 * (t90 - to_r))
-        r["fall_d"].append(to_f - tc_f)
-        r["fall_t"].append(2 * (to_f - f90))
-        # input charge: into the winning input while the driver clock rises
-        dmin = tmin - T / 2
-        qin = waves.integral(t, w["i(vma)"] if bit == "1" else w["i(vmab)"], dmin, dmin + T / 2)
-        (qa if bit == "1" else qab).append(qin)
-        qclk.append(waves.integral(t, own_i, tmin, tpk))
-        qoth.append(abs(waves.integral(t, other_i, tmin, tpk)))
+        margin[bit].append(sampler.interval_min(t, vw - vl, tpk - T / 4, tpk))
+        # FO1 stages carry this bit half a period later, at their own peak
+        for j in range(pt.fanout):
+            fw, fl = w[f"v(o{j}_{win.lower()})"], w[f"v(o{j}_{lose.lower()})"]
+            margin_fo[bit].append(sampler.interval_min(t, fw - fl, tpk + T / 4, tpk + T / 2))
+        tc_r, tc_f = _first(cr, tmin, tpk), _first(cf, tpk, tend)
+        clk_rise.append(tc_r)
+        vin = w[f"v(dut_{pin_in.lower()})"]
+        # the input pulse peaks with its driver's clock, at tmin + shift: its rise (50 %) is
+        # the last rising crossing in the half period before, its fall (70 %) the first
+        # falling one in the half period after (a falling PAL signal's plateau near 50 %
+        # may cross again later)
+        tin = tmin + pt.shift
+        edges[pin_in]["rise"].append(_last(waves.crossings(t, vin, h, True), tin - T / 2, tin))
+        edges[pin_in]["fall"].append(_first(waves.crossings(t, vin, fa, False), tin, tin + T / 2))
+        to_r = _first(waves.crossings(t, vw, h, True), tmin, tend)
+        to_f = _first(waves.crossings(t, vw, fa, False), tpk, tend + T / 4)
+        t90 = _first(waves.crossings(t, vw, hi, True), to_r, tend)
+        f90 = _last(waves.crossings(t, vw, hi, False), tpk, to_f)
+        a = arcs[win]
+        a["rise_d"].append(to_r - tc_r)
+        a["rise_t"].append(2 * (t90 - to_r))
+        a["fall_d"].append(to_f - tc_f)
+        a["fall_t"].append(FALL_SLEW * (to_f - f90))
+        dmin = tmin - T / 2                      # the driver's clock minimum
+        q_in[pin_in].append(waves.integral(t, w["i(vma)" if bit == "1" else "i(vmab)"], dmin, dmin + T / 2))
+        q_clk_r.append(waves.integral(t, w[f"i(vm{own})"], tmin, tpk))
+        q_clk_f.append(-waves.integral(t, w[f"i(vm{own})"], tpk, tend))
+        q_oth.append(abs(waves.integral(t, w[f"i(vm{other})"], tmin, tpk)))
     out = {"bits_ok": bits_ok, "errors": errors, "arcs": {}}
-    for pin, r in res.items():
-        a = {}
+    for pin, r in arcs.items():
+        out["arcs"][pin] = {}
         for key, vals in r.items():
             if not vals or any(math.isnan(v) for v in vals):
                 errors.append(f"{pin} {key}: no measurement ({vals})")
-                a[key] = math.nan
+                out["arcs"][pin][key] = math.nan
             else:
-                a[key] = max(vals)
-        out["arcs"][pin] = a
-    out["cap_A"] = max(qa) / vpeak if qa else math.nan
-    out["cap_AB"] = max(qab) / vpeak if qab else math.nan
-    out["cap_own_clock"] = max(qclk) / vpeak if qclk else math.nan
-    out["cap_other_clock"] = max(qoth) / vpeak if qoth else math.nan
+                out["arcs"][pin][key] = max(vals)
+    # margins per input pin (A carries the 1s, AB the 0s): DUT and its fanout stages
+    out["margin_v"] = {"A": min(margin["1"]), "AB": min(margin["0"])}
+    out["margin_fo_v"] = {"A": min(margin_fo["1"]), "AB": min(margin_fo["0"])}
+    out["margin_min_v"] = {p: min(out["margin_v"][p], out["margin_fo_v"][p]) for p in ("A", "AB")}
+    # input edges relative to the DUT clock's 50 % rise of the same evaluation: the input's
+    # 50 % rise before it (setup side: the smallest lead) and its 70 % fall (hold side)
+    out["edges_ns"] = {}
+    for pin in ("A", "AB"):
+        idx = [i for i, k in enumerate(range(k0, k0 + pt.cycles))
+               if pt.pattern[k % len(pt.pattern)] == ("1" if pin == "A" else "0")]
+        rise = [clk_rise[i] - e for i, e in zip(idx, edges[pin]["rise"])]
+        fall = [e - clk_rise[i] for i, e in zip(idx, edges[pin]["fall"])]
+        out["edges_ns"][pin] = {"rise_before_clock": min(rise) * 1e9, "fall_after_clock": min(fall) * 1e9}
+    # energy: whole pattern repeat(s) from the first sampled cycle's clock minimum
+    t0 = k0 * T + pt.offset() + POSITION * T / 2 - T / 2
+    t1 = t0 + pt.cycles * T
+    pw = {s: waves.integral(t, w[f"v({s})"] * w[f"i(vm{s})"], t0, t1) / pt.cycles for s in ("pc", "pcb")}
+    pw["vdd"] = waves.integral(t, vpeak * w["i(vmvdd)"], t0, t1) / pt.cycles
+    out["energy_own_fj"] = pw[own] * 1e15
+    out["energy_other_fj"] = pw[other] * 1e15
+    out["energy_vdd_fj"] = pw["vdd"] * 1e15
+    out["cap_ff"] = {"A": max(q_in["A"]) / vpeak * 1e15, "AB": max(q_in["AB"]) / vpeak * 1e15,
+                     "own_rise": max(q_clk_r) / vpeak * 1e15, "own_fall": max(q_clk_f) / vpeak * 1e15,
+                     "other": max(q_oth) / vpeak * 1e15}
     return out
 
 
+def run_key(cells: bench.Cells) -> str:
+    return hashlib.sha1("\n".join(str(pathlib.Path(f).resolve()) for f in cells.files).encode()).hexdigest()[:8]
+
+
 def simulate(pt: Point, cells: bench.Cells, folder_parts=("char",)) -> dict:
-    """Write, run and measure one point; returns the measurement dict (seconds included)."""
-    import hashlib
-    key = hashlib.sha1("\n".join(str(pathlib.Path(f).resolve()) for f in cells.files).encode()).hexdigest()[:8]
-    folder = ngspice.run_folder(*folder_parts, key, pt.tag())
+    """Write, run and measure one point; returns the measurement dict."""
+    folder = ngspice.run_folder(*folder_parts, run_key(cells), pt.tag())
     write(pt, cells, folder)
     secs = ngspice.run(folder)
     w = ngspice.read_wrdata(folder / "waves.txt")
@@ -183,3 +273,59 @@ def simulate(pt: Point, cells: bench.Cells, folder_parts=("char",)) -> dict:
     m["seconds"] = round(secs, 2)
     m["run_folder"] = str(folder)
     return m
+
+
+def write_parked(pt: Point, cells: bench.Cells, folder: pathlib.Path, own_high: bool) -> None:
+    """The same bench with the power clocks stopped: the DUT's own clock at the peak and the
+    other at 0 (own_high), or the reverse; a DC operating point. .nodeset puts the latched
+    stages where operation leaves them (the DUT's F and its driver's F high, the rest low)."""
+    c = corners.get(pt.corner, pt.temp_c)
+    write(pt, cells, folder)
+    lines = (folder / "bench.cir").read_text().splitlines()
+    own, other = ("VPC", "VPCB") if pt.phase == 0 else ("VPCB", "VPC")
+    v_own, v_oth = (c.vpeak, 0.0) if own_high else (0.0, c.vpeak)
+    dc = {own: v_own, other: v_oth, own + "S": v_own, other + "S": v_oth}
+    out = []
+    for ln in lines:
+        tok = ln.split()
+        if tok and tok[0] in dc:
+            out.append(f"{tok[0]} {tok[1]} 0 {dc[tok[0]]}")
+        elif tok and tok[0] == "VBIT":
+            out.append("VBIT bit 0 1")
+        elif ln == ".control":
+            break
+        else:
+            out.append(ln)
+    hi = c.vpeak
+    ns = {"f": hi if own_high else 0.0, "fb": 0.0, "d_f": 0.0 if own_high else hi, "d_fb": 0.0}
+    out.append(".nodeset " + " ".join(f"v({k})={v}" for k, v in ns.items()))
+    out += [".control", "set num_threads=1", "op",
+            "print i(vmpc) i(vmpcb) i(vmvdd) v(f) v(fb) > op.txt", "quit", ".endc", ".end"]
+    (folder / "bench.cir").write_text("\n".join(out) + "\n")
+
+
+def leakage(pt: Point, cells: bench.Cells, folder_parts=("char",)) -> dict:
+    """Static power (nW) into the DUT through PC, PCB and VDD with the clocks stopped, for
+    own clock high and low."""
+    c = corners.get(pt.corner, pt.temp_c)
+    out = {}
+    for own_high in (True, False):
+        folder = ngspice.run_folder(*folder_parts, run_key(cells),
+                                    pt.tag() + ("_park_high" if own_high else "_park_low"))
+        write_parked(pt, cells, folder, own_high)
+        ngspice.run(folder)
+        vals = {}
+        for ln in (folder / "op.txt").read_text().splitlines():
+            p = ln.split("=")
+            if len(p) == 2:
+                vals[p[0].strip().lower()] = float(p[1])
+        need = ("i(vmpc)", "i(vmpcb)", "i(vmvdd)")
+        if any(k not in vals for k in need):
+            raise RuntimeError(f"{folder}/op.txt: no {', '.join(k for k in need if k not in vals)}")
+        own_v, oth_v = (c.vpeak, 0.0) if own_high else (0.0, c.vpeak)
+        v = {"pc": own_v if pt.phase == 0 else oth_v, "pcb": oth_v if pt.phase == 0 else own_v}
+        p = v["pc"] * vals["i(vmpc)"] + v["pcb"] * vals["i(vmpcb)"] + c.vpeak * vals["i(vmvdd)"]
+        out["own_high" if own_high else "own_low"] = {
+            "nw": p * 1e9, "vdd_nw": c.vpeak * vals["i(vmvdd)"] * 1e9,
+            "v_f": vals.get("v(f)"), "v_fb": vals.get("v(fb)"), "run_folder": str(folder)}
+    return out

@@ -34,3 +34,35 @@ def get(name: str, temp_c: float | None = None) -> Corner:
     if temp_c is not None:
         c = Corner(c.name, c.section, float(temp_c), c.vpeak, c.process, c.char_mhz)
     return c
+
+
+@dataclass(frozen=True)
+class LibCorner:
+    """A Liberty corner: a process corner at a temperature, named as the kit names its
+    Liberty files (process, supply, temperature: tt_1p20V_27C, ss_1p20V_m40C)."""
+    process: str                  # key of CORNERS
+    temp_c: float
+    table_mhz: tuple = (1, 10, 14, 20, 30, 50, 100)   # delay/power table rows (index_1)
+    window_mhz: tuple = (1, 10, 100)        # setup/hold table frequencies
+
+    @property
+    def name(self) -> str:
+        v = f"{CORNERS[self.process].vpeak:.2f}".replace(".", "p")
+        t = f"m{-self.temp_c:g}" if self.temp_c < 0 else f"{self.temp_c:g}"
+        return f"{self.process}_{v}V_{t}C"
+
+    def corner(self) -> Corner:
+        return get(self.process, self.temp_c)
+
+
+# the sign-off Liberty corners: nominal, and the slow and fast process at both ends of the
+# temperature range (cold is PAL's slow side, hot its leaky side)
+LIB_CORNERS = {lc.name: lc for lc in (
+    LibCorner("tt", 27.0), LibCorner("ss", -40.0), LibCorner("ss", 125.0),
+    LibCorner("ff", -40.0), LibCorner("ff", 125.0))}
+
+
+def lib_corner(name: str) -> LibCorner:
+    if name not in LIB_CORNERS:
+        raise SystemExit(f"Liberty corner {name!r}: unknown (known: {', '.join(LIB_CORNERS)})")
+    return LIB_CORNERS[name]

@@ -1,12 +1,14 @@
-"""CLI: compare two Liberty files table by table.
+"""CLI: compare two Liberty files entry by entry (a regenerated file against the committed one).
 
-  $PYTHON_EXE -m signoff.sim.libcompare A.lib B.lib [--rel 0.01] [--abs-ps 0.5] [--abs-ff 0.01]
+  $PYTHON_EXE -m signoff.sim.libcompare A.lib B.lib [--rel 0.01]
 
-Every timing table (cell_rise, rise_transition, cell_fall, fall_transition, and any other
-table in a timing group) must have the same indices and values within --rel (1 %) or
---abs-ps (0.5 ps, converted with each file's time_unit), whichever is looser; pin
-capacitances and areas within --rel or --abs-ff (0.01 fF). The same cells, pins and
-arcs must exist in both. Exit 0 on pass, 1 on a difference (each one printed), 2 on bad input."""
+Both files are flattened to {path: value}: every simple and complex attribute and every
+table (index_1, index_2, values) of every group, a group named by its kind and its name or,
+for timing and internal_power groups, by related_pin and timing_type. The same paths must
+exist in both; words must be equal; every number must agree within --rel (1 %) of the larger
+or an absolute floor by quantity (ABS: 0.5 ps for times, 0.01 fF for capacitances,
+0.001 fJ for energies, 0.001 pW for leakage), whichever is looser. The units must be ours
+(ns, fF, pW) in both. Exit 0 on pass, 1 on a difference (each printed), 2 on bad input."""
 import argparse
 import re
 import sys
@@ -15,6 +17,8 @@ from . import libparse
 
 TIME_UNITS = {"1ps": 1e-12, "10ps": 1e-11, "100ps": 1e-10, "1ns": 1e-9, "1us": 1e-6}
 CAP_UNITS = {"ff": 1e-15, "pf": 1e-12}
+ABS = {"time": 0.0005, "cap": 0.01, "energy": 0.001, "leak": 0.001, "other": 0.0}
+_NUM = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 
 
 def units(lib) -> tuple[float, float]:
@@ -25,82 +29,81 @@ def units(lib) -> tuple[float, float]:
     return TIME_UNITS[tu], float(cl[0]) * CAP_UNITS[cl[1].strip().lower()]
 
 
-def _timings(pin):
-    out = {}
-    for tg in pin.find("timing"):
-        key = (tg.attrs.get("related_pin", ""), tg.attrs.get("timing_type", "combinational"),
-               tg.attrs.get("timing_sense", ""))
-        out[key] = tg
+def quantity(path: str) -> str:
+    """Which absolute floor a path's numbers get."""
+    last = path.rsplit("/", 1)[-1]
+    if "leakage_power" in path:
+        return "leak"
+    if "internal_power" in path:
+        return "energy" if path.endswith("values") else ("time" if path.endswith("index_1") else "cap")
+    if path.endswith("index_2"):
+        return "cap"
+    if path.endswith("index_1"):
+        return "time"
+    if "capacitance" in last:
+        return "cap"
+    if any(k in path for k in ("cell_rise", "cell_fall", "transition", "constraint", "min_period")):
+        return "time"
+    return "other"
+
+
+def _name(g) -> str:
+    if g.kind in ("timing", "internal_power"):
+        return f"{g.kind}[{g.attrs.get('related_pin', '')}:{g.attrs.get('timing_type', '')}]"
+    if g.kind == "leakage_power":
+        return f"leakage_power[{g.attrs.get('when', '')}]"
+    return f"{g.kind}({','.join(g.args)})"
+
+
+def flatten(g, prefix="", out=None) -> dict:
+    out = {} if out is None else out
+    for k, v in g.attrs.items():
+        out[f"{prefix}{k}"] = v
+    for k, lists in g.complex.items():
+        for i, args in enumerate(lists):
+            out[f"{prefix}{k}" + (f"#{i}" if i else "")] = ", ".join(args)
+    seen = {}
+    for sub in g.groups:
+        n = _name(sub)
+        seen[n] = seen.get(n, 0) + 1
+        flatten(sub, f"{prefix}{n}{'#' + str(seen[n] - 1) if seen[n] > 1 else ''}/", out)
     return out
 
 
-def compare(pa, pb, rel=0.01, abs_ps=0.5, abs_ff=0.01) -> list[str]:
+def _numbers(s: str):
+    toks = s.replace('"', " ").replace(",", " ").split()
+    if toks and all(_NUM.match(t) for t in toks):
+        return [float(t) for t in toks]
+    return None
+
+
+def compare(pa, pb, rel=0.01):
     la, lb = libparse.parse(pa), libparse.parse(pb)
-    (ta, ca), (tb, cb) = units(la), units(lb)
-    tmpl_a, tmpl_b = libparse.templates(la), libparse.templates(lb)
-    diffs = []
-    checked = 0
-    worst = {"rel": 0.0, "abs_si": 0.0, "where": ""}
-
-    def close(x, y, scale_a, scale_b, abs_si, what):
-        xs, ys = x * scale_a, y * scale_b
-        r = abs(xs - ys) / max(abs(xs), abs(ys)) if max(abs(xs), abs(ys)) > 0 else 0.0
-        if r > worst["rel"]:
-            worst.update(rel=r, abs_si=abs(xs - ys), where=what)
-        return abs(xs - ys) <= max(rel * max(abs(xs), abs(ys)), abs_si)
-
-    def same_list(what, xa, xb, sa, sb, abs_si):
-        nonlocal checked
-        if len(xa) != len(xb):
-            diffs.append(f"{what}: {len(xa)} vs {len(xb)} entries")
-            return
-        for i, (x, y) in enumerate(zip(xa, xb)):
+    if units(la) != units(lb):
+        raise libparse.LibertyError(f"units differ: {units(la)} vs {units(lb)}")
+    fa, fb = flatten(la), flatten(lb)
+    diffs, checked = [], 0
+    worst = {"rel": 0.0, "where": ""}
+    for k in sorted(set(fa) ^ set(fb)):
+        diffs.append(f"{k}: only in {'A' if k in fa else 'B'}")
+    for k in sorted(set(fa) & set(fb)):
+        na, nb = _numbers(fa[k]), _numbers(fb[k])
+        if na is None or nb is None:
+            if fa[k] != fb[k]:
+                diffs.append(f"{k}: {fa[k]!r} vs {fb[k]!r}")
+            continue
+        if len(na) != len(nb):
+            diffs.append(f"{k}: {len(na)} vs {len(nb)} numbers")
+            continue
+        floor = ABS[quantity(k)]
+        for i, (x, y) in enumerate(zip(na, nb)):
             checked += 1
-            if not close(x, y, sa, sb, abs_si, f"{what}[{i}]"):
-                diffs.append(f"{what}[{i}]: {x:g} vs {y:g}")
-
-    cells_a = {c.args[0]: c for c in la.find("cell")}
-    cells_b = {c.args[0]: c for c in lb.find("cell")}
-    for name in sorted(set(cells_a) ^ set(cells_b)):
-        diffs.append(f"cell {name}: only in {'A' if name in cells_a else 'B'}")
-    for name in sorted(set(cells_a) & set(cells_b)):
-        A, B = cells_a[name], cells_b[name]
-        if "area" in A.attrs or "area" in B.attrs:
-            same_list(f"{name} area", [float(A.attrs.get("area", "nan"))],
-                      [float(B.attrs.get("area", "nan"))], 1, 1, 0)
-        pins_a = {p.args[0]: p for p in A.find("pin")}
-        pins_b = {p.args[0]: p for p in B.find("pin")}
-        for pn in sorted(set(pins_a) ^ set(pins_b)):
-            diffs.append(f"{name}/{pn}: pin only in {'A' if pn in pins_a else 'B'}")
-        for pn in sorted(set(pins_a) & set(pins_b)):
-            PA, PB = pins_a[pn], pins_b[pn]
-            for attr in ("direction", "clock", "function"):
-                if PA.attrs.get(attr) != PB.attrs.get(attr):
-                    diffs.append(f"{name}/{pn} {attr}: {PA.attrs.get(attr)} vs {PB.attrs.get(attr)}")
-            for attr in ("capacitance", "max_capacitance"):
-                if attr in PA.attrs or attr in PB.attrs:
-                    same_list(f"{name}/{pn} {attr}", [float(PA.attrs.get(attr, "nan"))],
-                              [float(PB.attrs.get(attr, "nan"))], ca, cb, abs_ff * 1e-15)
-            tga, tgb = _timings(PA), _timings(PB)
-            for k in sorted(set(tga) ^ set(tgb)):
-                diffs.append(f"{name}/{pn} timing {k}: only in {'A' if k in tga else 'B'}")
-            for k in sorted(set(tga) & set(tgb)):
-                GA, GB = tga[k], tgb[k]
-                kinds = sorted({g.kind for g in GA.groups} | {g.kind for g in GB.groups})
-                for kind in kinds:
-                    what = f"{name}/{pn} {k[0]} {k[1]} {kind}"
-                    ga, gb = GA.one(kind), GB.one(kind)
-                    if ga is None or gb is None:
-                        diffs.append(f"{what}: only in {'A' if gb is None else 'B'}")
-                        continue
-                    xa, xb = libparse.table(ga, tmpl_a), libparse.table(gb, tmpl_b)
-                    same_list(what + " index_1", xa["index_1"], xb["index_1"], ta, tb, abs_ps * 1e-12)
-                    same_list(what + " index_2", xa["index_2"], xb["index_2"], ca, cb, abs_ff * 1e-15)
-                    if len(xa["values"]) != len(xb["values"]):
-                        diffs.append(f"{what}: {len(xa['values'])} vs {len(xb['values'])} rows")
-                        continue
-                    for r, (ra, rb) in enumerate(zip(xa["values"], xb["values"])):
-                        same_list(f"{what} values[{r}]", ra, rb, ta, tb, abs_ps * 1e-12)
+            big = max(abs(x), abs(y))
+            r = abs(x - y) / big if big else 0.0
+            if r > worst["rel"]:
+                worst.update(rel=r, where=f"{k}[{i}]")
+            if abs(x - y) > max(rel * big, floor):
+                diffs.append(f"{k}[{i}]: {x:g} vs {y:g}")
     return diffs, checked, worst
 
 
@@ -109,21 +112,20 @@ def main(argv=None):
     ap.add_argument("a")
     ap.add_argument("b")
     ap.add_argument("--rel", type=float, default=0.01)
-    ap.add_argument("--abs-ps", type=float, default=0.5)
-    ap.add_argument("--abs-ff", type=float, default=0.01)
     a = ap.parse_args(argv)
     try:
-        diffs, n, worst = compare(a.a, a.b, a.rel, a.abs_ps, a.abs_ff)
+        diffs, n, worst = compare(a.a, a.b, a.rel)
     except libparse.LibertyError as e:
         print(f"libcompare: {e}", file=sys.stderr)
         return 2
-    for d in diffs:
+    for d in diffs[:50]:
         print("DIFF", d)
+    if len(diffs) > 50:
+        print(f"DIFF ... and {len(diffs) - 50} more")
     if worst["where"]:
-        print(f"libcompare: largest relative difference {worst['rel']*100:.3f} % at {worst['where']} "
-              f"(|diff| {worst['abs_si']:.4g} s or F)")
-    print(f"libcompare: {n} figures compared, {len(diffs)} differences "
-          f"(tolerance {a.rel*100:g} % or {a.abs_ps:g} ps / {a.abs_ff:g} fF): "
+        print(f"libcompare: largest relative difference {worst['rel'] * 100:.3f} % at {worst['where']}")
+    print(f"libcompare: {n} numbers compared, {len(diffs)} differences (tolerance {a.rel * 100:g} % "
+          f"or {ABS['time'] * 1e3:g} ps / {ABS['cap']:g} fF / {ABS['energy']:g} fJ / {ABS['leak']:g} pW): "
           + ("PASS" if not diffs else "FAIL"))
     return 0 if not diffs else 1
 
