@@ -17,7 +17,10 @@ export OMP_NUM_THREADS := 1
 CELLS   := pal_buf_p0 pal_buf_p1
 CHAINS  := pal_chain2
 LAYOUTS := $(CELLS) $(CHAINS) pal_chain8 abut_array
-CORNERS := tt ss
+# the Liberty corners (signoff/sim/corners.py LIB_CORNERS): process, supply, temperature
+LIBCORNERS := tt_1p20V_27C ss_1p20V_m40C ss_1p20V_125C ff_1p20V_m40C ff_1p20V_125C
+LIB_CELLS  := pal_buf_p0 pal_buf_p1
+JOB_WORKERS ?= 2
 FREQ    := 10e6
 STAGES  := 8
 WARM    := 9.5          # periods dropped at start-up: 1.5 + one pattern (a chain flushes)
@@ -31,7 +34,8 @@ CDL_pal_chain2 := cells/pal_chain/pal_chain2.cdl
 GEN_DEPS := $(wildcard acorn/*.py) cells/pal_buf/pal_buf.py
 
 .PHONY: lib test setup rules gds lef drc lvs extra lefcheck xor pex sim rtl liberty sta \
-        grid tiecheck xcheck block reports reports-update datasheet refs clean lef-update rules-update
+        grid tiecheck xcheck block reports reports-update datasheet refs clean lef-update rules-update \
+        liberty-update
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -106,13 +110,13 @@ pex: $(CELL_PEX) $(B)/pex/pal_chain8/pal_chain8.pex.spice
 CHAIN8_DEPS := $(CELL_PEX) $(B)/pex/pal_chain8/pal_chain8.pex.spice
 CHAIN8_SIM  := $(CHAIN8_DEPS:%=--netlist %) --chain-cell pal_chain8
 
-# the extracted 8-stage chain at each corner, 10 MHz, pattern ...11101000...
+# the extracted 8-stage chain at each Liberty corner, 10 MHz, pattern ...11101000...
 $(B)/sim/chain_%.json: $(CHAIN8_DEPS)
 	mkdir -p $(@D)
 	$(PY) -m signoff.sim.chain --corner $* --freq $(FREQ) --stages $(STAGES) --warm $(WARM) \
-	  $(CHAIN8_SIM) --out $@.tmp > /dev/null || { cat $@.tmp; exit 1; }
+	  --steps 200 $(CHAIN8_SIM) --out $@.tmp > /dev/null || { cat $@.tmp; exit 1; }
 	mv $@.tmp $@
-sim: $(CORNERS:%=$(B)/sim/chain_%.json)
+sim: $(LIBCORNERS:%=$(B)/sim/chain_%.json)
 
 # the Verilog models under Icarus, delays from the committed Liberty (via OpenSTA's SDF)
 $(B)/verilog/%/bits.json: liberty/acorn_pal_%.lib cells/pal_buf/pal_buf.v
@@ -121,25 +125,44 @@ $(B)/verilog/%/bits.json: liberty/acorn_pal_%.lib cells/pal_buf/pal_buf.v
 $(B)/sim/compare_%.txt: $(B)/sim/chain_%.json $(B)/verilog/%/bits.json
 	$(PY) -m signoff.sim.compare_rtl $^ --drop $(RTL_DROP) > $@.tmp || { cat $@.tmp; exit 1; }
 	mv $@.tmp $@
-rtl: $(CORNERS:%=$(B)/sim/compare_%.txt)
+rtl: $(LIBCORNERS:%=$(B)/sim/compare_%.txt)
 
-# Liberty regenerated from our own ngspice runs on the extracted cells; must match the
-# committed files within 1 % or 0.5 ps; one arc a cell re-simulated within 5 % or 2 ps
-$(B)/liberty/acorn_pal_%.lib: $(CELL_PEX) $(wildcard signoff/sim/*.py)
-	mkdir -p $(@D)
-	$(PY) -m signoff.sim.liberty --corner $* $(CELL_PEX:%=--netlist %) --out $@ --workers $(WORKERS) \
-	  --summary $(B)/liberty/summary_$*.json
-$(B)/liberty/compare_%.txt: $(B)/liberty/acorn_pal_%.lib liberty/acorn_pal_%.lib
+# Liberty: one characterization job per cell and corner (signoff/sim/charjob.py), on the
+# extracted cells; a corner's jobs merged into its file (signoff/sim/liberty.py). The
+# merged file must match the committed one within 1 % (or 0.5 ps, 0.01 fF, 0.001 fJ,
+# 0.001 pW); libcheck re-simulates every kind of entry on an independent chain bench.
+CHAR_DEPS := $(addprefix signoff/sim/,charjob.py charbench.py charsearch.py bench.py corners.py \
+               netlist.py ngspice.py sampler.py waves.py)
+define JOB_RULE
+$(B)/liberty/jobs/$(1)/$(2).json: $(CELL_PEX) $(CHAR_DEPS)
+	$(PY) -m signoff.sim.charjob --cell $(2) --corner $(1) $(CELL_PEX:%=--netlist %) \
+	  --workers $(JOB_WORKERS) --out $$@
+endef
+$(foreach c,$(LIBCORNERS),$(foreach x,$(LIB_CELLS),$(eval $(call JOB_RULE,$(c),$(x)))))
+$(B)/liberty/acorn_pal_%.lib: $$(foreach x,$(LIB_CELLS),$(B)/liberty/jobs/$$*/$$(x).json) \
+    signoff/sim/liberty.py signoff/sim/libwriter.py
+	$(PY) -m signoff.sim.liberty --corner $* $(foreach x,$(LIB_CELLS),--job $(B)/liberty/jobs/$*/$(x).json) --out $@
+$(B)/liberty/compare_%.txt: $(B)/liberty/acorn_pal_%.lib liberty/acorn_pal_%.lib signoff/sim/libcompare.py
 	$(PY) -m signoff.sim.libcompare liberty/acorn_pal_$*.lib $< > $@.tmp || { cat $@.tmp; exit 1; }
 	mv $@.tmp $@
-$(B)/liberty/resim_%.txt: liberty/acorn_pal_%.lib $(CELL_PEX)
-	mkdir -p $(@D)
-	for c in $(CELLS); do $(PY) -m signoff.sim.resim --lib $< $(CELL_PEX:%=--netlist %) --cell $$c \
-	  --pin F --table cell_rise --i 0 --j 0 || exit 1; done > $@.tmp || { cat $@.tmp; exit 1; }
+LIBCHECK_SET = $(if $(filter tt_1p20V_27C ss_1p20V_m40C,$*),full,quick)
+$(B)/liberty/libcheck_%.json: liberty/acorn_pal_%.lib $(CELL_PEX) signoff/sim/libcheck.py \
+    signoff/sim/lcbench.py signoff/sim/libmodel.py
+	$(PY) -m signoff.sim.libcheck --lib $< $(CELL_PEX:%=--netlist %) --set $(LIBCHECK_SET) \
+	  --workers $(JOB_WORKERS) --out $@.tmp > $@.txt 2>&1 || { cat $@.txt; exit 1; }
 	mv $@.tmp $@
-liberty: $(CORNERS:%=$(B)/liberty/compare_%.txt) $(CORNERS:%=$(B)/liberty/resim_%.txt)
+# the bench's ngspice options have converged (against the grid's tighter ones)
+$(B)/liberty/charcheck.json: $(CELL_PEX) $(CHAR_DEPS) signoff/sim/charcheck.py
+	$(PY) -m signoff.sim.charcheck $(CELL_PEX:%=--netlist %) --workers $(JOB_WORKERS) --out $@.tmp \
+	  > $@.txt 2>&1 || { cat $@.txt; exit 1; }
+	mv $@.tmp $@
+liberty: $(LIBCORNERS:%=$(B)/liberty/compare_%.txt) $(LIBCORNERS:%=$(B)/liberty/libcheck_%.json) \
+    $(B)/liberty/charcheck.json
+# every corner's Liberty from fresh runs, copied over the committed files
+liberty-update: $(LIBCORNERS:%=$(B)/liberty/acorn_pal_%.lib)
+	cp $^ liberty/
 
-$(B)/sta.txt: $(CORNERS:%=liberty/acorn_pal_%.lib)
+$(B)/sta.txt: $(LIBCORNERS:%=liberty/acorn_pal_%.lib)
 	$(PY) -m signoff.sim.stacheck > $@.tmp || { cat $@.tmp; exit 1; }
 	mv $@.tmp $@
 sta: $(B)/sta.txt
@@ -183,7 +206,7 @@ $(B)/sim/xcheck.json: $(B)/sim/grid.json $(CHAIN8_DEPS)
 xcheck: $(B)/sim/xcheck.json
 
 # --- the placed and routed block -------------------------------------------------------
-$(B)/flow/pal_chain8/pal_chain8.txt: $(GEN_DEPS) $(CORNERS:%=liberty/acorn_pal_%.lib) $(wildcard flow/pal_chain8/*) \
+$(B)/flow/pal_chain8/pal_chain8.txt: $(GEN_DEPS) $(LIBCORNERS:%=liberty/acorn_pal_%.lib) $(wildcard flow/pal_chain8/*) \
     flow/Makefile flow/block_db.tcl signoff/block.py signoff/drc.py signoff/lvs.py
 	$(MAKE) -C flow pal_chain8 PY=$(PY) NUM_CORES=$(NPROC)
 block: $(B)/flow/pal_chain8/pal_chain8.txt
@@ -191,7 +214,7 @@ block: $(B)/flow/pal_chain8/pal_chain8.txt
 # --- reports ----------------------------------------------------------------------------
 SIGNOFF := rules lef drc lvs extra lefcheck xor pex sim rtl liberty sta grid tiecheck xcheck block
 reports: $(SIGNOFF) refs
-	$(PY) -m signoff.report --build $(B) --out $(B)/reports
+	$(PY) -m signoff.report --build $(B) --out $(B)/reports $(LIBCORNERS:%=--corner %)
 	cp $(B)/flow/pal_chain8/pal_chain8.txt $(B)/reports/pal_chain8.txt
 	$(MAKE) --no-print-directory datasheet
 	@echo; cat $(B)/reports/not_yet_met.txt
@@ -200,13 +223,13 @@ reports: $(SIGNOFF) refs
 reports-update:
 	cp $(B)/reports/*.txt reports/
 
-# one-page datasheet: hand-written prose, figures and pictures from this build
+# one-page datasheet: hand-written prose, figures and pictures from this build; a row per
+# Liberty corner (the committed Liberty read as a timer reads it, the 10 MHz chain)
+DATASHEET_DEPS := signoff/datasheet.py signoff/figures.py signoff/pictures.py signoff/sim/libmodel.py
 datasheet: $(B)/datasheet/pal_buf.md
-$(B)/datasheet/pal_buf.md: cells/pal_buf/datasheet.md signoff/datasheet.py $(CORNERS:%=$(B)/sim/chain_%.json) \
-    $(B)/sim/grid.json
-	$(PY) -m signoff.datasheet --cell pal_buf --out $@ --tt-json $(B)/sim/chain_tt.json --grid $(B)/sim/grid.json \
-	  --ss-json $(B)/sim/chain_ss.json --gds $(B)/gds/pal_buf_p0.gds \
-	  --waves $$($(PY) -c "import json; print(json.load(open('$(B)/sim/chain_tt.json'))['run_folder'])")/waves.txt
+$(B)/datasheet/pal_buf.md: cells/pal_buf/datasheet.md $(DATASHEET_DEPS) $(LIBCORNERS:%=liberty/acorn_pal_%.lib) \
+    $(LIBCORNERS:%=$(B)/sim/chain_%.json) $(B)/sim/grid.json $(B)/gds/pal_buf_p0.gds cells/pal_buf/pal_buf_p0.lef
+	$(PY) -m signoff.datasheet --cell pal_buf --out $@ --build $(B) --lib-dir liberty $(LIBCORNERS:%=--corner %)
 
 include mk/refs.mk
 

@@ -2,7 +2,11 @@
 
     $PYTHON_EXE -m signoff.report --build build --out build/reports
 
-Writes <out>/pal_buf.txt and <out>/not_yet_met.txt. No timestamps and no run times: the
+Writes <out>/pal_buf.txt and <out>/not_yet_met.txt. pal_buf.txt has a row a Liberty corner
+(signoff/sim/corners.py LIB_CORNERS; --corner to restrict, --lib-dir for the Liberty files)
+of what a timer reads from the committed Liberty, and one of the 10 MHz chain with its
+Icarus, libcompare and libcheck verdicts (signoff/figures.py reads them all; a missing file
+is an error that names it). No timestamps and no run times: the
 same tree gives the same bytes, so the committed copies in reports/ can be compared with
 a fresh build (tests/test_reports.py) and read in a diff.
 """
@@ -12,8 +16,8 @@ import pathlib
 import re
 import sys
 
-from signoff import goals
-from signoff.sim import grid, libparse, tiecheck
+from signoff import figures, goals
+from signoff.sim import grid, tiecheck
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
@@ -45,21 +49,65 @@ def area(cell):
     return float(m.group(1)), float(m.group(2))
 
 
-def arc(lib_path, cell, table="cell_rise", timing_type="rising_edge"):
-    """The first point (fastest PC transition, lightest load) of cell/F's table, in ns."""
-    lib = libparse.parse(lib_path)
-    c = lib.one("cell", cell)
-    pin = c.one("pin", "F") if c else None
-    tg = [g for g in (pin.find("timing") if pin else []) if g.attrs.get("timing_type") == timing_type
-          and g.one(table)]
-    if not tg:
-        raise ValueError(f"{lib_path}: no {timing_type} {table} on {cell}/F")
-    return libparse.table(tg[0].one(table), libparse.templates(lib))["values"][0][0]
+def liberty_block(lib_dir, build, names):
+    """One row a Liberty corner: pal_buf_p0 read from the committed Liberty as a timer reads
+    it (signoff/figures.py liberty_row) at the chain's frequency and fanout 1."""
+    chains = {c: figures.chain_result(build / "sim" / f"chain_{c}.json", c) for c in names}
+    freqs = {r["freq_hz"] for r in chains.values()}
+    if len(freqs) != 1:
+        raise ValueError("the chain runs " + ", ".join(str(build / "sim" / f"chain_{c}.json") for c in names)
+                         + f" are at different frequencies ({', '.join(f'{f:g}' for f in sorted(freqs))} Hz)")
+    f = freqs.pop()
+    lrs = [figures.liberty_row(figures.lib_path(lib_dir, c), c, f) for c in names]
+    lr, own = lrs[0], lrs[0]["own"]
+    head = [["corner", "cell_rise", "cell_fall", "setup", "hold", "slack setup", "slack hold",
+             "energy", f"leak {own} hi", f"leak {own} lo", "max_cap", "min_period"],
+            ["", "ns", "ns", "ns", "ns", "ns", "ns", "fJ/cycle", "pW", "pW", "fF", "ns"]]
+    rows = [[r["corner"], f"{r['cell_rise']:.3f}", f"{r['cell_fall']:.2f}", f"{r['setup']:.2f}",
+             f"{r['hold']:.2f}", f"{r['setup_slack']:.2f}", f"{r['hold_slack']:.2f}",
+             f"{r['energy_fj']:.3f}", figures.sig(r["leak_on_pw"]), figures.sig(r["leak_off_pw"]),
+             f"{r['max_cap_ff']:.1f}", f"{r['min_period_ns']:.2f}"] for r in lrs]
+    L = [f"Liberty (liberty/acorn_pal_<corner>.lib) as a timer reads it: {lr['cell']} at {f / 1e6:g} MHz "
+         f"(clock transition {lr['tr_ns']:.2f} ns,",
+         f"the sine's 10-90 %), fanout 1 ({lr['next']}/A); {lr['setup_type']} / {lr['hold_type']} of A; "
+         f"their slack with {lr['next']}/F",
+         f"driving A; energy a cycle (own clock + F); leakage_power when {own} / !{own}"]
+    L += figures.text_table(head, rows)
+    return L, chains, lrs
 
 
-def pal_buf(build) -> str:
-    L = ["pal_buf sign-off (make lib); cornerMOSlv, 1.2 V PC peak; Liberty and the 10 MHz chain "
-         "at tt and ss 27 C, the grid at every corner", ""]
+def corner_block(build, names, chains) -> list[str]:
+    """One row a Liberty corner: the 10 MHz chain, Icarus against it, libcompare, libcheck."""
+    rows = []
+    for c in names:
+        r = chains[c]
+        cmp_ = figures.libcompare_verdict(build / "liberty" / f"compare_{c}.txt")
+        chk = figures.libcheck_verdict(build / "liberty" / f"libcheck_{c}.json", c)
+        rows.append([c, "pass" if r["pass"] is True else "FAIL", f"{r['energy_fj_per_stage_cycle']:.3f}",
+                     f"{r['worst_margin_v'] * 1e3:.0f}",
+                     figures.rtl_verdict(build / "sim" / f"compare_{c}.txt"),
+                     f"{'PASS' if cmp_['pass'] else 'FAIL'} {cmp_['diffs']}/{cmp_['numbers']}",
+                     f"{'PASS' if chk['pass'] else 'FAIL'} {chk['problems']}/{chk['checks']} {chk['set']}"])
+    r = chains[names[0]]
+    head = [["corner", "chain", "energy", "margin", "Icarus", "libcompare", "libcheck"],
+            ["", "", "fJ/stage/cycle", "mV", "", "diffs/numbers", "misses/checks"]]
+    L = [f"per Liberty corner: the extracted {r['stages']}-stage chain (pal_chain8, Magic) at "
+         f"{r['freq_hz'] / 1e6:g} MHz, pattern ...{r['pattern']}..., margin",
+         f"winner - loser from half rise to peak (>= {r['margin_bound_v'] * 1e3:g} mV); Icarus on the "
+         f"Verilog models against it; libcompare (the",
+         "regenerated Liberty against the committed); libcheck (the committed Liberty re-simulated on an "
+         "independent bench)"]
+    L += figures.text_table(head, rows, align="llrrlll")
+    return L
+
+
+def pal_buf(build, lib_dir=ROOT / "liberty", names=None) -> str:
+    names = figures.lib_corners(names)
+    lib_lines, chains, lrs = liberty_block(lib_dir, build, names)
+    vpeak = sorted({lr["vpeak"] for lr in lrs})
+    f = chains[names[0]]["freq_hz"]
+    L = [f"pal_buf sign-off (make lib); cornerMOSlv, {'/'.join(f'{v:g}' for v in vpeak)} V PC peak; "
+         f"Liberty and the {f / 1e6:g} MHz chain at the Liberty corners below, the grid at every corner", ""]
     w, h = area("pal_buf_p0")
     L.append(f"area            {w:.2f} x {h:.2f} um = {w * h:.2f} um2 (both phase forms)")
     for cell in ("pal_buf_p0", "pal_buf_p1"):
@@ -68,9 +116,6 @@ def pal_buf(build) -> str:
         L.append(f"  LVS (kit, vs hand CDL)  {lvs_result(build, cell)}")
         L.append(f"  extra (GR, FFB)         {last_line(build / 'extra' / f'{cell}.txt').split(': ', 1)[1]}")
         L.append(f"  LEF against layout      {last_line(build / 'lefcheck' / f'{cell}.txt').split(': ', 1)[1]}")
-        for corner in ("tt", "ss"):
-            d = arc(ROOT / "liberty" / f"acorn_pal_{corner}.lib", cell)
-            L.append(f"  PC->F rise delay {corner}     {d:.3f} ns (Liberty: fastest PC listed, C_fanout)")
     L.append(f"chain2 DRC {drc_total(build, 'pal_chain2')} errors, LVS {lvs_result(build, 'pal_chain2')}; "
              f"abutment array DRC {drc_total(build, 'abut_array')} errors")
     xor = _read(build / "xor" / "kit_xor.txt")
@@ -78,14 +123,9 @@ def pal_buf(build) -> str:
     L.append(f"kit XOR (Activ, GatPoly, Metal1, 8 orientations): "
              f"{'no cell equals a kit cell' if same else 'A CELL EQUALS A KIT CELL'}")
     L.append("")
-    L.append("extracted 8-stage chain (pal_chain8, Magic), 10 MHz, pattern ...11101000...")
-    for corner in ("tt", "ss"):
-        r = json.loads(_read(build / "sim" / f"chain_{corner}.json"))
-        L.append(f"  {corner}: {'pass' if r['pass'] else 'FAIL'}; last stage sampled {r['bits'][str(len(r['bits']) - 1)]}")
-        L.append(f"      energy lost {r['energy_fj_per_stage_cycle']:.3f} fJ per stage per cycle; "
-                 f"margin at peak {r['worst_margin_peak_v'] * 1e3:.0f} mV, at half PC "
-                 f"{r['worst_margin_half_v'] * 1e3:.0f} mV")
-        L.append(f"      Icarus on the Verilog models: {last_line(build / 'sim' / f'compare_{corner}.txt').split(': ', 1)[1]}")
+    L += lib_lines
+    L.append("")
+    L += corner_block(build, names, chains)
     g = json.loads(_read(build / "sim" / "grid.json"))
     gs = grid.gated_summary(g)
     worst = gs["worst"]
@@ -109,12 +149,20 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--build", default="build")
     ap.add_argument("--out", default="build/reports")
+    ap.add_argument("--lib-dir", default=str(ROOT / "liberty"),
+                    help="the committed Liberty files, acorn_pal_<corner>.lib")
+    ap.add_argument("--corner", action="append",
+                    help="only this Liberty corner (repeatable; default every one in corners.LIB_CORNERS)")
     a = ap.parse_args(argv)
     build, out = pathlib.Path(a.build), pathlib.Path(a.out)
     out.mkdir(parents=True, exist_ok=True)
     try:
-        texts = {"pal_buf.txt": pal_buf(build), "not_yet_met.txt": goals.table(build)}
-    except (FileNotFoundError, ValueError, KeyError) as e:
+        texts = {"pal_buf.txt": pal_buf(build, pathlib.Path(a.lib_dir), a.corner),
+                 "not_yet_met.txt": goals.table(build)}
+    except figures.MissingFile as e:
+        print(f"report: {e} (run make lib)", file=sys.stderr)
+        return 1
+    except (FileNotFoundError, ValueError, KeyError, figures.InputError) as e:
         print(f"report: {e}", file=sys.stderr)
         return 1
     for name, text in texts.items():

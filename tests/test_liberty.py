@@ -134,3 +134,23 @@ def test_libcheck_refuses_an_unknown_corner(tmp_path):
     p = subprocess.run([sys.executable, "-m", "signoff.sim.libcheck", "--lib", str(bad),
                         "--netlist", str(ROOT / "cells/pal_buf/pal_buf.cdl")], capture_output=True, text=True, cwd=ROOT)
     assert p.returncode == 2 and "nokit_1p20V_27C" in p.stderr
+
+
+def _run(d_ps=0.0, d_rel=0.0, d_mv=0.0):
+    arcs = {p: {"rise_d": 1e-9 * (1 + d_rel) + d_ps * 1e-12, "fall_d": -6e-9} for p in ("F", "FB")}
+    return {"arcs": arcs, "energy_own_fj": 2.0 * (1 + d_rel), "cap_ff": {"A": 4.0},
+            "margin_min_v": {"A": 0.2 + d_mv * 1e-3, "AB": 0.2}}
+
+
+@pytest.mark.parametrize("kw, ok", [({"d_rel": 0.0026}, False), ({"d_rel": 0.0024}, True),
+                                    ({"d_rel": -0.0026}, False), ({"d_mv": 2.6}, False),
+                                    ({"d_mv": -2.4}, True), ({"d_mv": -2.6}, False)])
+def test_charcheck_gate(kw, ok):
+    from signoff.sim import charcheck
+    assert (not charcheck.compare(_run(**kw), _run())) == ok
+
+
+def test_charcheck_search_points_are_judged_on_margins_only():
+    from signoff.sim import charcheck
+    assert not charcheck.compare(_run(d_rel=0.01), _run(), table=False)
+    assert charcheck.compare(_run(d_mv=3), _run(), table=False)

@@ -107,7 +107,8 @@ def bit_pwl(name: str, node: str, bits: str, period: float, n_periods: float,
     return f"V{name} {node} 0 PWL({body})"
 
 
-def header(corner: corners.Corner, title: str, seed: int | None = None) -> list[str]:
+def header(corner: corners.Corner, title: str, seed: int | None = None,
+           options: str = OPTIONS) -> list[str]:
     """Title, model section, temperature, options. With a seed: the corner's local-mismatch
     section (<section>_mismatch, every device draws its own) and `.options seed=N`, the
     one way the draws repeat (KIT.md: `set rndseed` in .spiceinit does not)."""
@@ -118,7 +119,7 @@ def header(corner: corners.Corner, title: str, seed: int | None = None) -> list[
             raise SystemExit(f"seed {seed!r}: need a positive whole number")
         lib = [ngspice.lib_line(corner.section + "_mismatch"), f".options seed={int(seed)}"]
     return [f"* {title}", *lib, f".temp {corner.temp_c:g}",
-            ".options savecurrents=0", OPTIONS]
+            ".options savecurrents=0", options]
 
 
 @dataclass

@@ -1,9 +1,10 @@
 """Single-cell characterization bench: the cell among real library stages, and its figures.
 
   B-source (pattern x the source's clock) -> PRE (phase p) -> DRV (1-p) -> DUT (p)
-  -> FANOUT stages FO1..FOn (1-p), each loaded by one stage T1 (p) whose outputs carry
-     C_TERM grounded (about one stage input: T1 is loaded and does not stick), plus an
-     extra grounded C on the DUT's F and FB.
+  -> FANOUT stages FO0..FOn-1 (1-p), plus an extra grounded C on the DUT's F and FB.
+     FO0, whose margin is judged, drives one stage T (p) whose outputs carry C_TERM
+     grounded (about one stage input: T is loaded and does not stick); the other fanout
+     stages are loads, their outputs carry C_TERM.
 Every stage is driven by a real opposite-phase stage and every output is loaded by real
 next stages whose own outputs are loaded: the DUT sees what it sees in a chain with
 fanout n (1, 2, 4) plus wire C. SHIFT moves the clocks of the source, PRE and DRV (and so
@@ -51,6 +52,10 @@ STEPS_PER_PERIOD = 200
 WARM_PERIODS = 3.5     # dropped before sampling; the cell is 3 stages from the source
 C_TERM = 4.0e-15       # on each output of every T1 stage
 POSITION = 3           # the DUT's place after the source (source, PRE, DRV, DUT)
+# ngspice options: the grid's tight charge tolerance, the default truncation tolerance
+# (trtol 7, not the grid's 1): a third faster, and `make charcheck` shows it converged
+# (against trtol 1 on a few points of every kind).
+OPTIONS = ".options chgtol=1e-17"
 
 
 def sine_transition(freq: float, lo: float = SLEW_LO, hi: float = SLEW_HI) -> float:
@@ -78,6 +83,7 @@ class Point:
     steps_per_period: int = STEPS_PER_PERIOD
     warm_periods: float = WARM_PERIODS
     pattern: str = PATTERN
+    options: str = OPTIONS
 
     @property
     def cycles(self) -> int:
@@ -87,7 +93,7 @@ class Point:
         t = "" if self.temp_c is None else f"_{self.temp_c:g}C"
         return (f"{self.corner}{t}_p{self.phase}_f{self.freq/1e6:g}MHz_n{self.fanout}"
                 f"_c{self.cload*1e15:g}fF_s{self.shift*1e12:.1f}ps_{self.steps_per_period}_{self.pattern}"
-                f"_w{self.warm_periods:g}")
+                f"_w{self.warm_periods:g}" + ("" if self.options == OPTIONS else "_tight"))
 
     def first_cycle(self) -> int:
         """First sampled bit: the DUT's evaluation starts (own clock minimum) after the warm-up."""
@@ -121,7 +127,8 @@ def write(pt: Point, cells: bench.Cells, folder: pathlib.Path) -> list[str]:
     clk = {0: "pc", 1: "pcb"}
     sclk = {0: "pcs", 1: "pcbs"}
     L = [*bench.header(c, f"PAL characterization p{p} {pt.freq/1e6:g} MHz fanout {pt.fanout} "
-                          f"+{pt.cload*1e15:g} fF shift {pt.shift*1e12:g} ps {c.name} {c.temp_c:g} C"),
+                          f"+{pt.cload*1e15:g} fF shift {pt.shift*1e12:g} ps {c.name} {c.temp_c:g} C",
+                       options=pt.options),
          *cells.includes(folder), *bench.clock_sources(pt.freq, c.vpeak),
          *shifted_clocks(pt.freq, c.vpeak, pt.shift),
          bench.bit_pwl("BIT", "bit", pt.pattern, T, n, offset=pt.offset() + pt.shift),
@@ -138,15 +145,18 @@ def write(pt: Point, cells: bench.Cells, folder: pathlib.Path) -> list[str]:
     for k in range(pt.fanout):
         L.append(cells.call(f"XFO{k}", q, dict(A="f", AB="fb", F=f"o{k}_f", FB=f"o{k}_fb",
                                                PC="pc", PCB="pcb", VDD="vdd", VSS="vss")))
-        L.append(cells.call(f"XT{k}", p, dict(A=f"o{k}_f", AB=f"o{k}_fb", F=f"t{k}_f",
-                                              FB=f"t{k}_fb", PC="pc", PCB="pcb", VDD="vdd",
-                                              VSS="vss")))
-        L += [f"CT{k}F t{k}_f 0 {C_TERM:.6e}", f"CT{k}FB t{k}_fb 0 {C_TERM:.6e}"]
+        if k == 0:      # the fanout stage whose margin is judged reads into one more stage
+            L.append(cells.call(f"XT{k}", p, dict(A=f"o{k}_f", AB=f"o{k}_fb", F=f"t{k}_f",
+                                                  FB=f"t{k}_fb", PC="pc", PCB="pcb", VDD="vdd",
+                                                  VSS="vss")))
+            L += [f"CT{k}F t{k}_f 0 {C_TERM:.6e}", f"CT{k}FB t{k}_fb 0 {C_TERM:.6e}"]
+        else:           # the others are loads: their own outputs carry C_TERM
+            L += [f"CT{k}F o{k}_f 0 {C_TERM:.6e}", f"CT{k}FB o{k}_fb 0 {C_TERM:.6e}"]
     if pt.cload > 0:
         L += [f"CLF f 0 {pt.cload:.6e}", f"CLFB fb 0 {pt.cload:.6e}"]
     vecs = ["v(pc)", "v(pcb)", "v(dut_a)", "v(dut_ab)", "v(f)", "v(fb)",
             "i(vma)", "i(vmab)", "i(vmpc)", "i(vmpcb)", "i(vmvdd)"]
-    vecs += [f"v(o{k}_{s})" for k in range(pt.fanout) for s in ("f", "fb")]
+    vecs += [f"v(o0_{s})" for s in ("f", "fb")]
     step = T / pt.steps_per_period
     L.append(ngspice.control(vecs, f"tran {step:.6e} {n * T:.6e} 0 {step:.6e}"))
     L.append(".end")
@@ -195,10 +205,9 @@ def measure(w: dict, pt: Point, vpeak: float) -> dict:
             bits_ok = False
             errors.append(f"cycle {k}: {lose} won, expected {win}")
         margin[bit].append(sampler.interval_min(t, vw - vl, tpk - T / 4, tpk))
-        # FO1 stages carry this bit half a period later, at their own peak
-        for j in range(pt.fanout):
-            fw, fl = w[f"v(o{j}_{win.lower()})"], w[f"v(o{j}_{lose.lower()})"]
-            margin_fo[bit].append(sampler.interval_min(t, fw - fl, tpk + T / 4, tpk + T / 2))
+        # the first fanout stage carries this bit half a period later, at its own peak
+        fw, fl = w[f"v(o0_{win.lower()})"], w[f"v(o0_{lose.lower()})"]
+        margin_fo[bit].append(sampler.interval_min(t, fw - fl, tpk + T / 4, tpk + T / 2))
         tc_r, tc_f = _first(cr, tmin, tpk), _first(cf, tpk, tend)
         clk_rise.append(tc_r)
         vin = w[f"v(dut_{pin_in.lower()})"]

@@ -14,7 +14,8 @@ Checks (pal_buf_p0 is chain stage 2, pal_buf_p1 stage 5, each driven by a chain 
   window    setup and hold as a timer reads them (libmodel.window_slack): the input moved
             later by the setup slack (less the tolerance) must pass and by the slack plus
             the characterizer's step (plus the tolerance) must fail; earlier likewise for
-            hold; pal_buf_p0 at the fastest frequency and between two window rows
+            hold; pal_buf_p0 at the fastest frequency and halfway (in transition) across
+            the two widest gaps between window rows
   max_cap   fanout 1 + (max_capacitance - C_A) at the fastest frequency passes; 1.25 x that
             grounded C fails
   min_period  at that load, 1 / min_period passes and 1.25 x that frequency fails
@@ -152,7 +153,8 @@ class Checker:
         cl, drv = self.lib.cell(cell), self.lib.cell("pal_buf_p1")
         c_in = max(cl.attr("A", "capacitance"), cl.attr("AB", "capacitance"))
         wf = sorted(self.lc.window_mhz)
-        freqs = [max(wf)] + ([] if quick else [math.sqrt(wf[-1] * wf[-2])])
+        gaps = sorted(((b / a, a, b) for a, b in zip(wf, wf[1:])), reverse=True)[:2]
+        freqs = [max(wf)] + ([] if quick else [2 / (1 / a + 1 / b) for _, a, b in gaps])
         runs, plan = [], []
         for f in freqs:
             T = 1e3 / f

@@ -1,0 +1,90 @@
+"""CLI: the characterization bench's ngspice options have converged. A few points of every
+kind (a fast loaded table point, a slow leaky one, a light one, a shifted search point) run
+with charbench.OPTIONS and again with the grid's tight bench.OPTIONS (trtol 1); every figure
+must agree within the tolerances below, far inside the Liberty's 1 % regeneration gate.
+
+  $PYTHON_EXE -m signoff.sim.charcheck --netlist P0 --netlist P1 [--workers N] [--out JSON]
+Exit 0 when every figure agrees, 1 when one does not, 2 on bad input."""
+import argparse
+import json
+import pathlib
+import sys
+from dataclasses import replace
+
+from signoff import runutil
+
+from . import bench, charbench, charsearch, ngspice
+
+REL = 0.0025           # delays, transitions, energies, capacitances (table points)
+ABS_PS = 1.0           # or this, for times
+ABS_FF = 0.5           # or this, for pin charges / peak (at 1 MHz hot they are mostly leakage)
+MARGIN_MV = 2.5        # every point: near a window's edge a margin moves fastest
+POINTS = (
+    charbench.Point(phase=0, freq=10e6, fanout=1, corner="tt", temp_c=27.0),
+    charbench.Point(phase=1, freq=100e6, fanout=4, corner="ss", temp_c=-40.0),
+    charbench.Point(phase=0, freq=1e6, fanout=2, corner="ff", temp_c=125.0),
+    charbench.Point(phase=0, freq=100e6, fanout=1, corner="ss", temp_c=-40.0, shift=-1.25e-9,
+                    steps_per_period=charsearch.SEARCH_STEPS),
+)
+
+
+def compare(a: dict, b: dict, table=True, rel=REL, abs_ps=ABS_PS, margin_mv=MARGIN_MV) -> list[str]:
+    """Problems of run a (the bench's options) against run b (tight); a search point
+    (table=False) is judged on its margins only: searches use nothing else."""
+    probs = []
+    for k, x in a["margin_min_v"].items():
+        if abs(x - b["margin_min_v"][k]) * 1e3 > margin_mv:
+            probs.append(f"margin {k}: {x * 1e3:.2f} vs {b['margin_min_v'][k] * 1e3:.2f} mV")
+    if not table:
+        return probs
+    for pin in ("F", "FB"):
+        for k, x in a["arcs"][pin].items():
+            y = b["arcs"][pin][k]
+            if abs(x - y) > max(rel * abs(y), abs_ps * 1e-12):
+                probs.append(f"{pin} {k}: {x * 1e9:.5f} vs {y * 1e9:.5f} ns")
+    for k in ("energy_own_fj",):
+        if abs(a[k] - b[k]) > rel * abs(b[k]):
+            probs.append(f"{k}: {a[k]:.5f} vs {b[k]:.5f}")
+    for k, x in a["cap_ff"].items():
+        if abs(x - b["cap_ff"][k]) > max(rel * abs(b["cap_ff"][k]), ABS_FF):
+            probs.append(f"cap {k}: {x:.4f} vs {b['cap_ff'][k]:.4f} fF")
+    return probs
+
+
+def _one(job):
+    pt, files = job
+    cells = bench.Cells([pathlib.Path(f) for f in files]).resolve()
+    return charbench.simulate(pt, cells, ("charcheck",))
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--netlist", action="append", required=True)
+    ap.add_argument("--workers", type=int, default=2)
+    ap.add_argument("--out")
+    a = ap.parse_args(argv)
+    try:
+        bench.Cells([pathlib.Path(f) for f in a.netlist]).resolve()
+    except SystemExit as e:
+        print(f"charcheck: {e}", file=sys.stderr)
+        return 2
+    jobs = [(p, a.netlist) for p in POINTS] + [(replace(p, options=bench.OPTIONS), a.netlist) for p in POINTS]
+    res = ngspice.pool_map(_one, jobs, a.workers)
+    rows, bad = [], []
+    for p, x, y in zip(POINTS, res[:len(POINTS)], res[len(POINTS):]):
+        probs = compare(x, y, table=p.shift == 0)
+        rows.append({"point": p.tag(), "problems": probs, "seconds": [x["seconds"], y["seconds"]]})
+        bad += [f"{p.tag()}: {q}" for q in probs]
+    out = {"options": charbench.OPTIONS, "tight": bench.OPTIONS, "rel": REL, "abs_ps": ABS_PS, "abs_ff": ABS_FF,
+           "margin_mv": MARGIN_MV, "points": rows, "pass": not bad}
+    if a.out:
+        runutil.atomic_write(a.out, json.dumps(out, indent=1) + "\n")
+    for b in bad:
+        print(f"charcheck: {b}", file=sys.stderr)
+    print(f"charcheck: {len(POINTS)} points, {charbench.OPTIONS!r} against {bench.OPTIONS!r}: "
+          + ("converged" if not bad else "NOT converged"))
+    return 0 if not bad else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

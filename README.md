@@ -49,8 +49,9 @@ of figures not yet met at the end. `make test` reads that build, damages copies 
 outputs and expects every planted fault to be caught, and checks that the committed LEFs,
 Liberty files and reports are what the build gives. `.ci/run` runs `make test`.
 
-Developer targets: `make lef-update`, `make rules-update`, `make reports-update` copy a
-regenerated LEF, rule table or report over the committed one; `make refs` copies the
+Developer targets: `make lef-update`, `make rules-update`, `make reports-update`,
+`make liberty-update` copy a regenerated LEF, rule table, report or Liberty file over the
+committed one; `make refs` copies the
 reference papers from `../shared/refs` into `docs/refs/` (`SHARED=...` to point elsewhere).
 
 ## The slice template
@@ -105,7 +106,7 @@ F/FB: dual-rail output; PC/PCB: the two power-clock straps (every cell carries b
   `signoff/sim/` ngspice benches, sampler, Liberty writer, comparisons; `signoff/verilog/`
   the Icarus bench with delays from the Liberty (OpenSTA writes the SDF)
 - `flow/` the OpenROAD (ORFS) block `pal_chain8` with the kit's tech LEF and power grid
-- `liberty/` committed Liberty (tt, ss), `reports/` committed short reports
+- `liberty/` committed Liberty, one file a corner; `reports/` committed short reports
 - `tests/` pytest; inputs we wrote in `tests/cases/`, files from elsewhere in `tests/fixtures/`
 
 ## Sign-off, each step a failure on a miss
@@ -120,13 +121,14 @@ mismatch (below); the clamp PMOS's VDD tie against the other clock; ngspice at t
 (`cornerMOSlv`, 27 C, the kit's `.spiceinit`, one thread) on the extracted 8-stage chain at
 10 MHz with the pattern ...11101000..., sampled at each clock peak and compared with Icarus
 on the Verilog models; Liberty regenerated from the extracted cells and compared
-with the committed files (1 % or 0.5 ps), one arc a cell re-simulated (5 % or 2 ps);
-OpenSTA reads the Liberty; OpenROAD places and routes the block, whose merged GDS passes the
-kit's DRC and LVS; a KLayout XOR finds no cell equal to a kit cell.
+with the committed files (1 %, below), every kind of Liberty entry re-simulated on an
+independent bench (5 % or 2 ps, below); OpenSTA times a 2-stage netlist and the routed block
+at every corner; OpenROAD places and routes the block, whose merged GDS passes the kit's DRC
+and LVS; a KLayout XOR finds no cell equal to a kit cell.
 
-The Liberty files and the 10 MHz chain runs that Icarus is compared with are at `mos_tt` and
-`mos_ss`, the models' nominal 27 C. A chain needs time to flush after power-up: those runs
-drop the first periods (`WARM` in the Makefile), the grid its own (below).
+The 10 MHz chain runs that Icarus is compared with run at every Liberty corner (below), each
+at its process and temperature. A chain needs time to flush after power-up: those runs drop
+the first periods (`WARM` in the Makefile), the grid its own (below).
 
 ### The sign-off grid (`make grid`, part of `make lib`)
 
@@ -190,6 +192,102 @@ Its constraints, as `flow/pal_chain8/constraint.sdc` and `config.mk` set them
 | fast corner | kit stdcell fast + acorn tt (no ff Liberty of ours yet) |
 | RC, every corner | the platform's one OpenRCX rule file (`rcx_patterns.rules`) |
 
+## Liberty: timing, power and limits at every corner
+
+One file a corner, named as the kit names its files (process, supply, temperature), each from
+its own ngspice runs on the extracted cells:
+
+| file | process | temperature |
+|---|---|---|
+| `liberty/acorn_pal_tt_1p20V_27C.lib` | mos_tt | 27 C |
+| `liberty/acorn_pal_ss_1p20V_m40C.lib` | mos_ss | -40 C |
+| `liberty/acorn_pal_ss_1p20V_125C.lib` | mos_ss | 125 C |
+| `liberty/acorn_pal_ff_1p20V_m40C.lib` | mos_ff | -40 C |
+| `liberty/acorn_pal_ff_1p20V_125C.lib` | mos_ff | 125 C |
+
+`make liberty` characterizes: one job per cell and corner (`signoff/sim/charjob.py`, a JSON
+in `build/liberty/jobs/<corner>/<cell>.json`), merged per corner (`signoff/sim/liberty.py`),
+so a change to one cell re-runs only its jobs; the merged file must equal the committed one
+within 1 % (or 0.5 ps, 0.01 fF, 0.001 fJ, 0.001 pW where a value is near zero;
+`signoff/sim/libcompare.py`). `make liberty-update` copies fresh files over the committed ones.
+
+**The bench** (`signoff/sim/charbench.py`): source -> PRE -> DRV -> the cell -> fanout
+stages; the first of them, whose margin is judged, drives one more stage whose outputs
+carry 4 fF, the other fanout stages' outputs carry 4 fF. Every stage is a real
+opposite-phase stage of the library; loads are fanout 1, 2 and 4 and fanout 1 plus a grounded
+C up to `max_capacitance`. Table frequencies 1, 10, 14, 20, 30, 50 and 100 MHz (index_1 is
+the clock's transition), 200 steps a period, 3.5 periods dropped, then the pattern
+...1100... (every history a bit can have; against ...11101000... it moved delays by at most
+1.6 ps and energies by 1.8 %, and the warm-up against 4.5 periods nothing); every point must
+carry the pattern or nothing is written. The rows are dense where the delay bends: a timer
+interpolates linearly in transition, and with rows at 10, 20, 30 and 100 MHz only, the rise
+delay halfway across 10-20 and 30-100 MHz was off by 7 % and 8 % (tt, fanout 3).
+Searches (window, limits) run at 100 steps a period (100 against 200 steps moved delays by
+at most 0.1 % and margins by 0.2 mV). The bench keeps the grid's `chgtol=1e-17` but
+ngspice's default `trtol` (the grid uses 1): a third less time, and `make liberty` checks
+that it converged (`signoff/sim/charcheck.py`: four points of every kind again with
+trtol 1; delays, energies and capacitances within 0.25 % or 1 ps / 0.5 fF, margins within
+2.5 mV).
+
+**How to read it as a timer** (the header of every file says the same):
+- A power clock is a square clock of the sine's period whose edges are the sine's 50 %
+  crossings; PCB rises half a period after PC. Give OpenSTA the sine's 10-90 % time as the
+  clock transition (`set_clock_transition`, 0.29517 / f: 29.52 ns at 10 MHz): the tables are
+  indexed by it, and without it OpenSTA extrapolates.
+- Rising edges are timed at 50 %, a falling PAL signal at 70 % (`output_threshold_pct_fall`):
+  a falling output follows its clock down to about half the peak and then hangs on a
+  plateau (0.60-0.62 V at tt 27 C and ss -40 C) until the clamp empties it, so its 50 %
+  crossing is ill-defined. Falling delays are from the clock's 50 % crossing, so `cell_fall`
+  is negative (about -0.066 periods): the output passes 70 % before its clock passes 50 %.
+  That keeps the natural 50 %-duty clock right for hold; a clock drawn at 70 % would not be.
+- Transitions are the 10-90 % equivalents of a waveform that follows the sine.
+- `setup_rising` and `hold_falling` on A and AB (rise_constraint, indexed by the clock's
+  transition): a PAL input is a pulse, timed on its rise. The setup is how far the input's
+  rise must lead the own clock's rising edge; the hold is how soon after the own clock's
+  FALLING edge the next pulse may rise. Both come from the arrival window, found by moving
+  the input (the clocks of the source, PRE and DRV) later and earlier until the cell or its
+  fanout drops below the grid's margin bound (100 mV winner - loser from half rise to peak;
+  `signoff/sim/charsearch.py`): the timer's slack is then exactly how far the input may
+  move. Why hold_falling: moving the input earlier first breaks the stage that reads this
+  one, not this one: the next pulse starts the clamp's gate (gF/gB) while the fanout still
+  reads the output. Moving it later breaks this stage's own evaluation, hence setup_rising.
+  The search steps by 1/16 of half a period and keeps the passing end; a window that still
+  passes at half a period (slow clocks, hot) is capped there.
+- Power: the own clock pin's `internal_power` is the net energy a cycle drawn from the own
+  clock at fanout 1 (rise_power; fall_power 0, as OpenSTA adds both once a period); F and FB
+  carry the extra energy of a larger load per output transition (related_pin the own clock):
+  give F and FB an activity of 1 transition a period each (`set_power_activity`) for random
+  data. `leakage_power` is the static power with the clocks stopped, own clock high or low
+  (`when`); the internal power already holds the leakage of a running cell. OpenSTA's
+  "Switching" column (C V^2 / 2 a transition) is not spent by a PAL output: its clock takes
+  the charge back; read Internal.
+- Supplies: PC and PCB are the cell's real supplies but clock pins to a timer; VDD ties only
+  the clamp PMOS wells (junction leakage, in leakage_power), VSS the NMOS bulks and clamps.
+  A flow must treat PC/PCB as pre-routed straps (no buffering, no tree).
+- Pin capacitances are the largest over the table (A/AB: charge into the input / peak; the
+  own clock: charge while it rises, with `rise_/fall_capacitance_range`). A fanout stage is
+  not a grounded capacitor of its pin capacitance: a wire of 4.7 fF slows the output more
+  than a second fanout stage does (tt 30 MHz: 0.57 against 0.36 ns); loads in the tables are
+  real fanout stages, except the last column.
+- Limits: `max_capacitance` is fanout 1 plus the largest grounded C that passes (the margin
+  bound, and the output reaching 90 % and falling through 70 %) at the fastest table
+  frequency (100 MHz); `min_period` the highest passing frequency at that load;
+  `max_transition` on A/AB the largest output transition in the tables. The slowest clock is
+  not a Liberty attribute: the grid gates 1 MHz (0.3 MHz at tt and ff 125 C).
+
+**Independent check** (`make liberty`, `signoff/sim/libcheck.py`): a plain chain with its
+own measuring code (`signoff/sim/lcbench.py`) re-simulates every kind of entry: delays and
+transitions of F and FB, energy a cycle, pin capacitances at the corners of the table
+(fastest and slowest, fanout 1 and max_capacitance) and inside it (fanout 3, halfway across
+the two widest gaps between rows above 10 MHz); setup and hold as a timer reads them (`signoff/sim/libmodel.py`): the input moved
+by the slack less the tolerance must pass, by the slack plus the search step must fail;
+max_capacitance and min_period (at the limit passes, 1.25 x past it fails); leakage with one
+clock held. Within 5 % or 2 ps (times), 5 % (energies, capacitances), 5 % or 0.01 pW
+(leakage). Full at tt and ss -40 C, a quicker set at the other corners. Planted in a copy of
+the tt file and caught (`signoff/faults.py`): every cell_rise doubled, cell_rise and
+cell_fall swapped, hold on the wrong clock edge (hold_rising), the clock pin capacitance
+given as the table's minimum.
+
 ## Figures not yet met
 
 `signoff/goals.py` holds them; `make lib` prints the table (also `reports/not_yet_met.txt`).
@@ -199,4 +297,6 @@ removed. No release is cut while the list holds a row.
 ## Packages
 
 Python tools run on `$PYTHON_EXE` (it has klayout and numpy). `make test` installs pytest
-from PyPI (`requirements-test.txt`). matplotlib is not used: plots are plain SVG.
+and liberty-parser from PyPI (`requirements-test.txt`); the tests read every Liberty file
+with liberty-parser and with Yosys as a user's tools would. matplotlib is not used: plots are
+plain SVG.

@@ -1,8 +1,8 @@
 # pal_buf — PAL buffer stage (pal_buf_p0, pal_buf_p1)
 
 acorn-chain, IHP SG13G2 · {{width_um}} × {{height_um}} µm = **{{area_um2}} µm²** (both forms) ·
-delay **{{delay_tt_ns}} ns** tt / **{{delay_ss_ns}} ns** ss · energy **{{energy_tt_fj}} fJ** per stage
-and cycle at {{freq_tt_mhz}} MHz, tt
+output valid **half a power-clock period** after the input · energy **{{energy_nom_fj}} fJ** per stage
+and cycle at {{freq_mhz}} MHz, {{nom_corner}} (extracted chain) · Liberty at {{corner_list}}
 
 ## What it is
 
@@ -25,9 +25,9 @@ chain picked the wrong side; with it the extracted chain passes every corner, -4
 
 | Pin | Dir | Meaning |
 |---|---|---|
-| A, AB | in | dual-rail input from the previous stage: exactly one of them pulses high ({{a_cap_ff}} fF each, tt) |
+| A, AB | in | dual-rail input from the previous stage: exactly one of them pulses high ({{a_cap_ff}} fF each, {{nom_corner}}) |
 | F, FB | out | dual-rail output, F = A, FB = AB, one clock later; both 0 while the own clock is low |
-| PC | clock | power clock, Metal3 strap through the cell; powers pal_buf_p0 ({{pc_cap_ff}} fF on p0, tt) |
+| PC | clock | power clock, Metal3 strap through the cell; powers pal_buf_p0 (up to {{pc_cap_ff}} fF on p0, {{nom_corner}}) |
 | PCB | clock | the other power clock (180° from PC), Metal3 strap; powers pal_buf_p1 |
 | VDD, VSS | power | Metal1 rails; VSS is the NMOS bulk, VDD the clamp PMOS's wells (leakage only) |
 
@@ -42,21 +42,29 @@ cells: PC, PCB, VDD and VSS run through. Never drive a stage from one on its own
 
 A stage evaluates while its own clock rises, during the input's pulse, and holds while
 its clock is high; **the output is valid half a power-clock period after the input**
-({{half_period_ns}} ns at {{freq_tt_mhz}} MHz). The Liberty files model each form as a
-flip-flop clocked by its own clock (`clocked_on` PC for p0, PCB for p1; F = IQ, FB = IQN);
-the arcs run **from the power clock** to F/FB: `rising_edge` (cell_rise, output up) and
-`falling_edge` (cell_fall, output returning to 0). index_1 is the own clock's 10–90 %
-transition (0.295 / f), index_2 the total output load, one PAL input included.
-The delays above are cell_rise of pal_buf_p0 pin F at the first table point:
-tt {{delay_tt_at}}; ss {{delay_ss_at}}. Shortest period (min_period): {{min_period_tt_ns}} ns tt,
-{{min_period_ss_ns}} ns ss.
+({{half_period_ns}} ns at {{freq_mhz}} MHz). The Liberty files, one a corner
+(`liberty/acorn_pal_<corner>.lib`), model each form as a flip-flop clocked by its own
+clock (`clocked_on` PC for p0, PCB for p1; F = IQ, FB = IQN); the arcs run **from the
+power clock** to F/FB: `rising_edge` (cell_rise, output up, from the clock's
+{{th_clock_pct}} % crossing) and `falling_edge` (cell_fall, output down through
+{{th_fall_pct}} %; negative: it passes {{th_fall_pct}} % before its clock passes
+{{th_clock_pct}} %). index_1 is the own clock's 10–90 % transition ({{sine_1090}} / f),
+index_2 the total output load, one PAL input included. A and AB carry a setup
+({{setup_type}}) and a hold ({{hold_type}}) check on their rise, from the window in which
+the stage still passes.
 
-## Simulated chain ({{chain_desc_tt}}, pattern {{pattern_tt}})
+As a timer reads them: {{lib_cell}} at {{freq_mhz}} MHz (clock transition {{tr_ns}} ns),
+fanout 1 (one {{lib_next}} A pin); the slack is between two stages, {{lib_next}} driving
+{{lib_cell}}:
 
-| Corner | f (MHz) | Result | Worst margin peak / half (V) | Energy (fJ/stage/cycle) |
-|---|---|---|---|---|
-| tt | {{freq_tt_mhz}} | {{result_tt}} | {{margin_peak_tt_v}} / {{margin_half_tt_v}} | {{energy_tt_fj}} |
-| ss | {{freq_ss_mhz}} | {{result_ss}} | {{margin_peak_ss_v}} / {{margin_half_ss_v}} | {{energy_ss_fj}} |
+{{liberty_table}}
+
+## Simulated chain ({{chain_desc}}, {{freq_mhz}} MHz, pattern {{pattern}})
+
+The Liberty's energy a cycle (own clock pin plus one output at fanout 1, no wire) beside
+the chain's, whose stages also drive the jumpers between them:
+
+{{chain_table}}
 
 ## Sign-off grid (extracted 8-stage chain, in CI)
 
@@ -66,6 +74,6 @@ keep winner-minus-loser ≥ {{grid_bound_mv}} mV from half rise to peak; the wor
 **{{grid_worst_mv}} mV** ({{grid_worst_at}}). Every point passes up to **{{grid_fmax_mhz}} MHz**.
 Mismatch: {{grid_mismatch}}.
 
-![pal_buf_p0 layout]({{layout_png}}) ![chain waveforms, tt]({{wave_svg}})
+![pal_buf_p0 layout]({{layout_png}}) ![chain waveforms, {{nom_corner}}]({{wave_svg}})
 
 *Left: pal_buf_p0 layout. Right: {{wave_caption}}*
