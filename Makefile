@@ -118,8 +118,11 @@ $(B)/sim/chain_%.json: $(CHAIN8_DEPS)
 	mv $@.tmp $@
 sim: $(LIBCORNERS:%=$(B)/sim/chain_%.json)
 
-# the Verilog models under Icarus, delays from the committed Liberty (via OpenSTA's SDF)
-$(B)/verilog/%/bits.json: liberty/acorn_pal_%.lib cells/pal_buf/pal_buf.v
+# the Verilog models under Icarus at every Liberty corner: delays and setup/hold limits from
+# the committed Liberty via OpenSTA's SDF; a setup/hold violation, an SDF delay not in effect
+# or a wrong bit fails the run; the bits must equal the extracted chain's at that corner
+VERILOG_SRC := cells/pal_buf/pal_buf.v $(wildcard signoff/verilog/*.py signoff/verilog/*.v)
+$(B)/verilog/%/bits.json: liberty/acorn_pal_%.lib $(VERILOG_SRC)
 	$(PY) -m signoff.verilog.run --stages $(STAGES) --freq $(FREQ) --lib $< --out $@ \
 	  --samples 32 --drop $(RTL_DROP)
 $(B)/sim/compare_%.txt: $(B)/sim/chain_%.json $(B)/verilog/%/bits.json

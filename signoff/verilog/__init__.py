@@ -1,1 +1,1 @@
-"""Digital (Icarus) sign-off of PAL chains: structural netlists, SDF from the Liberty, testbench."""
+"""Digital (Icarus) sign-off of PAL chains: structural netlists, SDF and setup/hold limits from the Liberty, testbench."""

@@ -1,13 +1,18 @@
 // Icarus testbench for a structural PAL chain (signoff/verilog/chain.py).
 //
 // Compile: iverilog -gspecify -DCHAIN=pal_chain<N> -Ptb.N=<N> -Ptb.PERIOD=<ns> ...
+//          [-DSDF_CHECKS -I<run folder>]: include sdf_checks.vh, the defparams of the
+//          models' setup/hold limits that run.py writes from the SDF's TIMINGCHECKs
 // Run:     vvp tb.vvp +sdf=<file> +json=<file> +delays=<file>
 //
 // PC/PCB are the digital images of the two power-clock sines (1 while the sine
 // is above half its peak): PC = 0.6 - 0.6 cos(wt) is high from T/4 to 3T/4,
 // PCB is its complement. DIN/DINB carry PATTERN (repeating) in the phase a PCB
 // stage would: bit j is valid in the PCB-high window around j*T (0/0 outside it),
-// changing TDRV after the PCB edges. Stage i is sampled at each peak of its own
+// changing TDRV after the PCB edges (-T/2 < TDRV < T/2; a pulse that would start
+// before 0 starts at 0, one that would end by 0 is left out). TDRV sets stage 0's
+// setup and hold: its input rises T/2 - TDRV before its clock's rise and TDRV after
+// the fall of the window before. Stage i is sampled at each peak of its own
 // clock (p0: T/2 + kT, p1: T + kT, k = 0..NCYC-1): '1' for F/FB = 1/0,
 // '0' for 0/1, 'x' for anything else. The JSON {"i": "bits"} drops the first
 // DROP samples of every stage. Stage i holds bit k - floor(i/2) at sample k.
@@ -35,6 +40,9 @@ module tb;
 
   `CHAIN dut (.PC(PC), .PCB(PCB), .DIN(DIN), .DINB(DINB), .DOUT(DOUT), .DOUTB(DOUTB),
               .F(F), .FB(FB));
+`ifdef SDF_CHECKS
+`include "sdf_checks.vh"
+`endif
 
   reg [8*1024-1:0] sdf_file, json_file, delays_file;
   reg [7:0] smp [0:N*NCYC-1];
@@ -73,16 +81,19 @@ module tb;
     end
   end
 
-  // Dual-rail input, phase of a PCB stage.
+  // Dual-rail input, phase of a PCB stage: bit j from (j - 1/4) T + TDRV to (j + 1/4) T + TDRV.
   integer j;
   reg [7:0] b;
+  real t_on, t_off;
   initial begin
-    b = pat_bit(0);
-    DIN = (b == "1"); DINB = (b != "1");
-    #(PERIOD / 4.0 + TDRV) DIN = 1'b0; DINB = 1'b0;
-    for (j = 1; j <= NCYC + 1; j = j + 1) begin
-      #(PERIOD / 2.0) b = pat_bit(j); DIN = (b == "1"); DINB = (b != "1");
-      #(PERIOD / 2.0) DIN = 1'b0; DINB = 1'b0;
+    for (j = 0; j <= NCYC + 1; j = j + 1) begin
+      t_on = (j - 0.25) * PERIOD + TDRV;
+      t_off = (j + 0.25) * PERIOD + TDRV;
+      if (t_off > 0.0) begin
+        if (t_on > $realtime) #(t_on - $realtime);
+        b = pat_bit(j); DIN = (b == "1"); DINB = (b != "1");
+        #(t_off - $realtime) DIN = 1'b0; DINB = 1'b0;
+      end
     end
   end
 

@@ -104,7 +104,7 @@ F/FB: dual-rail output; PC/PCB: the two power-clock straps (every cell carries b
 - `signoff/` one module a check: `drc`, `lvs`, `extra` (our GR/FFB rules), `lefcheck`,
   `kit_xor`, `pex` (Magic), `netgen_lvs`, `abut`, `faults`, `block`, `report`, `goals`;
   `signoff/sim/` ngspice benches, sampler, Liberty writer, comparisons; `signoff/verilog/`
-  the Icarus bench with delays from the Liberty (OpenSTA writes the SDF)
+  the Icarus bench with delays and setup/hold limits from the Liberty (OpenSTA writes the SDF)
 - `flow/` the OpenROAD (ORFS) block `pal_chain8` with the kit's tech LEF and power grid
 - `liberty/` committed Liberty, one file a corner; `reports/` committed short reports
 - `tests/` pytest; inputs we wrote in `tests/cases/`, files from elsewhere in `tests/fixtures/`
@@ -129,6 +129,33 @@ and LVS; a KLayout XOR finds no cell equal to a kit cell.
 The 10 MHz chain runs that Icarus is compared with run at every Liberty corner (below), each
 at its process and temperature. A chain needs time to flush after power-up: those runs drop
 the first periods (`WARM` in the Makefile), the grid its own (below).
+
+### The Verilog models (`make rtl`)
+
+`cells/pal_buf/pal_buf.v` models a stage digitally. A power clock is 1 while its sine is
+above half its peak. An input pulse is latched at its rail's rise (A: 1, AB: 0); the stage
+takes it at its own clock's rise and drives it on F/FB while the clock is high, 0/0 while
+it is low. A missing or invalid pulse gives x.
+
+Delays and setup/hold limits come from each committed Liberty file. OpenSTA's `write_sdf`
+writes the SDF, with the clock transition set to the sine's 10-90 % time (0.29517/f).
+`signoff/verilog/run.py` gives Icarus a copy with the clock edges put back on the IOPATHs.
+The negative `cell_fall` (a falling output timed at 70 %, the clock at 50 %) is clamped to 0
+in that copy: the output falls with its clock. The clamp is listed in `run.json` and checked
+at 0.
+
+Icarus 13 implements neither `$setup`/`$hold` nor SDF TIMINGCHECK (a test pins that). So
+`run.py` turns the SDF's SETUP/HOLD entries (from `setup_rising`/`hold_falling`) into
+parameters of each model instance, and the models check them: at the clock's rise, the
+winning rail rose at least SETUP before it; the next rise comes at least HOLD after the
+clock's fall (HOLD is negative: that long before it). A violation prints
+`PAL-CHECK VIOLATION <instance> SETUP|HOLD A|AB: required ... ns, actual ... ns` and fails
+the run; so do a simulated delay that differs from the SDF copy, a period below
+`min_period`, and a wrong bit. Every Liberty corner runs the 8-stage chain at 10 MHz with no
+violation, and its bits equal the extracted chain's at that corner.
+`tests/test_verilog_checks.py` moves DIN (`--tdrv`) to plant a setup miss and a hold miss at
+every corner: a clear miss and one 2 ps past each limit must be flagged, one 2 ps inside
+must not.
 
 ### The sign-off grid (`make grid`, part of `make lib`)
 
