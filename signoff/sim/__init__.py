@@ -23,6 +23,7 @@ Modules, one job each:
              figures, and the same bench with the clocks stopped (leakage)
   charsearch limits by bisection on that bench: arrival window, max load, max frequency
   charjob    CLI: one cell at one Liberty corner -> a job JSON
+  charcheck  CLI: the bench's ngspice options converged (against the grid's tighter ones)
   libwriter  Liberty text of one corner from its jobs
   liberty    CLI: merge a corner's jobs into liberty/acorn_pal_<corner>.lib
   libparse   minimal Liberty reader (groups, attributes, tables)

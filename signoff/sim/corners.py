@@ -42,7 +42,7 @@ class LibCorner:
     Liberty files (process, supply, temperature: tt_1p20V_27C, ss_1p20V_m40C)."""
     process: str                  # key of CORNERS
     temp_c: float
-    table_mhz: tuple = (1, 10, 14, 20, 30, 50, 70, 100)   # delay/power table rows (index_1)
+    table_mhz: tuple = (5, 10, 14, 20, 30, 50, 70, 100)   # delay/power table rows (index_1)
     window_mhz: tuple = (1, 3, 10, 30, 100)               # setup/hold table rows
 
     @property

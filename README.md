@@ -242,13 +242,19 @@ within 1 % (or 0.5 ps, 0.01 fF, 0.001 fJ, 0.001 pW where a value is near zero;
 stages; the first of them, whose margin is judged, drives one more stage whose outputs
 carry 4 fF, the other fanout stages' outputs carry 4 fF. Every stage is a real
 opposite-phase stage of the library; loads are fanout 1, 2 and 4 and fanout 1 plus a grounded
-C up to `max_capacitance`. Table frequencies 1, 10, 14, 20, 30, 50 and 100 MHz (index_1 is
-the clock's transition), 200 steps a period, 3.5 periods dropped, then the pattern
+C up to `max_capacitance`. Table frequencies 5, 10, 14, 20, 30, 50, 70 and 100 MHz (index_1
+is the clock's transition; setup/hold rows 1, 3, 10, 30, 100 MHz), 200 steps a period, 3.5 periods dropped, then the pattern
 ...1100... (every history a bit can have; against ...11101000... it moved delays by at most
 1.6 ps and energies by 1.8 %, and the warm-up against 4.5 periods nothing); every point must
 carry the pattern or nothing is written. The rows are dense where the delay bends: a timer
 interpolates linearly in transition, and with rows at 10, 20, 30 and 100 MHz only, the rise
-delay halfway across 10-20 and 30-100 MHz was off by 7 % and 8 % (tt, fanout 3).
+delay halfway across 10-20 and 30-100 MHz was off by 7 % and 8 % (tt, fanout 3). The delay
+tables start at 5 MHz: below it a rising output trails its slow clock by about a millivolt,
+so its 50 % crossing moves by 0.1-0.2 ns with the history and the bench (tt 1 MHz: 0.12 to
+0.38 ns from cycle to cycle; ss -40 C 2 MHz: 1.25 against 1.40 ns on two benches), which no
+5 % check can hold. A timer extrapolates below 5 MHz (OpenSTA flags the clock pin's
+max_transition there); the delays are a fraction of a nanosecond against a half period of
+100-500 ns, and the setup/hold rows do reach 1 MHz.
 Searches (window, limits) run at 100 steps a period (100 against 200 steps moved delays by
 at most 0.1 % and margins by 0.2 mV). The bench keeps the grid's `chgtol=1e-17` but
 ngspice's default `trtol` (the grid uses 1): a third less time, and `make liberty` checks
