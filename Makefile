@@ -165,8 +165,11 @@ liberty: $(LIBCORNERS:%=$(B)/liberty/compare_%.txt) $(LIBCORNERS:%=$(B)/liberty/
 liberty-update: $(LIBCORNERS:%=$(B)/liberty/acorn_pal_%.lib)
 	cp $^ liberty/
 
-$(B)/sta.txt: $(LIBCORNERS:%=liberty/acorn_pal_%.lib)
-	$(PY) -m signoff.sim.stacheck > $@.tmp || { cat $@.tmp; exit 1; }
+# OpenSTA on every Liberty corner (signoff/sim/stacheck.py): the routed block with its SPEF and
+# a 2-stage chain under the block's SDC; setup/hold between stages, internal power vs the grid
+$(B)/sta.txt: $(LIBCORNERS:%=liberty/acorn_pal_%.lib) $(B)/flow/pal_chain8/pal_chain8.txt \
+    $(B)/sim/grid.json flow/pal_chain8/constraint.sdc signoff/sim/stacheck.py
+	$(PY) -m signoff.sim.stacheck --out $@.tmp > /dev/null || { cat $@.tmp; exit 1; }
 	mv $@.tmp $@
 sta: $(B)/sta.txt
 

@@ -11,7 +11,8 @@
 # the .tmp folder for a look.
 #
 # Variables: PY (python with klayout), FLOW_HOME (ORFS flow/), PDK_ROOT, NUM_CORES (2),
-# ACORN_LIB_TT / ACORN_LIB_SS (default liberty/acorn_pal_{tt,ss}.lib), CELLS_FROM (a folder
+# ACORN_LIB_TYP / ACORN_LIB_SLOW / ACORN_LIB_FAST (our Liberty in each ORFS corner; defaults
+# and why in pal_chain8/corners.mk), CELLS_FROM (a folder
 # with pal_buf_p{0,1}.{lef,gds} to use instead of running the generator: a frozen snapshot,
 # e.g. to check that two runs give the same report).
 
@@ -19,8 +20,10 @@ ROOT      := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 PY        ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 FLOW_HOME ?= /opt/orfs/flow
 NUM_CORES ?= 2
-ACORN_LIB_TT ?= $(ROOT)/liberty/acorn_pal_tt.lib
-ACORN_LIB_SS ?= $(ROOT)/liberty/acorn_pal_ss.lib
+# the Liberty of our cells in each ORFS corner: pal_chain8/corners.mk (config.mk reads it too)
+ACORN_ROOT := $(ROOT)
+include $(ROOT)/flow/pal_chain8/corners.mk
+ACORN_LIBS := TYP SLOW FAST
 
 DESIGNS := pal_chain8
 
@@ -30,8 +33,7 @@ all: $(DESIGNS)
 # $(1): design name. Cells of the design: pal_buf (generator writes GDS and LEF together).
 define BLOCK_RULE
 $(1):
-	@test -f "$(ACORN_LIB_TT)" || { echo "flow: $(ACORN_LIB_TT): Liberty not found (set ACORN_LIB_TT=...)" >&2; exit 1; }
-	@test -f "$(ACORN_LIB_SS)" || { echo "flow: $(ACORN_LIB_SS): Liberty not found (set ACORN_LIB_SS=...)" >&2; exit 1; }
+	@$(foreach c,$(ACORN_LIBS),test -f "$(ACORN_LIB_$(c))" || { echo "flow: '$(ACORN_LIB_$(c))': Liberty not found (set ACORN_LIB_$(c)=...)" >&2; exit 1; };)
 	@test -d "$(FLOW_HOME)/scripts" || { echo "flow: $(FLOW_HOME): no ORFS flow folder (set FLOW_HOME=...)" >&2; exit 1; }
 	rm -rf $(ROOT)/build/flow/$(1).tmp
 	mkdir -p $(ROOT)/build/flow/$(1).tmp/cells
@@ -41,7 +43,7 @@ $(1):
 	    DESIGN_CONFIG=$(ROOT)/flow/$(1)/config.mk \
 	    WORK_HOME=$(ROOT)/build/flow/$(1).tmp FLOW_VARIANT=base \
 	    ACORN_ROOT=$(ROOT) ACORN_CELLS=$(ROOT)/build/flow/$(1).tmp/cells \
-	    ACORN_LIB_TT=$(ACORN_LIB_TT) ACORN_LIB_SS=$(ACORN_LIB_SS) \
+	    $(foreach c,$(ACORN_LIBS),ACORN_LIB_$(c)=$(ACORN_LIB_$(c))) \
 	    NUM_CORES=$(NUM_CORES) PYTHON_EXE=$(PY) finish \
 	    > $(ROOT)/build/flow/$(1).tmp/orfs.log 2>&1 \
 	  || { echo "flow: ORFS failed, see build/flow/$(1).tmp/orfs.log" >&2; tail -20 build/flow/$(1).tmp/orfs.log >&2; exit 1; } ; \
@@ -53,7 +55,7 @@ $(1):
 	    --input "netlist=flow/$(1)/$(1).v (structural; synthesis skipped via SYNTH_NETLIST_FILES)" \
 	    --input "cells=pal_buf_p0/p1 GDS+LEF $$(if $$(CELLS_FROM),copied from $$(CELLS_FROM),from cells/pal_buf/pal_buf.py in this run); LEF vs committed: p0 $$$$(same pal_buf_p0.lef), p1 $$$$(same pal_buf_p1.lef)" \
 	    --input "CDL masters=cells/pal_buf/pal_buf.cdl and the kit's libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl" \
-	    --input "liberty=$(patsubst $(ROOT)/%,%,$(ACORN_LIB_TT)) (typ, fast), $(patsubst $(ROOT)/%,%,$(ACORN_LIB_SS)) (slow)" \
+	    --input "liberty=$(foreach c,$(ACORN_LIBS),$(c) $(patsubst $(ROOT)/%,%,$(ACORN_LIB_$(c)));)" \
 	  || { echo "flow: sign-off of $(1) failed: build/flow/$(1).tmp/$(1).txt; previous run folder kept" >&2; exit 1; }
 	rm -rf $(ROOT)/build/flow/$(1)
 	mv $(ROOT)/build/flow/$(1).tmp $(ROOT)/build/flow/$(1)

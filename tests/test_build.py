@@ -66,7 +66,7 @@ def test_liberty_regenerates_and_resimulates(build, corner):
 
 
 def test_opensta_reads_the_liberty(build):
-    assert (build / "sta.txt").read_text().count("PASS") == 2
+    assert (build / "sta.txt").read_text().rstrip().endswith("\nPASS")
 
 
 def test_block_routes_and_signs_off(build):

@@ -4,8 +4,7 @@
 # Run directly, it takes the committed LEFs, build/gds/ and liberty/.
 ACORN_FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
 ACORN_ROOT ?= $(abspath $(ACORN_FLOW_DIR)/../..)
-ACORN_LIB_TT ?= $(ACORN_ROOT)/liberty/acorn_pal_tt.lib
-ACORN_LIB_SS ?= $(ACORN_ROOT)/liberty/acorn_pal_ss.lib
+include $(ACORN_FLOW_DIR)/corners.mk
 ifneq ($(ACORN_CELLS),)
   ACORN_LEFS := $(ACORN_CELLS)/pal_buf_p0.lef $(ACORN_CELLS)/pal_buf_p1.lef
   ACORN_GDS  := $(ACORN_CELLS)/pal_buf_p0.gds $(ACORN_CELLS)/pal_buf_p1.gds
@@ -24,10 +23,11 @@ export SDC_FILE            = $(ACORN_FLOW_DIR)/constraint.sdc
 
 export ADDITIONAL_LEFS     = $(ACORN_LEFS)
 export ADDITIONAL_GDS      = $(ACORN_GDS)
-# No ff Liberty of our cells yet: the fast corner reuses tt.
-export ADDITIONAL_TYP_LIBS  = $(ACORN_LIB_TT)
-export ADDITIONAL_SLOW_LIBS = $(ACORN_LIB_SS)
-export ADDITIONAL_FAST_LIBS = $(ACORN_LIB_TT)
+# Our Liberty in each corner (which files and why: corners.mk). RC: the platform's one set,
+# setRC.tcl and rcx_patterns.rules, for every corner (not overridden here).
+export ADDITIONAL_TYP_LIBS  = $(ACORN_LIB_TYP)
+export ADDITIONAL_SLOW_LIBS = $(ACORN_LIB_SLOW)
+export ADDITIONAL_FAST_LIBS = $(ACORN_LIB_FAST)
 
 # Floorplan: core 126 sites x 16 rows = 60.48 x 60.48 um (a smaller core fails PDN-0185:
 # the platform's TopMetal1/2 straps, pitch 75.6 offset 13.6, need the room), its corner on

@@ -201,23 +201,47 @@ bulk moved from VDD to the other clock and requires the VDD tie to be as good: m
 
 ### The block (`flow/pal_chain8`)
 
-Its constraints, as `flow/pal_chain8/constraint.sdc` and `config.mk` set them
-(`tests/test_block_constraints.py` reads both and compares them with this table):
+Its constraints, as `flow/pal_chain8/constraint.sdc`, `config.mk` and `corners.mk` set them
+(`tests/test_block_constraints.py` reads them, the ORFS platform's `config.mk` and
+`setRC.tcl` and our Liberty files, and compares them with this table):
 
 | block setting | value |
 |---|---|
 | PC clock period | 100.0 ns (10 MHz), rising at 0 |
 | PCB clock | the same period, rising half a period after PC |
+| PC/PCB clock transition | 29.517 ns, the sine's 10-90 % time (asin(0.8) / pi of a period) |
 | DIN/DINB input delay | 25.0 ns from PCB (a quarter period) |
 | DOUT/DOUTB output delay | 25.0 ns to PC (a quarter period) |
 | DIN/DINB input transition | 0.5 ns |
 | DOUT/DOUTB load | 0.005 pF |
 | timing derates | none |
-| max transition, capacitance, fanout | none set in the SDC (the Liberty files' own) |
-| typical corner | kit stdcell typ + acorn tt |
-| slow corner | kit stdcell slow + acorn ss |
-| fast corner | kit stdcell fast + acorn tt (no ff Liberty of ours yet) |
-| RC, every corner | the platform's one OpenRCX rule file (`rcx_patterns.rules`) |
+| max transition | none set in the SDC; the Liberty files' own (A/AB and the own clock pin) |
+| max capacitance | none set in the SDC; the Liberty files' own (F/FB) |
+| max fanout | none |
+| typical corner | kit stdcell typ + acorn tt_1p20V_27C; RC `rcx_patterns.rules` |
+| slow corner | kit stdcell slow + acorn ss_1p20V_m40C; RC `rcx_patterns.rules` |
+| fast corner | kit stdcell fast + acorn ff_1p20V_125C; RC `rcx_patterns.rules` |
+| RC, every corner | the platform's one set: `setRC.tcl` (estimates while placing and routing) and the OpenRCX rule file `rcx_patterns.rules` (the final SPEF) |
+
+Slow and fast are picked by the Liberty values, not by name: at the block's clock and fanout 1
+the slow file has the largest clock-to-output delay plus setup (it bounds the setup checks),
+the fast file the least hold room, delay minus hold (it bounds the hold checks); the test
+recomputes both over all five files. The platform sets no `CORNERS`, so ORFS itself times the
+typical corner only; `make sta` times every corner. ORFS's own final report makes the clocks
+propagated after CTS, and `set_clock_transition` then no longer reaches the PAL clock pins:
+its hold line there reads our tables extrapolated to a 0.01-0.07 ns slew and is not a
+sign-off figure; `make sta` is.
+
+`make sta` (`signoff/sim/stacheck.py`) runs OpenSTA on every Liberty corner for the routed
+block (ORFS's `6_final.v` with its OpenRCX `6_final.spef`; without one it runs unwired and
+says so) and a 2-stage chain p0 -> p1 without wires, under this SDC. Every stage-to-stage
+endpoint must have a setup and a hold check with non-negative slack, and sta may print no
+Warning or Error. F and FB each carry one transition a clock period (a winning output rises
+and falls once a cycle; 11101000 has as many 1s as 0s), set with `set_power_activity`. The
+block's internal power per stage / 10 MHz must lie within 10 % of the grid's energy per stage
+per cycle at the corner's process and temperature (10 MHz, 11101000). The 2-stage chain reads
+low by what the wires cost (5-15 % of the grid) and must lie between 0.75 of the grid and the
+block. Report: `build/sta.txt`.
 
 ## Liberty: timing, power and limits at every corner
 
