@@ -5,9 +5,10 @@ measured (its winner reaches 90 % of the peak and falls through 70 %), and the s
 winner-minus-loser of the DUT and of its fanout stages, over [half rise, peak] of every
 sampled evaluation, is at least sampler.MARGIN_BOUND_V (the grid's bound). Searches run at
 SEARCH_STEPS a period (half the table's; 100 against 200 steps moved margins by at most
-0.2 mV and delays by 0.1 %) on SEARCH_PATTERN: their brackets are far coarser than that. Margins here are flat and then fall off a cliff
-(bits flip), so the limit is the passing end of the last bracket, not an interpolation:
-deterministic (fixed steps, fixed count), and never a point that failed.
+0.2 mV and delays by 0.1 %: the brackets are far coarser) on SEARCH_PATTERN. Margins here
+are flat and then fall off a cliff (bits flip), so the limit is the passing end of the
+last bracket, not an interpolation: deterministic (fixed steps, fixed count), and never a
+point that failed.
 
   window      the arrival window of the DUT's input: the input (the clocks of the source,
               PRE and DRV) shifted later until a run fails (late limit) and earlier (early
@@ -25,7 +26,9 @@ from dataclasses import replace
 from . import charbench, sampler
 
 SEARCH_STEPS = 100     # steps a period in every search run
-SEARCH_PATTERN = charbench.PATTERN
+# every 3-bit history (a de Bruijn sequence): with 1100 alone (2-bit histories) the early
+# window at ss 125 C 100 MHz came out 0.13 ns wider than a chain carrying 11101000 allows
+SEARCH_PATTERN = "11101000"
 MAX_SHIFT = 0.5        # periods: the bracket; a window that reaches it is capped there
 WINDOW_STEPS = 3       # bracket [0, 0.5 T] -> 0.0625 T
 LOAD_START = 32e-15
@@ -97,50 +100,43 @@ def window(base: charbench.Point, cells, folder_parts) -> dict:
     return out
 
 
+def _grow(run, first, factor, limit, what):
+    """Runs at first, first x factor, ... until one fails (beyond `limit`: an error naming
+    `what`); returns (last passing or None, first failing, trail)."""
+    lo, x, trail = None, first, []
+    while True:
+        m = run(x)
+        ok = passes(m)
+        trail.append({"x": x, "pass": ok, "margin_mv": round(worst_margin(m) * 1e3, 2)})
+        if not ok:
+            return lo, x, trail
+        lo, x = x, x * factor
+        if x > limit:
+            raise RuntimeError(f"passes at {lo:g}; no limit below {limit:g} ({what})")
+
+
 def max_load(base: charbench.Point, cells, folder_parts) -> dict:
     """Largest extra grounded C (F) on the DUT's outputs, with base.fanout stages, that
-    passes at base.freq."""
+    passes at base.freq: doubled from LOAD_START until a run fails, then LOAD_STEPS halvings."""
     base = replace(base, steps_per_period=SEARCH_STEPS, pattern=SEARCH_PATTERN)
 
     def run(c):
         return charbench.simulate(replace(base, cload=c), cells, folder_parts)
 
-    lo, c, n = 0.0, LOAD_START, 0
-    trail = []
-    while True:
-        m = run(c)
-        n += 1
-        ok = passes(m)
-        trail.append({"x": c, "pass": ok, "margin_mv": round(worst_margin(m) * 1e3, 2)})
-        if not ok:
-            break
-        lo, c = c, 2 * c
-        if c > LOAD_MAX:
-            raise RuntimeError(f"{base.tag()}: passes with {lo * 1e15:g} fF; no limit below "
-                               f"{LOAD_MAX * 1e15:g} fF")
-    lo, hi, t2 = _bisect(run, lo, c, LOAD_STEPS)
-    return {"cload_ff": lo * 1e15, "fail_ff": hi * 1e15, "trail": trail + t2, "runs": n + len(t2)}
+    lo, hi, trail = _grow(run, LOAD_START, 2.0, LOAD_MAX, f"{base.tag()}, grounded C in F")
+    lo, hi, t2 = _bisect(run, lo or 0.0, hi, LOAD_STEPS)
+    return {"cload_ff": lo * 1e15, "fail_ff": hi * 1e15, "trail": trail + t2, "runs": len(trail) + len(t2)}
 
 
 def max_freq(base: charbench.Point, cells, folder_parts) -> dict:
-    """Highest frequency that passes with base's load; base.freq must pass."""
+    """Highest frequency that passes with base's load (base.freq must pass): x FREQ_STEP
+    until a run fails, then FREQ_STEPS geometric halvings."""
     base = replace(base, steps_per_period=SEARCH_STEPS, pattern=SEARCH_PATTERN)
 
     def run(f):
         return charbench.simulate(replace(base, freq=f), cells, folder_parts)
 
-    lo, f, n = base.freq, base.freq * FREQ_STEP, 0
-    trail = []
-    while True:
-        m = run(f)
-        n += 1
-        ok = passes(m)
-        trail.append({"x": f, "pass": ok, "margin_mv": round(worst_margin(m) * 1e3, 2)})
-        if not ok:
-            break
-        lo, f = f, f * FREQ_STEP
-        if f > FREQ_MAX_FACTOR * base.freq:
-            raise RuntimeError(f"{base.tag()}: passes at {lo / 1e6:g} MHz; no limit below "
-                               f"{FREQ_MAX_FACTOR:g} x {base.freq / 1e6:g} MHz")
-    lo, hi, t2 = _bisect(run, lo, f, FREQ_STEPS, geometric=True)
-    return {"freq_mhz": lo / 1e6, "fail_mhz": hi / 1e6, "trail": trail + t2, "runs": n + len(t2)}
+    lo, hi, trail = _grow(run, base.freq * FREQ_STEP, FREQ_STEP, FREQ_MAX_FACTOR * base.freq,
+                          f"{base.tag()}, frequency in Hz")
+    lo, hi, t2 = _bisect(run, lo or base.freq, hi, FREQ_STEPS, geometric=True)
+    return {"freq_mhz": lo / 1e6, "fail_mhz": hi / 1e6, "trail": trail + t2, "runs": len(trail) + len(t2)}

@@ -280,7 +280,9 @@ so its 50 % crossing moves by 0.1-0.2 ns with the history and the bench (tt 1 MH
 max_transition there); the delays are a fraction of a nanosecond against a half period of
 100-500 ns, and the setup/hold rows do reach 1 MHz.
 Searches (window, limits) run at 100 steps a period (100 against 200 steps moved delays by
-at most 0.1 % and margins by 0.2 mV). The bench keeps the grid's `chgtol=1e-17` but
+at most 0.1 % and margins by 0.2 mV) on ...11101000..., which holds every 3-bit history: on
+...1100... the early window at ss 125 C 100 MHz came out 0.13 ns wider than the independent
+chain allows. The bench keeps the grid's `chgtol=1e-17` but
 ngspice's default `trtol` (the grid uses 1): a third less time, and `make liberty` checks
 that it converged (`signoff/sim/charcheck.py`: four points of every kind again with
 trtol 1; delays, energies and capacitances within 0.25 % or 1 ps / 0.5 fF, margins within
