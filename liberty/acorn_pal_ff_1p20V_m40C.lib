@@ -5,9 +5,12 @@
    bench (signoff/sim/charbench.py): source -> PRE -> DRV -> the cell -> fanout stages (the
    first drives one more stage); every stage a real library stage. Loads (index_2, fF):
    fanout 1, 2, 4 x the A pin capacitance, and fanout 1 + grounded C up to max_capacitance.
-   200 steps a period, 3.5 periods dropped, pattern 1100; searches at half the steps.
+   200 steps a period, 3.5 periods dropped, pattern 1100; searches at 100 steps on 11101000.
+   Rows: delays and power at 5, 10, 14, 20, 30, 50, 70, 100 MHz, setup/hold at 1, 3, 10, 30, 100 MHz;
+   below the slowest row a timer extrapolates (a slow clock's rise delay is ill-defined).
    Clocks: a PAL power clock is a 1.2 V sine; in STA it is a square clock of the same period
-   whose edges are the sine's 50 % crossings (PCB half a period after PC).
+   whose edges are the sine's 50 % crossings (PCB half a period after PC), with the sine's
+   10-90 % time as its transition (set_clock_transition 0.29517 / f): the tables need it.
    Thresholds: rising edges at 50 %; a falling PAL output is timed at 70 % of the peak
    (output_threshold_pct_fall): below about half the peak it hangs on a plateau until the
    clamp empties it, so its 50 % crossing is ill-defined. Falling-clock delays are from the
@@ -23,7 +26,7 @@
    leakage_power is the static power with the clocks stopped. The internal power already
    holds the leakage of a running cell. OpenSTA's switching power (C V^2 / 2 per output
    transition) is not spent by a PAL output: its clock takes the charge back.
-   Pin capacitances: input charge / peak, the largest over the table (at 1 MHz hot mostly
+   Pin capacitances: input charge / peak, the largest over the table (slow and hot, mostly
    leakage); the own clock's fall capacitance is the charge it gets back (0 where none).
    Supplies: PC and PCB are the real supplies (clock pins here); VDD ties only the clamp
    PMOS wells (junction leakage), VSS the NMOS bulks and clamps. */

@@ -19,7 +19,7 @@ What each group holds (the header of every file says the same):
         while it rises (rise) / falls (fall), largest over the table, with the ranges
   max_capacitance  fanout 1 + the largest grounded C that passes at the fastest table
         frequency; min_period: the highest passing frequency at that load"""
-from . import charbench
+from . import charbench, charsearch
 
 TIME_DIGITS = 5
 
@@ -93,9 +93,13 @@ def text(corner, jobs: dict, areas: dict, netlist_names) -> str:
     a("   first drives one more stage); every stage a real library stage. Loads (index_2, fF):")
     a("   fanout 1, 2, 4 x the A pin capacitance, and fanout 1 + grounded C up to max_capacitance.")
     a(f"   {any_job['steps_per_period']} steps a period, {any_job['warm_periods']} periods dropped, pattern "
-      f"{any_job['pattern']}; searches at half the steps.")
+      f"{any_job['pattern']}; searches at {charsearch.SEARCH_STEPS} steps on {charsearch.SEARCH_PATTERN}.")
+    a(f"   Rows: delays and power at {', '.join(f'{f:g}' for f in sorted(any_job['table_mhz']))} MHz, setup/hold at "
+      f"{', '.join(f'{float(f):g}' for f in sorted(any_job['window'], key=float))} MHz;")
+    a("   below the slowest row a timer extrapolates (a slow clock's rise delay is ill-defined).")
     a("   Clocks: a PAL power clock is a 1.2 V sine; in STA it is a square clock of the same period")
-    a("   whose edges are the sine's 50 % crossings (PCB half a period after PC).")
+    a("   whose edges are the sine's 50 % crossings (PCB half a period after PC), with the sine's")
+    a("   10-90 % time as its transition (set_clock_transition 0.29517 / f): the tables need it.")
     a("   Thresholds: rising edges at 50 %; a falling PAL output is timed at 70 % of the peak")
     a("   (output_threshold_pct_fall): below about half the peak it hangs on a plateau until the")
     a("   clamp empties it, so its 50 % crossing is ill-defined. Falling-clock delays are from the")
@@ -111,7 +115,7 @@ def text(corner, jobs: dict, areas: dict, netlist_names) -> str:
     a("   leakage_power is the static power with the clocks stopped. The internal power already")
     a("   holds the leakage of a running cell. OpenSTA's switching power (C V^2 / 2 per output")
     a("   transition) is not spent by a PAL output: its clock takes the charge back.")
-    a("   Pin capacitances: input charge / peak, the largest over the table (at 1 MHz hot mostly")
+    a("   Pin capacitances: input charge / peak, the largest over the table (slow and hot, mostly")
     a("   leakage); the own clock's fall capacitance is the charge it gets back (0 where none).")
     a("   Supplies: PC and PCB are the real supplies (clock pins here); VDD ties only the clamp")
     a("   PMOS wells (junction leakage), VSS the NMOS bulks and clamps. */")
