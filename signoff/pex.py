@@ -97,6 +97,31 @@ def _own_subcells(lines, top):
     return "\n".join(out) + "\n"
 
 
+def canonical_caps(text: str) -> str:
+    """Magic writes the parasitic capacitors of a subckt in an order (and with the two nodes
+    of each in an order) that changes from run to run; ngspice's round-off follows the
+    order, and a simulation right at a cliff (a window's edge) moved by 49 mV between two
+    builds. So: in every subckt the C lines sorted by their two nodes (each line's nodes
+    in order), renumbered in that order. Values and everything else are untouched."""
+    out, caps, at = [], [], None
+    for ln in text.splitlines():
+        tok = ln.split()
+        if tok and tok[0][0] in "cC" and len(tok) >= 4 and not tok[0].startswith("*"):
+            a, b = sorted(tok[1:3])
+            caps.append((a, b, " ".join(tok[3:])))
+            if at is None:
+                at = len(out)
+                out.append(None)
+            continue
+        if tok and tok[0].lower() == ".ends" and caps:
+            out[at:at + 1] = [f"C{i} {a} {b} {v}" for i, (a, b, v) in enumerate(sorted(caps))]
+            caps, at = [], None
+        out.append(ln)
+    if caps:
+        raise ValueError("capacitors after the last .ends")
+    return "\n".join(out) + "\n"
+
+
 def run(gds, cell, run_dir, ports=None, cdl=None, hier=False):
     run_dir = pathlib.Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -127,6 +152,7 @@ def run(gds, cell, run_dir, ports=None, cdl=None, hier=False):
         produced.write_text(re.sub(r"(?m)^([^*\n][^$\n]*?)\s+\$.*$", r"\1", text))
         if hier:
             produced.write_text(_own_subcells(runutil.spice_lines(produced), cell))
+        produced.write_text(canonical_caps(produced.read_text()))
         got, devices, caps, ctot = None, 0, 0, 0.0
         for ln in runutil.spice_lines(produced):
             tok = ln.split()

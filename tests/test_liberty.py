@@ -154,3 +154,13 @@ def test_charcheck_search_points_are_judged_on_margins_only():
     from signoff.sim import charcheck
     assert not charcheck.compare(_run(d_rel=0.01), _run(), table=False)
     assert charcheck.compare(_run(d_mv=3), _run(), table=False)
+
+
+def test_extraction_is_written_in_one_order():
+    """Magic's capacitor order changes from run to run; pex writes one canonical order, so
+    two builds simulate the same netlist text (a window's edge moved by 49 mV otherwise)."""
+    from signoff import pex
+    a = ".subckt x A B C\nX0 A B C VSS sg13_lv_nmos w=1u l=1u\nC0 B A 1f\nC1 C A 0\nC2 A VDD 2f\n.ends\n"
+    b = ".subckt x A B C\nX0 A B C VSS sg13_lv_nmos w=1u l=1u\nC0 A VDD 2f\nC1 A B 1f\nC2 A C 0\n.ends\n"
+    assert pex.canonical_caps(a) == pex.canonical_caps(b)
+    assert "C0 A B 1f\nC1 A C 0\nC2 A VDD 2f\n" in pex.canonical_caps(a)
