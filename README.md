@@ -185,6 +185,11 @@ which energy is integrated. `make grid` checks at ss -40 C 100 MHz and tt 125 C 
 halving the step moves energy < 1 % and margins < 5 mV, and that sampling one pattern later
 changes nothing. One ngspice thread a run, a pool of runs, one run folder each.
 
+Magic writes a subckt's parasitic capacitors in an order that changes from run to run, and
+ngspice's round-off follows the order: a run at a setup/hold window's edge moved by 49 mV
+between two builds. `signoff/pex.py` therefore writes them in one canonical order, so every
+build simulates the same netlist text.
+
 Extracted netlists run with the kit's `pre_layout=1` on every lv MOS (written explicitly;
 `signoff/sim/netlist.py`). With 0 the model drops about 9 nm of gate overlap that Magic does
 not extract (the kit's Magic deck has no gate-to-diffusion coupling); on the extracted chain,
