@@ -95,12 +95,12 @@ xor: $(B)/xor/kit_xor.txt
 # --- extraction, simulation, RTL, Liberty ----------------------------------------------
 # each cell extracted flat with Magic, then netgen against the hand CDL
 define CELL_PEX_RULE
-$(B)/pex/$(1)/$(1).pex.spice: $(B)/gds/$(1).gds $(CDL_$(1))
+$(B)/pex/$(1)/$(1).pex.spice: $(B)/gds/$(1).gds $(CDL_$(1)) signoff/pex.py
 	$(PY) -m signoff.pex $$< $(1) $$(@D) --cdl $(CDL_$(1))
 	$(PY) -m signoff.netgen_lvs $$@ $(CDL_$(1)) $(1) $(B)/netgen/$(1)
 endef
 $(foreach c,$(CELLS),$(eval $(call CELL_PEX_RULE,$(c))))
-$(B)/pex/pal_chain8/pal_chain8.pex.spice: $(B)/gds/pal_chain8.gds
+$(B)/pex/pal_chain8/pal_chain8.pex.spice: $(B)/gds/pal_chain8.gds signoff/pex.py
 	$(PY) -m signoff.pex $< pal_chain8 $(@D) --ports $(CHAIN8_PORTS) --hier
 CELL_PEX := $(foreach c,$(CELLS),$(B)/pex/$(c)/$(c).pex.spice)
 pex: $(CELL_PEX) $(B)/pex/pal_chain8/pal_chain8.pex.spice
