@@ -39,7 +39,7 @@ Per delay/transition the worst (largest) over the sampled cycles is kept."""
 import hashlib
 import math
 import pathlib
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
@@ -276,7 +276,14 @@ def simulate(pt: Point, cells: bench.Cells, folder_parts=("char",)) -> dict:
     """Write, run and measure one point; returns the measurement dict."""
     folder = ngspice.run_folder(*folder_parts, run_key(cells), pt.tag())
     write(pt, cells, folder)
-    secs = ngspice.run(folder)
+    try:
+        secs = ngspice.run(folder)
+    except ngspice.TimestepError:
+        if pt.options == bench.OPTIONS:
+            raise
+        # the bench's looser truncation tolerance lost its way: the same point once more with
+        # the grid's tight options (charcheck shows the two agree where both converge)
+        return {**simulate(replace(pt, options=bench.OPTIONS), cells, folder_parts), "retried_tight": True}
     w = ngspice.read_wrdata(folder / "waves.txt")
     m = measure(w, pt, corners.get(pt.corner, pt.temp_c).vpeak)
     m["seconds"] = round(secs, 2)

@@ -36,6 +36,10 @@ def lib_line(section: str) -> str:
     return f".lib cornerMOSlv.lib {section}"
 
 
+class TimestepError(RuntimeError):
+    """ngspice aborted a transient (timestep too small) and wrote a truncated result."""
+
+
 def run(folder: pathlib.Path, deck: str = "bench.cir", timeout: float = 900) -> float:
     """Run ngspice -b on folder/deck; raise naming the log on failure. Returns wall seconds."""
     t0 = time.time()
@@ -44,6 +48,10 @@ def run(folder: pathlib.Path, deck: str = "bench.cir", timeout: float = 900) -> 
         r = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=env(), stdout=fh,
                            stderr=subprocess.STDOUT, timeout=timeout)
     txt = log.read_text(errors="replace")
+    if "simulation(s) aborted" in txt or "Timestep too small" in txt:
+        # ngspice stops the transient, writes what it has and exits 0
+        line = next((ln for ln in txt.splitlines() if "Timestep too small" in ln), "aborted")
+        raise TimestepError(f"{folder / deck}: ngspice gave up: {line.strip()[:200]} (see {log})")
     if r.returncode != 0 or "could not find" in txt.lower():
         tail = "\n".join(txt.splitlines()[-15:])
         raise RuntimeError(f"{folder / deck}: ngspice failed (rc {r.returncode}), see {log}\n{tail}")
