@@ -291,7 +291,9 @@ chain allows. The bench keeps the grid's `chgtol=1e-17` but
 ngspice's default `trtol` (the grid uses 1): a third less time, and `make liberty` checks
 that it converged (`signoff/sim/charcheck.py`: four points of every kind again with
 trtol 1; delays, energies and capacitances within 0.25 % or 1 ps / 0.5 fF, margins within
-2.5 mV).
+2.5 mV). A point whose transient ngspice gives up on (timestep too small: it then writes a
+truncated result and exits 0, which every bench now treats as an error) runs once more
+with trtol 1 (seen once: tt 1 MHz, the input 0.44 periods late).
 
 **How to read it as a timer** (the header of every file says the same):
 - A power clock is a square clock of the sine's period whose edges are the sine's 50 %
