@@ -114,7 +114,7 @@ library (acorn_pal_ff_1p20V_125C) {
         timing_type : setup_rising;
         rise_constraint (pal_window) {
           index_1 ("2.95167, 9.83891, 29.51672, 98.38908, 295.16724");
-          values ("1.16052, 2.00794, 6.15592, -0.14967, -0.33566");
+          values ("1.16052, 2.00794, 6.15592, -0.14892, -0.34515");
         }
       }
       timing () {
@@ -122,7 +122,7 @@ library (acorn_pal_ff_1p20V_125C) {
         timing_type : hold_falling;
         rise_constraint (pal_window) {
           index_1 ("2.95167, 9.83891, 29.51672, 98.38908, 295.16724");
-          values ("-3.04489, -10.33714, -12.38142, -20.63680, -62.09494");
+          values ("-3.04489, -10.33714, -12.38144, -20.63563, -62.09574");
         }
       }
     }
@@ -137,7 +137,7 @@ library (acorn_pal_ff_1p20V_125C) {
         timing_type : setup_rising;
         rise_constraint (pal_window) {
           index_1 ("2.95167, 9.83891, 29.51672, 98.38908, 295.16724");
-          values ("1.15954, 2.00668, 6.15416, -0.15269, -0.35081");
+          values ("1.15954, 2.00668, 6.15416, -0.15236, -0.34495");
         }
       }
       timing () {
@@ -145,7 +145,7 @@ library (acorn_pal_ff_1p20V_125C) {
         timing_type : hold_falling;
         rise_constraint (pal_window) {
           index_1 ("2.95167, 9.83891, 29.51672, 98.38908, 295.16724");
-          values ("-3.04490, -10.33630, -12.38172, -20.63659, -62.09676");
+          values ("-3.04490, -10.33630, -12.38155, -20.63682, -62.09399");
         }
       }
     }
@@ -213,7 +213,7 @@ library (acorn_pal_ff_1p20V_125C) {
             "14.74584, 14.77296, 14.82712, 12.39109", \
             "21.07050, 21.09798, 21.15768, 18.58826", \
             "29.50364, 29.53550, 29.59880, 27.03731", \
-            "59.02997, 59.06513, 59.14387, 56.80832" \
+            "59.02997, 59.06513, 59.14363, 56.80832" \
           );
         }
       }
@@ -245,7 +245,7 @@ library (acorn_pal_ff_1p20V_125C) {
             "14.58883, 14.43790, 14.15797, 15.61553", \
             "20.79867, 20.56297, 20.12475, 21.88356", \
             "29.06948, 28.71241, 28.03986, 30.23317", \
-            "57.96243, 57.12396, 55.61286, 59.27724" \
+            "57.96243, 57.12396, 55.61287, 59.27724" \
           );
         }
       }
@@ -262,7 +262,7 @@ library (acorn_pal_ff_1p20V_125C) {
             "0.00000, 1.43085, 4.35311, 13.10034", \
             "0.00000, 1.67663, 5.04660, 11.26094", \
             "0.00000, 2.02605, 6.04735, 10.01521", \
-            "0.00000, 3.30929, 9.74436, 8.49911" \
+            "0.00000, 3.30929, 9.74439, 8.49911" \
           );
         }
         fall_power (pal_energy_load) {
@@ -276,7 +276,7 @@ library (acorn_pal_ff_1p20V_125C) {
             "0.00000, 1.43085, 4.35311, 13.10034", \
             "0.00000, 1.67663, 5.04660, 11.26094", \
             "0.00000, 2.02605, 6.04735, 10.01521", \
-            "0.00000, 3.30929, 9.74436, 8.49911" \
+            "0.00000, 3.30929, 9.74439, 8.49911" \
           );
         }
       }
@@ -364,7 +364,7 @@ library (acorn_pal_ff_1p20V_125C) {
             "0.00000, 1.43085, 4.35311, 13.10034", \
             "0.00000, 1.67663, 5.04660, 11.26094", \
             "0.00000, 2.02605, 6.04735, 10.01521", \
-            "0.00000, 3.30929, 9.74436, 8.49911" \
+            "0.00000, 3.30929, 9.74439, 8.49911" \
           );
         }
         fall_power (pal_energy_load) {
@@ -378,7 +378,7 @@ library (acorn_pal_ff_1p20V_125C) {
             "0.00000, 1.43085, 4.35311, 13.10034", \
             "0.00000, 1.67663, 5.04660, 11.26094", \
             "0.00000, 2.02605, 6.04735, 10.01521", \
-            "0.00000, 3.30929, 9.74436, 8.49911" \
+            "0.00000, 3.30929, 9.74439, 8.49911" \
           );
         }
       }
@@ -417,7 +417,7 @@ library (acorn_pal_ff_1p20V_125C) {
         timing_type : setup_rising;
         rise_constraint (pal_window) {
           index_1 ("2.95167, 9.83891, 29.51672, 98.38908, 295.16724");
-          values ("1.15962, 2.00686, 6.15420, -0.15249, -0.34832");
+          values ("1.15962, 2.00686, 6.15437, -0.15262, -0.34562");
         }
       }
       timing () {
@@ -425,7 +425,7 @@ library (acorn_pal_ff_1p20V_125C) {
         timing_type : hold_falling;
         rise_constraint (pal_window) {
           index_1 ("2.95167, 9.83891, 29.51672, 98.38908, 295.16724");
-          values ("-3.04426, -10.33630, -12.38160, -20.63655, -62.10085");
+          values ("-3.04426, -10.33630, -12.38160, -20.63676, -62.10351");
         }
       }
     }
@@ -440,7 +440,7 @@ library (acorn_pal_ff_1p20V_125C) {
         timing_type : setup_rising;
         rise_constraint (pal_window) {
           index_1 ("2.95167, 9.83891, 29.51672, 98.38908, 295.16724");
-          values ("1.16043, 2.00779, 6.15589, -0.14929, -0.34685");
+          values ("1.16043, 2.00779, 6.15589, -0.14972, -0.33679");
         }
       }
       timing () {
@@ -448,7 +448,7 @@ library (acorn_pal_ff_1p20V_125C) {
         timing_type : hold_falling;
         rise_constraint (pal_window) {
           index_1 ("2.95167, 9.83891, 29.51672, 98.38908, 295.16724");
-          values ("-3.04558, -10.33714, -12.38134, -20.63664, -62.09892");
+          values ("-3.04558, -10.33714, -12.38143, -20.63567, -62.09494");
         }
       }
     }

@@ -114,7 +114,7 @@ library (acorn_pal_ff_1p20V_m40C) {
         timing_type : setup_rising;
         rise_constraint (pal_window) {
           index_1 ("2.95167, 9.83891, 29.51672, 98.38908, 295.16724");
-          values ("1.75806, 6.12142, 12.41317, 41.51971, 124.67181");
+          values ("1.75806, 6.12142, 12.41340, 41.52113, 62.41617");
         }
       }
       timing () {
@@ -122,7 +122,7 @@ library (acorn_pal_ff_1p20V_m40C) {
         timing_type : hold_falling;
         rise_constraint (pal_window) {
           index_1 ("2.95167, 9.83891, 29.51672, 98.38908, 295.16724");
-          values ("-3.02825, -10.34810, -31.17530, -62.41053, -124.90263");
+          values ("-3.02825, -10.34811, -31.17534, -62.41062, -124.90246");
         }
       }
     }
@@ -137,7 +137,7 @@ library (acorn_pal_ff_1p20V_m40C) {
         timing_type : setup_rising;
         rise_constraint (pal_window) {
           index_1 ("2.95167, 9.83891, 29.51672, 98.38908, 295.16724");
-          values ("1.75736, 6.12101, 12.41035, 41.51568, 124.68835");
+          values ("1.75736, 6.12101, 12.41022, 41.52331, 62.41051");
         }
       }
       timing () {
@@ -145,7 +145,7 @@ library (acorn_pal_ff_1p20V_m40C) {
         timing_type : hold_falling;
         rise_constraint (pal_window) {
           index_1 ("2.95167, 9.83891, 29.51672, 98.38908, 295.16724");
-          values ("-3.02740, -10.34821, -31.17482, -62.41244, -124.90436");
+          values ("-3.02740, -10.34835, -31.17566, -62.41021, -124.89931");
         }
       }
     }
@@ -417,7 +417,7 @@ library (acorn_pal_ff_1p20V_m40C) {
         timing_type : setup_rising;
         rise_constraint (pal_window) {
           index_1 ("2.95167, 9.83891, 29.51672, 98.38908, 295.16724");
-          values ("1.75737, 6.12058, 12.41193, 41.52013, 124.65981");
+          values ("1.75737, 6.12053, 12.41187, 41.51460, 62.40394");
         }
       }
       timing () {
@@ -425,7 +425,7 @@ library (acorn_pal_ff_1p20V_m40C) {
         timing_type : hold_falling;
         rise_constraint (pal_window) {
           index_1 ("2.95167, 9.83891, 29.51672, 98.38908, 295.16724");
-          values ("-3.02739, -10.34749, -31.17450, -62.40992, -124.89731");
+          values ("-3.02739, -10.34789, -31.17450, -62.41198, -124.90490");
         }
       }
     }
@@ -440,7 +440,7 @@ library (acorn_pal_ff_1p20V_m40C) {
         timing_type : setup_rising;
         rise_constraint (pal_window) {
           index_1 ("2.95167, 9.83891, 29.51672, 98.38908, 295.16724");
-          values ("1.75806, 6.12158, 12.41122, 41.51653, 124.66971");
+          values ("1.75806, 6.12158, 12.41110, 41.52192, 62.40528");
         }
       }
       timing () {
@@ -448,7 +448,7 @@ library (acorn_pal_ff_1p20V_m40C) {
         timing_type : hold_falling;
         rise_constraint (pal_window) {
           index_1 ("2.95167, 9.83891, 29.51672, 98.38908, 295.16724");
-          values ("-3.02784, -10.34886, -31.17581, -62.41036, -124.89836");
+          values ("-3.02784, -10.34886, -31.17559, -62.41253, -124.89759");
         }
       }
     }

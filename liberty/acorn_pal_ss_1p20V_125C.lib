@@ -93,7 +93,7 @@ library (acorn_pal_ss_1p20V_125C) {
     }
     leakage_power () {
       when : "PC";
-      value : 131.775636;
+      value : 131.775648;
     }
     leakage_power () {
       when : "!PC";
@@ -114,7 +114,7 @@ library (acorn_pal_ss_1p20V_125C) {
         timing_type : setup_rising;
         rise_constraint (pal_window) {
           index_1 ("2.95167, 9.83891, 29.51672, 98.38908, 295.16724");
-          values ("2.12371, 5.82352, 18.32076, 41.32354, 124.35018");
+          values ("2.12371, 5.82352, 18.32062, 41.32184, 124.34103");
         }
       }
       timing () {
@@ -122,7 +122,7 @@ library (acorn_pal_ss_1p20V_125C) {
         timing_type : hold_falling;
         rise_constraint (pal_window) {
           index_1 ("2.95167, 9.83891, 29.51672, 98.38908, 295.16724");
-          values ("-1.51066, -10.05099, -31.00897, -124.73765, -124.66248");
+          values ("-1.51066, -10.05099, -31.00948, -124.73606, -124.67158");
         }
       }
     }
@@ -137,7 +137,7 @@ library (acorn_pal_ss_1p20V_125C) {
         timing_type : setup_rising;
         rise_constraint (pal_window) {
           index_1 ("2.95167, 9.83891, 29.51672, 98.38908, 295.16724");
-          values ("2.12255, 5.82107, 18.31652, 41.31738, 124.33261");
+          values ("2.12255, 5.82107, 18.31725, 41.31806, 124.33449");
         }
       }
       timing () {
@@ -145,7 +145,7 @@ library (acorn_pal_ss_1p20V_125C) {
         timing_type : hold_falling;
         rise_constraint (pal_window) {
           index_1 ("2.95167, 9.83891, 29.51672, 98.38908, 295.16724");
-          values ("-1.51034, -10.04305, -31.00979, -124.73349, -124.67800");
+          values ("-1.51034, -10.04305, -31.00732, -124.73111, -124.67224");
         }
       }
     }
@@ -396,7 +396,7 @@ library (acorn_pal_ss_1p20V_125C) {
     }
     leakage_power () {
       when : "PCB";
-      value : 131.775636;
+      value : 131.775648;
     }
     leakage_power () {
       when : "!PCB";
@@ -417,7 +417,7 @@ library (acorn_pal_ss_1p20V_125C) {
         timing_type : setup_rising;
         rise_constraint (pal_window) {
           index_1 ("2.95167, 9.83891, 29.51672, 98.38908, 295.16724");
-          values ("2.12255, 5.82107, 18.31669, 41.31550, 124.34378");
+          values ("2.12255, 5.82107, 18.31630, 41.31667, 124.33209");
         }
       }
       timing () {
@@ -425,7 +425,7 @@ library (acorn_pal_ss_1p20V_125C) {
         timing_type : hold_falling;
         rise_constraint (pal_window) {
           index_1 ("2.95167, 9.83891, 29.51672, 98.38908, 295.16724");
-          values ("-1.51001, -10.04801, -31.00675, -124.73262, -124.66909");
+          values ("-1.51001, -10.04801, -31.00627, -124.73129, -124.66313");
         }
       }
     }
@@ -440,7 +440,7 @@ library (acorn_pal_ss_1p20V_125C) {
         timing_type : setup_rising;
         rise_constraint (pal_window) {
           index_1 ("2.95167, 9.83891, 29.51672, 98.38908, 295.16724");
-          values ("2.12371, 5.82353, 18.31958, 41.32447, 124.34082");
+          values ("2.12371, 5.82353, 18.32012, 41.32440, 124.35518");
         }
       }
       timing () {
@@ -448,7 +448,7 @@ library (acorn_pal_ss_1p20V_125C) {
         timing_type : hold_falling;
         rise_constraint (pal_window) {
           index_1 ("2.95167, 9.83891, 29.51672, 98.38908, 295.16724");
-          values ("-1.51079, -10.04631, -31.01026, -124.73769, -124.67332");
+          values ("-1.51079, -10.04631, -31.01165, -124.73790, -124.66297");
         }
       }
     }

@@ -114,7 +114,7 @@ library (acorn_pal_ss_1p20V_m40C) {
         timing_type : setup_rising;
         rise_constraint (pal_window) {
           index_1 ("2.95167, 9.83891, 29.51672, 98.38908, 295.16724");
-          values ("1.96342, 5.22730, 17.08379, 60.32981, 186.10372");
+          values ("1.96342, 5.22708, 17.08380, 60.26156, 186.03075");
         }
       }
       timing () {
@@ -122,7 +122,7 @@ library (acorn_pal_ss_1p20V_m40C) {
         timing_type : hold_falling;
         rise_constraint (pal_window) {
           index_1 ("2.95167, 9.83891, 29.51672, 98.38908, 295.16724");
-          values ("-0.69238, -3.07886, -16.99794, -102.30176, -186.89594");
+          values ("-0.69238, -3.08129, -16.98844, -102.20999, -311.91347");
         }
       }
     }
@@ -137,7 +137,7 @@ library (acorn_pal_ss_1p20V_m40C) {
         timing_type : setup_rising;
         rise_constraint (pal_window) {
           index_1 ("2.95167, 9.83891, 29.51672, 98.38908, 295.16724");
-          values ("1.96201, 5.21795, 17.06631, 60.31606, 186.01245");
+          values ("1.96201, 5.21870, 17.06631, 60.38623, 186.02154");
         }
       }
       timing () {
@@ -145,7 +145,7 @@ library (acorn_pal_ss_1p20V_m40C) {
         timing_type : hold_falling;
         rise_constraint (pal_window) {
           index_1 ("2.95167, 9.83891, 29.51672, 98.38908, 295.16724");
-          values ("-0.69258, -3.07763, -16.98121, -102.20529, -186.81686");
+          values ("-0.69258, -3.07835, -16.98211, -102.26173, -311.86256");
         }
       }
     }
@@ -417,7 +417,7 @@ library (acorn_pal_ss_1p20V_m40C) {
         timing_type : setup_rising;
         rise_constraint (pal_window) {
           index_1 ("2.95167, 9.83891, 29.51672, 98.38908, 295.16724");
-          values ("1.96219, 5.22100, 17.06598, 60.37786, 185.98098");
+          values ("1.96219, 5.21795, 17.06597, 60.36830, 186.04400");
         }
       }
       timing () {
@@ -425,7 +425,7 @@ library (acorn_pal_ss_1p20V_m40C) {
         timing_type : hold_falling;
         rise_constraint (pal_window) {
           index_1 ("2.95167, 9.83891, 29.51672, 98.38908, 295.16724");
-          values ("-0.69365, -3.07834, -17.00349, -102.22288, -311.93325");
+          values ("-0.69365, -3.08016, -16.98959, -102.18480, -124.39218");
         }
       }
     }
@@ -440,7 +440,7 @@ library (acorn_pal_ss_1p20V_m40C) {
         timing_type : setup_rising;
         rise_constraint (pal_window) {
           index_1 ("2.95167, 9.83891, 29.51672, 98.38908, 295.16724");
-          values ("1.96341, 5.22715, 17.08369, 60.26567, 186.01372");
+          values ("1.96341, 5.22386, 17.08368, 60.28505, 186.04043");
         }
       }
       timing () {
@@ -448,7 +448,7 @@ library (acorn_pal_ss_1p20V_m40C) {
         timing_type : hold_falling;
         rise_constraint (pal_window) {
           index_1 ("2.95167, 9.83891, 29.51672, 98.38908, 295.16724");
-          values ("-0.69274, -3.07998, -16.99937, -102.29023, -311.93052");
+          values ("-0.69274, -3.07970, -16.99349, -102.23285, -124.40509");
         }
       }
     }

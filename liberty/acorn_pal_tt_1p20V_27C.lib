@@ -93,7 +93,7 @@ library (acorn_pal_tt_1p20V_27C) {
     }
     leakage_power () {
       when : "PC";
-      value : 22.249389;
+      value : 22.249365;
     }
     leakage_power () {
       when : "!PC";
@@ -114,7 +114,7 @@ library (acorn_pal_tt_1p20V_27C) {
         timing_type : setup_rising;
         rise_constraint (pal_window) {
           index_1 ("2.95167, 9.83891, 29.51672, 98.38908, 295.16724");
-          values ("1.63383, 6.01374, 18.44473, 41.47332, 124.66055");
+          values ("1.63383, 6.01374, 18.44474, 41.47362, 124.66222");
         }
       }
       timing () {
@@ -122,7 +122,7 @@ library (acorn_pal_tt_1p20V_27C) {
         timing_type : hold_falling;
         rise_constraint (pal_window) {
           index_1 ("2.95167, 9.83891, 29.51672, 98.38908, 295.16724");
-          values ("-2.26436, -10.23532, -31.10815, -104.00645, -124.80557");
+          values ("-2.26436, -10.23532, -31.10817, -104.00717, -187.30157");
         }
       }
     }
@@ -137,7 +137,7 @@ library (acorn_pal_tt_1p20V_27C) {
         timing_type : setup_rising;
         rise_constraint (pal_window) {
           index_1 ("2.95167, 9.83891, 29.51672, 98.38908, 295.16724");
-          values ("1.63205, 6.01221, 18.44333, 41.46986, 124.64468");
+          values ("1.63205, 6.01221, 18.44333, 41.46743, 124.65186");
         }
       }
       timing () {
@@ -145,7 +145,7 @@ library (acorn_pal_tt_1p20V_27C) {
         timing_type : hold_falling;
         rise_constraint (pal_window) {
           index_1 ("2.95167, 9.83891, 29.51672, 98.38908, 295.16724");
-          values ("-2.26313, -10.23594, -31.10966, -104.00382, -124.81003");
+          values ("-2.26313, -10.23594, -31.10904, -104.00341, -187.27084");
         }
       }
     }
@@ -396,7 +396,7 @@ library (acorn_pal_tt_1p20V_27C) {
     }
     leakage_power () {
       when : "PCB";
-      value : 22.249389;
+      value : 22.249365;
     }
     leakage_power () {
       when : "!PCB";
@@ -417,7 +417,7 @@ library (acorn_pal_tt_1p20V_27C) {
         timing_type : setup_rising;
         rise_constraint (pal_window) {
           index_1 ("2.95167, 9.83891, 29.51672, 98.38908, 295.16724");
-          values ("1.63241, 6.01230, 18.44269, 41.46849, 124.65698");
+          values ("1.63242, 6.01230, 18.44269, 41.46974, 311.81265");
         }
       }
       timing () {
@@ -425,7 +425,7 @@ library (acorn_pal_tt_1p20V_27C) {
         timing_type : hold_falling;
         rise_constraint (pal_window) {
           index_1 ("2.95167, 9.83891, 29.51672, 98.38908, 295.16724");
-          values ("-2.26308, -10.23037, -31.10665, -104.00498, -124.80789");
+          values ("-2.26308, -10.23037, -31.10669, -104.00568, -124.80826");
         }
       }
     }
@@ -440,7 +440,7 @@ library (acorn_pal_tt_1p20V_27C) {
         timing_type : setup_rising;
         rise_constraint (pal_window) {
           index_1 ("2.95167, 9.83891, 29.51672, 98.38908, 295.16724");
-          values ("1.63338, 6.01384, 18.44530, 41.47282, 124.65457");
+          values ("1.63349, 6.01384, 18.44522, 41.47270, 311.81581");
         }
       }
       timing () {
@@ -448,7 +448,7 @@ library (acorn_pal_tt_1p20V_27C) {
         timing_type : hold_falling;
         rise_constraint (pal_window) {
           index_1 ("2.95167, 9.83891, 29.51672, 98.38908, 295.16724");
-          values ("-2.26440, -10.23848, -31.11097, -104.00762, -124.80925");
+          values ("-2.26440, -10.23848, -31.11060, -104.00582, -124.81095");
         }
       }
     }
@@ -618,7 +618,7 @@ library (acorn_pal_tt_1p20V_27C) {
             "14.60481, 14.51019, 14.22016, 9.89437", \
             "20.95493, 20.91197, 20.73253, 15.29443", \
             "29.38603, 29.35783, 29.28944, 22.96332", \
-            "58.90135, 58.87641, 58.84418, 51.61614" \
+            "58.90135, 58.87641, 58.84418, 51.61615" \
           );
         }
       }
