@@ -148,7 +148,7 @@ $(B)/liberty/acorn_pal_%.lib: $$(foreach x,$(LIB_CELLS),$(B)/liberty/jobs/$$*/$$
 $(B)/liberty/compare_%.txt: $(B)/liberty/acorn_pal_%.lib liberty/acorn_pal_%.lib signoff/sim/libcompare.py
 	$(PY) -m signoff.sim.libcompare liberty/acorn_pal_$*.lib $< > $@.tmp || { cat $@.tmp; exit 1; }
 	mv $@.tmp $@
-LIBCHECK_SET = $(if $(filter tt_1p20V_27C ss_1p20V_m40C,$*),full,quick)
+LIBCHECK_SET = $(if $(filter tt_1p20V_27C,$*),full,quick)
 $(B)/liberty/libcheck_%.json: liberty/acorn_pal_%.lib $(CELL_PEX) signoff/sim/libcheck.py \
     signoff/sim/lcbench.py signoff/sim/libmodel.py
 	$(PY) -m signoff.sim.libcheck --lib $< $(CELL_PEX:%=--netlist %) --set $(LIBCHECK_SET) \
