@@ -48,7 +48,7 @@ from . import bench, corners, ngspice, sampler, waves
 PATTERN = "1100"       # every history a bit can have: 1->1, 1->0, 0->0, 0->1, on both rails
 SLEW_LO, SLEW_HI = 0.1, 0.9
 FALL_AT = 0.7          # a falling PAL signal is timed where it crosses 70 % of the peak
-STEPS_PER_PERIOD = 100   # against 200: delays within 0.1 %, energies 0.2 %, margins 0.3 mV
+STEPS_PER_PERIOD = 200
 WARM_PERIODS = 2.5     # dropped before sampling (against 3.5 and 4.5: the same figures)
 C_TERM = 4.0e-15       # on each output of every T1 stage
 POSITION = 3           # the DUT's place after the source (source, PRE, DRV, DUT)

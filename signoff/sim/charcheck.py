@@ -19,12 +19,14 @@ REL = 0.0025           # delays, transitions, energies, capacitances (table poin
 ABS_PS = 1.0           # or this, for times
 ABS_FF = 0.5           # or this, for pin charges / peak (at 1 MHz hot they are mostly leakage)
 MARGIN_MV = 2.5        # every point: near a window's edge a margin moves fastest
-POINTS = (
+POINTS = (     # table points (the slowest table row is 5 MHz), then search points (margins)
     charbench.Point(phase=0, freq=10e6, fanout=1, corner="tt", temp_c=27.0),
     charbench.Point(phase=1, freq=100e6, fanout=4, corner="ss", temp_c=-40.0),
-    charbench.Point(phase=0, freq=1e6, fanout=2, corner="ff", temp_c=125.0),
+    charbench.Point(phase=0, freq=5e6, fanout=2, corner="ff", temp_c=125.0),
     charbench.Point(phase=0, freq=100e6, fanout=1, corner="ss", temp_c=-40.0, shift=-1.25e-9,
-                    steps_per_period=charsearch.SEARCH_STEPS),
+                    steps_per_period=charsearch.SEARCH_STEPS, pattern=charsearch.SEARCH_PATTERN),
+    charbench.Point(phase=0, freq=1e6, fanout=1, corner="ff", temp_c=125.0, shift=-5e-8,
+                    steps_per_period=charsearch.SEARCH_STEPS, pattern=charsearch.SEARCH_PATTERN),
 )
 
 

@@ -4,7 +4,7 @@ A run passes when the DUT carries the pattern, every delay and transition of the
 measured (its winner reaches 90 % of the peak and falls through 70 %), and the smallest
 winner-minus-loser of the DUT and of its fanout stages, over [half rise, peak] of every
 sampled evaluation, is at least sampler.MARGIN_BOUND_V (the grid's bound). Searches run at
-SEARCH_STEPS a period (as the table; 100 against 200 steps moved margins by at most
+SEARCH_STEPS a period (half the table's; 100 against 200 steps moved margins by at most
 0.2 mV and delays by 0.1 %: the brackets are far coarser) on SEARCH_PATTERN. Margins here
 are flat and then fall off a cliff (bits flip), so the limit is the passing end of the
 last bracket, not an interpolation: deterministic (fixed steps, fixed count), and never a

@@ -272,9 +272,8 @@ stages; the first of them, whose margin is judged, drives one more stage whose o
 carry 4 fF, the other fanout stages' outputs carry 4 fF. Every stage is a real
 opposite-phase stage of the library; loads are fanout 1, 2 and 4 and fanout 1 plus a grounded
 C up to `max_capacitance`. Table frequencies 5, 10, 14, 20, 30, 50, 70 and 100 MHz (index_1
-is the clock's transition; setup/hold rows 1, 3, 10, 30, 100 MHz), 100 steps a period
-(against 200: delays within 0.1 %, energies 0.2 %, margins 0.3 mV), 2.5 periods dropped
-(against 3.5 and 4.5: the same figures), then the pattern ...1100... (every history a bit
+is the clock's transition; setup/hold rows 1, 3, 10, 30, 100 MHz), 200 steps a period,
+2.5 periods dropped (against 3.5 and 4.5: the same figures), then the pattern ...1100... (every history a bit
 can have; against ...11101000... it moved delays by at most 1.6 ps and energies by 1.8 %);
 every point must carry the pattern or nothing is written. The rows are dense where the delay bends: a timer
 interpolates linearly in transition, and with rows at 10, 20, 30 and 100 MHz only, the rise
@@ -285,12 +284,13 @@ so its 50 % crossing moves by 0.1-0.2 ns with the history and the bench (tt 1 MH
 5 % check can hold. A timer extrapolates below 5 MHz (OpenSTA flags the clock pin's
 max_transition there); the delays are a fraction of a nanosecond against a half period of
 100-500 ns, and the setup/hold rows do reach 1 MHz.
-Searches (window, limits) run on ...11101000..., which holds every 3-bit history: on
+Searches (window, limits) run at 100 steps a period (100 against 200 steps moved delays by
+at most 0.1 % and margins by 0.2 mV) on ...11101000..., which holds every 3-bit history: on
 ...1100... the early window at ss 125 C 100 MHz came out 0.13 ns wider than the independent
 chain allows. The bench keeps the grid's `chgtol=1e-17` but
 ngspice's default `trtol` (the grid uses 1): a third less time, and `make liberty` checks
-that it converged (`signoff/sim/charcheck.py`: four points of every kind again with
-trtol 1; delays, energies and capacitances within 0.25 % or 1 ps / 0.5 fF, margins within
+that it converged (`signoff/sim/charcheck.py`: five points of every kind, table and
+search, again with trtol 1; delays, energies and capacitances within 0.25 % or 1 ps / 0.5 fF, margins within
 2.5 mV). A point whose transient ngspice gives up on (timestep too small: it then writes a
 truncated result and exits 0, which every bench now treats as an error) runs once more
 with trtol 1 (seen once: tt 1 MHz, the input 0.44 periods late).
