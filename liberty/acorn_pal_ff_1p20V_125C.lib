@@ -5,7 +5,7 @@
    bench (signoff/sim/charbench.py): source -> PRE -> DRV -> the cell -> fanout stages (the
    first drives one more stage); every stage a real library stage. Loads (index_2, fF):
    fanout 1, 2, 4 x the A pin capacitance, and fanout 1 + grounded C up to max_capacitance.
-   200 steps a period, 3.5 periods dropped, pattern 1100; searches at 100 steps on 11101000.
+   200 steps a period, 2.5 periods dropped, pattern 1100; searches at 100 steps on 11101000.
    Rows: delays and power at 5, 10, 14, 20, 30, 50, 70, 100 MHz, setup/hold at 1, 3, 10, 30, 100 MHz;
    below the slowest row a timer extrapolates (a slow clock's rise delay is ill-defined).
    Clocks: a PAL power clock is a 1.2 V sine; in STA it is a square clock of the same period
@@ -114,7 +114,7 @@ library (acorn_pal_ff_1p20V_125C) {
         timing_type : setup_rising;
         rise_constraint (pal_window) {
           index_1 ("2.95167, 9.83891, 29.51672, 98.38908, 295.16724");
-          values ("1.16052, 2.00794, 6.15592, -0.14892, -0.34515");
+          values ("1.16052, 2.00780, 6.15592, -0.14871, -0.33887");
         }
       }
       timing () {
@@ -122,7 +122,7 @@ library (acorn_pal_ff_1p20V_125C) {
         timing_type : hold_falling;
         rise_constraint (pal_window) {
           index_1 ("2.95167, 9.83891, 29.51672, 98.38908, 295.16724");
-          values ("-3.04489, -10.33714, -12.38144, -20.63563, -62.09574");
+          values ("-3.04489, -10.33721, -12.38162, -20.63584, -62.09795");
         }
       }
     }
@@ -164,7 +164,7 @@ library (acorn_pal_ff_1p20V_125C) {
       internal_power () {
         rise_power (pal_energy_clock) {
           index_1 ("2.95167, 4.21667, 5.90334, 9.83891, 14.75836, 21.08337, 29.51672, 59.03345");
-          values ("3.02503, 2.93751, 2.94369, 3.16343, 3.59123, 4.24678, 5.21247, 8.93158");
+          values ("3.02503, 2.93751, 2.94369, 3.16341, 3.59125, 4.24679, 5.21247, 8.93158");
         }
         fall_power (pal_energy_clock) {
           index_1 ("2.95167, 4.21667, 5.90334, 9.83891, 14.75836, 21.08337, 29.51672, 59.03345");
@@ -258,11 +258,11 @@ library (acorn_pal_ff_1p20V_125C) {
             "0.00000, 1.21029, 3.87607, 32.03337", \
             "0.00000, 1.17377, 3.71970, 26.54530", \
             "0.00000, 1.17592, 3.68683, 21.62402", \
-            "0.00000, 1.26407, 3.89663, 16.06692", \
-            "0.00000, 1.43085, 4.35311, 13.10034", \
-            "0.00000, 1.67663, 5.04660, 11.26094", \
-            "0.00000, 2.02605, 6.04735, 10.01521", \
-            "0.00000, 3.30929, 9.74439, 8.49911" \
+            "0.00000, 1.26408, 3.89664, 16.06693", \
+            "0.00000, 1.43084, 4.35307, 13.10035", \
+            "0.00000, 1.67662, 5.04661, 11.26094", \
+            "0.00000, 2.02607, 6.04734, 10.01525", \
+            "0.00000, 3.30933, 9.74434, 8.49914" \
           );
         }
         fall_power (pal_energy_load) {
@@ -272,11 +272,11 @@ library (acorn_pal_ff_1p20V_125C) {
             "0.00000, 1.21029, 3.87607, 32.03337", \
             "0.00000, 1.17377, 3.71970, 26.54530", \
             "0.00000, 1.17592, 3.68683, 21.62402", \
-            "0.00000, 1.26407, 3.89663, 16.06692", \
-            "0.00000, 1.43085, 4.35311, 13.10034", \
-            "0.00000, 1.67663, 5.04660, 11.26094", \
-            "0.00000, 2.02605, 6.04735, 10.01521", \
-            "0.00000, 3.30929, 9.74439, 8.49911" \
+            "0.00000, 1.26408, 3.89664, 16.06693", \
+            "0.00000, 1.43084, 4.35307, 13.10035", \
+            "0.00000, 1.67662, 5.04661, 11.26094", \
+            "0.00000, 2.02607, 6.04734, 10.01525", \
+            "0.00000, 3.30933, 9.74434, 8.49914" \
           );
         }
       }
@@ -308,14 +308,14 @@ library (acorn_pal_ff_1p20V_125C) {
           index_1 ("2.95167, 4.21667, 5.90334, 9.83891, 14.75836, 21.08337, 29.51672, 59.03345");
           index_2 ("6.87814, 13.75629, 27.51257, 86.87814");
           values ( \
-            "3.06376, 3.15541, 3.28940, 3.66759", \
+            "3.06376, 3.15541, 3.28941, 3.66759", \
             "4.27192, 4.34620, 4.47504, 3.75259", \
             "5.90904, 5.95717, 6.07051, 4.75712", \
-            "9.82691, 9.85275, 9.91359, 7.85603", \
-            "14.74624, 14.77317, 14.82715, 12.39019", \
-            "21.07104, 21.10168, 21.15950, 18.58770", \
-            "29.50343, 29.53823, 29.59737, 27.03452", \
-            "59.02025, 59.06105, 59.14575, 56.80901" \
+            "9.82678, 9.85300, 9.91359, 7.85603", \
+            "14.74558, 14.77311, 14.82723, 12.39060", \
+            "21.07104, 21.10168, 21.15588, 18.58822", \
+            "29.50348, 29.53593, 29.59725, 27.03304", \
+            "59.01968, 59.05979, 59.14357, 56.81135" \
           );
         }
       }
@@ -333,7 +333,7 @@ library (acorn_pal_ff_1p20V_125C) {
             "-3.24282, -3.24172, -3.23132, -2.31763", \
             "-4.68620, -4.71143, -4.74977, -3.70626", \
             "-6.60274, -6.66192, -6.76466, -5.57495", \
-            "-13.32729, -13.52217, -13.85885, -12.20175" \
+            "-13.32731, -13.52216, -13.85885, -12.20175" \
           );
         }
         fall_transition (pal_delay) {
@@ -343,11 +343,11 @@ library (acorn_pal_ff_1p20V_125C) {
             "2.98387, 2.98662, 2.97361, 5.48098", \
             "4.23385, 4.22427, 4.18623, 5.48582", \
             "5.89845, 5.86480, 5.79020, 6.92493", \
-            "9.76336, 9.66798, 9.49585, 10.74237", \
+            "9.76336, 9.66798, 9.49586, 10.74237", \
             "14.58854, 14.43693, 14.15678, 15.61562", \
             "20.79818, 20.56164, 20.12440, 21.88372", \
-            "29.06872, 28.71072, 28.04073, 30.23334", \
-            "57.96158, 57.12125, 55.61878, 59.27741" \
+            "29.06872, 28.71071, 28.04073, 30.23334", \
+            "57.96152, 57.12127, 55.61879, 59.27741" \
           );
         }
       }
@@ -360,11 +360,11 @@ library (acorn_pal_ff_1p20V_125C) {
             "0.00000, 1.21029, 3.87607, 32.03337", \
             "0.00000, 1.17377, 3.71970, 26.54530", \
             "0.00000, 1.17592, 3.68683, 21.62402", \
-            "0.00000, 1.26407, 3.89663, 16.06692", \
-            "0.00000, 1.43085, 4.35311, 13.10034", \
-            "0.00000, 1.67663, 5.04660, 11.26094", \
-            "0.00000, 2.02605, 6.04735, 10.01521", \
-            "0.00000, 3.30929, 9.74439, 8.49911" \
+            "0.00000, 1.26408, 3.89664, 16.06693", \
+            "0.00000, 1.43084, 4.35307, 13.10035", \
+            "0.00000, 1.67662, 5.04661, 11.26094", \
+            "0.00000, 2.02607, 6.04734, 10.01525", \
+            "0.00000, 3.30933, 9.74434, 8.49914" \
           );
         }
         fall_power (pal_energy_load) {
@@ -374,11 +374,11 @@ library (acorn_pal_ff_1p20V_125C) {
             "0.00000, 1.21029, 3.87607, 32.03337", \
             "0.00000, 1.17377, 3.71970, 26.54530", \
             "0.00000, 1.17592, 3.68683, 21.62402", \
-            "0.00000, 1.26407, 3.89663, 16.06692", \
-            "0.00000, 1.43085, 4.35311, 13.10034", \
-            "0.00000, 1.67663, 5.04660, 11.26094", \
-            "0.00000, 2.02605, 6.04735, 10.01521", \
-            "0.00000, 3.30929, 9.74439, 8.49911" \
+            "0.00000, 1.26408, 3.89664, 16.06693", \
+            "0.00000, 1.43084, 4.35307, 13.10035", \
+            "0.00000, 1.67662, 5.04661, 11.26094", \
+            "0.00000, 2.02607, 6.04734, 10.01525", \
+            "0.00000, 3.30933, 9.74434, 8.49914" \
           );
         }
       }
@@ -408,8 +408,8 @@ library (acorn_pal_ff_1p20V_125C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 6.8467;
-      max_transition : 59.27741;
+      capacitance : 6.8496;
+      max_transition : 59.27724;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       timing () {
@@ -417,7 +417,7 @@ library (acorn_pal_ff_1p20V_125C) {
         timing_type : setup_rising;
         rise_constraint (pal_window) {
           index_1 ("2.95167, 9.83891, 29.51672, 98.38908, 295.16724");
-          values ("1.15962, 2.00686, 6.15437, -0.15262, -0.34562");
+          values ("1.15959, 2.00576, 6.15437, -0.15262, -0.34562");
         }
       }
       timing () {
@@ -432,7 +432,7 @@ library (acorn_pal_ff_1p20V_125C) {
     pin (AB) {
       direction : input;
       capacitance : 6.8781;
-      max_transition : 59.27741;
+      max_transition : 59.27724;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       timing () {
@@ -459,7 +459,7 @@ library (acorn_pal_ff_1p20V_125C) {
       rise_capacitance : 114.0101;
       fall_capacitance : 94.7609;
       rise_capacitance_range (17.7283, 114.0101);
-      fall_capacitance_range (11.8824, 94.7609);
+      fall_capacitance_range (11.8817, 94.7609);
       min_period : 10.0000;
       max_transition : 59.03345;
       related_power_pin : VDD;
@@ -467,7 +467,7 @@ library (acorn_pal_ff_1p20V_125C) {
       internal_power () {
         rise_power (pal_energy_clock) {
           index_1 ("2.95167, 4.21667, 5.90334, 9.83891, 14.75836, 21.08337, 29.51672, 59.03345");
-          values ("3.02503, 2.93751, 2.94370, 3.16347, 3.59127, 4.24680, 5.21247, 8.93161");
+          values ("3.02502, 2.93750, 2.94757, 3.16669, 3.59367, 4.24828, 5.21312, 8.93207");
         }
         fall_power (pal_energy_clock) {
           index_1 ("2.95167, 4.21667, 5.90334, 9.83891, 14.75836, 21.08337, 29.51672, 59.03345");
@@ -496,13 +496,13 @@ library (acorn_pal_ff_1p20V_125C) {
           index_2 ("6.87814, 13.75629, 27.51257, 86.87814");
           values ( \
             "0.09642, 0.14682, 0.24452, 1.48563", \
-            "0.09285, 0.14165, 0.23831, 1.62785", \
-            "0.09312, 0.13932, 0.23149, 1.77114", \
-            "0.09773, 0.14224, 0.22850, 1.97124", \
-            "0.10507, 0.15036, 0.23647, 2.08724", \
-            "0.11512, 0.16240, 0.25146, 2.14628", \
-            "0.12805, 0.17816, 0.27191, 2.16841", \
-            "0.16528, 0.22334, 0.33215, 2.18262" \
+            "0.09285, 0.14157, 0.23831, 1.62785", \
+            "0.09306, 0.13929, 0.23138, 1.77104", \
+            "0.09768, 0.14214, 0.22826, 1.97137", \
+            "0.10499, 0.15021, 0.23624, 2.08721", \
+            "0.11498, 0.16215, 0.25116, 2.14631", \
+            "0.12796, 0.17794, 0.27157, 2.16818", \
+            "0.16531, 0.22345, 0.33202, 2.18262" \
           );
         }
         rise_transition (pal_delay) {
@@ -511,8 +511,8 @@ library (acorn_pal_ff_1p20V_125C) {
           values ( \
             "3.06376, 3.15541, 3.28940, 3.66759", \
             "4.27192, 4.34620, 4.47504, 3.75259", \
-            "5.90904, 5.95717, 6.07051, 4.75712", \
-            "9.82691, 9.85275, 9.91358, 7.85603", \
+            "5.90904, 5.95717, 6.07098, 4.75703", \
+            "9.82691, 9.85275, 9.91181, 7.85584", \
             "14.74624, 14.77317, 14.82715, 12.39019", \
             "21.07103, 21.10168, 21.15950, 18.58769", \
             "29.50343, 29.53823, 29.59725, 27.03452", \
@@ -529,12 +529,12 @@ library (acorn_pal_ff_1p20V_125C) {
           values ( \
             "-0.57597, -0.53148, -0.45264, 0.22662", \
             "-0.85722, -0.81424, -0.73786, -0.03097", \
-            "-1.23482, -1.19620, -1.12629, -0.40021", \
-            "-2.12349, -2.09906, -2.05213, -1.24983", \
-            "-3.24282, -3.24172, -3.23132, -2.31763", \
-            "-4.68620, -4.71143, -4.74977, -3.70626", \
-            "-6.60274, -6.66192, -6.76466, -5.57495", \
-            "-13.32729, -13.52217, -13.85885, -12.20175" \
+            "-1.23508, -1.19645, -1.12650, -0.40036", \
+            "-2.12371, -2.09927, -2.05230, -1.24998", \
+            "-3.24294, -3.24181, -3.23141, -2.31778", \
+            "-4.68620, -4.71143, -4.74977, -3.70642", \
+            "-6.60274, -6.66192, -6.76466, -5.57511", \
+            "-13.32729, -13.52217, -13.85885, -12.20195" \
           );
         }
         fall_transition (pal_delay) {
@@ -543,12 +543,12 @@ library (acorn_pal_ff_1p20V_125C) {
           values ( \
             "2.98387, 2.98662, 2.97361, 5.48098", \
             "4.23385, 4.22427, 4.18622, 5.48582", \
-            "5.89845, 5.86480, 5.79020, 6.92493", \
-            "9.76336, 9.66798, 9.49585, 10.74238", \
-            "14.58854, 14.43693, 14.15678, 15.61562", \
-            "20.79818, 20.56164, 20.12440, 21.88373", \
-            "29.06872, 28.71072, 28.04073, 30.23334", \
-            "57.96158, 57.12125, 55.61878, 59.27741" \
+            "5.89827, 5.86465, 5.79014, 6.92462", \
+            "9.76335, 9.66806, 9.49585, 10.74211", \
+            "14.58854, 14.43693, 14.15678, 15.61536", \
+            "20.79818, 20.56164, 20.12440, 21.88343", \
+            "29.06872, 28.71072, 28.04073, 30.23305", \
+            "57.96158, 57.12125, 55.61878, 59.27711" \
           );
         }
       }
@@ -558,28 +558,28 @@ library (acorn_pal_ff_1p20V_125C) {
           index_1 ("2.95167, 4.21667, 5.90334, 9.83891, 14.75836, 21.08337, 29.51672, 59.03345");
           index_2 ("6.87814, 13.75629, 27.51257, 86.87814");
           values ( \
-            "0.00000, 1.21029, 3.87607, 32.03337", \
-            "0.00000, 1.17376, 3.71970, 26.54530", \
-            "0.00000, 1.17592, 3.68682, 21.62402", \
-            "0.00000, 1.26405, 3.89661, 16.06687", \
-            "0.00000, 1.43084, 4.35300, 13.10034", \
-            "0.00000, 1.67661, 5.04659, 11.26101", \
-            "0.00000, 2.02606, 6.04754, 10.01518", \
-            "0.00000, 3.30928, 9.74340, 8.49929" \
+            "0.00000, 1.21030, 3.87610, 32.03338", \
+            "0.00000, 1.17378, 3.71977, 26.54531", \
+            "0.00000, 1.17574, 3.68644, 21.62399", \
+            "0.00000, 1.26390, 3.89637, 16.06719", \
+            "0.00000, 1.43072, 4.35290, 13.10104", \
+            "0.00000, 1.67664, 5.04678, 11.26202", \
+            "0.00000, 2.02619, 6.04815, 10.01658", \
+            "0.00000, 3.30971, 9.74470, 8.50067" \
           );
         }
         fall_power (pal_energy_load) {
           index_1 ("2.95167, 4.21667, 5.90334, 9.83891, 14.75836, 21.08337, 29.51672, 59.03345");
           index_2 ("6.87814, 13.75629, 27.51257, 86.87814");
           values ( \
-            "0.00000, 1.21029, 3.87607, 32.03337", \
-            "0.00000, 1.17376, 3.71970, 26.54530", \
-            "0.00000, 1.17592, 3.68682, 21.62402", \
-            "0.00000, 1.26405, 3.89661, 16.06687", \
-            "0.00000, 1.43084, 4.35300, 13.10034", \
-            "0.00000, 1.67661, 5.04659, 11.26101", \
-            "0.00000, 2.02606, 6.04754, 10.01518", \
-            "0.00000, 3.30928, 9.74340, 8.49929" \
+            "0.00000, 1.21030, 3.87610, 32.03338", \
+            "0.00000, 1.17378, 3.71977, 26.54531", \
+            "0.00000, 1.17574, 3.68644, 21.62399", \
+            "0.00000, 1.26390, 3.89637, 16.06719", \
+            "0.00000, 1.43072, 4.35290, 13.10104", \
+            "0.00000, 1.67664, 5.04678, 11.26202", \
+            "0.00000, 2.02619, 6.04815, 10.01658", \
+            "0.00000, 3.30971, 9.74470, 8.50067" \
           );
         }
       }
@@ -660,28 +660,28 @@ library (acorn_pal_ff_1p20V_125C) {
           index_1 ("2.95167, 4.21667, 5.90334, 9.83891, 14.75836, 21.08337, 29.51672, 59.03345");
           index_2 ("6.87814, 13.75629, 27.51257, 86.87814");
           values ( \
-            "0.00000, 1.21029, 3.87607, 32.03337", \
-            "0.00000, 1.17376, 3.71970, 26.54530", \
-            "0.00000, 1.17592, 3.68682, 21.62402", \
-            "0.00000, 1.26405, 3.89661, 16.06687", \
-            "0.00000, 1.43084, 4.35300, 13.10034", \
-            "0.00000, 1.67661, 5.04659, 11.26101", \
-            "0.00000, 2.02606, 6.04754, 10.01518", \
-            "0.00000, 3.30928, 9.74340, 8.49929" \
+            "0.00000, 1.21030, 3.87610, 32.03338", \
+            "0.00000, 1.17378, 3.71977, 26.54531", \
+            "0.00000, 1.17574, 3.68644, 21.62399", \
+            "0.00000, 1.26390, 3.89637, 16.06719", \
+            "0.00000, 1.43072, 4.35290, 13.10104", \
+            "0.00000, 1.67664, 5.04678, 11.26202", \
+            "0.00000, 2.02619, 6.04815, 10.01658", \
+            "0.00000, 3.30971, 9.74470, 8.50067" \
           );
         }
         fall_power (pal_energy_load) {
           index_1 ("2.95167, 4.21667, 5.90334, 9.83891, 14.75836, 21.08337, 29.51672, 59.03345");
           index_2 ("6.87814, 13.75629, 27.51257, 86.87814");
           values ( \
-            "0.00000, 1.21029, 3.87607, 32.03337", \
-            "0.00000, 1.17376, 3.71970, 26.54530", \
-            "0.00000, 1.17592, 3.68682, 21.62402", \
-            "0.00000, 1.26405, 3.89661, 16.06687", \
-            "0.00000, 1.43084, 4.35300, 13.10034", \
-            "0.00000, 1.67661, 5.04659, 11.26101", \
-            "0.00000, 2.02606, 6.04754, 10.01518", \
-            "0.00000, 3.30928, 9.74340, 8.49929" \
+            "0.00000, 1.21030, 3.87610, 32.03338", \
+            "0.00000, 1.17378, 3.71977, 26.54531", \
+            "0.00000, 1.17574, 3.68644, 21.62399", \
+            "0.00000, 1.26390, 3.89637, 16.06719", \
+            "0.00000, 1.43072, 4.35290, 13.10104", \
+            "0.00000, 1.67664, 5.04678, 11.26202", \
+            "0.00000, 2.02619, 6.04815, 10.01658", \
+            "0.00000, 3.30971, 9.74470, 8.50067" \
           );
         }
       }

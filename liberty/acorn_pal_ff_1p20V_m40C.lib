@@ -5,7 +5,7 @@
    bench (signoff/sim/charbench.py): source -> PRE -> DRV -> the cell -> fanout stages (the
    first drives one more stage); every stage a real library stage. Loads (index_2, fF):
    fanout 1, 2, 4 x the A pin capacitance, and fanout 1 + grounded C up to max_capacitance.
-   200 steps a period, 3.5 periods dropped, pattern 1100; searches at 100 steps on 11101000.
+   200 steps a period, 2.5 periods dropped, pattern 1100; searches at 100 steps on 11101000.
    Rows: delays and power at 5, 10, 14, 20, 30, 50, 70, 100 MHz, setup/hold at 1, 3, 10, 30, 100 MHz;
    below the slowest row a timer extrapolates (a slow clock's rise delay is ill-defined).
    Clocks: a PAL power clock is a 1.2 V sine; in STA it is a square clock of the same period
@@ -114,7 +114,7 @@ library (acorn_pal_ff_1p20V_m40C) {
         timing_type : setup_rising;
         rise_constraint (pal_window) {
           index_1 ("2.95167, 9.83891, 29.51672, 98.38908, 295.16724");
-          values ("1.75806, 6.12142, 12.41340, 41.52113, 62.41617");
+          values ("1.75806, 6.12142, 12.41340, 41.51771, 62.40887");
         }
       }
       timing () {
@@ -122,7 +122,7 @@ library (acorn_pal_ff_1p20V_m40C) {
         timing_type : hold_falling;
         rise_constraint (pal_window) {
           index_1 ("2.95167, 9.83891, 29.51672, 98.38908, 295.16724");
-          values ("-3.02825, -10.34811, -31.17534, -62.41062, -124.90246");
+          values ("-3.02825, -10.34811, -31.17534, -62.41062, -124.89880");
         }
       }
     }
@@ -164,7 +164,7 @@ library (acorn_pal_ff_1p20V_m40C) {
       internal_power () {
         rise_power (pal_energy_clock) {
           index_1 ("2.95167, 4.21667, 5.90334, 9.83891, 14.75836, 21.08337, 29.51672, 59.03345");
-          values ("2.75961, 2.59422, 2.47051, 2.33376, 2.26494, 2.23441, 2.23504, 2.35147");
+          values ("2.75962, 2.59423, 2.47050, 2.33375, 2.26495, 2.23442, 2.23505, 2.35055");
         }
         fall_power (pal_energy_clock) {
           index_1 ("2.95167, 4.21667, 5.90334, 9.83891, 14.75836, 21.08337, 29.51672, 59.03345");
@@ -255,28 +255,28 @@ library (acorn_pal_ff_1p20V_m40C) {
           index_1 ("2.95167, 4.21667, 5.90334, 9.83891, 14.75836, 21.08337, 29.51672, 59.03345");
           index_2 ("4.56213, 9.12426, 18.24852, 100.56213");
           values ( \
-            "0.00000, 1.05698, 3.35393, 38.93688", \
-            "0.00000, 0.98671, 3.10386, 32.38467", \
-            "0.00000, 0.93530, 2.91693, 26.65381", \
-            "0.00000, 0.88177, 2.71887, 20.17169", \
+            "0.00000, 1.05697, 3.35392, 38.93688", \
+            "0.00000, 0.98670, 3.10386, 32.38466", \
+            "0.00000, 0.93531, 2.91694, 26.65381", \
+            "0.00000, 0.88180, 2.71887, 20.17169", \
             "0.00000, 0.85892, 2.62726, 16.52701", \
-            "0.00000, 0.85240, 2.59292, 14.15084", \
-            "0.00000, 0.85858, 2.60218, 12.47027", \
-            "0.00000, 0.92475, 2.78616, 10.23164" \
+            "0.00000, 0.85240, 2.59280, 14.15096", \
+            "0.00000, 0.85858, 2.60221, 12.47038", \
+            "0.00000, 0.92521, 2.78662, 10.23242" \
           );
         }
         fall_power (pal_energy_load) {
           index_1 ("2.95167, 4.21667, 5.90334, 9.83891, 14.75836, 21.08337, 29.51672, 59.03345");
           index_2 ("4.56213, 9.12426, 18.24852, 100.56213");
           values ( \
-            "0.00000, 1.05698, 3.35393, 38.93688", \
-            "0.00000, 0.98671, 3.10386, 32.38467", \
-            "0.00000, 0.93530, 2.91693, 26.65381", \
-            "0.00000, 0.88177, 2.71887, 20.17169", \
+            "0.00000, 1.05697, 3.35392, 38.93688", \
+            "0.00000, 0.98670, 3.10386, 32.38466", \
+            "0.00000, 0.93531, 2.91694, 26.65381", \
+            "0.00000, 0.88180, 2.71887, 20.17169", \
             "0.00000, 0.85892, 2.62726, 16.52701", \
-            "0.00000, 0.85240, 2.59292, 14.15084", \
-            "0.00000, 0.85858, 2.60218, 12.47027", \
-            "0.00000, 0.92475, 2.78616, 10.23164" \
+            "0.00000, 0.85240, 2.59280, 14.15096", \
+            "0.00000, 0.85858, 2.60221, 12.47038", \
+            "0.00000, 0.92521, 2.78662, 10.23242" \
           );
         }
       }
@@ -308,14 +308,14 @@ library (acorn_pal_ff_1p20V_m40C) {
           index_1 ("2.95167, 4.21667, 5.90334, 9.83891, 14.75836, 21.08337, 29.51672, 59.03345");
           index_2 ("4.56213, 9.12426, 18.24852, 100.56213");
           values ( \
-            "2.91006, 2.91301, 2.93003, 3.18290", \
-            "4.15132, 4.13372, 4.10944, 3.22227", \
-            "5.84777, 5.82606, 5.75983, 4.00120", \
-            "9.79980, 9.79633, 9.76643, 6.62015", \
-            "14.71689, 14.71823, 14.71739, 10.75759", \
-            "21.04093, 21.04417, 21.04816, 16.62647", \
-            "29.47265, 29.47907, 29.48531, 24.82762", \
-            "58.99282, 58.99673, 59.01083, 54.75033" \
+            "2.91002, 2.91299, 2.93003, 3.18290", \
+            "4.15132, 4.13355, 4.10946, 3.22227", \
+            "5.84769, 5.82797, 5.75977, 4.00120", \
+            "9.79991, 9.79581, 9.76641, 6.61934", \
+            "14.71703, 14.71817, 14.71743, 10.75803", \
+            "21.04093, 21.04369, 21.04660, 16.62615", \
+            "29.47238, 29.47908, 29.48411, 24.82810", \
+            "58.99272, 58.99670, 59.01088, 54.74408" \
           );
         }
       }
@@ -357,28 +357,28 @@ library (acorn_pal_ff_1p20V_m40C) {
           index_1 ("2.95167, 4.21667, 5.90334, 9.83891, 14.75836, 21.08337, 29.51672, 59.03345");
           index_2 ("4.56213, 9.12426, 18.24852, 100.56213");
           values ( \
-            "0.00000, 1.05698, 3.35393, 38.93688", \
-            "0.00000, 0.98671, 3.10386, 32.38467", \
-            "0.00000, 0.93530, 2.91693, 26.65381", \
-            "0.00000, 0.88177, 2.71887, 20.17169", \
+            "0.00000, 1.05697, 3.35392, 38.93688", \
+            "0.00000, 0.98670, 3.10386, 32.38466", \
+            "0.00000, 0.93531, 2.91694, 26.65381", \
+            "0.00000, 0.88180, 2.71887, 20.17169", \
             "0.00000, 0.85892, 2.62726, 16.52701", \
-            "0.00000, 0.85240, 2.59292, 14.15084", \
-            "0.00000, 0.85858, 2.60218, 12.47027", \
-            "0.00000, 0.92475, 2.78616, 10.23164" \
+            "0.00000, 0.85240, 2.59280, 14.15096", \
+            "0.00000, 0.85858, 2.60221, 12.47038", \
+            "0.00000, 0.92521, 2.78662, 10.23242" \
           );
         }
         fall_power (pal_energy_load) {
           index_1 ("2.95167, 4.21667, 5.90334, 9.83891, 14.75836, 21.08337, 29.51672, 59.03345");
           index_2 ("4.56213, 9.12426, 18.24852, 100.56213");
           values ( \
-            "0.00000, 1.05698, 3.35393, 38.93688", \
-            "0.00000, 0.98671, 3.10386, 32.38467", \
-            "0.00000, 0.93530, 2.91693, 26.65381", \
-            "0.00000, 0.88177, 2.71887, 20.17169", \
+            "0.00000, 1.05697, 3.35392, 38.93688", \
+            "0.00000, 0.98670, 3.10386, 32.38466", \
+            "0.00000, 0.93531, 2.91694, 26.65381", \
+            "0.00000, 0.88180, 2.71887, 20.17169", \
             "0.00000, 0.85892, 2.62726, 16.52701", \
-            "0.00000, 0.85240, 2.59292, 14.15084", \
-            "0.00000, 0.85858, 2.60218, 12.47027", \
-            "0.00000, 0.92475, 2.78616, 10.23164" \
+            "0.00000, 0.85240, 2.59280, 14.15096", \
+            "0.00000, 0.85858, 2.60221, 12.47038", \
+            "0.00000, 0.92521, 2.78662, 10.23242" \
           );
         }
       }
@@ -408,7 +408,7 @@ library (acorn_pal_ff_1p20V_m40C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 4.5298;
+      capacitance : 4.5369;
       max_transition : 59.95807;
       related_power_pin : VDD;
       related_ground_pin : VSS;
@@ -417,7 +417,7 @@ library (acorn_pal_ff_1p20V_m40C) {
         timing_type : setup_rising;
         rise_constraint (pal_window) {
           index_1 ("2.95167, 9.83891, 29.51672, 98.38908, 295.16724");
-          values ("1.75737, 6.12053, 12.41187, 41.51460, 62.40394");
+          values ("1.75738, 6.12053, 12.41191, 41.51460, 62.40394");
         }
       }
       timing () {
@@ -425,7 +425,7 @@ library (acorn_pal_ff_1p20V_m40C) {
         timing_type : hold_falling;
         rise_constraint (pal_window) {
           index_1 ("2.95167, 9.83891, 29.51672, 98.38908, 295.16724");
-          values ("-3.02739, -10.34789, -31.17450, -62.41198, -124.90490");
+          values ("-3.02739, -10.34789, -31.17450, -62.41018, -124.89875");
         }
       }
     }
@@ -467,7 +467,7 @@ library (acorn_pal_ff_1p20V_m40C) {
       internal_power () {
         rise_power (pal_energy_clock) {
           index_1 ("2.95167, 4.21667, 5.90334, 9.83891, 14.75836, 21.08337, 29.51672, 59.03345");
-          values ("2.75962, 2.59422, 2.47052, 2.33376, 2.26495, 2.23443, 2.23504, 2.35054");
+          values ("2.76380, 2.59829, 2.47465, 2.33777, 2.26897, 2.23828, 2.23907, 2.35385");
         }
         fall_power (pal_energy_clock) {
           index_1 ("2.95167, 4.21667, 5.90334, 9.83891, 14.75836, 21.08337, 29.51672, 59.03345");
@@ -495,21 +495,21 @@ library (acorn_pal_ff_1p20V_m40C) {
           index_1 ("2.95167, 4.21667, 5.90334, 9.83891, 14.75836, 21.08337, 29.51672, 59.03345");
           index_2 ("4.56213, 9.12426, 18.24852, 100.56213");
           values ( \
-            "0.11883, 0.18581, 0.30238, 1.64256", \
-            "0.10374, 0.16921, 0.29607, 1.83279", \
-            "0.08971, 0.14638, 0.27296, 2.03938", \
-            "0.08092, 0.12412, 0.22276, 2.40327", \
-            "0.08265, 0.12226, 0.20095, 2.68822", \
-            "0.08414, 0.12218, 0.19535, 2.89200", \
-            "0.08558, 0.12234, 0.19283, 2.99922", \
-            "0.08824, 0.12320, 0.18978, 2.79218" \
+            "0.11866, 0.18586, 0.30238, 1.64243", \
+            "0.10336, 0.16887, 0.29636, 1.83275", \
+            "0.08977, 0.14566, 0.27257, 2.03923", \
+            "0.08084, 0.12428, 0.22190, 2.40286", \
+            "0.08263, 0.12229, 0.20093, 2.68826", \
+            "0.08414, 0.12217, 0.19501, 2.89224", \
+            "0.08547, 0.12243, 0.19273, 2.99929", \
+            "0.08873, 0.12373, 0.19039, 2.79017" \
           );
         }
         rise_transition (pal_delay) {
           index_1 ("2.95167, 4.21667, 5.90334, 9.83891, 14.75836, 21.08337, 29.51672, 59.03345");
           index_2 ("4.56213, 9.12426, 18.24852, 100.56213");
           values ( \
-            "2.91006, 2.91301, 2.93003, 3.18290", \
+            "2.91006, 2.91301, 2.93003, 3.18379", \
             "4.15132, 4.13372, 4.10944, 3.22227", \
             "5.84777, 5.82606, 5.75983, 4.00120", \
             "9.79980, 9.79633, 9.76643, 6.62015", \
@@ -527,28 +527,28 @@ library (acorn_pal_ff_1p20V_m40C) {
           index_1 ("2.95167, 4.21667, 5.90334, 9.83891, 14.75836, 21.08337, 29.51672, 59.03345");
           index_2 ("4.56213, 9.12426, 18.24852, 100.56213");
           values ( \
-            "-0.59824, -0.56475, -0.50193, 0.17720", \
-            "-0.87704, -0.84293, -0.77829, -0.12257", \
-            "-1.24937, -1.21477, -1.14753, -0.51189", \
-            "-2.12032, -2.08384, -2.01434, -1.37709", \
-            "-3.21071, -3.17373, -3.10092, -2.45457", \
-            "-4.61432, -4.57756, -4.50409, -3.84573", \
-            "-6.48734, -6.45186, -6.38089, -5.70626", \
-            "-13.04681, -13.01893, -12.96313, -12.23873" \
+            "-0.59849, -0.56498, -0.50207, 0.17697", \
+            "-0.87729, -0.84317, -0.77844, -0.12274", \
+            "-1.24963, -1.21501, -1.14768, -0.51204", \
+            "-2.12061, -2.08409, -2.01450, -1.37723", \
+            "-3.21101, -3.17397, -3.10109, -2.45471", \
+            "-4.61462, -4.57781, -4.50428, -3.84588", \
+            "-6.48764, -6.45210, -6.38107, -5.70642", \
+            "-13.04701, -13.01913, -12.96328, -12.23889" \
           );
         }
         fall_transition (pal_delay) {
           index_1 ("2.95167, 4.21667, 5.90334, 9.83891, 14.75836, 21.08337, 29.51672, 59.03345");
           index_2 ("4.56213, 9.12426, 18.24852, 100.56213");
           values ( \
-            "2.98018, 2.99334, 3.01608, 5.14935", \
-            "4.24949, 4.26184, 4.28704, 5.39191", \
-            "5.94101, 5.95403, 5.98556, 6.87798", \
-            "9.88207, 9.90155, 9.93384, 10.73592", \
-            "14.80371, 14.82421, 14.86564, 15.64575", \
-            "21.12632, 21.14480, 21.18553, 21.97661", \
-            "29.55151, 29.56386, 29.59233, 30.41688", \
-            "59.02768, 59.00843, 58.97558, 59.95648" \
+            "2.97975, 2.99293, 3.01583, 5.14911", \
+            "4.24904, 4.26140, 4.28678, 5.39148", \
+            "5.94053, 5.95361, 5.98531, 6.87762", \
+            "9.88153, 9.90110, 9.93359, 10.73560", \
+            "14.80315, 14.82378, 14.86538, 15.64542", \
+            "21.12578, 21.14437, 21.18523, 21.97628", \
+            "29.55099, 29.56348, 29.59205, 30.41654", \
+            "59.02741, 59.00821, 58.97540, 59.95615" \
           );
         }
       }
@@ -558,28 +558,28 @@ library (acorn_pal_ff_1p20V_m40C) {
           index_1 ("2.95167, 4.21667, 5.90334, 9.83891, 14.75836, 21.08337, 29.51672, 59.03345");
           index_2 ("4.56213, 9.12426, 18.24852, 100.56213");
           values ( \
-            "0.00000, 1.05698, 3.35393, 38.93691", \
-            "0.00000, 0.98671, 3.10386, 32.38467", \
-            "0.00000, 0.93529, 2.91690, 26.65381", \
-            "0.00000, 0.88177, 2.71891, 20.17169", \
-            "0.00000, 0.85890, 2.62726, 16.52701", \
-            "0.00000, 0.85230, 2.59290, 14.15070", \
-            "0.00000, 0.85856, 2.60216, 12.47028", \
-            "0.00000, 0.92519, 2.78662, 10.23295" \
+            "0.00000, 1.05657, 3.35273, 38.93616", \
+            "0.00000, 0.98635, 3.10281, 32.38438", \
+            "0.00000, 0.93492, 2.91588, 26.65363", \
+            "0.00000, 0.88147, 2.71796, 20.17161", \
+            "0.00000, 0.85851, 2.62626, 16.52689", \
+            "0.00000, 0.85215, 2.59206, 14.15082", \
+            "0.00000, 0.85811, 2.60144, 12.47027", \
+            "0.00000, 0.92483, 2.78582, 10.23333" \
           );
         }
         fall_power (pal_energy_load) {
           index_1 ("2.95167, 4.21667, 5.90334, 9.83891, 14.75836, 21.08337, 29.51672, 59.03345");
           index_2 ("4.56213, 9.12426, 18.24852, 100.56213");
           values ( \
-            "0.00000, 1.05698, 3.35393, 38.93691", \
-            "0.00000, 0.98671, 3.10386, 32.38467", \
-            "0.00000, 0.93529, 2.91690, 26.65381", \
-            "0.00000, 0.88177, 2.71891, 20.17169", \
-            "0.00000, 0.85890, 2.62726, 16.52701", \
-            "0.00000, 0.85230, 2.59290, 14.15070", \
-            "0.00000, 0.85856, 2.60216, 12.47028", \
-            "0.00000, 0.92519, 2.78662, 10.23295" \
+            "0.00000, 1.05657, 3.35273, 38.93616", \
+            "0.00000, 0.98635, 3.10281, 32.38438", \
+            "0.00000, 0.93492, 2.91588, 26.65363", \
+            "0.00000, 0.88147, 2.71796, 20.17161", \
+            "0.00000, 0.85851, 2.62626, 16.52689", \
+            "0.00000, 0.85215, 2.59206, 14.15082", \
+            "0.00000, 0.85811, 2.60144, 12.47027", \
+            "0.00000, 0.92483, 2.78582, 10.23333" \
           );
         }
       }
@@ -660,28 +660,28 @@ library (acorn_pal_ff_1p20V_m40C) {
           index_1 ("2.95167, 4.21667, 5.90334, 9.83891, 14.75836, 21.08337, 29.51672, 59.03345");
           index_2 ("4.56213, 9.12426, 18.24852, 100.56213");
           values ( \
-            "0.00000, 1.05698, 3.35393, 38.93691", \
-            "0.00000, 0.98671, 3.10386, 32.38467", \
-            "0.00000, 0.93529, 2.91690, 26.65381", \
-            "0.00000, 0.88177, 2.71891, 20.17169", \
-            "0.00000, 0.85890, 2.62726, 16.52701", \
-            "0.00000, 0.85230, 2.59290, 14.15070", \
-            "0.00000, 0.85856, 2.60216, 12.47028", \
-            "0.00000, 0.92519, 2.78662, 10.23295" \
+            "0.00000, 1.05657, 3.35273, 38.93616", \
+            "0.00000, 0.98635, 3.10281, 32.38438", \
+            "0.00000, 0.93492, 2.91588, 26.65363", \
+            "0.00000, 0.88147, 2.71796, 20.17161", \
+            "0.00000, 0.85851, 2.62626, 16.52689", \
+            "0.00000, 0.85215, 2.59206, 14.15082", \
+            "0.00000, 0.85811, 2.60144, 12.47027", \
+            "0.00000, 0.92483, 2.78582, 10.23333" \
           );
         }
         fall_power (pal_energy_load) {
           index_1 ("2.95167, 4.21667, 5.90334, 9.83891, 14.75836, 21.08337, 29.51672, 59.03345");
           index_2 ("4.56213, 9.12426, 18.24852, 100.56213");
           values ( \
-            "0.00000, 1.05698, 3.35393, 38.93691", \
-            "0.00000, 0.98671, 3.10386, 32.38467", \
-            "0.00000, 0.93529, 2.91690, 26.65381", \
-            "0.00000, 0.88177, 2.71891, 20.17169", \
-            "0.00000, 0.85890, 2.62726, 16.52701", \
-            "0.00000, 0.85230, 2.59290, 14.15070", \
-            "0.00000, 0.85856, 2.60216, 12.47028", \
-            "0.00000, 0.92519, 2.78662, 10.23295" \
+            "0.00000, 1.05657, 3.35273, 38.93616", \
+            "0.00000, 0.98635, 3.10281, 32.38438", \
+            "0.00000, 0.93492, 2.91588, 26.65363", \
+            "0.00000, 0.88147, 2.71796, 20.17161", \
+            "0.00000, 0.85851, 2.62626, 16.52689", \
+            "0.00000, 0.85215, 2.59206, 14.15082", \
+            "0.00000, 0.85811, 2.60144, 12.47027", \
+            "0.00000, 0.92483, 2.78582, 10.23333" \
           );
         }
       }

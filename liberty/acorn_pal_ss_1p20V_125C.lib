@@ -5,7 +5,7 @@
    bench (signoff/sim/charbench.py): source -> PRE -> DRV -> the cell -> fanout stages (the
    first drives one more stage); every stage a real library stage. Loads (index_2, fF):
    fanout 1, 2, 4 x the A pin capacitance, and fanout 1 + grounded C up to max_capacitance.
-   200 steps a period, 3.5 periods dropped, pattern 1100; searches at 100 steps on 11101000.
+   200 steps a period, 2.5 periods dropped, pattern 1100; searches at 100 steps on 11101000.
    Rows: delays and power at 5, 10, 14, 20, 30, 50, 70, 100 MHz, setup/hold at 1, 3, 10, 30, 100 MHz;
    below the slowest row a timer extrapolates (a slow clock's rise delay is ill-defined).
    Clocks: a PAL power clock is a 1.2 V sine; in STA it is a square clock of the same period
@@ -122,7 +122,7 @@ library (acorn_pal_ss_1p20V_125C) {
         timing_type : hold_falling;
         rise_constraint (pal_window) {
           index_1 ("2.95167, 9.83891, 29.51672, 98.38908, 295.16724");
-          values ("-1.51066, -10.05099, -31.00948, -124.73606, -124.67158");
+          values ("-1.51066, -10.05099, -31.00948, -124.73606, -124.66195");
         }
       }
     }
@@ -164,7 +164,7 @@ library (acorn_pal_ss_1p20V_125C) {
       internal_power () {
         rise_power (pal_energy_clock) {
           index_1 ("2.95167, 4.21667, 5.90334, 9.83891, 14.75836, 21.08337, 29.51672, 59.03345");
-          values ("3.36341, 3.09869, 2.89470, 2.65154, 2.50711, 2.41288, 2.34967, 2.31019");
+          values ("3.36342, 3.09869, 2.89472, 2.65156, 2.50718, 2.41291, 2.34968, 2.31059");
         }
         fall_power (pal_energy_clock) {
           index_1 ("2.95167, 4.21667, 5.90334, 9.83891, 14.75836, 21.08337, 29.51672, 59.03345");
@@ -255,28 +255,28 @@ library (acorn_pal_ss_1p20V_125C) {
           index_1 ("2.95167, 4.21667, 5.90334, 9.83891, 14.75836, 21.08337, 29.51672, 59.03345");
           index_2 ("4.39015, 8.78029, 17.56059, 48.39015");
           values ( \
-            "0.00000, 1.30744, 4.21251, 18.00776", \
-            "0.00000, 1.19449, 3.81449, 15.70970", \
+            "0.00000, 1.30744, 4.21252, 18.00775", \
+            "0.00000, 1.19449, 3.81451, 15.70970", \
             "0.00000, 1.10867, 3.50562, 13.41723", \
-            "0.00000, 1.00854, 3.15478, 10.49699", \
-            "0.00000, 0.94893, 2.94847, 8.71961", \
-            "0.00000, 0.91080, 2.81267, 7.50069", \
+            "0.00000, 1.00853, 3.15477, 10.49698", \
+            "0.00000, 0.94890, 2.94844, 8.71958", \
+            "0.00000, 0.91079, 2.81265, 7.50068", \
             "0.00000, 0.88751, 2.72651, 6.59990", \
-            "0.00000, 0.88016, 2.68124, 5.31751" \
+            "0.00000, 0.87996, 2.68104, 5.31732" \
           );
         }
         fall_power (pal_energy_load) {
           index_1 ("2.95167, 4.21667, 5.90334, 9.83891, 14.75836, 21.08337, 29.51672, 59.03345");
           index_2 ("4.39015, 8.78029, 17.56059, 48.39015");
           values ( \
-            "0.00000, 1.30744, 4.21251, 18.00776", \
-            "0.00000, 1.19449, 3.81449, 15.70970", \
+            "0.00000, 1.30744, 4.21252, 18.00775", \
+            "0.00000, 1.19449, 3.81451, 15.70970", \
             "0.00000, 1.10867, 3.50562, 13.41723", \
-            "0.00000, 1.00854, 3.15478, 10.49699", \
-            "0.00000, 0.94893, 2.94847, 8.71961", \
-            "0.00000, 0.91080, 2.81267, 7.50069", \
+            "0.00000, 1.00853, 3.15477, 10.49698", \
+            "0.00000, 0.94890, 2.94844, 8.71958", \
+            "0.00000, 0.91079, 2.81265, 7.50068", \
             "0.00000, 0.88751, 2.72651, 6.59990", \
-            "0.00000, 0.88016, 2.68124, 5.31751" \
+            "0.00000, 0.87996, 2.68104, 5.31732" \
           );
         }
       }
@@ -308,14 +308,14 @@ library (acorn_pal_ss_1p20V_125C) {
           index_1 ("2.95167, 4.21667, 5.90334, 9.83891, 14.75836, 21.08337, 29.51672, 59.03345");
           index_2 ("4.39015, 8.78029, 17.56059, 48.39015");
           values ( \
-            "2.75990, 2.85803, 3.00337, 3.22558", \
-            "3.93535, 3.95900, 4.02320, 3.19823", \
-            "5.48399, 5.44351, 5.42681, 3.90106", \
-            "9.26674, 9.07812, 8.86029, 6.10382", \
-            "14.28799, 14.00892, 13.54901, 9.56294", \
-            "20.76194, 20.53194, 19.99388, 14.72942", \
-            "29.25052, 29.12612, 28.72287, 22.19293", \
-            "58.76226, 58.70249, 58.59643, 50.35356" \
+            "2.75990, 2.85803, 3.00337, 3.22559", \
+            "3.93535, 3.95900, 4.02332, 3.19823", \
+            "5.48396, 5.44348, 5.42693, 3.90106", \
+            "9.26759, 9.07617, 8.86425, 6.10410", \
+            "14.28854, 14.01022, 13.54919, 9.56194", \
+            "20.76112, 20.53175, 19.99575, 14.72949", \
+            "29.25093, 29.12552, 28.72254, 22.19293", \
+            "58.76889, 58.70343, 58.59651, 50.35747" \
           );
         }
       }
@@ -357,28 +357,28 @@ library (acorn_pal_ss_1p20V_125C) {
           index_1 ("2.95167, 4.21667, 5.90334, 9.83891, 14.75836, 21.08337, 29.51672, 59.03345");
           index_2 ("4.39015, 8.78029, 17.56059, 48.39015");
           values ( \
-            "0.00000, 1.30744, 4.21251, 18.00776", \
-            "0.00000, 1.19449, 3.81449, 15.70970", \
+            "0.00000, 1.30744, 4.21252, 18.00775", \
+            "0.00000, 1.19449, 3.81451, 15.70970", \
             "0.00000, 1.10867, 3.50562, 13.41723", \
-            "0.00000, 1.00854, 3.15478, 10.49699", \
-            "0.00000, 0.94893, 2.94847, 8.71961", \
-            "0.00000, 0.91080, 2.81267, 7.50069", \
+            "0.00000, 1.00853, 3.15477, 10.49698", \
+            "0.00000, 0.94890, 2.94844, 8.71958", \
+            "0.00000, 0.91079, 2.81265, 7.50068", \
             "0.00000, 0.88751, 2.72651, 6.59990", \
-            "0.00000, 0.88016, 2.68124, 5.31751" \
+            "0.00000, 0.87996, 2.68104, 5.31732" \
           );
         }
         fall_power (pal_energy_load) {
           index_1 ("2.95167, 4.21667, 5.90334, 9.83891, 14.75836, 21.08337, 29.51672, 59.03345");
           index_2 ("4.39015, 8.78029, 17.56059, 48.39015");
           values ( \
-            "0.00000, 1.30744, 4.21251, 18.00776", \
-            "0.00000, 1.19449, 3.81449, 15.70970", \
+            "0.00000, 1.30744, 4.21252, 18.00775", \
+            "0.00000, 1.19449, 3.81451, 15.70970", \
             "0.00000, 1.10867, 3.50562, 13.41723", \
-            "0.00000, 1.00854, 3.15478, 10.49699", \
-            "0.00000, 0.94893, 2.94847, 8.71961", \
-            "0.00000, 0.91080, 2.81267, 7.50069", \
+            "0.00000, 1.00853, 3.15477, 10.49698", \
+            "0.00000, 0.94890, 2.94844, 8.71958", \
+            "0.00000, 0.91079, 2.81265, 7.50068", \
             "0.00000, 0.88751, 2.72651, 6.59990", \
-            "0.00000, 0.88016, 2.68124, 5.31751" \
+            "0.00000, 0.87996, 2.68104, 5.31732" \
           );
         }
       }
@@ -408,8 +408,8 @@ library (acorn_pal_ss_1p20V_125C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 4.3577;
-      max_transition : 60.38100;
+      capacitance : 4.3644;
+      max_transition : 60.38012;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       timing () {
@@ -417,7 +417,7 @@ library (acorn_pal_ss_1p20V_125C) {
         timing_type : setup_rising;
         rise_constraint (pal_window) {
           index_1 ("2.95167, 9.83891, 29.51672, 98.38908, 295.16724");
-          values ("2.12255, 5.82107, 18.31630, 41.31667, 124.33209");
+          values ("2.12262, 5.81644, 18.31630, 41.31667, 124.33209");
         }
       }
       timing () {
@@ -432,7 +432,7 @@ library (acorn_pal_ss_1p20V_125C) {
     pin (AB) {
       direction : input;
       capacitance : 4.3901;
-      max_transition : 60.38100;
+      max_transition : 60.38012;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       timing () {
@@ -467,7 +467,7 @@ library (acorn_pal_ss_1p20V_125C) {
       internal_power () {
         rise_power (pal_energy_clock) {
           index_1 ("2.95167, 4.21667, 5.90334, 9.83891, 14.75836, 21.08337, 29.51672, 59.03345");
-          values ("3.36341, 3.09869, 2.89472, 2.65156, 2.50711, 2.41292, 2.34969, 2.31020");
+          values ("3.36335, 3.09865, 2.89858, 2.65544, 2.51083, 2.41657, 2.35333, 2.31344");
         }
         fall_power (pal_energy_clock) {
           index_1 ("2.95167, 4.21667, 5.90334, 9.83891, 14.75836, 21.08337, 29.51672, 59.03345");
@@ -495,21 +495,21 @@ library (acorn_pal_ss_1p20V_125C) {
           index_1 ("2.95167, 4.21667, 5.90334, 9.83891, 14.75836, 21.08337, 29.51672, 59.03345");
           index_2 ("4.39015, 8.78029, 17.56059, 48.39015");
           values ( \
-            "0.40082, 0.52023, 0.70040, 1.69037", \
-            "0.43996, 0.58495, 0.80385, 1.96489", \
-            "0.46171, 0.63475, 0.89880, 2.28260", \
-            "0.44623, 0.66253, 1.01036, 2.86976", \
-            "0.38353, 0.61620, 1.03387, 3.41207", \
-            "0.30689, 0.52576, 0.97320, 3.91957", \
-            "0.27797, 0.44505, 0.84738, 4.38847", \
-            "0.28237, 0.40355, 0.63704, 5.07350" \
+            "0.40082, 0.52016, 0.69991, 1.69017", \
+            "0.43996, 0.58496, 0.80386, 1.96488", \
+            "0.46148, 0.63461, 0.89894, 2.28237", \
+            "0.44633, 0.66360, 1.00949, 2.86943", \
+            "0.37886, 0.61596, 1.03075, 3.41218", \
+            "0.30783, 0.52426, 0.96995, 3.91936", \
+            "0.27716, 0.44817, 0.85432, 4.38951", \
+            "0.28239, 0.40376, 0.63845, 5.07465" \
           );
         }
         rise_transition (pal_delay) {
           index_1 ("2.95167, 4.21667, 5.90334, 9.83891, 14.75836, 21.08337, 29.51672, 59.03345");
           index_2 ("4.39015, 8.78029, 17.56059, 48.39015");
           values ( \
-            "2.75990, 2.85803, 3.00337, 3.22558", \
+            "2.75989, 2.85803, 3.00337, 3.22558", \
             "3.93535, 3.95900, 4.02320, 3.19823", \
             "5.48399, 5.44351, 5.42681, 3.90106", \
             "9.26674, 9.07812, 8.86029, 6.10382", \
@@ -527,28 +527,28 @@ library (acorn_pal_ss_1p20V_125C) {
           index_1 ("2.95167, 4.21667, 5.90334, 9.83891, 14.75836, 21.08337, 29.51672, 59.03345");
           index_2 ("4.39015, 8.78029, 17.56059, 48.39015");
           values ( \
-            "-0.53428, -0.46651, -0.34004, 0.22182", \
-            "-0.81015, -0.74141, -0.61419, -0.03703", \
-            "-1.18017, -1.11043, -0.98143, -0.40564", \
-            "-2.04701, -1.97549, -1.84223, -1.25702", \
-            "-3.13324, -3.06015, -2.92200, -2.32558", \
-            "-4.53267, -4.45690, -4.31530, -3.70885", \
-            "-6.40092, -6.32399, -6.17725, -5.56262", \
-            "-12.95073, -12.87572, -12.72880, -12.08122" \
+            "-0.53427, -0.46650, -0.34131, 0.22123", \
+            "-0.81015, -0.74140, -0.61418, -0.03704", \
+            "-1.18088, -1.11105, -0.98176, -0.40607", \
+            "-2.04776, -1.97615, -1.84263, -1.25744", \
+            "-3.13402, -3.06083, -2.92243, -2.32601", \
+            "-4.53349, -4.45759, -4.31574, -3.70929", \
+            "-6.40176, -6.32470, -6.17770, -5.56308", \
+            "-12.95158, -12.87643, -12.72929, -12.08170" \
           );
         }
         fall_transition (pal_delay) {
           index_1 ("2.95167, 4.21667, 5.90334, 9.83891, 14.75836, 21.08337, 29.51672, 59.03345");
           index_2 ("4.39015, 8.78029, 17.56059, 48.39015");
           values ( \
-            "3.03044, 3.06810, 3.14701, 5.43354", \
-            "4.30080, 4.33489, 4.40038, 5.65202", \
-            "5.99184, 6.02686, 6.08891, 7.16429", \
-            "9.94152, 9.97412, 10.04328, 11.05153", \
-            "14.87462, 14.91257, 14.98727, 15.98566", \
-            "21.20941, 21.25633, 21.33586, 22.33736", \
-            "29.64904, 29.69871, 29.79223, 30.79998", \
-            "59.15269, 59.18893, 59.26753, 60.38100" \
+            "3.03046, 3.06813, 3.14436, 5.43445", \
+            "4.30081, 4.33491, 4.40040, 5.65199", \
+            "5.99045, 6.02565, 6.08825, 7.16321", \
+            "9.94008, 9.97280, 10.04253, 11.05054", \
+            "14.87306, 14.91128, 14.98645, 15.98465", \
+            "21.20778, 21.25502, 21.33507, 22.33635", \
+            "29.64736, 29.69734, 29.79143, 30.79892", \
+            "59.15106, 59.18765, 59.26667, 60.37989" \
           );
         }
       }
@@ -558,28 +558,28 @@ library (acorn_pal_ss_1p20V_125C) {
           index_1 ("2.95167, 4.21667, 5.90334, 9.83891, 14.75836, 21.08337, 29.51672, 59.03345");
           index_2 ("4.39015, 8.78029, 17.56059, 48.39015");
           values ( \
-            "0.00000, 1.30744, 4.21255, 18.00777", \
-            "0.00000, 1.19449, 3.81449, 15.70970", \
-            "0.00000, 1.10867, 3.50560, 13.41723", \
-            "0.00000, 1.00854, 3.15478, 10.49698", \
-            "0.00000, 0.94894, 2.94848, 8.71962", \
-            "0.00000, 0.91078, 2.81265, 7.50067", \
-            "0.00000, 0.88761, 2.72650, 6.59989", \
-            "0.00000, 0.88016, 2.68124, 5.31755" \
+            "0.00000, 1.30743, 4.21537, 18.00907", \
+            "0.00000, 1.19448, 3.81448, 15.70973", \
+            "0.00000, 1.10823, 3.50439, 13.41698", \
+            "0.00000, 1.00819, 3.15368, 10.49680", \
+            "0.00000, 0.94863, 2.94751, 8.71953", \
+            "0.00000, 0.91055, 2.81185, 7.50066", \
+            "0.00000, 0.88738, 2.72577, 6.59987", \
+            "0.00000, 0.88024, 2.68085, 5.31784" \
           );
         }
         fall_power (pal_energy_load) {
           index_1 ("2.95167, 4.21667, 5.90334, 9.83891, 14.75836, 21.08337, 29.51672, 59.03345");
           index_2 ("4.39015, 8.78029, 17.56059, 48.39015");
           values ( \
-            "0.00000, 1.30744, 4.21255, 18.00777", \
-            "0.00000, 1.19449, 3.81449, 15.70970", \
-            "0.00000, 1.10867, 3.50560, 13.41723", \
-            "0.00000, 1.00854, 3.15478, 10.49698", \
-            "0.00000, 0.94894, 2.94848, 8.71962", \
-            "0.00000, 0.91078, 2.81265, 7.50067", \
-            "0.00000, 0.88761, 2.72650, 6.59989", \
-            "0.00000, 0.88016, 2.68124, 5.31755" \
+            "0.00000, 1.30743, 4.21537, 18.00907", \
+            "0.00000, 1.19448, 3.81448, 15.70973", \
+            "0.00000, 1.10823, 3.50439, 13.41698", \
+            "0.00000, 1.00819, 3.15368, 10.49680", \
+            "0.00000, 0.94863, 2.94751, 8.71953", \
+            "0.00000, 0.91055, 2.81185, 7.50066", \
+            "0.00000, 0.88738, 2.72577, 6.59987", \
+            "0.00000, 0.88024, 2.68085, 5.31784" \
           );
         }
       }
@@ -660,28 +660,28 @@ library (acorn_pal_ss_1p20V_125C) {
           index_1 ("2.95167, 4.21667, 5.90334, 9.83891, 14.75836, 21.08337, 29.51672, 59.03345");
           index_2 ("4.39015, 8.78029, 17.56059, 48.39015");
           values ( \
-            "0.00000, 1.30744, 4.21255, 18.00777", \
-            "0.00000, 1.19449, 3.81449, 15.70970", \
-            "0.00000, 1.10867, 3.50560, 13.41723", \
-            "0.00000, 1.00854, 3.15478, 10.49698", \
-            "0.00000, 0.94894, 2.94848, 8.71962", \
-            "0.00000, 0.91078, 2.81265, 7.50067", \
-            "0.00000, 0.88761, 2.72650, 6.59989", \
-            "0.00000, 0.88016, 2.68124, 5.31755" \
+            "0.00000, 1.30743, 4.21537, 18.00907", \
+            "0.00000, 1.19448, 3.81448, 15.70973", \
+            "0.00000, 1.10823, 3.50439, 13.41698", \
+            "0.00000, 1.00819, 3.15368, 10.49680", \
+            "0.00000, 0.94863, 2.94751, 8.71953", \
+            "0.00000, 0.91055, 2.81185, 7.50066", \
+            "0.00000, 0.88738, 2.72577, 6.59987", \
+            "0.00000, 0.88024, 2.68085, 5.31784" \
           );
         }
         fall_power (pal_energy_load) {
           index_1 ("2.95167, 4.21667, 5.90334, 9.83891, 14.75836, 21.08337, 29.51672, 59.03345");
           index_2 ("4.39015, 8.78029, 17.56059, 48.39015");
           values ( \
-            "0.00000, 1.30744, 4.21255, 18.00777", \
-            "0.00000, 1.19449, 3.81449, 15.70970", \
-            "0.00000, 1.10867, 3.50560, 13.41723", \
-            "0.00000, 1.00854, 3.15478, 10.49698", \
-            "0.00000, 0.94894, 2.94848, 8.71962", \
-            "0.00000, 0.91078, 2.81265, 7.50067", \
-            "0.00000, 0.88761, 2.72650, 6.59989", \
-            "0.00000, 0.88016, 2.68124, 5.31755" \
+            "0.00000, 1.30743, 4.21537, 18.00907", \
+            "0.00000, 1.19448, 3.81448, 15.70973", \
+            "0.00000, 1.10823, 3.50439, 13.41698", \
+            "0.00000, 1.00819, 3.15368, 10.49680", \
+            "0.00000, 0.94863, 2.94751, 8.71953", \
+            "0.00000, 0.91055, 2.81185, 7.50066", \
+            "0.00000, 0.88738, 2.72577, 6.59987", \
+            "0.00000, 0.88024, 2.68085, 5.31784" \
           );
         }
       }

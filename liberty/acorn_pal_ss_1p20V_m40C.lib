@@ -5,7 +5,7 @@
    bench (signoff/sim/charbench.py): source -> PRE -> DRV -> the cell -> fanout stages (the
    first drives one more stage); every stage a real library stage. Loads (index_2, fF):
    fanout 1, 2, 4 x the A pin capacitance, and fanout 1 + grounded C up to max_capacitance.
-   200 steps a period, 3.5 periods dropped, pattern 1100; searches at 100 steps on 11101000.
+   200 steps a period, 2.5 periods dropped, pattern 1100; searches at 100 steps on 11101000.
    Rows: delays and power at 5, 10, 14, 20, 30, 50, 70, 100 MHz, setup/hold at 1, 3, 10, 30, 100 MHz;
    below the slowest row a timer extrapolates (a slow clock's rise delay is ill-defined).
    Clocks: a PAL power clock is a 1.2 V sine; in STA it is a square clock of the same period
@@ -114,7 +114,7 @@ library (acorn_pal_ss_1p20V_m40C) {
         timing_type : setup_rising;
         rise_constraint (pal_window) {
           index_1 ("2.95167, 9.83891, 29.51672, 98.38908, 295.16724");
-          values ("1.96342, 5.22708, 17.08380, 60.26156, 186.03075");
+          values ("1.96342, 5.22708, 17.08380, 60.25314, 186.09078");
         }
       }
       timing () {
@@ -255,28 +255,28 @@ library (acorn_pal_ss_1p20V_m40C) {
           index_1 ("2.95167, 4.21667, 5.90334, 9.83891, 14.75836, 21.08337, 29.51672, 59.03345");
           index_2 ("4.29326, 8.58652, 17.17304, 56.29326");
           values ( \
-            "0.00000, 1.32752, 4.25292, 22.07757", \
-            "0.00000, 1.22309, 3.88304, 19.59277", \
-            "0.00000, 1.14198, 3.59246, 17.17665", \
-            "0.00000, 1.04518, 3.24962, 14.05658", \
+            "0.00000, 1.32752, 4.25293, 22.07757", \
+            "0.00000, 1.22309, 3.88306, 19.59277", \
+            "0.00000, 1.14198, 3.59247, 17.17666", \
+            "0.00000, 1.04519, 3.24960, 14.05658", \
             "0.00000, 0.98690, 3.04450, 12.06588", \
-            "0.00000, 0.94691, 2.90392, 10.63773", \
+            "0.00000, 0.94691, 2.90393, 10.63773", \
             "0.00000, 0.91811, 2.80111, 9.53155", \
-            "0.00000, 0.87530, 2.65729, 7.84979" \
+            "0.00000, 0.87530, 2.65731, 7.84979" \
           );
         }
         fall_power (pal_energy_load) {
           index_1 ("2.95167, 4.21667, 5.90334, 9.83891, 14.75836, 21.08337, 29.51672, 59.03345");
           index_2 ("4.29326, 8.58652, 17.17304, 56.29326");
           values ( \
-            "0.00000, 1.32752, 4.25292, 22.07757", \
-            "0.00000, 1.22309, 3.88304, 19.59277", \
-            "0.00000, 1.14198, 3.59246, 17.17665", \
-            "0.00000, 1.04518, 3.24962, 14.05658", \
+            "0.00000, 1.32752, 4.25293, 22.07757", \
+            "0.00000, 1.22309, 3.88306, 19.59277", \
+            "0.00000, 1.14198, 3.59247, 17.17666", \
+            "0.00000, 1.04519, 3.24960, 14.05658", \
             "0.00000, 0.98690, 3.04450, 12.06588", \
-            "0.00000, 0.94691, 2.90392, 10.63773", \
+            "0.00000, 0.94691, 2.90393, 10.63773", \
             "0.00000, 0.91811, 2.80111, 9.53155", \
-            "0.00000, 0.87530, 2.65729, 7.84979" \
+            "0.00000, 0.87530, 2.65731, 7.84979" \
           );
         }
       }
@@ -308,14 +308,14 @@ library (acorn_pal_ss_1p20V_m40C) {
           index_1 ("2.95167, 4.21667, 5.90334, 9.83891, 14.75836, 21.08337, 29.51672, 59.03345");
           index_2 ("4.29326, 8.58652, 17.17304, 56.29326");
           values ( \
-            "2.29016, 2.33429, 2.42736, 2.68236", \
-            "3.24158, 3.22448, 3.24984, 2.69972", \
-            "4.52058, 4.43651, 4.38345, 3.21563", \
-            "7.78476, 7.50763, 7.22050, 4.81864", \
-            "12.21089, 11.78613, 11.23084, 7.43139", \
-            "18.06620, 17.52442, 16.77815, 11.56057", \
-            "26.09643, 25.39382, 24.42393, 17.66948", \
-            "55.05030, 53.96850, 52.30776, 40.96860" \
+            "2.29017, 2.33428, 2.42734, 2.68236", \
+            "3.24158, 3.22448, 3.24975, 2.69972", \
+            "4.52057, 4.43651, 4.38344, 3.21563", \
+            "7.78480, 7.50759, 7.22302, 4.81867", \
+            "12.21089, 11.78618, 11.23089, 7.43139", \
+            "18.06620, 17.52442, 16.77810, 11.56057", \
+            "26.09636, 25.39237, 24.42307, 17.66948", \
+            "55.05027, 53.96849, 52.30822, 40.96860" \
           );
         }
       }
@@ -357,28 +357,28 @@ library (acorn_pal_ss_1p20V_m40C) {
           index_1 ("2.95167, 4.21667, 5.90334, 9.83891, 14.75836, 21.08337, 29.51672, 59.03345");
           index_2 ("4.29326, 8.58652, 17.17304, 56.29326");
           values ( \
-            "0.00000, 1.32752, 4.25292, 22.07757", \
-            "0.00000, 1.22309, 3.88304, 19.59277", \
-            "0.00000, 1.14198, 3.59246, 17.17665", \
-            "0.00000, 1.04518, 3.24962, 14.05658", \
+            "0.00000, 1.32752, 4.25293, 22.07757", \
+            "0.00000, 1.22309, 3.88306, 19.59277", \
+            "0.00000, 1.14198, 3.59247, 17.17666", \
+            "0.00000, 1.04519, 3.24960, 14.05658", \
             "0.00000, 0.98690, 3.04450, 12.06588", \
-            "0.00000, 0.94691, 2.90392, 10.63773", \
+            "0.00000, 0.94691, 2.90393, 10.63773", \
             "0.00000, 0.91811, 2.80111, 9.53155", \
-            "0.00000, 0.87530, 2.65729, 7.84979" \
+            "0.00000, 0.87530, 2.65731, 7.84979" \
           );
         }
         fall_power (pal_energy_load) {
           index_1 ("2.95167, 4.21667, 5.90334, 9.83891, 14.75836, 21.08337, 29.51672, 59.03345");
           index_2 ("4.29326, 8.58652, 17.17304, 56.29326");
           values ( \
-            "0.00000, 1.32752, 4.25292, 22.07757", \
-            "0.00000, 1.22309, 3.88304, 19.59277", \
-            "0.00000, 1.14198, 3.59246, 17.17665", \
-            "0.00000, 1.04518, 3.24962, 14.05658", \
+            "0.00000, 1.32752, 4.25293, 22.07757", \
+            "0.00000, 1.22309, 3.88306, 19.59277", \
+            "0.00000, 1.14198, 3.59247, 17.17666", \
+            "0.00000, 1.04519, 3.24960, 14.05658", \
             "0.00000, 0.98690, 3.04450, 12.06588", \
-            "0.00000, 0.94691, 2.90392, 10.63773", \
+            "0.00000, 0.94691, 2.90393, 10.63773", \
             "0.00000, 0.91811, 2.80111, 9.53155", \
-            "0.00000, 0.87530, 2.65729, 7.84979" \
+            "0.00000, 0.87530, 2.65731, 7.84979" \
           );
         }
       }
@@ -408,8 +408,8 @@ library (acorn_pal_ss_1p20V_m40C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 4.2594;
-      max_transition : 60.51314;
+      capacitance : 4.2675;
+      max_transition : 60.51231;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       timing () {
@@ -417,7 +417,7 @@ library (acorn_pal_ss_1p20V_m40C) {
         timing_type : setup_rising;
         rise_constraint (pal_window) {
           index_1 ("2.95167, 9.83891, 29.51672, 98.38908, 295.16724");
-          values ("1.96219, 5.21795, 17.06597, 60.36830, 186.04400");
+          values ("1.96232, 5.21808, 17.05861, 60.36830, 186.04400");
         }
       }
       timing () {
@@ -425,14 +425,14 @@ library (acorn_pal_ss_1p20V_m40C) {
         timing_type : hold_falling;
         rise_constraint (pal_window) {
           index_1 ("2.95167, 9.83891, 29.51672, 98.38908, 295.16724");
-          values ("-0.69365, -3.08016, -16.98959, -102.18480, -124.39218");
+          values ("-0.69317, -3.08169, -16.99056, -102.18480, -124.38596");
         }
       }
     }
     pin (AB) {
       direction : input;
       capacitance : 4.2933;
-      max_transition : 60.51314;
+      max_transition : 60.51231;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       timing () {
@@ -467,7 +467,7 @@ library (acorn_pal_ss_1p20V_m40C) {
       internal_power () {
         rise_power (pal_energy_clock) {
           index_1 ("2.95167, 4.21667, 5.90334, 9.83891, 14.75836, 21.08337, 29.51672, 59.03345");
-          values ("3.52727, 3.28348, 3.09211, 2.86039, 2.71834, 2.61926, 2.54266, 2.41382");
+          values ("3.53037, 3.28679, 3.09537, 2.86364, 2.72183, 2.62240, 2.54603, 2.41752");
         }
         fall_power (pal_energy_clock) {
           index_1 ("2.95167, 4.21667, 5.90334, 9.83891, 14.75836, 21.08337, 29.51672, 59.03345");
@@ -495,21 +495,21 @@ library (acorn_pal_ss_1p20V_m40C) {
           index_1 ("2.95167, 4.21667, 5.90334, 9.83891, 14.75836, 21.08337, 29.51672, 59.03345");
           index_2 ("4.29326, 8.58652, 17.17304, 56.29326");
           values ( \
-            "0.57738, 0.68176, 0.83542, 1.83037", \
-            "0.71024, 0.83808, 1.02482, 2.17414", \
-            "0.85803, 1.01451, 1.24139, 2.59491", \
-            "1.12952, 1.34258, 1.65180, 3.45663", \
-            "1.37989, 1.65663, 2.05560, 4.36490", \
-            "1.61827, 1.96622, 2.46843, 5.36452", \
-            "1.83891, 2.27193, 2.90042, 6.51246", \
-            "2.13244, 2.84427, 3.82890, 9.64332" \
+            "0.57672, 0.68156, 0.83564, 1.83020", \
+            "0.70939, 0.83762, 1.02506, 2.17396", \
+            "0.85733, 1.01428, 1.24165, 2.59482", \
+            "1.12763, 1.34243, 1.65223, 3.45721", \
+            "1.38056, 1.65572, 2.05623, 4.36571", \
+            "1.61742, 1.96700, 2.46767, 5.36568", \
+            "1.84364, 2.27736, 2.90317, 6.51483", \
+            "2.18221, 2.82934, 3.83595, 9.64280" \
           );
         }
         rise_transition (pal_delay) {
           index_1 ("2.95167, 4.21667, 5.90334, 9.83891, 14.75836, 21.08337, 29.51672, 59.03345");
           index_2 ("4.29326, 8.58652, 17.17304, 56.29326");
           values ( \
-            "2.29016, 2.33429, 2.42736, 2.68236", \
+            "2.29114, 2.33429, 2.42736, 2.68236", \
             "3.24158, 3.22448, 3.24974, 2.69972", \
             "4.52058, 4.43651, 4.38345, 3.21563", \
             "7.78476, 7.50763, 7.22050, 4.81864", \
@@ -527,28 +527,28 @@ library (acorn_pal_ss_1p20V_m40C) {
           index_1 ("2.95167, 4.21667, 5.90334, 9.83891, 14.75836, 21.08337, 29.51672, 59.03345");
           index_2 ("4.29326, 8.58652, 17.17304, 56.29326");
           values ( \
-            "-0.56599, -0.51702, -0.42464, 0.22393", \
-            "-0.84472, -0.79718, -0.70885, -0.06974", \
-            "-1.21733, -1.17115, -1.08585, -0.45321", \
-            "-2.08836, -2.04392, -1.96239, -1.31580", \
-            "-3.17826, -3.13513, -3.05564, -2.39240", \
-            "-4.58024, -4.53794, -4.46040, -3.78146", \
-            "-6.45010, -6.40835, -6.33187, -5.63966", \
-            "-12.99656, -12.95558, -12.87983, -12.16705" \
+            "-0.56682, -0.51769, -0.42480, 0.22316", \
+            "-0.84562, -0.79784, -0.70904, -0.07037", \
+            "-1.21824, -1.17181, -1.08608, -0.45376", \
+            "-2.08927, -2.04461, -1.96265, -1.31632", \
+            "-3.17917, -3.13579, -3.05592, -2.39291", \
+            "-4.58114, -4.53858, -4.46074, -3.78198", \
+            "-6.45098, -6.40901, -6.33206, -5.64017", \
+            "-12.99738, -12.95609, -12.88012, -12.16758" \
           );
         }
         fall_transition (pal_delay) {
           index_1 ("2.95167, 4.21667, 5.90334, 9.83891, 14.75836, 21.08337, 29.51672, 59.03345");
           index_2 ("4.29326, 8.58652, 17.17304, 56.29326");
           values ( \
-            "3.00592, 3.02574, 3.07031, 5.22238", \
-            "4.26954, 4.28259, 4.30784, 5.76604", \
-            "5.95723, 5.96264, 5.97303, 7.30976", \
-            "9.89551, 9.89282, 9.88699, 11.19907", \
-            "14.81766, 14.81126, 14.79523, 16.12425", \
-            "21.14556, 21.13708, 21.11618, 22.47585", \
-            "29.58203, 29.57243, 29.54956, 30.92885", \
-            "59.10619, 59.09579, 59.07361, 60.51314" \
+            "3.00410, 3.02421, 3.06991, 5.21975", \
+            "4.26754, 4.28109, 4.30740, 5.76424", \
+            "5.95524, 5.96116, 5.97251, 7.30821", \
+            "9.89348, 9.89129, 9.88639, 11.19765", \
+            "14.81561, 14.80980, 14.79461, 16.12288", \
+            "21.14351, 21.13566, 21.11541, 22.47445", \
+            "29.58003, 29.57094, 29.54916, 30.92746", \
+            "59.10427, 59.09464, 59.07297, 60.51171" \
           );
         }
       }
@@ -558,28 +558,28 @@ library (acorn_pal_ss_1p20V_m40C) {
           index_1 ("2.95167, 4.21667, 5.90334, 9.83891, 14.75836, 21.08337, 29.51672, 59.03345");
           index_2 ("4.29326, 8.58652, 17.17304, 56.29326");
           values ( \
-            "0.00000, 1.32750, 4.25287, 22.07752", \
-            "0.00000, 1.22307, 3.88299, 19.59272", \
-            "0.00000, 1.14196, 3.59244, 17.17662", \
-            "0.00000, 1.04517, 3.24959, 14.05655", \
-            "0.00000, 0.98688, 3.04447, 12.06584", \
-            "0.00000, 0.94690, 2.90390, 10.63772", \
-            "0.00000, 0.91815, 2.80116, 9.53156", \
-            "0.00000, 0.87529, 2.65710, 7.84980" \
+            "0.00000, 1.32688, 4.25144, 22.07683", \
+            "0.00000, 1.22238, 3.88151, 19.59232", \
+            "0.00000, 1.14128, 3.59104, 17.17644", \
+            "0.00000, 1.04462, 3.24831, 14.05638", \
+            "0.00000, 0.98631, 3.04320, 12.06557", \
+            "0.00000, 0.94659, 2.90269, 10.63737", \
+            "0.00000, 0.91773, 2.80022, 9.53148", \
+            "0.00000, 0.87443, 2.65610, 7.84958" \
           );
         }
         fall_power (pal_energy_load) {
           index_1 ("2.95167, 4.21667, 5.90334, 9.83891, 14.75836, 21.08337, 29.51672, 59.03345");
           index_2 ("4.29326, 8.58652, 17.17304, 56.29326");
           values ( \
-            "0.00000, 1.32750, 4.25287, 22.07752", \
-            "0.00000, 1.22307, 3.88299, 19.59272", \
-            "0.00000, 1.14196, 3.59244, 17.17662", \
-            "0.00000, 1.04517, 3.24959, 14.05655", \
-            "0.00000, 0.98688, 3.04447, 12.06584", \
-            "0.00000, 0.94690, 2.90390, 10.63772", \
-            "0.00000, 0.91815, 2.80116, 9.53156", \
-            "0.00000, 0.87529, 2.65710, 7.84980" \
+            "0.00000, 1.32688, 4.25144, 22.07683", \
+            "0.00000, 1.22238, 3.88151, 19.59232", \
+            "0.00000, 1.14128, 3.59104, 17.17644", \
+            "0.00000, 1.04462, 3.24831, 14.05638", \
+            "0.00000, 0.98631, 3.04320, 12.06557", \
+            "0.00000, 0.94659, 2.90269, 10.63737", \
+            "0.00000, 0.91773, 2.80022, 9.53148", \
+            "0.00000, 0.87443, 2.65610, 7.84958" \
           );
         }
       }
@@ -660,28 +660,28 @@ library (acorn_pal_ss_1p20V_m40C) {
           index_1 ("2.95167, 4.21667, 5.90334, 9.83891, 14.75836, 21.08337, 29.51672, 59.03345");
           index_2 ("4.29326, 8.58652, 17.17304, 56.29326");
           values ( \
-            "0.00000, 1.32750, 4.25287, 22.07752", \
-            "0.00000, 1.22307, 3.88299, 19.59272", \
-            "0.00000, 1.14196, 3.59244, 17.17662", \
-            "0.00000, 1.04517, 3.24959, 14.05655", \
-            "0.00000, 0.98688, 3.04447, 12.06584", \
-            "0.00000, 0.94690, 2.90390, 10.63772", \
-            "0.00000, 0.91815, 2.80116, 9.53156", \
-            "0.00000, 0.87529, 2.65710, 7.84980" \
+            "0.00000, 1.32688, 4.25144, 22.07683", \
+            "0.00000, 1.22238, 3.88151, 19.59232", \
+            "0.00000, 1.14128, 3.59104, 17.17644", \
+            "0.00000, 1.04462, 3.24831, 14.05638", \
+            "0.00000, 0.98631, 3.04320, 12.06557", \
+            "0.00000, 0.94659, 2.90269, 10.63737", \
+            "0.00000, 0.91773, 2.80022, 9.53148", \
+            "0.00000, 0.87443, 2.65610, 7.84958" \
           );
         }
         fall_power (pal_energy_load) {
           index_1 ("2.95167, 4.21667, 5.90334, 9.83891, 14.75836, 21.08337, 29.51672, 59.03345");
           index_2 ("4.29326, 8.58652, 17.17304, 56.29326");
           values ( \
-            "0.00000, 1.32750, 4.25287, 22.07752", \
-            "0.00000, 1.22307, 3.88299, 19.59272", \
-            "0.00000, 1.14196, 3.59244, 17.17662", \
-            "0.00000, 1.04517, 3.24959, 14.05655", \
-            "0.00000, 0.98688, 3.04447, 12.06584", \
-            "0.00000, 0.94690, 2.90390, 10.63772", \
-            "0.00000, 0.91815, 2.80116, 9.53156", \
-            "0.00000, 0.87529, 2.65710, 7.84980" \
+            "0.00000, 1.32688, 4.25144, 22.07683", \
+            "0.00000, 1.22238, 3.88151, 19.59232", \
+            "0.00000, 1.14128, 3.59104, 17.17644", \
+            "0.00000, 1.04462, 3.24831, 14.05638", \
+            "0.00000, 0.98631, 3.04320, 12.06557", \
+            "0.00000, 0.94659, 2.90269, 10.63737", \
+            "0.00000, 0.91773, 2.80022, 9.53148", \
+            "0.00000, 0.87443, 2.65610, 7.84958" \
           );
         }
       }

@@ -5,7 +5,7 @@
    bench (signoff/sim/charbench.py): source -> PRE -> DRV -> the cell -> fanout stages (the
    first drives one more stage); every stage a real library stage. Loads (index_2, fF):
    fanout 1, 2, 4 x the A pin capacitance, and fanout 1 + grounded C up to max_capacitance.
-   200 steps a period, 3.5 periods dropped, pattern 1100; searches at 100 steps on 11101000.
+   200 steps a period, 2.5 periods dropped, pattern 1100; searches at 100 steps on 11101000.
    Rows: delays and power at 5, 10, 14, 20, 30, 50, 70, 100 MHz, setup/hold at 1, 3, 10, 30, 100 MHz;
    below the slowest row a timer extrapolates (a slow clock's rise delay is ill-defined).
    Clocks: a PAL power clock is a 1.2 V sine; in STA it is a square clock of the same period
@@ -114,7 +114,7 @@ library (acorn_pal_tt_1p20V_27C) {
         timing_type : setup_rising;
         rise_constraint (pal_window) {
           index_1 ("2.95167, 9.83891, 29.51672, 98.38908, 295.16724");
-          values ("1.63383, 6.01374, 18.44474, 41.47362, 124.66222");
+          values ("1.63383, 6.01374, 18.44474, 41.47362, 124.67097");
         }
       }
       timing () {
@@ -122,7 +122,7 @@ library (acorn_pal_tt_1p20V_27C) {
         timing_type : hold_falling;
         rise_constraint (pal_window) {
           index_1 ("2.95167, 9.83891, 29.51672, 98.38908, 295.16724");
-          values ("-2.26436, -10.23532, -31.10817, -104.00717, -187.30157");
+          values ("-2.26436, -10.23532, -31.10817, -104.00683, -124.79557");
         }
       }
     }
@@ -145,7 +145,7 @@ library (acorn_pal_tt_1p20V_27C) {
         timing_type : hold_falling;
         rise_constraint (pal_window) {
           index_1 ("2.95167, 9.83891, 29.51672, 98.38908, 295.16724");
-          values ("-2.26313, -10.23594, -31.10904, -104.00341, -187.27084");
+          values ("-2.26313, -10.23594, -31.10904, -104.00341, -124.81150");
         }
       }
     }
@@ -164,7 +164,7 @@ library (acorn_pal_tt_1p20V_27C) {
       internal_power () {
         rise_power (pal_energy_clock) {
           index_1 ("2.95167, 4.21667, 5.90334, 9.83891, 14.75836, 21.08337, 29.51672, 59.03345");
-          values ("3.06291, 2.85413, 2.69199, 2.49965, 2.38568, 2.31110, 2.26058, 2.22837");
+          values ("3.06294, 2.85415, 2.69200, 2.49969, 2.38567, 2.31110, 2.26059, 2.22838");
         }
         fall_power (pal_energy_clock) {
           index_1 ("2.95167, 4.21667, 5.90334, 9.83891, 14.75836, 21.08337, 29.51672, 59.03345");
@@ -256,13 +256,13 @@ library (acorn_pal_tt_1p20V_27C) {
           index_2 ("4.40171, 8.80342, 17.60683, 68.40171");
           values ( \
             "0.00000, 1.17672, 3.75418, 25.64032", \
-            "0.00000, 1.08948, 3.44053, 21.91499", \
-            "0.00000, 1.02230, 3.20553, 18.54173", \
-            "0.00000, 0.94216, 2.92704, 14.44663", \
-            "0.00000, 0.89639, 2.76434, 12.00993", \
-            "0.00000, 0.86797, 2.66178, 10.35890", \
-            "0.00000, 0.85101, 2.59771, 9.14889", \
-            "0.00000, 0.84825, 2.57006, 7.44652" \
+            "0.00000, 1.08947, 3.44053, 21.91498", \
+            "0.00000, 1.02230, 3.20553, 18.54172", \
+            "0.00000, 0.94214, 2.92703, 14.44661", \
+            "0.00000, 0.89640, 2.76434, 12.00991", \
+            "0.00000, 0.86799, 2.66178, 10.35884", \
+            "0.00000, 0.85100, 2.59769, 9.14887", \
+            "0.00000, 0.84823, 2.57007, 7.44667" \
           );
         }
         fall_power (pal_energy_load) {
@@ -270,13 +270,13 @@ library (acorn_pal_tt_1p20V_27C) {
           index_2 ("4.40171, 8.80342, 17.60683, 68.40171");
           values ( \
             "0.00000, 1.17672, 3.75418, 25.64032", \
-            "0.00000, 1.08948, 3.44053, 21.91499", \
-            "0.00000, 1.02230, 3.20553, 18.54173", \
-            "0.00000, 0.94216, 2.92704, 14.44663", \
-            "0.00000, 0.89639, 2.76434, 12.00993", \
-            "0.00000, 0.86797, 2.66178, 10.35890", \
-            "0.00000, 0.85101, 2.59771, 9.14889", \
-            "0.00000, 0.84825, 2.57006, 7.44652" \
+            "0.00000, 1.08947, 3.44053, 21.91498", \
+            "0.00000, 1.02230, 3.20553, 18.54172", \
+            "0.00000, 0.94214, 2.92703, 14.44661", \
+            "0.00000, 0.89640, 2.76434, 12.00991", \
+            "0.00000, 0.86799, 2.66178, 10.35884", \
+            "0.00000, 0.85100, 2.59769, 9.14887", \
+            "0.00000, 0.84823, 2.57007, 7.44667" \
           );
         }
       }
@@ -308,14 +308,14 @@ library (acorn_pal_tt_1p20V_27C) {
           index_1 ("2.95167, 4.21667, 5.90334, 9.83891, 14.75836, 21.08337, 29.51672, 59.03345");
           index_2 ("4.40171, 8.80342, 17.60683, 68.40171");
           values ( \
-            "2.80257, 2.82406, 2.87634, 2.86968", \
-            "3.98114, 3.95609, 3.95588, 3.07705", \
-            "5.60394, 5.51878, 5.43781, 3.83240", \
-            "9.59344, 9.43850, 9.17130, 6.18688", \
-            "14.60515, 14.50708, 14.21029, 9.89520", \
-            "20.95429, 20.91114, 20.72389, 15.29250", \
-            "29.38430, 29.35587, 29.28733, 22.96293", \
-            "58.89332, 58.87826, 58.83869, 51.61672" \
+            "2.80283, 2.82405, 2.87633, 2.86969", \
+            "3.98097, 3.95687, 3.95586, 3.07705", \
+            "5.60381, 5.51897, 5.43674, 3.83240", \
+            "9.59358, 9.43876, 9.17122, 6.18720", \
+            "14.60495, 14.50715, 14.21333, 9.89348", \
+            "20.95449, 20.90987, 20.72078, 15.29302", \
+            "29.38439, 29.35484, 29.28588, 22.96127", \
+            "58.89389, 58.87731, 58.83854, 51.61544" \
           );
         }
       }
@@ -358,13 +358,13 @@ library (acorn_pal_tt_1p20V_27C) {
           index_2 ("4.40171, 8.80342, 17.60683, 68.40171");
           values ( \
             "0.00000, 1.17672, 3.75418, 25.64032", \
-            "0.00000, 1.08948, 3.44053, 21.91499", \
-            "0.00000, 1.02230, 3.20553, 18.54173", \
-            "0.00000, 0.94216, 2.92704, 14.44663", \
-            "0.00000, 0.89639, 2.76434, 12.00993", \
-            "0.00000, 0.86797, 2.66178, 10.35890", \
-            "0.00000, 0.85101, 2.59771, 9.14889", \
-            "0.00000, 0.84825, 2.57006, 7.44652" \
+            "0.00000, 1.08947, 3.44053, 21.91498", \
+            "0.00000, 1.02230, 3.20553, 18.54172", \
+            "0.00000, 0.94214, 2.92703, 14.44661", \
+            "0.00000, 0.89640, 2.76434, 12.00991", \
+            "0.00000, 0.86799, 2.66178, 10.35884", \
+            "0.00000, 0.85100, 2.59769, 9.14887", \
+            "0.00000, 0.84823, 2.57007, 7.44667" \
           );
         }
         fall_power (pal_energy_load) {
@@ -372,13 +372,13 @@ library (acorn_pal_tt_1p20V_27C) {
           index_2 ("4.40171, 8.80342, 17.60683, 68.40171");
           values ( \
             "0.00000, 1.17672, 3.75418, 25.64032", \
-            "0.00000, 1.08948, 3.44053, 21.91499", \
-            "0.00000, 1.02230, 3.20553, 18.54173", \
-            "0.00000, 0.94216, 2.92704, 14.44663", \
-            "0.00000, 0.89639, 2.76434, 12.00993", \
-            "0.00000, 0.86797, 2.66178, 10.35890", \
-            "0.00000, 0.85101, 2.59771, 9.14889", \
-            "0.00000, 0.84825, 2.57006, 7.44652" \
+            "0.00000, 1.08947, 3.44053, 21.91498", \
+            "0.00000, 1.02230, 3.20553, 18.54172", \
+            "0.00000, 0.94214, 2.92703, 14.44661", \
+            "0.00000, 0.89640, 2.76434, 12.00991", \
+            "0.00000, 0.86799, 2.66178, 10.35884", \
+            "0.00000, 0.85100, 2.59769, 9.14887", \
+            "0.00000, 0.84823, 2.57007, 7.44667" \
           );
         }
       }
@@ -408,8 +408,8 @@ library (acorn_pal_tt_1p20V_27C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 4.3693;
-      max_transition : 60.17516;
+      capacitance : 4.3749;
+      max_transition : 60.17463;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       timing () {
@@ -417,7 +417,7 @@ library (acorn_pal_tt_1p20V_27C) {
         timing_type : setup_rising;
         rise_constraint (pal_window) {
           index_1 ("2.95167, 9.83891, 29.51672, 98.38908, 295.16724");
-          values ("1.63242, 6.01230, 18.44269, 41.46974, 311.81265");
+          values ("1.63201, 6.01247, 18.44269, 41.46974, 311.81265");
         }
       }
       timing () {
@@ -425,14 +425,14 @@ library (acorn_pal_tt_1p20V_27C) {
         timing_type : hold_falling;
         rise_constraint (pal_window) {
           index_1 ("2.95167, 9.83891, 29.51672, 98.38908, 295.16724");
-          values ("-2.26308, -10.23037, -31.10669, -104.00568, -124.80826");
+          values ("-2.26308, -10.23037, -31.10669, -104.00568, -124.80606");
         }
       }
     }
     pin (AB) {
       direction : input;
       capacitance : 4.4017;
-      max_transition : 60.17516;
+      max_transition : 60.17463;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       timing () {
@@ -467,7 +467,7 @@ library (acorn_pal_tt_1p20V_27C) {
       internal_power () {
         rise_power (pal_energy_clock) {
           index_1 ("2.95167, 4.21667, 5.90334, 9.83891, 14.75836, 21.08337, 29.51672, 59.03345");
-          values ("3.06294, 2.85415, 2.69200, 2.49966, 2.38569, 2.31112, 2.26059, 2.22836");
+          values ("3.06691, 2.85813, 2.69593, 2.50364, 2.38957, 2.31508, 2.26456, 2.23230");
         }
         fall_power (pal_energy_clock) {
           index_1 ("2.95167, 4.21667, 5.90334, 9.83891, 14.75836, 21.08337, 29.51672, 59.03345");
@@ -495,14 +495,14 @@ library (acorn_pal_tt_1p20V_27C) {
           index_1 ("2.95167, 4.21667, 5.90334, 9.83891, 14.75836, 21.08337, 29.51672, 59.03345");
           index_2 ("4.40171, 8.80342, 17.60684, 68.40171");
           values ( \
-            "0.27426, 0.37168, 0.51964, 1.63186", \
-            "0.28151, 0.39751, 0.57657, 1.87680", \
-            "0.27144, 0.40432, 0.61699, 2.16136", \
-            "0.21984, 0.36577, 0.62651, 2.68283", \
-            "0.17297, 0.29315, 0.56831, 3.15265", \
-            "0.16042, 0.25167, 0.47553, 3.57724", \
-            "0.16242, 0.24086, 0.40004, 3.95073", \
-            "0.16866, 0.23811, 0.36950, 4.38312" \
+            "0.27408, 0.37162, 0.51973, 1.63172", \
+            "0.28100, 0.39752, 0.57670, 1.87666", \
+            "0.27121, 0.40414, 0.61708, 2.16118", \
+            "0.21715, 0.36321, 0.62544, 2.68264", \
+            "0.17229, 0.29265, 0.56895, 3.15288", \
+            "0.16038, 0.25211, 0.47474, 3.57731", \
+            "0.16259, 0.24062, 0.39996, 3.95103", \
+            "0.16883, 0.23839, 0.36914, 4.38418" \
           );
         }
         rise_transition (pal_delay) {
@@ -527,28 +527,28 @@ library (acorn_pal_tt_1p20V_27C) {
           index_1 ("2.95167, 4.21667, 5.90334, 9.83891, 14.75836, 21.08337, 29.51672, 59.03345");
           index_2 ("4.40171, 8.80342, 17.60684, 68.40171");
           values ( \
-            "-0.57304, -0.52706, -0.44211, 0.17043", \
-            "-0.85117, -0.80446, -0.71822, -0.10775", \
-            "-1.22297, -1.17561, -1.08771, -0.47987", \
-            "-2.09231, -2.04395, -1.95257, -1.33313", \
-            "-3.18115, -3.13094, -3.03677, -2.40485", \
-            "-4.58228, -4.53112, -4.43225, -3.79174", \
-            "-6.45186, -6.39994, -6.29752, -5.64911", \
-            "-13.00278, -12.95203, -12.85065, -12.17602" \
+            "-0.57345, -0.52744, -0.44228, 0.17005", \
+            "-0.85161, -0.80485, -0.71843, -0.10804", \
+            "-1.22339, -1.17602, -1.08795, -0.48013", \
+            "-2.09279, -2.04437, -1.95283, -1.33338", \
+            "-3.18165, -3.13138, -3.03704, -2.40512", \
+            "-4.58279, -4.53155, -4.43252, -3.79201", \
+            "-6.45240, -6.40039, -6.29781, -5.64939", \
+            "-13.00328, -12.95245, -12.85096, -12.17650" \
           );
         }
         fall_transition (pal_delay) {
           index_1 ("2.95167, 4.21667, 5.90334, 9.83891, 14.75836, 21.08337, 29.51672, 59.03345");
           index_2 ("4.40171, 8.80342, 17.60684, 68.40171");
           values ( \
-            "2.99564, 3.01103, 3.03982, 4.84354", \
-            "4.26240, 4.27872, 4.30487, 5.44504", \
-            "5.95364, 5.96910, 5.99585, 6.98967", \
-            "9.89969, 9.91622, 9.94923, 10.88377", \
-            "14.82606, 14.84934, 14.88733, 15.81265", \
-            "21.15701, 21.18347, 21.23640, 22.15824", \
-            "29.59407, 29.62257, 29.68513, 30.61071", \
-            "59.09972, 59.12034, 59.16926, 60.17516" \
+            "2.99486, 3.01030, 3.03947, 4.84253", \
+            "4.26159, 4.27799, 4.30446, 5.44433", \
+            "5.95361, 5.96832, 5.99541, 6.98903", \
+            "9.89875, 9.91543, 9.94873, 10.88317", \
+            "14.82507, 14.84849, 14.88685, 15.81203", \
+            "21.15598, 21.18263, 21.23593, 22.15761", \
+            "29.59298, 29.62172, 29.68461, 30.61007", \
+            "59.09876, 59.11960, 59.16874, 60.16521" \
           );
         }
       }
@@ -558,28 +558,28 @@ library (acorn_pal_tt_1p20V_27C) {
           index_1 ("2.95167, 4.21667, 5.90334, 9.83891, 14.75836, 21.08337, 29.51672, 59.03345");
           index_2 ("4.40171, 8.80342, 17.60684, 68.40171");
           values ( \
-            "0.00000, 1.17672, 3.75418, 25.64030", \
-            "0.00000, 1.08948, 3.44053, 21.91499", \
-            "0.00000, 1.02230, 3.20553, 18.54171", \
-            "0.00000, 0.94216, 2.92705, 14.44670", \
-            "0.00000, 0.89639, 2.76434, 12.00992", \
-            "0.00000, 0.86798, 2.66178, 10.35884", \
-            "0.00000, 0.85101, 2.59769, 9.14888", \
-            "0.00000, 0.84826, 2.57011, 7.44660" \
+            "0.00000, 1.17621, 3.75278, 25.63964", \
+            "0.00000, 1.08904, 3.43928, 21.91464", \
+            "0.00000, 1.02192, 3.20440, 18.54153", \
+            "0.00000, 0.94179, 2.92593, 14.44653", \
+            "0.00000, 0.89605, 2.76339, 12.00987", \
+            "0.00000, 0.86750, 2.66091, 10.35863", \
+            "0.00000, 0.85066, 2.59678, 9.14889", \
+            "0.00000, 0.84778, 2.56934, 7.44587" \
           );
         }
         fall_power (pal_energy_load) {
           index_1 ("2.95167, 4.21667, 5.90334, 9.83891, 14.75836, 21.08337, 29.51672, 59.03345");
           index_2 ("4.40171, 8.80342, 17.60684, 68.40171");
           values ( \
-            "0.00000, 1.17672, 3.75418, 25.64030", \
-            "0.00000, 1.08948, 3.44053, 21.91499", \
-            "0.00000, 1.02230, 3.20553, 18.54171", \
-            "0.00000, 0.94216, 2.92705, 14.44670", \
-            "0.00000, 0.89639, 2.76434, 12.00992", \
-            "0.00000, 0.86798, 2.66178, 10.35884", \
-            "0.00000, 0.85101, 2.59769, 9.14888", \
-            "0.00000, 0.84826, 2.57011, 7.44660" \
+            "0.00000, 1.17621, 3.75278, 25.63964", \
+            "0.00000, 1.08904, 3.43928, 21.91464", \
+            "0.00000, 1.02192, 3.20440, 18.54153", \
+            "0.00000, 0.94179, 2.92593, 14.44653", \
+            "0.00000, 0.89605, 2.76339, 12.00987", \
+            "0.00000, 0.86750, 2.66091, 10.35863", \
+            "0.00000, 0.85066, 2.59678, 9.14889", \
+            "0.00000, 0.84778, 2.56934, 7.44587" \
           );
         }
       }
@@ -660,28 +660,28 @@ library (acorn_pal_tt_1p20V_27C) {
           index_1 ("2.95167, 4.21667, 5.90334, 9.83891, 14.75836, 21.08337, 29.51672, 59.03345");
           index_2 ("4.40171, 8.80342, 17.60684, 68.40171");
           values ( \
-            "0.00000, 1.17672, 3.75418, 25.64030", \
-            "0.00000, 1.08948, 3.44053, 21.91499", \
-            "0.00000, 1.02230, 3.20553, 18.54171", \
-            "0.00000, 0.94216, 2.92705, 14.44670", \
-            "0.00000, 0.89639, 2.76434, 12.00992", \
-            "0.00000, 0.86798, 2.66178, 10.35884", \
-            "0.00000, 0.85101, 2.59769, 9.14888", \
-            "0.00000, 0.84826, 2.57011, 7.44660" \
+            "0.00000, 1.17621, 3.75278, 25.63964", \
+            "0.00000, 1.08904, 3.43928, 21.91464", \
+            "0.00000, 1.02192, 3.20440, 18.54153", \
+            "0.00000, 0.94179, 2.92593, 14.44653", \
+            "0.00000, 0.89605, 2.76339, 12.00987", \
+            "0.00000, 0.86750, 2.66091, 10.35863", \
+            "0.00000, 0.85066, 2.59678, 9.14889", \
+            "0.00000, 0.84778, 2.56934, 7.44587" \
           );
         }
         fall_power (pal_energy_load) {
           index_1 ("2.95167, 4.21667, 5.90334, 9.83891, 14.75836, 21.08337, 29.51672, 59.03345");
           index_2 ("4.40171, 8.80342, 17.60684, 68.40171");
           values ( \
-            "0.00000, 1.17672, 3.75418, 25.64030", \
-            "0.00000, 1.08948, 3.44053, 21.91499", \
-            "0.00000, 1.02230, 3.20553, 18.54171", \
-            "0.00000, 0.94216, 2.92705, 14.44670", \
-            "0.00000, 0.89639, 2.76434, 12.00992", \
-            "0.00000, 0.86798, 2.66178, 10.35884", \
-            "0.00000, 0.85101, 2.59769, 9.14888", \
-            "0.00000, 0.84826, 2.57011, 7.44660" \
+            "0.00000, 1.17621, 3.75278, 25.63964", \
+            "0.00000, 1.08904, 3.43928, 21.91464", \
+            "0.00000, 1.02192, 3.20440, 18.54153", \
+            "0.00000, 0.94179, 2.92593, 14.44653", \
+            "0.00000, 0.89605, 2.76339, 12.00987", \
+            "0.00000, 0.86750, 2.66091, 10.35863", \
+            "0.00000, 0.85066, 2.59678, 9.14889", \
+            "0.00000, 0.84778, 2.56934, 7.44587" \
           );
         }
       }
