@@ -91,13 +91,7 @@ def grid_values(path) -> dict:
 
 def corner_values(lib_dir, build, names: list[str]) -> tuple[dict, dict]:
     """The per-corner placeholders, and the nominal chain run (for the waveform plot)."""
-    chains = {c: figures.chain_result(build / "sim" / f"chain_{c}.json", c) for c in names}
-    freqs = {j["freq_hz"] for j in chains.values()}
-    if len(freqs) != 1:
-        raise DatasheetError("the chain runs " + ", ".join(str(build / "sim" / f"chain_{c}.json") for c in names)
-                             + f" are at different frequencies ({', '.join(f'{f:g}' for f in sorted(freqs))} Hz)")
-    f = freqs.pop()
-    rows = [figures.liberty_row(figures.lib_path(lib_dir, c), c, f) for c in names]
+    chains, f, rows = figures.corner_rows(lib_dir, build, names)
     nom, jn = rows[0], chains[names[0]]
     return {
         "nom_corner": nom["corner"], "corner_list": ", ".join(f"`{c}`" for c in names),

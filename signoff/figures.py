@@ -120,6 +120,19 @@ def liberty_row(path, corner: str, freq_hz: float, cell: str = CELL, nxt: str = 
 
 # ---------------------------------------------------------------- sign-off results per corner
 
+def corner_rows(lib_dir, build, names) -> tuple[dict, float, list]:
+    """The per-corner chain runs (build/sim/chain_<corner>.json), their one frequency, and a
+    liberty_row per corner at it: what the report and the datasheet both tabulate."""
+    paths = {c: pathlib.Path(build) / "sim" / f"chain_{c}.json" for c in names}
+    chains = {c: chain_result(paths[c], c) for c in names}
+    freqs = {r["freq_hz"] for r in chains.values()}
+    if len(freqs) != 1:
+        raise InputError("the chain runs " + ", ".join(str(paths[c]) for c in names)
+                         + f" are at different frequencies ({', '.join(f'{f:g}' for f in sorted(freqs))} Hz)")
+    f = freqs.pop()
+    return chains, f, [liberty_row(lib_path(lib_dir, c), c, f) for c in names]
+
+
 def chain_result(path, corner: str) -> dict:
     """A 10 MHz extracted-chain run (signoff/sim/chain.py) of a Liberty corner, checked to be
     that corner's; adds _summary ('pass, 8/8 stages, 120 bits checked')."""

@@ -52,13 +52,7 @@ def area(cell):
 def liberty_block(lib_dir, build, names):
     """One row a Liberty corner: pal_buf_p0 read from the committed Liberty as a timer reads
     it (signoff/figures.py liberty_row) at the chain's frequency and fanout 1."""
-    chains = {c: figures.chain_result(build / "sim" / f"chain_{c}.json", c) for c in names}
-    freqs = {r["freq_hz"] for r in chains.values()}
-    if len(freqs) != 1:
-        raise ValueError("the chain runs " + ", ".join(str(build / "sim" / f"chain_{c}.json") for c in names)
-                         + f" are at different frequencies ({', '.join(f'{f:g}' for f in sorted(freqs))} Hz)")
-    f = freqs.pop()
-    lrs = [figures.liberty_row(figures.lib_path(lib_dir, c), c, f) for c in names]
+    chains, f, lrs = figures.corner_rows(lib_dir, build, names)
     lr, own = lrs[0], lrs[0]["own"]
     head = [["corner", "cell_rise", "cell_fall", "setup", "hold", "slack setup", "slack hold",
              "energy", f"leak {own} hi", f"leak {own} lo", "max_cap", "min_period"],
