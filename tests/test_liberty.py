@@ -164,3 +164,37 @@ def test_extraction_is_written_in_one_order():
     b = ".subckt x A B C\nX0 A B C VSS sg13_lv_nmos w=1u l=1u\nC0 A VDD 2f\nC1 A B 1f\nC2 A C 0\n.ends\n"
     assert pex.canonical_caps(a) == pex.canonical_caps(b)
     assert "C0 A B 1f\nC1 A C 0\nC2 A VDD 2f\n" in pex.canonical_caps(a)
+
+
+def _m(margin_mv=200.0, next_mv=200.0, bits=True, errors=()):
+    return {"bits_ok": bits, "errors": list(errors), "measurable": not errors,
+            "margin_min_v": {"A": margin_mv / 1e3, "AB": 0.3},
+            "margin_v": margin_mv / 1e3, "margin_next_v": next_mv / 1e3}
+
+
+@pytest.mark.parametrize("kw, ok", [({"margin_mv": 100.1}, True), ({"margin_mv": 99.9}, False),
+                                    ({"bits": False}, False), ({"errors": ["F rise_t: no measurement"]}, False)])
+def test_search_pass_gate(kw, ok):
+    """The characterizer's searches pass a run at the grid's 100 mV bound, not below it."""
+    from signoff.sim import charsearch
+    assert charsearch.passes(_m(**kw)) == ok
+
+
+@pytest.mark.parametrize("kw, ok", [({"margin_mv": 100.1}, True), ({"margin_mv": 99.9}, False),
+                                    ({"next_mv": 100.1}, True), ({"next_mv": 99.9}, False)])
+def test_libcheck_run_pass_gate(kw, ok):
+    assert libcheck.run_passes([_m(**kw)]) == ok
+
+
+@pytest.mark.parametrize("d, ok", [(0.011, False), (0.009, True), (-0.011, False), (-0.009, True)])
+def test_libcheck_leakage_floor(d, ok):
+    # 0.1 pW: 5 % is 0.005 pW, the 0.01 pW floor decides
+    assert libcheck.agree(0.1 + d, 0.1, libcheck.REL, libcheck.ABS_LEAK_PW) == ok
+
+
+@pytest.mark.parametrize("d_ff, ok", [(0.51, False), (0.49, True), (-0.51, False)])
+def test_charcheck_capacitance_floor(d_ff, ok):
+    from signoff.sim import charcheck
+    a, b = _run(), _run()
+    b["cap_ff"] = {"A": 4.0 + d_ff}
+    assert (not charcheck.compare(a, b)) == ok
