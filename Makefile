@@ -14,12 +14,19 @@ B       := build
 export PYTHONPATH := $(CURDIR)
 export OMP_NUM_THREADS := 1
 
-CELLS   := pal_buf_p0 pal_buf_p1
+# the cells: acorn/library.py REGISTRY and cells/<cell>/cell.json, turned into make
+# variables and one layout rule a cell by scripts/cellsmk.py (build/cells.mk, remade when
+# the registry changes): CELL_NAMES, CELLS (every phase form), CDL_<form>, LEF_<form>
+GEN_DEPS := $(wildcard acorn/*.py)
+include $(B)/cells.mk
+$(B)/cells.mk: acorn/library.py scripts/cellsmk.py $(wildcard cells/*/cell.json)
+	$(PY) scripts/cellsmk.py $@
+
 CHAINS  := pal_chain2
 LAYOUTS := $(CELLS) $(CHAINS) pal_chain8 abut_array
 # the Liberty corners (signoff/sim/corners.py LIB_CORNERS): process, supply, temperature
 LIBCORNERS := tt_1p20V_27C ss_1p20V_m40C ss_1p20V_125C ff_1p20V_m40C ff_1p20V_125C
-LIB_CELLS  := pal_buf_p0 pal_buf_p1
+LIB_CELLS  := $(CELLS)
 JOB_WORKERS ?= 2
 FREQ    := 10e6
 STAGES  := 8
@@ -27,11 +34,8 @@ WARM    := 9.5          # periods dropped at start-up: 1.5 + one pattern (a chai
 RTL_DROP := 4
 CHAIN8_PORTS := DIN,DINB,$(shell seq -s, 0 7 | sed 's/\([0-9]\)/F\1,FB\1/g'),PC,PCB,VDD,VSS
 
-CDL_pal_buf_p0 := cells/pal_buf/pal_buf.cdl
-CDL_pal_buf_p1 := cells/pal_buf/pal_buf.cdl
 CDL_pal_chain2 := cells/pal_chain/pal_chain2.cdl
-
-GEN_DEPS := $(wildcard acorn/*.py) cells/pal_buf/pal_buf.py
+CELL_PY := $(filter %.py,$(CELL_SRC))
 
 .PHONY: lib test setup rules gds lef drc lvs extra lefcheck xor pex sim rtl liberty sta \
         grid tiecheck xcheck block reports reports-update datasheet refs clean lef-update rules-update \
@@ -42,12 +46,10 @@ GEN_DEPS := $(wildcard acorn/*.py) cells/pal_buf/pal_buf.py
 lib: reports
 
 # --- layout ---------------------------------------------------------------------------
-$(B)/gds/pal_buf_p0.gds $(B)/gds/pal_buf_p1.gds $(B)/lef/pal_buf_p0.lef $(B)/lef/pal_buf_p1.lef &: $(GEN_DEPS)
-	mkdir -p $(B)/lef
-	$(PY) cells/pal_buf/pal_buf.py $(B)/gds $(B)/lef
-$(B)/gds/pal_chain%.gds: cells/pal_chain/pal_chain.py $(GEN_DEPS)
+# the cells' own layout rules are in build/cells.mk
+$(B)/gds/pal_chain%.gds: cells/pal_chain/pal_chain.py $(GEN_DEPS) $(CELL_PY)
 	$(PY) cells/pal_chain/pal_chain.py $* $(B)/gds
-$(B)/gds/abut_array.gds: signoff/abut.py $(GEN_DEPS)
+$(B)/gds/abut_array.gds: signoff/abut.py $(GEN_DEPS) $(CELL_PY) $(CELL_JSON)
 	$(PY) -m signoff.abut $@
 gds: $(LAYOUTS:%=$(B)/gds/%.gds)
 
@@ -58,9 +60,9 @@ $(B)/rules_kit.py: scripts/make_rules.py
 rules: $(B)/rules_kit.py
 	cmp $< acorn/rules_kit.py || { echo "acorn/rules_kit.py differs from the kit: make rules-update"; exit 1; }
 lef: $(CELLS:%=$(B)/lef/%.lef)
-	for c in $(CELLS); do cmp $(B)/lef/$$c.lef cells/pal_buf/$$c.lef || { echo "cells/pal_buf/$$c.lef is stale: make lef-update"; exit 1; }; done
+	@$(foreach c,$(CELLS),cmp $(B)/lef/$(c).lef $(LEF_$(c)) || { echo "$(LEF_$(c)) is stale: make lef-update"; exit 1; };)
 lef-update: $(CELLS:%=$(B)/lef/%.lef)
-	cp $^ cells/pal_buf/
+	$(foreach c,$(CELLS),cp $(B)/lef/$(c).lef $(LEF_$(c));)
 rules-update: $(B)/rules_kit.py
 	cp $< acorn/rules_kit.py
 
@@ -80,11 +82,12 @@ $(B)/extra/%.txt: $(B)/gds/%.gds signoff/extra.py
 	mv $@.tmp $@
 extra: $(CELLS:%=$(B)/extra/%.txt)
 
-$(B)/lefcheck/%.txt: cells/pal_buf/%.lef $(B)/gds/%.gds signoff/lefcheck.py
+$(B)/lefcheck/%.txt: $$(LEF_$$*) $(B)/gds/%.gds signoff/lefcheck.py
 	mkdir -p $(@D)
-	$(PY) -m signoff.lefcheck $< $(B)/gds/$*.gds $* > $@.tmp || { cat $@.tmp; exit 1; }
+	$(PY) -m signoff.lefcheck $(LEF_$*) $(B)/gds/$*.gds $* > $@.tmp || { cat $@.tmp; exit 1; }
 	mv $@.tmp $@
 lefcheck: $(CELLS:%=$(B)/lefcheck/%.txt)
+
 
 $(B)/xor/kit_xor.txt: $(CELLS:%=$(B)/gds/%.gds) signoff/kit_xor.py
 	mkdir -p $(@D)
@@ -121,7 +124,7 @@ sim: $(LIBCORNERS:%=$(B)/sim/chain_%.json)
 # the Verilog models under Icarus at every Liberty corner: delays and setup/hold limits from
 # the committed Liberty via OpenSTA's SDF; a setup/hold violation, an SDF delay not in effect
 # or a wrong bit fails the run; the bits must equal the extracted chain's at that corner
-VERILOG_SRC := cells/pal_buf/pal_buf.v $(wildcard signoff/verilog/*.py signoff/verilog/*.v)
+VERILOG_SRC := $(filter %.v,$(CELL_SRC)) $(wildcard signoff/verilog/*.py signoff/verilog/*.v)
 $(B)/verilog/%/bits.json: liberty/acorn_pal_%.lib $(VERILOG_SRC)
 	$(PY) -m signoff.verilog.run --stages $(STAGES) --freq $(FREQ) --lib $< --out $@ \
 	  --samples 32 --drop $(RTL_DROP)
@@ -232,10 +235,10 @@ reports-update:
 # one-page datasheet: hand-written prose, figures and pictures from this build; a row per
 # Liberty corner (the committed Liberty read as a timer reads it, the 10 MHz chain)
 DATASHEET_DEPS := signoff/datasheet.py signoff/figures.py signoff/pictures.py signoff/sim/libmodel.py
-datasheet: $(B)/datasheet/pal_buf.md
-$(B)/datasheet/pal_buf.md: cells/pal_buf/datasheet.md $(DATASHEET_DEPS) $(LIBCORNERS:%=liberty/acorn_pal_%.lib) \
-    $(LIBCORNERS:%=$(B)/sim/chain_%.json) $(B)/sim/grid.json $(B)/gds/pal_buf_p0.gds cells/pal_buf/pal_buf_p0.lef
-	$(PY) -m signoff.datasheet --cell pal_buf --out $@ --build $(B) --lib-dir liberty $(LIBCORNERS:%=--corner %)
+datasheet: $(CELL_NAMES:%=$(B)/datasheet/%.md)
+$(B)/datasheet/%.md: cells/%/datasheet.md cells/%/cell.json $(DATASHEET_DEPS) $(LIBCORNERS:%=liberty/acorn_pal_%.lib) \
+    $(LIBCORNERS:%=$(B)/sim/chain_%.json) $(B)/sim/grid.json $$(addprefix $(B)/gds/,$$(addsuffix .gds,$$(FORMS_$$*))) $$(foreach f,$$(FORMS_$$*),$$(LEF_$$f))
+	$(PY) -m signoff.datasheet --cell $* --out $@ --build $(B) --lib-dir liberty $(LIBCORNERS:%=--corner %)
 
 include mk/refs.mk
 

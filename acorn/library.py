@@ -76,6 +76,16 @@ class Cell:
     def lef(self, form: str) -> pathlib.Path:
         return self.folder / f"{form}.lef"
 
+    def lef_size(self, form: str) -> tuple:
+        """(width, height) um from the committed LEF's SIZE."""
+        lef = self.lef(form)
+        if not lef.is_file():
+            raise CellError(f"{lef}: missing (make lef-update)")
+        m = re.search(r"\bSIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", lef.read_text())
+        if not m:
+            raise CellError(f"{lef}: no SIZE statement")
+        return float(m.group(1)), float(m.group(2))
+
     def phase(self, form: str) -> str:
         ph = form[len(self.name) + 1:]
         if not form.startswith(self.name + "_") or ph not in self.phases:

@@ -12,8 +12,8 @@
 #
 # Variables: PY (python with klayout), FLOW_HOME (ORFS flow/), PDK_ROOT, NUM_CORES (2),
 # ACORN_LIB_TYP / ACORN_LIB_SLOW / ACORN_LIB_FAST (our Liberty in each ORFS corner; defaults
-# and why in pal_chain8/corners.mk), CELLS_FROM (a folder
-# with pal_buf_p{0,1}.{lef,gds} to use instead of running the generator: a frozen snapshot,
+# and why in pal_chain8/corners.mk), CELLS_FROM (a folder with every registered cell's
+# <form>.lef and <form>.gds to use instead of running the generators: a frozen snapshot,
 # e.g. to check that two runs give the same report).
 
 ROOT      := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
@@ -26,35 +26,41 @@ include $(ROOT)/flow/pal_chain8/corners.mk
 ACORN_LIBS := TYP SLOW FAST
 
 DESIGNS := pal_chain8
+# the library's cells (acorn/library.py REGISTRY): phase forms, generators, CDLs
+ACORN_REG   = $(shell cd $(ROOT) && PYTHONPATH=$(ROOT) $(PY) -c "from acorn import library as L; print(' '.join($(1)))")
+ACORN_FORMS := $(call ACORN_REG,L.forms())
+ACORN_GENS  := $(call ACORN_REG,str(c.script.relative_to(L.ROOT)) for c in L.all_cells())
+ACORN_CDLS  := $(call ACORN_REG,str(c.cdl.relative_to(L.ROOT)) for c in L.all_cells())
 
 .PHONY: all $(DESIGNS) clean
 all: $(DESIGNS)
 
-# $(1): design name. Cells of the design: pal_buf (generator writes GDS and LEF together).
+# $(1): design name. Every registered cell's generator writes its GDS and LEF into the run.
 define BLOCK_RULE
 $(1):
 	@$(foreach c,$(ACORN_LIBS),test -f "$(ACORN_LIB_$(c))" || { echo "flow: '$(ACORN_LIB_$(c))': Liberty not found (set ACORN_LIB_$(c)=...)" >&2; exit 1; };)
 	@test -d "$(FLOW_HOME)/scripts" || { echo "flow: $(FLOW_HOME): no ORFS flow folder (set FLOW_HOME=...)" >&2; exit 1; }
 	rm -rf $(ROOT)/build/flow/$(1).tmp
 	mkdir -p $(ROOT)/build/flow/$(1).tmp/cells
-	$$(if $$(CELLS_FROM),cp $$(CELLS_FROM)/pal_buf_p0.lef $$(CELLS_FROM)/pal_buf_p1.lef $$(CELLS_FROM)/pal_buf_p0.gds $$(CELLS_FROM)/pal_buf_p1.gds $(ROOT)/build/flow/$(1).tmp/cells/,cd $(ROOT) && $(PY) cells/pal_buf/pal_buf.py build/flow/$(1).tmp/cells build/flow/$(1).tmp/cells)
+	@test -n "$(ACORN_FORMS)" || { echo "flow: no cells from acorn/library.py (PY=$(PY))" >&2; exit 1; }
+	$$(if $$(CELLS_FROM),cp $(foreach f,$(ACORN_FORMS),$$(CELLS_FROM)/$(f).lef $$(CELLS_FROM)/$(f).gds) $(ROOT)/build/flow/$(1).tmp/cells/,cd $(ROOT) && $(foreach g,$(ACORN_GENS),$(PY) $(g) build/flow/$(1).tmp/cells build/flow/$(1).tmp/cells &&) true)
 	cd $(ROOT) && start=$$$$(date +%s) && \
 	  env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL $(MAKE) -C $(FLOW_HOME) \
 	    DESIGN_CONFIG=$(ROOT)/flow/$(1)/config.mk \
 	    WORK_HOME=$(ROOT)/build/flow/$(1).tmp FLOW_VARIANT=base \
-	    ACORN_ROOT=$(ROOT) ACORN_CELLS=$(ROOT)/build/flow/$(1).tmp/cells \
+	    ACORN_ROOT=$(ROOT) ACORN_CELLS=$(ROOT)/build/flow/$(1).tmp/cells "ACORN_FORMS=$(ACORN_FORMS)" \
 	    $(foreach c,$(ACORN_LIBS),ACORN_LIB_$(c)=$(ACORN_LIB_$(c))) \
 	    NUM_CORES=$(NUM_CORES) PYTHON_EXE=$(PY) finish \
 	    > $(ROOT)/build/flow/$(1).tmp/orfs.log 2>&1 \
 	  || { echo "flow: ORFS failed, see build/flow/$(1).tmp/orfs.log" >&2; tail -20 build/flow/$(1).tmp/orfs.log >&2; exit 1; } ; \
 	  secs=$$$$(( $$$$(date +%s) - start )) ; \
-	  same() { cmp -s build/flow/$(1).tmp/cells/$$$$1 cells/pal_buf/$$$$1 && echo same || echo DIFFERENT; } ; \
+	  same() { cmp -s build/flow/$(1).tmp/cells/$$$$1.lef $$$$(PYTHONPATH=$(ROOT) $(PY) -c "from acorn import library as L; c, _ = L.form('$$$$1'); print(c.lef('$$$$1'))") && echo same || echo DIFFERENT; } ; \
 	  $(PY) -m signoff.block $(1) build/flow/$(1).tmp build/flow/$(1).tmp/$(1).txt \
-	    --cdl cells/pal_buf/pal_buf.cdl --flow-seconds $$$$secs \
+	    $(foreach c,$(ACORN_CDLS),--cdl $(c)) --flow-seconds $$$$secs \
 	    --input "ORFS=$(FLOW_HOME), OpenROAD $$$$(openroad -version 2>/dev/null | head -1 | tr -d " ")" \
 	    --input "netlist=flow/$(1)/$(1).v (structural; synthesis skipped via SYNTH_NETLIST_FILES)" \
-	    --input "cells=pal_buf_p0/p1 GDS+LEF $$(if $$(CELLS_FROM),copied from $$(CELLS_FROM),from cells/pal_buf/pal_buf.py in this run); LEF vs committed: p0 $$$$(same pal_buf_p0.lef), p1 $$$$(same pal_buf_p1.lef)" \
-	    --input "CDL masters=cells/pal_buf/pal_buf.cdl and the kit's libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl" \
+	    --input "cells=$(ACORN_FORMS) GDS+LEF $$(if $$(CELLS_FROM),copied from $$(CELLS_FROM),from their generators in this run); LEF vs committed:$(foreach f,$(ACORN_FORMS), $(f) $$$$(same $(f)))" \
+	    --input "CDL masters=$(ACORN_CDLS) and the kit's libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl" \
 	    --input "liberty=$(foreach c,$(ACORN_LIBS),$(c) $(patsubst $(ROOT)/%,%,$(ACORN_LIB_$(c)));)" \
 	  || { echo "flow: sign-off of $(1) failed: build/flow/$(1).tmp/$(1).txt; previous run folder kept" >&2; exit 1; }
 	rm -rf $(ROOT)/build/flow/$(1)

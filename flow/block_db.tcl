@@ -21,11 +21,13 @@ foreach r [$block getRows] {
   set row_orient([lindex [$r getOrigin] 1]) [$r getOrient]
 }
 set ys [lsort -integer -unique $ys]
+# ours: double-height masters (two rows tall; no kit cell is)
+set row_h [[[lindex [$block getRows] 0] getSite] getHeight]
 puts $f "rows [llength $ys]"
 foreach inst [$block getInsts] {
   set m [$inst getMaster]
   puts $f "inst [$inst getName] [$m getName] [$m getType]"
-  if { [string match pal_buf_p* [$m getName]] } {
+  if { [$m getHeight] == 2 * $row_h } {
     set loc [$inst getLocation]
     puts $f "place [$inst getName] [$m getName] row [lsearch -exact $ys [lindex $loc 1]]\
  $row_orient([lindex $loc 1]) [$inst getOrient] [um [lindex $loc 0]] [um [lindex $loc 1]]"

@@ -6,7 +6,7 @@ WORK_HOME is the ORFS work folder of the run (build/flow/DESIGN/, as set by flow
 the block's results are WORK_HOME/results/ihp-sg13g2/DESIGN/base/. Steps:
   1. OpenROAD (flow/block_db.tcl) reads 6_final.odb and writes the block's CDL with
      write_cdl -include_fillers (masters: the kit's stdcell CDL and each --cdl) and a fact
-     sheet (die, rows, instances, pal_buf placement, pins);
+     sheet (die, rows, instances, placement of our double-height cells, pins);
   2. WORK_HOME/signoff/DESIGN.cdl = kit stdcell CDL + each --cdl + the block CDL (the LVS
      schematic must hold every subcircuit);
   3. signoff.drc (kit deck, --no_density, flat) into WORK_HOME/drc/ and signoff.lvs (kit deck,
@@ -115,10 +115,10 @@ def report_text(design, work_home, facts, route, d, l, extra):
         f"{facts['rows']} rows of 3.78 um",
         "", f"instances: {sum(facts['masters'].values())}"]
     out += [f"  {n:<16} {c}" for n, c in sorted(facts["masters"].items())]
-    out += ["", "pal_buf placement (row index from the core bottom, row orientation, cell orientation;",
+    out += ["", "placement of our cells (row index from the core bottom, row orientation, cell orientation;",
             "an R0 row has VSS at its bottom)"]
     out += [f"  {p[0]:<4} {p[1]:<11} row {p[3]:>2} {p[4]:<3} cell {p[5]:<3} x {float(p[6]):7.2f} y {float(p[7]):6.2f}"
-            for p in sorted(facts["place"], key=lambda p: int(p[0].lstrip("s")) if p[0][1:].isdigit() else 0)]
+            for p in sorted(facts["place"], key=lambda p: (int(p[0][1:]), p[0]) if p[0][1:].isdigit() else (0, p[0]))]
     out += ["", "top pins"] + [f"  {p[0]:<6} {p[1]:<7} ({float(p[2]):.2f}, {float(p[3]):.2f})"
                                for p in sorted(facts["pins"])]
     out += ["", "routing (OpenROAD detailed route)",

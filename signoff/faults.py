@@ -1,36 +1,54 @@
 """Planted faults: damaged copies of good outputs, each with the check that must catch it.
 
-Every fault edits a copy (never the original) and names the catcher:
+Every fault edits a copy (never the original) of one phase form's output and names the
+catcher:
   drc    the kit's DRC                 lvs    the kit's LVS against the hand CDL
   extra  signoff.extra (our rules)     lef    signoff.lefcheck
   libcheck  signoff.sim.libcheck (the Liberty re-simulated on an independent bench)
+A layout fault finds the shapes it damages by their drawing tags (acorn/draw.py Shape.tag),
+so it applies to every registered cell whose drawing has them (NEEDS below); `cases()`
+lists every (fault, phase form) pair that applies: every fault is run on every cell it
+applies to, in the cell's first phase form (tests/test_faults.py).
 
-    $PYTHON_EXE -m signoff.faults list
+    $PYTHON_EXE -m signoff.faults          (the list, and where each applies)
 """
+import functools
 import pathlib
 import re
 import sys
 
 import klayout.db as db
 
+from acorn import library
 from acorn import rules_kit as K
 from acorn import slice as S
-from acorn.library import generator
 
-CELL = "pal_buf_p0"
-BUF = generator("pal_buf")
+_FORM = None          # the phase form a fault is being planted in (set by plant())
 
 
-def _shapes(tag_prefix, layer=None):
-    """Boxes of the p0 drawing whose tag starts with tag_prefix (optionally on one layer)."""
-    return [s.box for s in BUF.draw("p0").shapes
+@functools.lru_cache(maxsize=None)
+def drawing(form):
+    cell, phase = library.form(form)
+    return cell.generator().draw(phase)
+
+
+def _shapes(tag_prefix, layer=None, form=None):
+    """Boxes of the form's drawing whose tag starts with tag_prefix (optionally on one layer)."""
+    return [s.box for s in drawing(form or _FORM).shapes
             if s.tag.startswith(tag_prefix) and (layer is None or s.layer == layer)]
+
+
+def _width():
+    cell, _ = library.form(_FORM)
+    return cell.generator().WIDTH
 
 
 def _edit(src, dst, fn):
     ly = db.Layout()
     ly.read(str(src))
-    top = ly.cell(CELL)
+    top = ly.cell(_FORM)
+    if top is None:
+        raise RuntimeError(f"fault: {src} has no cell {_FORM}")
     fn(ly, top, lambda v: round(v / ly.dbu))
     ly.write(str(dst))
     return dst
@@ -76,22 +94,32 @@ def lvs_only_contact(src, dst):
     return _drop_contact(src, dst, "gcont:N1")
 
 
-def lvs_swap_a_ab(src, dst):
-    """The labels A and AB swapped."""
+def _swap_labels(src, dst, a, b):
     def fn(ly, top, u):
-        li = ly.layer(*K.Metal1_text)
-        for s in top.shapes(li).each():
-            if s.is_text() and s.text_string in ("A", "AB"):
-                t = s.text
-                t.string = "AB" if t.string == "A" else "A"
-                s.text = t
+        n = 0
+        for layer in (K.Metal1_text, K.Metal2_text, K.Metal3_text):
+            li = ly.layer(*layer)
+            for s in top.shapes(li).each():
+                if s.is_text() and s.text_string in (a, b):
+                    t = s.text
+                    t.string = b if t.string == a else a
+                    s.text = t
+                    n += 1
+        if n < 2:
+            raise RuntimeError(f"fault: {src}: labels {a}/{b} not both found")
     return _edit(src, dst, fn)
+
+
+def lvs_swap_a_ab(src, dst):
+    """The labels of the first input pair's rails swapped (A and AB)."""
+    a, ab = library.form(_FORM)[0].inputs[0]
+    return _swap_labels(src, dst, a, ab)
 
 
 def lvs_inner_cut(src, dst):
     """The F column cut between N1's drain row and Q1's drain: an inner node split in two."""
     col = _shapes("wire:F:col", "Metal1")[0]
-    g = BUF.geometry()
+    g = library.form(_FORM)[0].generator().geometry()
     y = (g["ring_top"] + g["well_y0"]) / 2
     return _edit(src, dst, lambda ly, top, u: _cut(
         ly, top, K.Metal1_drawing, db.Box(u(col.x0 - 0.1), u(y - 0.1), u(col.x1 + 0.1), u(y + 0.1))))
@@ -125,7 +153,7 @@ def extra_ffb(src, dst):
 def extra_gb_turn(src, dst):
     """gB's line down from PB widened 0.02 um on its right: kit-legal, but gB is no longer
     gF's image (FFB.c; gB has no label, so FFB.b cannot see it)."""
-    line = max((b for b in _shapes("wire:GB", "Metal1") if b.x1 < BUF.WIDTH / 2),
+    line = max((b for b in _shapes("wire:GB", "Metal1") if b.x1 < _width() / 2),
                key=lambda b: b.y1 - b.y0)
     return _edit(src, dst, lambda ly, top, u: _add(
         ly, top, K.Metal1_drawing, db.Box(u(line.x1 - 0.05), u(line.y0), u(line.x1 + 0.02), u(line.y1))))
@@ -144,7 +172,7 @@ def lvs_clamp_gate(src, dst):
 def lvs_clamp_bulk(src, dst):
     """PB's well tied to the stage's own clock instead of VDD: the ring's contacts under the
     VDD rail removed, one contact put under PB's gate link (PC) on the ring's side."""
-    left = BUF.WIDTH / 2                       # PB's ring is the left one (PF's is its turn)
+    left = _width() / 2                        # PB's ring is the left one (PF's is its turn)
     under_rail = [c for c in _shapes("ring:vdd", "Cont") if c.x1 < left]
     sides = [b for b in _shapes("ring:vdd", "Activ") if b.y1 - b.y0 > b.x1 - b.x0 and b.x1 < left]
     side = max(sides, key=lambda b: b.x0)      # its right side, under the link
@@ -159,11 +187,12 @@ def lvs_clamp_bulk(src, dst):
 
 
 def lef_pin_moved(src, dst):
-    """PIN A's rectangle moved 2 um right, off its shape."""
+    """The first input pin's (A's) rectangle moved 2 um right, off its shape."""
+    a = library.form(_FORM)[0].inputs[0][0]
     text = pathlib.Path(src).read_text()
-    m = re.search(r"(PIN A\n.*?RECT )([\d.]+) ([\d.]+) ([\d.]+) ([\d.]+)", text, re.S)
+    m = re.search(rf"(PIN {a}\n.*?RECT )([\d.]+) ([\d.]+) ([\d.]+) ([\d.]+)", text, re.S)
     if not m:
-        raise RuntimeError(f"fault: no PIN A RECT in {src}")
+        raise RuntimeError(f"fault: no PIN {a} RECT in {src}")
     x0, y0, x1, y1 = (float(m.group(i)) for i in range(2, 6))
     moved = f"{m.group(1)}{x0 + 2:.3f} {y0:.3f} {x1 + 2:.3f} {y1:.3f}"
     pathlib.Path(dst).write_text(text[:m.start()] + moved + text[m.end():])
@@ -176,17 +205,32 @@ def _lib_tables(text, kind):
             re.finditer(r"(\b%s\s*\([^)]*\)\s*\{.*?values\s*\()(.*?)\);" % kind, text, flags=re.S)]
 
 
+def _cell_span(text, form, src):
+    """(start, end) of the `cell (form) { ... }` group in a Liberty text."""
+    m = re.search(r"^\s*cell \(%s\) \{" % re.escape(form), text, re.M)
+    if not m:
+        raise RuntimeError(f"fault: {src} has no cell ({form})")
+    depth, i = 0, m.end() - 1
+    while True:
+        depth += {"{": 1, "}": -1}.get(text[i], 0)
+        if depth == 0:
+            return m.start(), i + 1
+        i += 1
+
+
 def _lib_edit(src, dst, fn):
+    """fn edits the text of the planting form's cell group only."""
     text = pathlib.Path(src).read_text()
-    out = fn(text)
+    a, b = _cell_span(text, _FORM, src)
+    out = text[:a] + fn(text[a:b]) + text[b:]
     if out == text:
-        raise RuntimeError(f"fault: nothing changed in {src}")
+        raise RuntimeError(f"fault: nothing changed in {src} (cell {_FORM})")
     pathlib.Path(dst).write_text(out)
     return dst
 
 
 def lib_delay_doubled(src, dst):
-    """Every cell_rise value of the Liberty doubled (a factor of 2)."""
+    """Every cell_rise value of the cell doubled (a factor of 2)."""
     def fn(text):
         for a, b in reversed(_lib_tables(text, "cell_rise")):
             nums = re.sub(r"-?\d+\.?\d*(?:[eE][-+]?\d+)?", lambda n: f"{float(n.group(0)) * 2:.5f}", text[a:b])
@@ -200,7 +244,7 @@ def lib_rise_fall_swapped(src, dst):
     def fn(text):
         r, f = _lib_tables(text, "cell_rise"), _lib_tables(text, "cell_fall")
         if len(r) != len(f) or not r:
-            raise RuntimeError(f"fault: {len(r)} cell_rise vs {len(f)} cell_fall tables in {src}")
+            raise RuntimeError(f"fault: {len(r)} cell_rise vs {len(f)} cell_fall tables in {src} ({_FORM})")
         spans = sorted([(a, b, text[c:d]) for (a, b), (c, d) in zip(r, f)]
                        + [(c, d, text[a:b]) for (a, b), (c, d) in zip(r, f)], reverse=True)
         for a, b, new in spans:
@@ -247,7 +291,57 @@ FAULTS = {
     "lib_cap_min_for_max": (lib_cap_min_for_max, "libcheck", "lib"),
 }
 
+# the drawing tags (and the geometry() keys) a layout fault finds its shapes by; a cell whose
+# drawing lacks one is not a place for that fault
+NEEDS = {
+    "drc_spacing": ["via:spine:N1"],
+    "lvs_only_contact": ["gcont:N1"],
+    "lvs_inner_cut": ["wire:F:col"],
+    "extra_ffb": ["pin:F"],
+    "extra_gb_turn": ["wire:GB"],
+    "lvs_q1_gate": ["gcont:Q2:rot"],
+    "lvs_clamp_gate": ["gcont:CB"],
+    "lvs_clamp_bulk": ["ring:vdd", "link:PB"],
+}
+GEOMETRY_NEEDS = {"lvs_inner_cut": ["ring_top", "well_y0"]}
+
+
+def applies(name, form) -> bool:
+    """Every fault is planted in one phase form a cell, its first (the Liberty faults in
+    that form's cell group); a layout fault only where the drawing has its tags."""
+    cell, _ = library.form(form)
+    if form != cell.forms[0]:
+        return False
+    if FAULTS[name][2] == "lib":
+        return True
+    tags = {s.tag for s in drawing(form).shapes}
+    if not all(any(t.startswith(n) for t in tags) for n in NEEDS.get(name, [])):
+        return False
+    if name in GEOMETRY_NEEDS:
+        g = library.form(form)[0].generator()
+        if not hasattr(g, "geometry") or not all(k in g.geometry() for k in GEOMETRY_NEEDS[name]):
+            return False
+    return True
+
+
+def cases() -> list:
+    """[(fault, phase form)] for every registered cell a fault applies to."""
+    return [(n, f) for n in FAULTS for f in library.forms() if applies(n, f)]
+
+
+def plant(name, form, src, dst):
+    """Damage a copy of src (an output of `form`) into dst; returns dst."""
+    global _FORM
+    fn = FAULTS[name][0]
+    _FORM = form
+    try:
+        return fn(src, dst)
+    finally:
+        _FORM = None
+
+
 if __name__ == "__main__":
     for name, (fn, catcher, kind) in FAULTS.items():
-        print(f"{name:18s} {catcher:6s} {fn.__doc__.strip()}")
+        where = ", ".join(f for n, f in cases() if n == name) or "NOWHERE"
+        print(f"{name:22s} {catcher:8s} {fn.__doc__.strip().splitlines()[0]}  [{where}]")
     sys.exit(0)

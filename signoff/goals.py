@@ -9,8 +9,8 @@ import pathlib
 from dataclasses import dataclass
 from typing import Callable, Optional
 
+from acorn import designs, library
 from signoff.sim import gridtable
-from signoff.sim.liberty import lef_area
 
 
 @dataclass(frozen=True)
@@ -52,11 +52,15 @@ def _fmax(build):
     return _grid(build)["fmax_mhz"] or 0.0
 
 
+def chain_stage() -> str:
+    """The phase form a stage of the grid's chain (pal_chain8) is made of."""
+    return designs.chain(8).stages[0].cell
+
+
 def _area(build):
-    a = lef_area("pal_buf_p0")
-    if a is None:
-        raise FileNotFoundError("cells/pal_buf/pal_buf_p0.lef: missing")
-    return round(a, 4)
+    form = chain_stage()
+    w, h = library.form(form)[0].lef_size(form)
+    return round(w * h, 4)
 
 
 # The grid (make grid, signoff/sim/grid_points.txt) gates pass and margin (>= 100 mV from
@@ -69,7 +73,7 @@ GOALS = [
          _energy_worst, lambda v: v <= 5.0, "fJ"),
     Goal("fmax_grid", "highest PC frequency passing the whole grid", ">= 200 MHz", _fmax,
          lambda v: v >= 200, "MHz"),
-    Goal("area", "area of a pal_buf stage (LEF SIZE)", "<= 24.5 um2", _area,
+    Goal("area", f"area of a {library.form(chain_stage())[0].name} stage (LEF SIZE)", "<= 24.5 um2", _area,
          lambda v: v <= 24.5, "um2"),
 ]
 
@@ -95,7 +99,7 @@ def table(build) -> str:
         try:
             v = g.measure(build)
             got = f"{v:g} {g.unit}"
-        except (FileNotFoundError, KeyError, TypeError) as e:
+        except (FileNotFoundError, KeyError, TypeError, library.CellError) as e:
             got = f"unknown ({e})"
         rows.append((f"{g.id}: {g.figure}", g.bound, got))
     w = [max(len(r[i]) for r in rows) for i in range(3)]

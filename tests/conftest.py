@@ -24,6 +24,6 @@ def pytest_sessionstart(session):
 
 @pytest.fixture(scope="session")
 def build():
-    if not (BUILD / "reports" / "pal_buf.txt").is_file():
+    if not (BUILD / "reports" / "not_yet_met.txt").is_file():
         pytest.fail(f"{BUILD}: no sign-off build (run `make lib` first)")
     return BUILD

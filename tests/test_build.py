@@ -4,13 +4,14 @@ import re
 
 import pytest
 
+from acorn import designs, library
 from signoff import goals
 from signoff.sim import corners
 
 LIBCORNERS = list(corners.LIB_CORNERS)
 
-LAYOUTS = ["pal_buf_p0", "pal_buf_p1", "pal_chain2", "pal_chain8", "abut_array"]
-CELLS = ["pal_buf_p0", "pal_buf_p1"]
+CELLS = library.forms()                      # every phase form of every registered cell
+LAYOUTS = CELLS + ["pal_chain2", "pal_chain8", "abut_array"]
 
 
 @pytest.mark.parametrize("name", LAYOUTS)
@@ -73,8 +74,11 @@ def test_block_routes_and_signs_off(build):
     text = (build / "flow" / "pal_chain8" / "pal_chain8.txt").read_text()
     assert "DRC (kit deck, --no_density, flat): 0 violations" in text
     assert "LVS (kit deck, deep, CDL from write_cdl -include_fillers): match" in text
-    for cell in CELLS:
-        assert re.search(rf"^\s+{cell}\s+4$", text, re.M), f"block lacks 4 x {cell}"
+    uses = {}
+    for s in designs.chain(8).stages:
+        uses[s.cell] = uses.get(s.cell, 0) + 1
+    for cell, n in uses.items():
+        assert re.search(rf"^\s+{cell}\s+{n}$", text, re.M), f"block lacks {n} x {cell}"
 
 
 @pytest.mark.parametrize("gid", goals.test_params())

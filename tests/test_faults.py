@@ -1,44 +1,47 @@
 """Planted faults: each damages a copy of a good output and must be caught by its check.
-A fault that is not caught fails here (signoff/faults.py lists them)."""
+A fault that is not caught fails here (signoff/faults.py lists them and where they apply:
+every fault on every registered cell whose drawing it applies to)."""
 import json
 import subprocess
 import sys
 
 import pytest
 
+from acorn import library
 from signoff import drc, extra, faults, lefcheck, lvs
 
-CELL = faults.CELL
 LIB_CORNER = "tt_1p20V_27C"     # the Liberty damages are planted in this corner's file
 
 
-@pytest.mark.parametrize("name", list(faults.FAULTS))
-def test_fault_is_caught(build, tmp_path, name):
+@pytest.mark.parametrize("name,form", faults.cases(), ids=[f"{n}-{f}" for n, f in faults.cases()])
+def test_fault_is_caught(build, tmp_path, name, form):
     fn, catcher, kind = faults.FAULTS[name]
-    gds = build / "gds" / f"{CELL}.gds"
+    cell, _ = library.form(form)
+    gds = build / "gds" / f"{form}.gds"
     if kind == "gds":
-        bad = fn(gds, tmp_path / f"{name}.gds")
+        bad = faults.plant(name, form, gds, tmp_path / f"{name}.gds")
     elif kind == "lef":
-        bad = fn(build.parent / "cells/pal_buf" / f"{CELL}.lef", tmp_path / f"{name}.lef")
+        bad = faults.plant(name, form, cell.lef(form), tmp_path / f"{name}.lef")
     else:
-        bad = fn(build.parent / "liberty" / f"acorn_pal_{LIB_CORNER}.lib", tmp_path / f"{name}.lib")
+        bad = faults.plant(name, form, build.parent / "liberty" / f"acorn_pal_{LIB_CORNER}.lib",
+                           tmp_path / f"{name}.lib")
 
     if catcher == "drc":
-        r = drc.run(bad, CELL, tmp_path / "drc")
+        r = drc.run(bad, form, tmp_path / "drc")
         assert not r.ok and r.total > 0, r.text()
     elif catcher == "lvs":
-        r = lvs.run(bad, build.parent / "cells/pal_buf/pal_buf.cdl", CELL, tmp_path / "lvs")
+        r = lvs.run(bad, cell.cdl, form, tmp_path / "lvs")
         assert not r.ok and not r.error, r.text()
     elif catcher == "extra":
-        found = extra.check(bad, CELL)
+        found = extra.check(bad, form)
         assert any(f.startswith("FFB") for f in found), found
         # and the kit's own DRC does not see it: this is our rule, stricter than the kit's
-        assert drc.run(bad, CELL, tmp_path / "drc").ok
+        assert drc.run(bad, form, tmp_path / "drc").ok
     elif catcher == "lef":
-        found = lefcheck.check(bad, gds, CELL)
+        found = lefcheck.check(bad, gds, form)
         assert any("not on the layout" in f for f in found), found
     elif catcher == "libcheck":
-        pex = [build / "pex" / c / f"{c}.pex.spice" for c in ("pal_buf_p0", "pal_buf_p1")]
+        pex = [build / "pex" / f / f"{f}.pex.spice" for f in library.forms()]
         out = tmp_path / "libcheck.json"
         cmd = [sys.executable, "-m", "signoff.sim.libcheck", "--lib", str(bad), "--set", "full",
                "--workers", "2", "--out", str(out)] + [a for p in pex for a in ("--netlist", str(p))]
@@ -47,3 +50,16 @@ def test_fault_is_caught(build, tmp_path, name):
         assert json.loads(out.read_text())["pass"] is False
     else:
         pytest.fail(f"fault {name}: unknown catcher {catcher}")
+
+
+def test_every_fault_applies_somewhere():
+    where = {n for n, _ in faults.cases()}
+    assert where == set(faults.FAULTS), set(faults.FAULTS) - where
+
+
+def test_every_cell_gets_the_generic_faults():
+    """The faults that need no cell-specific shape reach every registered cell."""
+    generic = [n for n in faults.FAULTS if n not in faults.NEEDS]
+    for cell in library.all_cells():
+        for n in generic:
+            assert (n, cell.forms[0]) in faults.cases(), (n, cell.name)

@@ -1,16 +1,19 @@
-# ORFS design config: pal_chain8 (8-stage PAL chain of pal_buf_p0/p1, double-height cells).
-# Run through flow/Makefile (make -C flow pal_chain8), which sets ACORN_CELLS (LEF+GDS written
-# together by the cell generator into the run folder), the Liberty files and WORK_HOME.
-# Run directly, it takes the committed LEFs, build/gds/ and liberty/.
+# ORFS design config: pal_chain8 (8-stage PAL chain, double-height cells).
+# Run through flow/Makefile (make -C flow pal_chain8), which sets ACORN_FORMS (every
+# registered cell's phase forms), ACORN_CELLS (LEF+GDS written together by the cell
+# generators into the run folder), the Liberty files and WORK_HOME.
+# Run directly, it takes the registry, the committed LEFs, build/gds/ and liberty/.
 ACORN_FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
 ACORN_ROOT ?= $(abspath $(ACORN_FLOW_DIR)/../..)
 include $(ACORN_FLOW_DIR)/corners.mk
+ACORN_PY ?= $(or $(PYTHON_EXE),python3)
+ACORN_FORMS ?= $(shell cd $(ACORN_ROOT) && PYTHONPATH=$(ACORN_ROOT) $(ACORN_PY) -c "from acorn import library as L; print(' '.join(L.forms()))")
 ifneq ($(ACORN_CELLS),)
-  ACORN_LEFS := $(ACORN_CELLS)/pal_buf_p0.lef $(ACORN_CELLS)/pal_buf_p1.lef
-  ACORN_GDS  := $(ACORN_CELLS)/pal_buf_p0.gds $(ACORN_CELLS)/pal_buf_p1.gds
+  ACORN_LEFS := $(foreach f,$(ACORN_FORMS),$(ACORN_CELLS)/$(f).lef)
+  ACORN_GDS  := $(foreach f,$(ACORN_FORMS),$(ACORN_CELLS)/$(f).gds)
 else
-  ACORN_LEFS := $(ACORN_ROOT)/cells/pal_buf/pal_buf_p0.lef $(ACORN_ROOT)/cells/pal_buf/pal_buf_p1.lef
-  ACORN_GDS  := $(ACORN_ROOT)/build/gds/pal_buf_p0.gds $(ACORN_ROOT)/build/gds/pal_buf_p1.gds
+  ACORN_LEFS := $(shell cd $(ACORN_ROOT) && PYTHONPATH=$(ACORN_ROOT) $(ACORN_PY) -c "from acorn import library as L; print(' '.join(str(L.form(f)[0].lef(f)) for f in L.forms()))")
+  ACORN_GDS  := $(foreach f,$(ACORN_FORMS),$(ACORN_ROOT)/build/gds/$(f).gds)
 endif
 
 export DESIGN_NAME = pal_chain8
@@ -39,7 +42,7 @@ export IO_CONSTRAINTS = $(ACORN_FLOW_DIR)/io.tcl
 export PLACE_DENSITY = 0.50
 
 # Hooks: nets dont_touch (no buffers on PC/PCB or data), s0 fixed over a VDD via stack of
-# the power grid, PC/PCB kept off CTS, a check that every pal_buf sits on an R0 row
+# the power grid, PC/PCB kept off CTS, a check that every cell of ours sits on an R0 row
 # (VSS at its bottom), is not flipped in X, and that one sits over a VDD stack, and a guard
 # for OpenRCX against a via on the shared edge of two abutting straps (ODB-0390).
 export PRE_FLOORPLAN_TCL      = $(ACORN_FLOW_DIR)/pre_floorplan.tcl

@@ -1,6 +1,6 @@
 # pal_chain8: put stage s0 right over a VDD via stack of the platform's power grid.
 # pdngen (floorplan stage, before placement) drops a Metal1->TopMetal1 via stack on every
-# VDD rail where a VDD TopMetal1 stripe crosses it; a double-height pal_buf has its VDD rail
+# VDD rail where a VDD TopMetal1 stripe crosses it; a double-height cell of ours has its VDD rail
 # at mid-height. The cell keeps its Metal2/Metal3 out of that rail's band (acorn/slice.py
 # PDN_KEEP_M2/M3), so it may sit anywhere: this block proves it on every run by fixing s0
 # over the first such stack (centred on it) and letting the kit's DRC and LVS judge.
