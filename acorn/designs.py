@@ -12,7 +12,7 @@ clock peak: k T (p1) or (k + 1/2) T (p0).
 
     chain(8)        pal_chain8: s0..s7 = pal_buf_p0, p1, ...; DIN/DINB -> F0/FB0 ... F7/FB7
     mux_chain()     pal_muxchain: a pal_mux2 stage selects between two delayed copies of
-                    the pattern (DIN through one and three stages), its select from DS
+                    the pattern (DIN through three stages, and DB), its select from DS
 """
 import functools
 from dataclasses import dataclass, field
@@ -155,21 +155,25 @@ def chain(n: int = 8, pattern: str = PATTERN) -> Design:
 
 
 def mux_chain(pattern: str = PATTERN, select: str = "1100") -> Design:
-    """s0 (buf p0) -> s1 (p1) -> s2 (p0) -> m3 (mux p1: A = F2, B = F0, S = DS) -> s4 .. s7.
-    DS/DSB is a p0-phase input (as a p0 stage would drive it), so the mux reads it directly.
-    B (one stage after DIN) carries the pattern one period ahead of A (three stages after
-    DIN): the mux selects between two copies of the pattern one bit apart, S toggling."""
+    """s0 (buf p0) -> s1 (p1) -> s2 (p0) -> m3 (mux p1: A = F2, B = DB, S = DS) -> s4 .. s7.
+    DB/DBB and DS/DSB are p0-phase inputs (as p0 stages would drive them), so the mux reads
+    them directly. DB carries the pattern one bit later than A does (a second, delayed copy),
+    so the mux, S toggling, selects between two copies of the pattern one bit apart; the
+    output differs from either copy."""
+    # DB's bit k comes at half period 2k + 1, where A (F2, three half periods after DIN)
+    # carries DIN's bit k - 1: DB carries bit k - 2, the one before it
+    delayed = pattern[-2:] + pattern[:-2]
     st = [Stage("s0", "pal_buf_p0", (("A", "DIN"), ("AB", "DINB"), ("F", "F0"), ("FB", "FB0"))),
           Stage("s1", "pal_buf_p1", (("A", "F0"), ("AB", "FB0"), ("F", "F1"), ("FB", "FB1"))),
           Stage("s2", "pal_buf_p0", (("A", "F1"), ("AB", "FB1"), ("F", "F2"), ("FB", "FB2"))),
-          Stage("m3", "pal_mux2_p1", (("A", "F2"), ("AB", "FB2"), ("B", "F0"), ("BB", "FB0"),
+          Stage("m3", "pal_mux2_p1", (("A", "F2"), ("AB", "FB2"), ("B", "DB"), ("BB", "DBB"),
                                       ("S", "DS"), ("SB", "DSB"), ("F", "F3"), ("FB", "FB3")))]
     a, ab = "F3", "FB3"
     for i in range(4, 8):
         st.append(Stage(f"s{i}", f"pal_buf_p{i % 2}", (("A", a), ("AB", ab), ("F", f"F{i}"), ("FB", f"FB{i}"))))
         a, ab = f"F{i}", f"FB{i}"
-    return Design("pal_muxchain", (("DIN", "DINB", "p1", pattern), ("DS", "DSB", "p0", select)),
-                  tuple(st)).check()
+    return Design("pal_muxchain", (("DIN", "DINB", "p1", pattern), ("DB", "DBB", "p0", delayed),
+                                   ("DS", "DSB", "p0", select)), tuple(st)).check()
 
 
 DESIGNS = {"pal_chain8": lambda: chain(8), "pal_muxchain": mux_chain}
