@@ -124,7 +124,7 @@ sim: $(LIBCORNERS:%=$(B)/sim/chain_%.json)
 # the Verilog models under Icarus at every Liberty corner: delays and setup/hold limits from
 # the committed Liberty via OpenSTA's SDF; a setup/hold violation, an SDF delay not in effect
 # or a wrong bit fails the run; the bits must equal the extracted chain's at that corner
-VERILOG_SRC := $(filter %.v,$(CELL_SRC)) $(wildcard signoff/verilog/*.py signoff/verilog/*.v)
+VERILOG_SRC := $(filter %.v,$(CELL_SRC)) acorn/designs.py acorn/library.py $(wildcard signoff/verilog/*.py signoff/verilog/*.v)
 $(B)/verilog/%/bits.json: liberty/acorn_pal_%.lib $(VERILOG_SRC)
 	$(PY) -m signoff.verilog.run --stages $(STAGES) --freq $(FREQ) --lib $< --out $@ \
 	  --samples 32 --drop $(RTL_DROP)
@@ -234,7 +234,8 @@ reports-update:
 
 # one-page datasheet: hand-written prose, figures and pictures from this build; a row per
 # Liberty corner (the committed Liberty read as a timer reads it, the 10 MHz chain)
-DATASHEET_DEPS := signoff/datasheet.py signoff/figures.py signoff/pictures.py signoff/sim/libmodel.py
+DATASHEET_DEPS := signoff/datasheet.py signoff/dsinputs.py signoff/dstables.py signoff/dsvalues.py \
+    signoff/figures.py signoff/pictures.py signoff/sim/libmodel.py
 datasheet: $(CELL_NAMES:%=$(B)/datasheet/%.md)
 $(B)/datasheet/%.md: cells/%/datasheet.md cells/%/cell.json $(DATASHEET_DEPS) $(LIBCORNERS:%=liberty/acorn_pal_%.lib) \
     $(LIBCORNERS:%=$(B)/sim/chain_%.json) $(B)/sim/grid.json $$(addprefix $(B)/gds/,$$(addsuffix .gds,$$(FORMS_$$*))) $$(foreach f,$$(FORMS_$$*),$$(LEF_$$f))

@@ -2,15 +2,20 @@
 (signoff/report.py) and the datasheet (signoff/datasheet.py). Nothing here is typed: every
 number comes from a file, and a missing or malformed file raises InputError naming it.
 
+A cell's figures are those of its first phase form read in a chain of its own phase forms
+(cell_forms: for pal_buf, pal_buf_p0 between pal_buf_p1 stages), through its first input
+pin and first output pin (cells/<cell>/cell.json); the cell defaults to the registry's
+first (acorn/library.py).
 Per Liberty corner (signoff/sim/corners.py LIB_CORNERS):
-  liberty_row   pal_buf_p0 in a chain ... p1 -> p0 -> p1 ... as a timer reads
+  liberty_row   the form in a chain ... p1 -> p0 -> p1 ... as a timer reads
                 liberty/acorn_pal_<corner>.lib (signoff/sim/libmodel.py) at the chain's
                 frequency: index_1 = the sine's 10-90 % time (charbench.sine_transition,
-                0.29517 / f), load = fanout 1 (the next stage's A pin capacitance); setup and
-                hold of A, the slack between two stages (libmodel.window_slack with the
-                driving pal_buf_p1's cell_rise into p0's A pin), energy a cycle
+                0.29517 / f), load = fanout 1 (the next stage's input pin capacitance); setup
+                and hold of the input pin, the slack between two stages (libmodel.window_slack
+                with the driving other form's cell_rise into the input pin), energy a cycle
                 (Cell.energy), leakage in both clock states, max_capacitance, min_period
-  chain_result  build/sim/chain_<corner>.json, the extracted chain at 10 MHz
+  chain_result  build/sim/chain_<corner>.json (or the run of the cell's design), the
+                extracted chain at 10 MHz
   rtl_verdict   build/sim/compare_<corner>.txt, Icarus on the Verilog models against it
   libcompare_verdict  build/liberty/compare_<corner>.txt, regenerated against committed
   libcheck_verdict    build/liberty/libcheck_<corner>.json, independent re-simulation
@@ -21,10 +26,11 @@ import math
 import pathlib
 import re
 
+from acorn import library
 from signoff.sim import charbench, corners, libmodel, libparse
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-CELL, NEXT = "pal_buf_p0", "pal_buf_p1"     # the stage read, and the stage on the other clock
+RUNS = "sim/chain_{corner}.json"           # the per-corner chain runs, relative to the build
 CHAIN_KEYS = ("pass", "bits", "expected", "worst_margin_peak_v", "worst_margin_half_v", "worst_margin_v",
               "energy_fj_per_stage_cycle", "freq_hz", "corner", "temp_c", "stages", "pattern")
 
@@ -68,11 +74,32 @@ def lib_path(lib_dir, corner: str) -> pathlib.Path:
     return pathlib.Path(lib_dir) / f"acorn_pal_{corner}.lib"
 
 
+def cell_forms(name: str | None = None) -> tuple:
+    """(Cell, the form read, the form on the other clock, its first input pin, its first
+    output pin) of a registered cell (default the registry's first)."""
+    try:
+        c = library.cell(name or library.REGISTRY[0])
+    except library.CellError as e:
+        raise InputError(str(e)) from None
+    if len(c.forms) < 2:
+        raise InputError(f"{c.folder / 'cell.json'}: {c.name} has one phase form; its figures are "
+                         "read in a chain of two")
+    return c, c.forms[0], c.forms[1], c.inputs[0][0], c.outputs[0][0]
+
+
 # ---------------------------------------------------------------- the Liberty, as a timer reads it
 
-def liberty_row(path, corner: str, freq_hz: float, cell: str = CELL, nxt: str = NEXT) -> dict:
-    """The Liberty's figures of `cell` at freq_hz and fanout 1 (module text). Times ns,
-    capacitances fF, energy fJ a cycle, leakage pW."""
+def liberty_row(path, corner: str, freq_hz: float, cell: str | None = None, nxt: str | None = None) -> dict:
+    """The Liberty's figures of the phase form `cell` (default: cell_forms()'s) at freq_hz and
+    fanout 1 of `nxt`, the form on the other clock (module text). Times ns, capacitances fF,
+    energy fJ a cycle, leakage pW."""
+    if cell is None:
+        _c, cell, nxt0, _i, _o = cell_forms()
+        nxt = nxt or nxt0
+    owner, _ph = _form(cell)
+    if nxt is None:
+        nxt = next(f for f in owner.forms if f != cell)
+    pin, opin = owner.inputs[0][0], owner.outputs[0][0]
     path = need_file(path, f"{corner} Liberty file")
     if not freq_hz > 0:
         raise InputError(f"{path}: frequency {freq_hz} is not positive")
@@ -84,23 +111,23 @@ def liberty_row(path, corner: str, freq_hz: float, cell: str = CELL, nxt: str = 
         c, n = lib.cell(cell), lib.cell(nxt)
         tr = charbench.sine_transition(freq_hz) * 1e9
         T = 1e9 / freq_hz
-        load = n.attr("A", "capacitance")             # c drives the next stage's A
-        d_drv = n.arc("F", "cell_rise", tr, c.attr("A", "capacitance"))   # the driver into c's A
+        load = n.attr(pin, "capacitance")             # c drives the next stage's input pin
+        d_drv = n.arc(opin, "cell_rise", tr, c.attr(pin, "capacitance"))   # the driver into c
         out = {"corner": corner, "lib_name": name, "cell": cell, "next": nxt, "own": c.own,
                "vpeak": float(lib.lib.attrs["nom_voltage"]),
                "th_clock_pct": lib.threshold("input_threshold_pct_rise") * 100,
                "th_fall_pct": lib.threshold("output_threshold_pct_fall") * 100,
                "freq_hz": freq_hz, "tr_ns": tr, "load_ff": load,
-               "cell_rise": c.arc("F", "cell_rise", tr, load),
-               "cell_fall": c.arc("F", "cell_fall", tr, load),
+               "cell_rise": c.arc(opin, "cell_rise", tr, load),
+               "cell_fall": c.arc(opin, "cell_fall", tr, load),
                "driver_rise": d_drv,
                "energy_fj": c.energy(tr, load),
-               "max_cap_ff": c.attr("F", "max_capacitance"),
+               "max_cap_ff": c.attr(opin, "max_capacitance"),
                "min_period_ns": c.attr(c.own, "min_period"),
-               "cap_a_ff": c.attr("A", "capacitance"),
+               "cap_a_ff": c.attr(pin, "capacitance"),
                "cap_clock_ff": c.attr(c.own, "capacitance")}
         for side in ("setup", "hold"):
-            ttype, kind, t = c.constraint("A", side)
+            ttype, kind, t = c.constraint(pin, side)
             v = libmodel.interp(t["index_1"], [], t["values"], tr)
             out[side] = v
             out[f"{side}_type"] = ttype
@@ -120,17 +147,26 @@ def liberty_row(path, corner: str, freq_hz: float, cell: str = CELL, nxt: str = 
 
 # ---------------------------------------------------------------- sign-off results per corner
 
-def corner_rows(lib_dir, build, names) -> tuple[dict, float, list]:
-    """The per-corner chain runs (build/sim/chain_<corner>.json), their one frequency, and a
-    liberty_row per corner at it: what the report and the datasheet both tabulate."""
-    paths = {c: pathlib.Path(build) / "sim" / f"chain_{c}.json" for c in names}
+def _form(name: str):
+    try:
+        return library.form(name)
+    except library.CellError as e:
+        raise InputError(str(e)) from None
+
+
+def corner_rows(lib_dir, build, names, cell: str | None = None, runs: str = RUNS) -> tuple[dict, float, list]:
+    """The per-corner chain runs (<build>/<runs>, runs a pattern with {corner}: by default
+    build/sim/chain_<corner>.json), their one frequency, and a liberty_row of the cell
+    (cell_forms) per corner at it: what the report and the datasheet both tabulate."""
+    _c, form, nxt, _i, _o = cell_forms(cell)
+    paths = {c: pathlib.Path(build) / runs.format(corner=c) for c in names}
     chains = {c: chain_result(paths[c], c) for c in names}
     freqs = {r["freq_hz"] for r in chains.values()}
     if len(freqs) != 1:
         raise InputError("the chain runs " + ", ".join(str(paths[c]) for c in names)
                          + f" are at different frequencies ({', '.join(f'{f:g}' for f in sorted(freqs))} Hz)")
     f = freqs.pop()
-    return chains, f, [liberty_row(lib_path(lib_dir, c), c, f) for c in names]
+    return chains, f, [liberty_row(lib_path(lib_dir, c), c, f, form, nxt) for c in names]
 
 
 def chain_result(path, corner: str) -> dict:

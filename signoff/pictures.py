@@ -43,13 +43,21 @@ def layout_png(gds, dest: pathlib.Path, width: int) -> None:
         raise InputError(f"{gds}: klayout wrote no picture to {dest}")
 
 
-def wave_svg(path, dest: pathlib.Path, stages: int, periods: int) -> str:
+def chain_stages(n: int) -> list:
+    """The first n stages of a chain run (s0 p0, s1 p1, ...) as wave_svg's stages."""
+    return [(f"s{i}", f"p{i % 2}", ("f", "fb")) for i in range(n)]
+
+
+def wave_svg(path, dest: pathlib.Path, stages, periods: int) -> str:
+    """stages: a number n (a chain run's stages s0 .. s<n-1>) or a list of (instance, phase,
+    (true output, complement) in lower case) whose vectors are v(<instance>_<output>)."""
     path = need_file(path, "waveform (wrdata) file")
     try:
         w = ngspice.read_wrdata(path)
     except (RuntimeError, ValueError) as e:
         raise InputError(f"{path}: malformed wrdata ({e})") from None
-    names = ["time", "v(pc)", "v(pcb)"] + [f"v(s{i}_{r})" for i in range(stages) for r in ("f", "fb")]
+    lanes_of = chain_stages(stages) if isinstance(stages, int) else list(stages)
+    names = ["time", "v(pc)", "v(pcb)"] + [f"v({i}_{r})" for i, _ph, rails in lanes_of for r in rails]
     missing = [n for n in names if n not in w]
     if missing:
         raise InputError(f"{path}: missing vector(s) {', '.join(missing)}")
@@ -66,8 +74,8 @@ def wave_svg(path, dest: pathlib.Path, stages: int, periods: int) -> str:
 
     W, left, right, top, lane, gap = 600, 58, 12, 26, 34, 6
     lanes = [("PC", [("v(pc)", "#c0392b", "")]), ("PCB", [("v(pcb)", "#2471a3", "")])]
-    lanes += [(f"s{i} ({'p0' if i % 2 == 0 else 'p1'})",
-               [(f"v(s{i}_f)", "#1e8449", ""), (f"v(s{i}_fb)", "#7d3c98", "4 3")]) for i in range(stages)]
+    lanes += [(f"{i} ({ph})", [(f"v({i}_{t})", "#1e8449", ""), (f"v({i}_{c})", "#7d3c98", "4 3")])
+              for i, ph, (t, c) in lanes_of]
     H = top + len(lanes) * (lane + gap) + 30
     pw = W - left - right
     ts = np.linspace(t0, t1, 2 * pw + 1)     # two samples per pixel column: small, renders anywhere
@@ -98,5 +106,7 @@ def wave_svg(path, dest: pathlib.Path, stages: int, periods: int) -> str:
             out.append(f'<polyline fill="none" stroke="{colour}" stroke-width="1.2"{d} points="{pts}"/>')
     out.append("</svg>")
     dest.write_text("\n".join(out) + "\n")
-    return (f"PC, PCB and stages 0–{stages - 1} F (solid) / FB (dashed), last {periods} periods of "
+    which = (f"stages 0–{stages - 1}" if isinstance(stages, int)
+             else "stages " + ", ".join(i for i, _ph, _r in lanes_of))
+    return (f"PC, PCB and {which} F (solid) / FB (dashed), last {periods} periods of "
             f"chain run {path.parent.name} ({1e-6 / T:.3g} MHz).")

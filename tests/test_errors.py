@@ -59,9 +59,11 @@ def test_report_names_what_is_missing(tmp_path):
 
 def test_rtl_comparison_catches_a_flipped_bit(build, tmp_path):
     rtl = json.loads((build / "verilog/tt_1p20V_27C/bits.json").read_text())
-    s = rtl["3"]
-    rtl["3"] = s[:5] + ("0" if s[5] == "1" else "1") + s[6:]
+    s = rtl["nets"]["F3"]["bits"]
+    rtl["nets"]["F3"]["bits"] = s[:5] + ("0" if s[5] == "1" else "1") + s[6:]
     bad = tmp_path / "bits.json"
     bad.write_text(json.dumps(rtl))
-    p = _run("-m", "signoff.sim.compare_rtl", str(build / "sim/chain_tt_1p20V_27C.json"), str(bad), "--drop", "4")
-    assert p.returncode == 1 and "stage 3" in p.stdout
+    analog = build / "sim/chain_tt_1p20V_27C.json"
+    p = _run("-m", "signoff.sim.compare_rtl", str(analog), str(bad), "--drop", "4")
+    where = "F3 (s3)" if "nets" in json.loads(analog.read_text()) else "stage 3"
+    assert p.returncode == 1 and where in p.stdout, p.stdout

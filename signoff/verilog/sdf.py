@@ -1,6 +1,7 @@
 """OpenSTA's SDF -> the SDF Icarus reads, and the SDF's timing checks as a table.
 
-write_sdf (OpenSTA 3.1) writes, per pal_buf instance:
+write_sdf (OpenSTA 3.1) writes, per instance of a PAL cell (pal_buf shown; a cell with more
+input pins has a SETUP and a HOLD line for each):
   (IOPATH PC F () (fall))     the falling_edge arc (cell_fall, negative for a PAL stage)
   (IOPATH PC F (rise))        the rising_edge arc
   (SETUP (posedge A) (posedge PC) (v))    from setup_rising (rise_constraint)
