@@ -97,3 +97,29 @@ def missing(inp: Inputs) -> list[str]:
         if not run.is_file():
             out.append(f"{run}: {corner} chain result JSON not found")
     return out
+
+
+def design_files(name: str) -> dict:
+    """A design's sign-off files, relative to the build, with {corner} where per corner. The
+    first design of acorn/designs.py DESIGNS (the chain pal_buf is signed off in) keeps the
+    names it always had; another design's carry its name (runs as design_of has them):
+      runs      sim/chain_{corner}.json     sim/<design>_{corner}.json
+      rtl       sim/compare_{corner}.txt    sim/compare_<design>_{corner}.txt   (compare_rtl)
+      grid      sim/grid.json               sim/grid_<design>.json   (grid.json's shape)
+      gridtext  reports/grid.txt            reports/grid_<design>.txt (gridreport)
+      xcheck    sim/xcheck.json             sim/xcheck_<design>.json
+      tiecheck  sim/tiecheck.json           sim/tiecheck_<design>.json"""
+    if name not in designs.DESIGNS:
+        raise figures.InputError(f"design {name!r}: not one of acorn/designs.py DESIGNS ({', '.join(designs.DESIGNS)})")
+    first = name == next(iter(designs.DESIGNS))
+    sfx = "" if first else f"_{name}"
+    return {"runs": figures.RUNS if first else f"sim/{name}_{{corner}}.json",
+            "rtl": f"sim/compare{sfx}_{{corner}}.txt",
+            "grid": f"sim/grid{sfx}.json", "gridtext": f"reports/grid{sfx}.txt",
+            "xcheck": f"sim/xcheck{sfx}.json", "tiecheck": f"sim/tiecheck{sfx}.json"}
+
+
+def liberty_lacking(lib: pathlib.Path, forms) -> list[str]:
+    """The phase forms that have no cell group in the Liberty file `lib` (which exists)."""
+    text = pathlib.Path(lib).read_text(errors="replace")
+    return [f for f in forms if not re.search(rf"\bcell\s*\(\s*\"?{re.escape(f)}\"?\s*\)", text)]

@@ -40,10 +40,17 @@ def test_an_unregistered_cell_is_named(tmp_path, capsys, monkeypatch):
 def test_mux_today_names_everything_missing(tmp_path, capsys):
     lib_dir = tmp_path / "lib"
     lib_dir.mkdir()
-    # two corners: one Liberty without the mux, one absent
-    (lib_dir / f"acorn_pal_{CORNER}.lib").write_text((ROOT / "liberty" / f"acorn_pal_{CORNER}.lib").read_text())
+    # two corners: one Liberty without the mux (its groups taken out), one absent
+    from signoff import faults
+    text = (ROOT / "liberty" / f"acorn_pal_{CORNER}.lib").read_text()
+    for form in ("pal_mux2_p0", "pal_mux2_p1"):
+        if f"cell ({form})" in text:
+            a, b = faults._cell_span(text, form, "committed Liberty")
+            text = text[:a] + text[b:]
+    (lib_dir / f"acorn_pal_{CORNER}.lib").write_text(text)
     out = tmp_path / "d" / "pal_mux2.md"
     rc, io = _main(capsys, "--cell", "pal_mux2", "--out", str(out), "--build", str(tmp_path / "b"),
+                   "--lef", str(tmp_path / "nolef" / "pal_mux2_p0.lef"),
                    "--lib-dir", str(lib_dir), "--corner", CORNER, "--corner", "ss_1p20V_m40C")
     assert rc == 2
     for want in ("pal_mux2_p0.lef: LEF not found",
