@@ -6,7 +6,8 @@ Writes <out>/<cell>.txt for every cell of acorn/library.py REGISTRY (or each --c
 when no --cell is given, <out>/not_yet_met.txt (signoff/goals.py). A cell's report reads:
   area          the committed LEF's SIZE of each phase form (cells/<cell>/<form>.lef)
   per form      DRC (<build>/drc/<form>/summary.txt), LVS (lvs/<form>/summary.txt), extra
-                (extra/<form>.txt), LEF against layout (lefcheck/<form>.txt)
+                (extra/<form>.txt), LEF against layout (lefcheck/<form>.txt), Magic +
+                netgen (netgen/<form>/summary.txt)
   kit-wide      chain2 DRC/LVS, the abutment array's DRC, the kit XOR of every registered
                 phase form (xor/kit_xor.txt): these lines are in every cell's report
   Liberty       a row a Liberty corner (signoff/sim/corners.py LIB_CORNERS; --corner to
@@ -107,6 +108,7 @@ def missing(name: str, build, lib_dir, names) -> list[str]:
     for f in c.forms:
         need += [(c.lef(f), "LEF"), (build / "drc" / f / "summary.txt", "DRC summary"),
                  (build / "lvs" / f / "summary.txt", "LVS summary"), (build / "extra" / f"{f}.txt", "extra result"),
+                 (build / "netgen" / f / "summary.txt", "netgen summary"),
                  (build / "lefcheck" / f"{f}.txt", "LEF check result")]
     out = [f"{p}: {what} not found" for p, what in need if not pathlib.Path(p).is_file()]
     for corner in names:
@@ -142,7 +144,8 @@ def form_lines(build, form: str) -> list[str]:
             f"  DRC (kit, no density)   {drc_total(build / 'drc' / form / 'summary.txt')} errors",
             f"  LVS (kit, vs hand CDL)  {lvs_result(build / 'lvs' / form / 'summary.txt')}",
             f"  extra (GR, FFB)         {verdict(build / 'extra' / f'{form}.txt', 'extra result')}",
-            f"  LEF against layout      {verdict(build / 'lefcheck' / f'{form}.txt', 'LEF check result')}"]
+            f"  LEF against layout      {verdict(build / 'lefcheck' / f'{form}.txt', 'LEF check result')}",
+            f"  Magic + netgen          {lvs_result(build / 'netgen' / form / 'summary.txt')}"]
 
 
 def xor_line(path) -> str:

@@ -12,7 +12,7 @@ import re
 import pytest
 
 from acorn import designs, library
-from signoff import dsinputs, figures, goals, report
+from signoff import faults, dsinputs, figures, goals, report
 from signoff.sim import corners, libmodel
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -214,6 +214,7 @@ def _stand_ins(tmp_path, monkeypatch, cells, size=(20.16, 7.56)):
         _write(b / "lvs" / f / "summary.txt", "match\n")
         _write(b / "extra" / f"{f}.txt", f"EXTRA {f}: clean\n")
         _write(b / "lefcheck" / f"{f}.txt", f"LEFCHECK {f}: clean\n")
+        _write(b / "netgen" / f / "summary.txt", "match\n")
     for rel in report.KIT_WIDE:
         _write(b / rel, "match\n" if rel.startswith("lvs/") else "total 0\n")
     _write(b / "xor/kit_xor.txt", "".join(f"KIT_XOR {f}: differs from every kit cell (0 same-size XORs, 0.00 s)\n"
@@ -251,7 +252,12 @@ def test_mux_today_names_everything_missing(mux, tmp_path, capsys, monkeypatch):
     files, out = _files(MUX), tmp_path / "r"
     (tmp_path / "lef" / f"{mux.forms[0]}.lef").unlink()
     (b / "drc" / mux.forms[1] / "summary.txt").unlink()
-    _write(lib_dir / f"acorn_pal_{CORNER}.lib", (ROOT / "liberty" / f"acorn_pal_{CORNER}.lib").read_text())
+    text = (ROOT / "liberty" / f"acorn_pal_{CORNER}.lib").read_text()
+    for form in mux.forms:                    # the committed file, the mux's groups taken out
+        if f"cell ({form})" in text:
+            a, z = faults._cell_span(text, form, "committed Liberty")
+            text = text[:a] + text[z:]
+    _write(lib_dir / f"acorn_pal_{CORNER}.lib", text)
     rc, err = _run(capsys, b, lib_dir, out, MUX)
     assert rc == 1 and "make lib" in err
     for want in (f"{mux.forms[0]}.lef: LEF not found", f"drc/{mux.forms[1]}/summary.txt: DRC summary not found",
