@@ -1,16 +1,17 @@
 """Write a cell's LEF (MACRO, CLASS CORE, SYMMETRY Y) from its Drawing.
 
 Pins are the shapes drawn with Drawing.pin; everything else on Metal1-Metal3 is OBS.
+A pin's DIRECTION and USE come from the cell's description (acorn/library.py: the phase
+form's Cell.direction / Cell.use); pins are written in the description's port order. A pin
+that is not a port of the cell is an error naming the cell.
 Output is deterministic: the same drawing gives the same bytes.
 """
 import klayout.db as db
 
+from acorn import library
 from acorn.draw import METALS
 
 DBU = 1000
-DIRECTIONS = {"A": "INPUT", "AB": "INPUT", "F": "OUTPUT", "FB": "OUTPUT",
-              "PC": "INPUT", "PCB": "INPUT", "VDD": "INOUT", "VSS": "INOUT"}
-USES = {"PC": "CLOCK", "PCB": "CLOCK", "VDD": "POWER", "VSS": "GROUND"}
 
 
 def _region(boxes):
@@ -34,14 +35,20 @@ def _fmt(v):
     return f"{v / DBU:.3f}"
 
 
-def write(drawing, name, width, height, pin_clip=None):
-    """pin_clip: {net: (x0, x1)}: that net's pin shapes are cut to x0..x1; the cut-off ends
+def write(drawing, name, width, height, pin_clip=None, cell=None):
+    """name: the phase form (its Cell is looked up in the registry unless `cell` is given).
+    pin_clip: {net: (x0, x1)}: that net's pin shapes are cut to x0..x1; the cut-off ends
     become OBS (the metal is still there, it just is not offered to the router as pin)."""
+    cell = cell if cell is not None else library.form(name)[0]
     pin_clip = pin_clip or {}
     pins = {}
     for s in drawing.shapes:
         if s.tag == f"pin:{s.net}" and s.layer in METALS:
             pins.setdefault(s.net, {}).setdefault(s.layer, []).append(s.box)
+    stray = sorted(set(pins) - set(cell.ports))
+    if stray:
+        raise library.CellError(f"{name}: pin(s) {', '.join(stray)} drawn but not port(s) of "
+                                f"{cell.name} ({cell.folder / 'cell.json'}: ports {' '.join(cell.ports)})")
     lines = [
         "VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
         f"MACRO {name}",
@@ -53,11 +60,12 @@ def write(drawing, name, width, height, pin_clip=None):
         "  SITE CoreSite ;",
     ]
     pin_region = {m: db.Region() for m in METALS}
-    for net in sorted(pins, key=lambda n: list(DIRECTIONS).index(n) if n in DIRECTIONS else 99):
+    for net in sorted(pins, key=cell.ports.index):
         lines.append(f"  PIN {net}")
-        lines.append(f"    DIRECTION {DIRECTIONS.get(net, 'INOUT')} ;")
-        if net in USES:
-            lines.append(f"    USE {USES[net]} ;")
+        lines.append(f"    DIRECTION {cell.direction(net)} ;")
+        use = cell.use(net)
+        if use:
+            lines.append(f"    USE {use} ;")
         if net in ("VDD", "VSS"):
             lines.append("    SHAPE ABUTMENT ;")
         lines.append("    PORT")

@@ -26,6 +26,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 # the registry: one line a cell folder, in build order
 REGISTRY = [
     "pal_buf",
+    "pal_mux2",
 ]
 
 CLOCKS = ("PC", "PCB")

@@ -6,9 +6,14 @@
   FFB.a F and FB metal keeps FFB_EDGE from the cell's left and right edges.
   FFB.b the F metal turned 180 degrees about the cell centre is exactly the FB metal.
   FFB.c the whole cell (every drawn layer but Via2, which holds the one strap tap) is its
-        own 180-degree turn, so every dual-rail pair, labelled or not (gF/gB), is an image.
+        own 180-degree turn, so every dual-rail pair, labelled or not (gF/gB), is an image;
+        and under the net renaming the cell's generator states (its MIRROR dict, an
+        involution) the metal of every labelled dual-rail pin turned is exactly the metal of
+        the pin it is renamed to (a pin it leaves alone is its own turn).
+F/FB are every output pair of the cell's description (cells/<cell>/cell.json, through the
+registry: CELL is a phase form); --pair T C (repeatable) names the pairs instead.
 
-    $PYTHON_EXE -m signoff.extra GDS CELL [--pair F FB]
+    $PYTHON_EXE -m signoff.extra GDS CELL [--pair F FB ...]
 Prints one line per finding and exits 1 on any.
 """
 import argparse
@@ -16,6 +21,7 @@ import sys
 
 import klayout.db as db
 
+from acorn import library
 from acorn import rules_kit as K
 from acorn import slice as S
 from signoff import runutil
@@ -47,24 +53,31 @@ def _labels(ly, cell, layer, text):
 
 
 def net_metal(ly, cell, name):
-    """[Region per metal layer] of the net labelled `name`, flooded across Via1/Via2."""
+    """[Region per metal layer] of the net labelled `name`, flooded across Via1/Via2 and,
+    through gate contacts, along GatPoly (a net whose halves meet on a poly strip, as F does
+    in the turned copy, is one net; S/D contacts are not followed into Activ)."""
     metals = [_region(ly, cell, m) for m, _ in METALS]
     vias = [_region(ly, cell, v) for v in VIAS]
+    conts = _region(ly, cell, K.Cont_drawing)
+    poly = _region(ly, cell, K.GatPoly_drawing)
     found = [db.Region() for _ in metals]
+    found_poly = db.Region()
     for i, (_, txt) in enumerate(METALS):
         for p in _labels(ly, cell, txt, name):
             probe = db.Region(db.Box(p.x - 1, p.y - 1, p.x + 1, p.y + 1))
             found[i] += metals[i].interacting(probe)
     while True:
-        before = sum(r.count() for r in found)
+        before = sum(r.count() for r in found) + found_poly.count()
         for i in range(len(vias)):
             down, up = found[i], found[i + 1]
             v = vias[i].interacting(down) + vias[i].interacting(up)
             found[i] = (found[i] + metals[i].interacting(v)).merged()
             found[i + 1] = (found[i + 1] + metals[i + 1].interacting(v)).merged()
+        found_poly = poly.interacting(conts.interacting(found[0]))
+        found[0] = (found[0] + metals[0].interacting(conts.interacting(found_poly))).merged()
         for i in range(len(found)):
             found[i] = metals[i].interacting(found[i]).merged()
-        if sum(r.count() for r in found) == before:
+        if sum(r.count() for r in found) + found_poly.count() == before:
             return found
 
 
@@ -133,22 +146,72 @@ def turned(ly, cell):
     return out
 
 
-def check(gds, cellname, pair=("F", "FB")):
+def renamed(ly, cell, mirror, pins):
+    """FFB.c under the renaming: every labelled pin's metal, turned, is its image's metal."""
+    out = []
+    for a, b in sorted(mirror.items()):
+        if mirror.get(b) != a:
+            out.append(f"FFB.c: the renaming is not an involution: {a} -> {b} -> {mirror.get(b, b)}")
+    bnd = cell.bbox_per_layer(ly.find_layer(*K.prBoundary_boundary))
+    if bnd.empty():
+        return out + [f"{cell.name}: no prBoundary"]
+    turn = db.Trans(db.Trans.R180, bnd.left + bnd.right, bnd.bottom + bnd.top)
+    for p in pins:
+        q = mirror.get(p, p)
+        if q not in pins:
+            out.append(f"FFB.c: {p} is renamed to {q}, not a dual-rail pin ({' '.join(pins)})")
+            continue
+        mp, mq = net_metal(ly, cell, p), net_metal(ly, cell, q)
+        if all(r.is_empty() for r in mp):
+            out.append(f"FFB.c: no metal found for {p} (label missing?)")
+            continue
+        for (m, _), a, b in zip(METALS, mp, mq):
+            diff = a.transformed(turn) ^ b
+            if not diff.is_empty():
+                out.append(f"FFB.c: {p} turned 180 degrees differs from {q} on layer {m[0]} "
+                           f"at {diff.bbox()}")
+    return out
+
+
+def describe(cellname):
+    """(output pairs, dual-rail pins, renaming) of a registered phase form."""
+    c, _ = library.form(cellname)
+    mirror = getattr(c.generator(), "MIRROR", None)
+    if not isinstance(mirror, dict):
+        raise library.CellError(f"{c.script}: no MIRROR dict (the turn's net renaming)")
+    return list(c.outputs), c.input_pins + c.output_pins, mirror
+
+
+def check(gds, cellname, pairs=None):
+    """Findings of GR/FFB for the phase form cellname in gds. pairs: [(true, complement)]
+    output pairs to check instead of the description's (then no renaming check)."""
     ly = db.Layout()
     ly.read(str(gds))
     cell = ly.cell(cellname)
     if cell is None:
         return [f"{gds}: no cell {cellname}"]
-    return guard_rings(ly, cell) + ffb(ly, cell, *pair) + turned(ly, cell)
+    out = guard_rings(ly, cell)
+    if pairs is None:
+        try:
+            pairs, pins, mirror = describe(cellname)
+        except library.CellError as e:
+            return out + [f"FFB: {e}"]
+        named = renamed(ly, cell, mirror, pins)
+    else:
+        named = []
+    for f, fb in pairs:
+        out += ffb(ly, cell, f, fb)
+    return out + turned(ly, cell) + named
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python -m signoff.extra", description=__doc__.split("\n")[0])
     ap.add_argument("gds")
     ap.add_argument("cell")
-    ap.add_argument("--pair", nargs=2, default=["F", "FB"])
+    ap.add_argument("--pair", nargs=2, action="append", metavar=("TRUE", "COMPLEMENT"),
+                    help="an output pair to check (repeatable); default: the description's outputs")
     a = ap.parse_args(argv)
-    found = check(a.gds, a.cell, a.pair)
+    found = check(a.gds, a.cell, [tuple(p) for p in a.pair] if a.pair else None)
     return runutil.print_findings("EXTRA", a.cell, found)
 
 

@@ -116,6 +116,22 @@ def lvs_swap_a_ab(src, dst):
     return _swap_labels(src, dst, a, ab)
 
 
+def lvs_swap_a_s(src, dst):
+    """The labels of the first input pair's true rail and the last pair's swapped (on
+    pal_mux2: A and S, the data input and the select)."""
+    pairs = library.form(_FORM)[0].inputs
+    return _swap_labels(src, dst, pairs[0][0], pairs[-1][0])
+
+
+def lvs_zb_cut(src, dst):
+    """ZB's Metal2 run (PBA/PBB's common node, the clamp PMOS PB's source) cut in its
+    middle: an inner node, no pin, split in two."""
+    run = max(_shapes("wire:ZB", "Metal2"), key=lambda b: b.x1 - b.x0)
+    x = (run.x0 + run.x1) / 2
+    return _edit(src, dst, lambda ly, top, u: _cut(
+        ly, top, K.Metal2_drawing, db.Box(u(x - 0.1), u(run.y0 - 0.1), u(x + 0.1), u(run.y1 + 0.1))))
+
+
 def lvs_inner_cut(src, dst):
     """The F column cut between N1's drain row and Q1's drain: an inner node split in two."""
     col = _shapes("wire:F:col", "Metal1")[0]
@@ -138,8 +154,14 @@ def lvs_pc_vdd(src, dst):
 
 
 def extra_ffb(src, dst):
-    """A Metal2 stub on F (Via1 at the top of the F pin) run out to 0.30 um from the left
-    edge: kit-legal, below our FFB_EDGE."""
+    """F's metal run out to 0.30 um from a side edge: kit-legal, below our FFB_EDGE. Where
+    the generator gives its own recipe (ffb_fault(): a layer and a box on F that the kit's
+    DRC accepts), that; else a Metal2 stub on F (Via1 at the top of the F pin) to the left."""
+    gen = library.form(_FORM)[0].generator()
+    if hasattr(gen, "ffb_fault"):
+        layer, b = gen.ffb_fault()
+        return _edit(src, dst, lambda ly, top, u: _add(ly, top, getattr(K, f"{layer}_drawing"),
+                                                       db.Box(u(b.x0), u(b.y0), u(b.x1), u(b.y1))))
     row = [b for b in _shapes("pin:F", "Metal1")][0]
     x, y = row.cx, row.y1 - 0.15
 
@@ -278,6 +300,8 @@ FAULTS = {
     "lvs_only_contact": (lvs_only_contact, "lvs", "gds"),
     "lvs_swap_a_ab": (lvs_swap_a_ab, "lvs", "gds"),
     "lvs_inner_cut": (lvs_inner_cut, "lvs", "gds"),
+    "lvs_swap_a_s": (lvs_swap_a_s, "lvs", "gds"),
+    "lvs_zb_cut": (lvs_zb_cut, "lvs", "gds"),
     "lvs_pc_vdd": (lvs_pc_vdd, "lvs", "gds"),
     "extra_ffb": (extra_ffb, "extra", "gds"),
     "extra_gb_turn": (extra_gb_turn, "extra", "gds"),
@@ -297,6 +321,7 @@ NEEDS = {
     "drc_spacing": ["via:spine:N1"],
     "lvs_only_contact": ["gcont:N1"],
     "lvs_inner_cut": ["wire:F:col"],
+    "lvs_zb_cut": ["wire:ZB"],
     "extra_ffb": ["pin:F"],
     "extra_gb_turn": ["wire:GB"],
     "lvs_q1_gate": ["gcont:Q2:rot"],
@@ -304,6 +329,7 @@ NEEDS = {
     "lvs_clamp_bulk": ["ring:vdd", "link:PB"],
 }
 GEOMETRY_NEEDS = {"lvs_inner_cut": ["ring_top", "well_y0"]}
+PAIRS_NEEDED = {"lvs_swap_a_s": 2}          # input pairs a cell must have
 
 
 def applies(name, form) -> bool:
@@ -311,6 +337,8 @@ def applies(name, form) -> bool:
     that form's cell group); a layout fault only where the drawing has its tags."""
     cell, _ = library.form(form)
     if form != cell.forms[0]:
+        return False
+    if len(cell.inputs) < PAIRS_NEEDED.get(name, 1):
         return False
     if FAULTS[name][2] == "lib":
         return True

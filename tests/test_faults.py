@@ -59,7 +59,7 @@ def test_every_fault_applies_somewhere():
 
 def test_every_cell_gets_the_generic_faults():
     """The faults that need no cell-specific shape reach every registered cell."""
-    generic = [n for n in faults.FAULTS if n not in faults.NEEDS]
+    generic = [n for n in faults.FAULTS if n not in faults.NEEDS and n not in faults.PAIRS_NEEDED]
     for cell in library.all_cells():
         for n in generic:
             assert (n, cell.forms[0]) in faults.cases(), (n, cell.name)

@@ -68,3 +68,40 @@ def test_straps_keep_out_of_the_power_grid_stacks(cell):
                 assert b.y0 >= S.PDN_KEEP_M2 - 1e-9 and b.y1 <= S.HEIGHT - S.PDN_KEEP_M2 + 1e-9, (s.tag, b)
             if s.layer == "Metal3":
                 assert b.y1 <= mid - S.PDN_KEEP_M3 + 1e-9 or b.y0 >= mid + S.PDN_KEEP_M3 - 1e-9, (s.tag, b)
+
+
+@pytest.mark.parametrize("cell", CELLS, ids=IDS)
+def test_lef_pin_that_is_not_a_port_is_an_error(cell):
+    from acorn import lef
+    from acorn.draw import Box, Drawing
+    d = Drawing()
+    d.pin("Metal1", Box(0, 0, 1, 1), "X")
+    form = cell.forms[0]
+    with pytest.raises(library.CellError, match=rf"{form}: pin\(s\) X drawn but not port\(s\) of {cell.name}"):
+        lef.write(d, form, 1.0, 1.0)
+
+
+def test_lef_direction_and_use_come_from_the_description():
+    for form in library.forms():
+        cell, _ = library.form(form)
+        text = cell.lef(form).read_text()
+        for pin in cell.ports:
+            block = re.search(rf"PIN {pin}\n(.*?)END {pin}\n", text, re.S).group(1)
+            assert f"DIRECTION {cell.direction(pin)} ;" in block
+            assert (f"USE {cell.use(pin)} ;" in block) == (cell.use(pin) is not None)
+
+
+def test_renaming_check_catches_a_wrong_renaming(build):
+    import klayout.db as db
+    from signoff import extra
+    form = library.forms()[0]
+    cell, _ = library.form(form)
+    ly = db.Layout()
+    ly.read(str(build / "gds" / f"{form}.gds"))
+    top = ly.cell(form)
+    (a, ab), (f, fb) = cell.inputs[0], cell.outputs[0]
+    pins = [a, ab, f, fb]
+    good = {a: ab, ab: a, f: fb, fb: f}
+    assert extra.renamed(ly, top, good, pins) == []
+    assert any("not an involution" in x for x in extra.renamed(ly, top, {a: ab}, pins))
+    assert any(x.startswith(f"FFB.c: {a} turned") for x in extra.renamed(ly, top, {a: f, f: a}, pins))

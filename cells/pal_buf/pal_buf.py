@@ -34,6 +34,7 @@ sys.path.insert(0, str(ROOT))
 from acorn import mos  # noqa: E402
 from acorn import rules_kit as K  # noqa: E402
 from acorn import slice as S  # noqa: E402
+from acorn import template as T  # noqa: E402
 from acorn.draw import Box, Drawing, centred  # noqa: E402
 from acorn.slice import snap  # noqa: E402
 
@@ -48,9 +49,8 @@ Q1_ITEMS = [("c", "F"), ("g", "FB", K.Gat_a), ("c", "PC")]
 PB_ITEMS = [("c", "GB"), ("g", "PC", L_PB), ("c", "A")]
 CLAMP_ITEMS = [("c", "GB"), ("g", "PC", K.Gat_a), ("s", K.Gat_b), ("g", "PC", K.Gat_a), ("c", "VSS"),
                ("g", "GB", K.Gat_a), ("c", "FB")]          # RB1, RB2, CB
-CONT_PITCH = snap(K.Cnt_a + K.Cnt_b)
-M1_VIA = snap(K.V1_a + 2 * K.V1_c)          # a Metal1 line a router's Via1 can land on: 0.21
-HALF_CUT = K.Cnt_a / 2
+M1_VIA = T.M1_VIA                 # a Metal1 line a router's Via1 can land on: 0.21
+HALF_CUT = T.HALF_CUT
 
 
 def geometry():
@@ -111,84 +111,20 @@ def geometry():
     return g
 
 
-def _ring(d, outer, sides, net, kind, tag):
-    """A guard ring's sides: {'l','r','b','t'} -> width, only the sides given (the turn
-    closes a ring that reaches the cell centre); Activ (+pSD for ptap)."""
-    o = outer
-    make = {"l": lambda w: Box(o.x0, o.y0, o.x0 + w, o.y1),
-            "r": lambda w: Box(o.x1 - w, o.y0, o.x1, o.y1),
-            "b": lambda w: Box(o.x0, o.y0, o.x1, o.y0 + w),
-            "t": lambda w: Box(o.x0, o.y1 - w, o.x1, o.y1)}
-    boxes = {k: make[k](w) for k, w in sides.items()}
-    for b in boxes.values():
-        d.add("Activ", b, net, tag)
-        if kind == "ptap":
-            d.add("pSD", b.grow(K.pSD_c1), net, tag)
-    return boxes
-
-
-def _col_contacts(d, side, y0, y1, net, tag):
-    """Contacts up a ring side between y0 and y1, with their Metal1 strip."""
-    cy = snap(y0 + HALF_CUT)
-    last = None
-    while cy + HALF_CUT <= y1 + 1e-6:
-        d.contact(side.cx, cy, net, tag)
-        last = cy
-        cy = snap(cy + CONT_PITCH)
-    d.add("Metal1", Box(side.cx - HALF_CUT, y0 - K.M1_c1, side.cx + HALF_CUT, last + HALF_CUT + K.M1_c1),
-          net, tag)
-
-
-def _clocked(items, pc):
-    """Strip items drawn on the stage's own clock: net 'PC' becomes pc."""
-    return [(it[0], pc, *it[2:]) if it[1] == "PC" else it for it in items]
-
-
-def _vline(d, x, y0, y1, net, tag, w=K.M1_a):
-    return d.add("Metal1", Box(x - w / 2, y0, x + w / 2, y1), net, tag)
-
-
-def _hline(d, y, x0, x1, net, tag, w=K.M1_a):
-    return d.add("Metal1", Box(x0, y - w / 2, x1, y + w / 2), net, tag)
-
-
-def _m1_area(d, x, y, net, tag, left):
-    """Widen a Via1's Metal1 landing sideways until it meets M1.d."""
-    h = K.V1_a + 2 * K.V1_c
-    w = snap(K.M1_d / h + K.grid)
-    x0, x1 = (x + (K.V1_a / 2 + K.V1_c1) - w, x + (K.V1_a / 2 + K.V1_c1)) if left else \
-             (x - (K.V1_a / 2 + K.V1_c1), x - (K.V1_a / 2 + K.V1_c1) + w)
-    d.add("Metal1", Box(x0, y - h / 2, x1, y + h / 2), net, tag)
-
-
 def draw(phase: str) -> Drawing:
     if phase not in PHASES:
         raise ValueError(f"pal_buf: unknown phase {phase!r} (expected one of {sorted(PHASES)})")
     pc = PHASES[phase]
     g = geometry()
     d = Drawing()
-    xc, H, W = g["xc"], S.HEIGHT, WIDTH
+    xc, W = g["xc"], WIDTH
     half = S.MID_Y
     hc = HALF_CUT
 
-    # --- VSS rail and tap strip (the top ones come from the turn) ---
-    d.pin("Metal1", Box(0, -S.RAIL_W / 2, W, S.RAIL_W / 2), "VSS")
-    d.add("Activ", Box(0, -K.ROW_tap_h / 2, W, K.ROW_tap_h / 2), "VSS")
-    d.add("pSD", Box(-K.ROW_tap_psd_overhang, -K.ROW_tap_psd_h / 2,
-                     W + K.ROW_tap_psd_overhang, K.ROW_tap_psd_h / 2), "VSS")
-    for i in range(SITES):
-        d.contact((i + 0.5) * S.SITE, 0, "VSS", "tap:VSS")
-
-    # --- ptap ring around the NMOS (joins the tap strip); contacted sides left and right ---
-    pr = Box(S.EDGE, -K.ROW_tap_h / 2, W - S.EDGE, g["ring_top"])
-    ps = _ring(d, pr, {"l": S.GUARD_W, "r": S.GUARD_W, "b": K.ROW_tap_h, "t": S.GUARD_W_MIN},
-               "VSS", "ptap", "ring:ptap")
-    for k in ("l", "r"):
-        side = ps[k]
-        ys = snap(K.ROW_tap_h / 2 + K.Cnt_b)
-        top = g["ring_top"] - K.Cnt_c
-        _col_contacts(d, side, ys, top, "VSS", "ring:ptap")
-        d.add("Metal1", Box(side.cx - hc, 0, side.cx + hc, ys), "VSS", "ring:ptap")
+    # --- VSS rail and tap strip (the top ones come from the turn); the ptap ring around the
+    #     NMOS (joins the tap strip), contacted sides left and right ---
+    T.vss_rail(d, W)
+    T.ptap_ring(d, W, g["ring_top"])
 
     # --- NMOS: N1 [PC | A | F] under the F line; the clamp [gB | PC PC | VSS | gB | FB]
     #     right under PB, so that gB (charged and dumped every cycle) stays short ---
@@ -199,7 +135,7 @@ def draw(phase: str) -> Drawing:
     assert abs(n1.contact("F") - x_f) < 1e-6, n1.contacts
     a_pad_x = snap(x_f - M1_VIA / 2 - K.M1_b - hc)     # A's pad M1 clears the F pin
     mos.gate_to_pad(d, n1, 0, a_pad_x, yp, "A", "N1")
-    cl = mos.strip(d, g["clamp_x0"], yn, _clocked(CLAMP_ITEMS, pc), "CB")
+    cl = mos.strip(d, g["clamp_x0"], yn, T.clocked(CLAMP_ITEMS, pc), "CB")
     # RB1/RB2: both gates up to one poly bar with one contact
     (r1x0, _, _), (_, r2x1, _) = cl.gate(0), cl.gate(1)
     rb_x = snap((r1x0 + r2x1) / 2)
@@ -216,13 +152,10 @@ def draw(phase: str) -> Drawing:
     mos.gate_to_pad(d, cl, 2, cb_pad_x, yp, "GB", "CB")
     # VSS: CB/RB2's source straight down to the rail
     x_vss = cl.contact("VSS")
-    _vline(d, x_vss, 0, yn + hc + K.M1_c1, "VSS", "sd:CB:VSS")
+    T.vline(d, x_vss, 0, yn + hc + K.M1_c1, "VSS", "sd:CB:VSS")
 
     # --- the NWell island (own clock) and its ntap ring ---
-    iw = Box(g["iwell_x0"], g["well_y0"], 2 * xc - g["iwell_x0"], half)
-    d.add("NWell", iw, "PC")
-    ir = Box(g["iring_x0"], g["well_y0"] + K.NW_e, 2 * xc - g["iring_x0"], half)
-    isides = _ring(d, ir, {"l": S.GUARD_W, "r": S.GUARD_W, "b": S.GUARD_W_MIN}, "PC", "ntap", "ring:ntap")
+    ir, isides = T.island(d, xc, g["iwell_x0"], g["iring_x0"], g["well_y0"])
 
     # --- Q1 [F | FB | PC] and the two strips' pads below it ---
     yq, yfp = g["y_q"], g["y_fpad"]
@@ -239,9 +172,9 @@ def draw(phase: str) -> Drawing:
     d.contact(x_f, yfp, "F", "gcont:Q2")
     # F: Q1's drain -> left -> down to its pad -> down the F line to N1's drain
     xq_f = q1.contact("F")
-    _hline(d, yq, x_f - hc, xq_f + hc + K.M1_c1, "F", "wire:F:hop")
-    _vline(d, x_f, yfp - hc - K.M1_c1, yq + hc, "F", "wire:F:hop")
-    _vline(d, x_f, yn - hc - K.M1_c1, yfp, "F", "wire:F:col")
+    T.hline(d, yq, x_f - hc, xq_f + hc + K.M1_c1, "F", "wire:F:hop")
+    T.vline(d, x_f, yfp - hc - K.M1_c1, yq + hc, "F", "wire:F:hop")
+    T.vline(d, x_f, yn - hc - K.M1_c1, yfp, "F", "wire:F:col")
     # the F pin: the line, widened for a router's Via1, where nothing else is beside it
     f_pin = Box(x_f - M1_VIA / 2, snap(ych + M1_VIA / 2 + K.M1_b), x_f + M1_VIA / 2, snap(yfp - hc - K.M1_c1))
     d.pin("Metal1", f_pin, "F")
@@ -252,10 +185,10 @@ def draw(phase: str) -> Drawing:
     d.contact(il.cx, yl, "PC", "ring:ntap")
     d.add("Metal1", Box(il.cx - hc, yl - hc - K.M1_c1, il.cx + hc, yl + hc + K.M1_c1), "PC", "ring:ntap")
     y_spine_link = snap(yfp)
-    _col_contacts(d, irr, snap(ir.y0 + K.Cnt_c), yq - hc - K.M1_c1, "PC", "ring:ntap")
+    T.col_contacts(d, irr, snap(ir.y0 + K.Cnt_c), yq - hc - K.M1_c1, "PC", "ring:ntap")
     d.add("Metal1", Box(irr.cx - hc, y_spine_link, irr.cx + hc, yq + hc), "PC", "ring:ntap")
     xq_pc = q1.contact("PC")
-    _hline(d, yq, xq_pc - hc - K.M1_c1, irr.cx + hc, "PC", "sd:Q1:PC")
+    T.hline(d, yq, xq_pc - hc - K.M1_c1, irr.cx + hc, "PC", "sd:Q1:PC")
 
     # --- PC spine (Metal2) on the island ring's right side: down to a Metal2 run along the
     #     NMOS strips to N1's source and the RB gates; the strap tap at its top ---
@@ -268,9 +201,9 @@ def draw(phase: str) -> Drawing:
     d.add("Metal2", Box(x_s - spine_w / 2, yn - spine_w / 2, x_s + spine_w / 2, spine_top), "PC", "spine")
     x_n1pc = n1.contact("PC")
     d.via(1, x_n1pc, yn, "PC", "via:spine:N1", below="h", above="h")
-    _m1_area(d, x_n1pc, yn, "PC", "via:spine:N1", left=True)
+    T.m1_area(d, x_n1pc, yn, "PC", "via:spine:N1", left=True)
     d.via(1, rb_x, yp, "PC", "via:spine:RB", below="h", above="h")
-    _m1_area(d, rb_x, yp, "PC", "via:spine:RB", left=False)
+    T.m1_area(d, rb_x, yp, "PC", "via:spine:RB", left=False)
     d.add("Metal2", Box(rb_x - spine_w / 2, yn - spine_w / 2, x_s, yn + spine_w / 2), "PC", "spine")
     d.add("Metal2", Box(rb_x - spine_w / 2, yn, rb_x + spine_w / 2, yp), "PC", "spine")
     assert yn - spine_w / 2 >= S.PDN_KEEP_M2 - 1e-6, "Metal2 near the VSS rail's stack"
@@ -279,27 +212,18 @@ def draw(phase: str) -> Drawing:
     y2 = g["y_fb2"]
     x_cfb = cl.contact("FB")
     d.via(1, x_fb, y2, "FB", "via:FB", below="v", above="h")
-    _vline(d, x_fb, y2, yfp + hc, "FB", "wire:FB:col")
-    _hline(d, yfp, x_fb - hc - K.M1_c1, x_fb + hc + K.M1_c1, "FB", "wire:FB:col")   # Q1 above
+    T.vline(d, x_fb, y2, yfp + hc, "FB", "wire:FB:col")
+    T.hline(d, yfp, x_fb - hc - K.M1_c1, x_fb + hc + K.M1_c1, "FB", "wire:FB:col")   # Q1 above
     d.add("Metal2", Box(x_cfb, y2 - spine_w / 2, x_fb, y2 + spine_w / 2), "FB", "wire:FB")
     d.via(1, x_cfb, y2, "FB", "via:FB", below="v", above="h")
-    _vline(d, x_cfb, yn - hc - K.M1_c1, y2, "FB", "wire:FB")
+    T.vline(d, x_cfb, yn - hc - K.M1_c1, y2, "FB", "wire:FB")
 
     # --- PB's well (VDD) at the left edge, its ntap ring (contacted under the VDD rail) ---
-    vw_y1 = snap(half + K.ROW_rail_w / 2 + 0.08 + K.NW_e)
-    vring_y1 = snap(half + S.GUARD_W / 2)
-    d.add("NWell", Box(0, g["well_y0"], g["vwell_x1"], vw_y1), "VDD")
-    vr = Box(g["vring_x0"], g["well_y0"] + K.NW_e, g["vring_x1"], vring_y1)
-    _ring(d, vr, {"l": S.GUARD_W_MIN, "r": S.GUARD_W_MIN, "b": S.GUARD_W_MIN, "t": S.GUARD_W},
-               "VDD", "ntap", "ring:vdd")
-    cx = snap(vr.x0 + K.Cnt_c + hc + 0.05)
-    while cx + hc + K.Cnt_c <= vr.x1 + 1e-6:
-        d.contact(cx, half, "VDD", "ring:vdd")
-        cx = snap(cx + CONT_PITCH)
+    T.vdd_well(d, g["well_y0"], g["vwell_x1"], g["vring_x0"], g["vring_x1"])
 
     # --- PB [gB | PC, L 0.5 | A]: gate up over the strip, across to a pad at the right ---
     ypb = g["y_pb"]
-    pb = mos.strip(d, g["pb_x0"], ypb, _clocked(PB_ITEMS, pc), "PB", pmos=True)
+    pb = mos.strip(d, g["pb_x0"], ypb, T.clocked(PB_ITEMS, pc), "PB", pmos=True)
     gx0, gx1, _ = pb.gate(0)
     ny0, ny1 = pb.narrow
     wy0, wy1 = pb.wide
@@ -311,39 +235,25 @@ def draw(phase: str) -> Drawing:
     d.add("GatPoly", Box(pad.x0, pad.y0, pad.x1, bar.y1), pc, "gate:PB")
     d.contact(g["pb_pad_x"], ypb, pc, "gcont:PB")
     # PB's gate link to the island ring
-    _hline(d, ypb, g["pb_pad_x"] - hc - K.M1_c1, il.cx + hc, "PC", "link:PB")
+    T.hline(d, ypb, g["pb_pad_x"] - hc - K.M1_c1, il.cx + hc, "PC", "link:PB")
 
     # --- gB: PB's drain down to the channel over the RB pad, which drops to the clamp's gB
     #     contact and to CB's pad ---
     x_gb, x_cgb = g["x_gb"], cl.contact("GB")
-    _vline(d, x_gb, ych - M1_VIA / 2, ypb + hc + K.M1_c1, "GB", "wire:GB")
-    _hline(d, ych, x_gb - hc, cb_pad_x + hc, "GB", "wire:GB", w=M1_VIA)
-    _vline(d, x_cgb, yn - hc - K.M1_c1, ych, "GB", "wire:GB")
-    _vline(d, cb_pad_x, yp - hc - K.M1_c1, ych, "GB", "wire:GB")
+    T.vline(d, x_gb, ych - M1_VIA / 2, ypb + hc + K.M1_c1, "GB", "wire:GB")
+    T.hline(d, ych, x_gb - hc, cb_pad_x + hc, "GB", "wire:GB", w=M1_VIA)
+    T.vline(d, x_cgb, yn - hc - K.M1_c1, ych, "GB", "wire:GB")
+    T.vline(d, cb_pad_x, yp - hc - K.M1_c1, ych, "GB", "wire:GB")
 
     # --- A: PB's source down to the A run (above FB's Metal2), along it, down to N1's pad ---
     x_a, ya = pb.contact("A"), g["y_a"]
-    _vline(d, x_a, ya, ypb + hc + K.M1_c1, "A", "wire:A")
+    T.vline(d, x_a, ya, ypb + hc + K.M1_c1, "A", "wire:A")
     d.pin("Metal1", Box(x_a - hc, ya - M1_VIA / 2, a_pad_x + hc, ya + M1_VIA / 2), "A")
-    _vline(d, a_pad_x, yp - hc - K.M1_c1, ya, "A", "wire:A")
+    T.vline(d, a_pad_x, yp - hc - K.M1_c1, ya, "A", "wire:A")
 
-    # the top half: turn everything about the cell centre
-    d.rot180_copy(xc, half, MIRROR)
-
-    # things that are not turned: the VDD rail, straps, the tap via, boundary
-    d.pin("Metal1", Box(0, half - S.RAIL_W / 2, W, half + S.RAIL_W / 2), "VDD")
-    for net, y in S.STRAP_Y.items():
-        d.pin("Metal3", Box(0, y - S.STRAP_W / 2, W, y + S.STRAP_W / 2), net)
-    # the tap: p0 on the lower spine to PC, p1 on the upper spine (the turn) to PCB
-    tx = x_s if pc == "PC" else snap(2 * xc - x_s)
-    ty = S.STRAP_Y["PC"] if pc == "PC" else snap(H - S.STRAP_Y["PC"])
-    d.via(2, tx, ty, pc, f"via:tap:{pc}", below="v", above="h")
-    d.add("prBoundary", Box(0, 0, W, H))
-    # nets: in p1 the stage's clock is PCB (the turned copy was drawn as PC too)
-    if pc != "PC":
-        for s in d.shapes:
-            if s.net == "PC" and not s.tag.startswith("pin:"):
-                s.net = pc
+    # the top half, and what is not turned (VDD rail, straps, the tap via on the p0 spine or
+    # its p1 turn, boundary, the clock's net)
+    T.finish(d, W, pc, MIRROR, x_s)
     return d
 
 
@@ -367,30 +277,7 @@ def jumper_points():
 
 
 def build(gdsdir: pathlib.Path, lefdir: pathlib.Path = None) -> list:
-    import klayout.db as db
-    from acorn import lef
-    gdsdir.mkdir(parents=True, exist_ok=True)
-    written = []
-    for phase in PHASES:
-        name = f"{NAME}_{phase}"
-        drawing = draw(phase)
-        ly = db.Layout()
-        ly.dbu = 0.001
-        drawing.to_cell(ly, name)
-        out = gdsdir / f"{name}.gds"
-        tmp = out.with_name(out.stem + ".tmp.gds")
-        ly.write(str(tmp))
-        tmp.replace(out)
-        written.append(out)
-        if lefdir is not None:
-            out = pathlib.Path(lefdir) / f"{name}.lef"
-            tmp = out.with_name(out.name + ".tmp")
-            inset = (S.STRAP_PIN_INSET, WIDTH - S.STRAP_PIN_INSET)
-            tmp.write_text(lef.write(drawing, name, WIDTH, S.HEIGHT,
-                                     pin_clip={"PC": inset, "PCB": inset}))
-            tmp.replace(out)
-            written.append(out)
-    return written
+    return T.build(NAME, PHASES, draw, WIDTH, gdsdir, lefdir)
 
 
 if __name__ == "__main__":

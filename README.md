@@ -66,6 +66,7 @@ stdcell LEF and GDS; never typed). `tests/test_layout.py` checks this table agai
 | slice height | 7.56 um | two kit rows (3.78 um): VSS-VDD-VSS rails on Metal1, 0.44 um wide |
 | cell pitch | 0.48 um | the kit's CoreSite width; cell widths are whole sites |
 | pal_buf width | 12.96 um | 27 sites: a VDD well (PB or PF) at each side edge, NW.b1 from the clock island in the middle |
+| pal_mux2 width | 17.28 um | 36 sites: the same floorplan, with three clamp PMOS in each VDD well and four pass branches a half |
 | guard ring width | 0.30 um | contacted sides of every ptap and ntap ring (GR.a) |
 | guard ring minimum | 0.25 um | the inner sides that signals cross on Metal1 (GR.b) |
 | F/FB edge clearance | 0.48 um | our rule FFB.a: F/FB metal this far from the side edges (kit: 0.18-0.21) |
