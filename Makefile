@@ -23,7 +23,9 @@ $(B)/cells.mk: acorn/library.py scripts/cellsmk.py $(wildcard cells/*/cell.json)
 	$(PY) scripts/cellsmk.py $@
 
 CHAINS  := pal_chain2
-LAYOUTS := $(CELLS) $(CHAINS) pal_chain8 abut_array
+# designs laid out from acorn/designs.py beside pal_chain8 (their rules: mk/designs.mk)
+DESIGNS := pal_muxchain
+LAYOUTS = $(CELLS) $(CHAINS) pal_chain8 abut_array $(DESIGNS)
 # the Liberty corners (signoff/sim/corners.py LIB_CORNERS): process, supply, temperature
 LIBCORNERS := tt_1p20V_27C ss_1p20V_m40C ss_1p20V_125C ff_1p20V_m40C ff_1p20V_125C
 LIB_CELLS  := $(CELLS)
@@ -36,6 +38,8 @@ CHAIN8_PORTS := DIN,DINB,$(shell seq -s, 0 7 | sed 's/\([0-9]\)/F\1,FB\1/g'),PC,
 
 CDL_pal_chain2 := cells/pal_chain/pal_chain2.cdl
 CELL_PY := $(filter %.py,$(CELL_SRC))
+GRID_DEPS := $(wildcard signoff/sim/*.py)
+VERILOG_SRC := $(filter %.v,$(CELL_SRC)) acorn/designs.py acorn/library.py $(wildcard signoff/verilog/*.py signoff/verilog/*.v)
 
 .PHONY: lib test setup rules gds lef drc lvs extra lefcheck xor pex sim rtl liberty sta \
         grid tiecheck xcheck block reports reports-update datasheet refs clean lef-update rules-update \
@@ -74,7 +78,7 @@ drc: $(LAYOUTS:%=$(B)/drc/%/summary.txt)
 .SECONDEXPANSION:
 $(B)/lvs/%/summary.txt: $(B)/gds/%.gds $$(CDL_$$*)
 	$(PY) -m signoff.lvs $< $(CDL_$*) $* $(@D)
-lvs: $(CELLS:%=$(B)/lvs/%/summary.txt) $(CHAINS:%=$(B)/lvs/%/summary.txt)
+lvs: $(CELLS:%=$(B)/lvs/%/summary.txt) $(CHAINS:%=$(B)/lvs/%/summary.txt) $(DESIGNS:%=$(B)/lvs/%/summary.txt)
 
 $(B)/extra/%.txt: $(B)/gds/%.gds signoff/extra.py
 	mkdir -p $(@D)
@@ -106,7 +110,8 @@ $(foreach c,$(CELLS),$(eval $(call CELL_PEX_RULE,$(c))))
 $(B)/pex/pal_chain8/pal_chain8.pex.spice: $(B)/gds/pal_chain8.gds signoff/pex.py
 	$(PY) -m signoff.pex $< pal_chain8 $(@D) --ports $(CHAIN8_PORTS) --hier
 CELL_PEX := $(foreach c,$(CELLS),$(B)/pex/$(c)/$(c).pex.spice)
-pex: $(CELL_PEX) $(B)/pex/pal_chain8/pal_chain8.pex.spice
+include mk/designs.mk
+pex: $(CELL_PEX) $(B)/pex/pal_chain8/pal_chain8.pex.spice $(foreach d,$(DESIGNS),$(B)/pex/$(d)/$(d).pex.spice)
 
 # the extracted 8-stage chain, and first the per-cell extractions: its two terminating
 # stages are the first pal_buf_p0/p1 with exactly the pins A AB F FB PC PCB VDD VSS
@@ -119,19 +124,18 @@ $(B)/sim/chain_%.json: $(CHAIN8_DEPS)
 	$(PY) -m signoff.sim.chain --corner $* --freq $(FREQ) --stages $(STAGES) --warm $(WARM) \
 	  --steps 200 $(CHAIN8_SIM) --out $@.tmp > /dev/null || { cat $@.tmp; exit 1; }
 	mv $@.tmp $@
-sim: $(LIBCORNERS:%=$(B)/sim/chain_%.json)
+sim: $(LIBCORNERS:%=$(B)/sim/chain_%.json) $(foreach d,$(DESIGNS),$(LIBCORNERS:%=$(B)/sim/$(d)_%.json))
 
 # the Verilog models under Icarus at every Liberty corner: delays and setup/hold limits from
 # the committed Liberty via OpenSTA's SDF; a setup/hold violation, an SDF delay not in effect
 # or a wrong bit fails the run; the bits must equal the extracted chain's at that corner
-VERILOG_SRC := $(filter %.v,$(CELL_SRC)) acorn/designs.py acorn/library.py $(wildcard signoff/verilog/*.py signoff/verilog/*.v)
 $(B)/verilog/%/bits.json: liberty/acorn_pal_%.lib $(VERILOG_SRC)
 	$(PY) -m signoff.verilog.run --stages $(STAGES) --freq $(FREQ) --lib $< --out $@ \
 	  --samples 32 --drop $(RTL_DROP)
 $(B)/sim/compare_%.txt: $(B)/sim/chain_%.json $(B)/verilog/%/bits.json
 	$(PY) -m signoff.sim.compare_rtl $^ --drop $(RTL_DROP) > $@.tmp || { cat $@.tmp; exit 1; }
 	mv $@.tmp $@
-rtl: $(LIBCORNERS:%=$(B)/sim/compare_%.txt)
+rtl: $(LIBCORNERS:%=$(B)/sim/compare_%.txt) $(foreach d,$(DESIGNS),$(LIBCORNERS:%=$(B)/sim/compare_$(d)_%.txt))
 
 # Liberty: one characterization job per cell and corner (signoff/sim/charjob.py), on the
 # extracted cells; a corner's jobs merged into its file (signoff/sim/liberty.py). The
@@ -179,8 +183,7 @@ sta: $(B)/sta.txt
 # the sign-off grid (signoff/sim/grid_points.txt): every corner x temperature x frequency,
 # three patterns, local mismatch seeds; any miss fails. JSON build/sim/grid.json, text
 # build/reports/grid.txt. A miss leaves the earlier grid.json in place (the new one is .tmp).
-GRID_DEPS := signoff/sim/grid_points.txt $(wildcard signoff/sim/*.py)
-$(B)/sim/grid.json: $(CHAIN8_DEPS) $(GRID_DEPS)
+$(B)/sim/grid.json: $(CHAIN8_DEPS) $(GRID_DEPS) signoff/sim/grid_points.txt
 	$(PY) -m signoff.sim.grid $(CHAIN8_SIM) --workers $(WORKERS) --out $@.tmp > /dev/null
 	mv $@.tmp $@
 $(B)/reports/grid.txt: $(B)/sim/grid.json signoff/sim/gridreport.py
@@ -195,7 +198,7 @@ $(B)/sim/gridcheck_%.json: $(CHAIN8_DEPS) $(GRID_DEPS)
 	  $(GRIDCHECK_$(word 2,$(subst _, ,$*))) $(CHAIN8_SIM) --out $@.tmp > /dev/null \
 	  || { cat $@.tmp; exit 1; }
 	mv $@.tmp $@
-grid: $(B)/reports/grid.txt $(GRIDCHECKS)
+grid: $(B)/reports/grid.txt $(GRIDCHECKS) $(DESIGNS:%=$(B)/reports/grid_%.txt)
 
 # PF/PB's bulk on VDD against the other clock at the grid's weak points (tie_points.txt):
 # the VDD tie must be as good (margin within 10 mV, energy within 5 %)

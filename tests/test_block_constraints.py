@@ -2,7 +2,7 @@
 slow/fast Liberty files are the ones the Liberty values make slow/fast.
 
 Sources: flow/pal_chain8/constraint.sdc (evaluated by a Tcl interpreter whose SDC commands
-only record their arguments), config.mk, corners.mk, the ORFS platform's config.mk and
+only record their arguments), config.mk with flow/common/acorn.mk and corners.mk, the ORFS platform's config.mk and
 setRC.tcl (FLOW_HOME, default as flow/Makefile's), our Liberty files, and the README table
 under "### The block". `problems()` takes all of them as text, so a damaged copy of any one
 must come back with a problem (the cases below, each just past its limit)."""
@@ -36,7 +36,7 @@ def flow_home() -> pathlib.Path:
 def inputs() -> dict:
     plat = flow_home() / "platforms" / "ihp-sg13g2"
     return {"readme": README.read_text(), "sdc": (FLOW / "constraint.sdc").read_text(),
-            "config": (FLOW / "config.mk").read_text(), "corners": (FLOW / "corners.mk").read_text(),
+            "config": (FLOW / "config.mk").read_text() + (FLOW.parent / "common" / "acorn.mk").read_text(), "corners": (FLOW.parent / "common" / "corners.mk").read_text(),
             "platform": (plat / "config.mk").read_text(), "setrc": (plat / "setRC.tcl").read_text(),
             "libdir": ROOT / "liberty"}
 

@@ -276,6 +276,16 @@ def jumper_points():
     return (g["x_f"], f_y), (x_a, a_y)
 
 
+def pin_points():
+    """The per-rail contract of a chain's jumpers: {pin: (x, y)} for F, FB, A and AB, where a
+    Via1 on the pin's Metal1 and a vertical Metal2 stub to either of pal_chain's jumper tracks
+    (tracks(): F and A in the bottom half, FB and AB on their turns) clear the cell's own
+    metal. From jumper_points: FB and AB are the turns of F and A."""
+    (fx, fy), (ax, ay) = jumper_points()
+    return {"F": (fx, fy), "FB": (snap(WIDTH - fx), snap(S.HEIGHT - fy)),
+            "A": (ax, ay), "AB": (snap(WIDTH - ax), snap(S.HEIGHT - ay))}
+
+
 def build(gdsdir: pathlib.Path, lefdir: pathlib.Path = None) -> list:
     return T.build(NAME, PHASES, draw, WIDTH, gdsdir, lefdir)
 

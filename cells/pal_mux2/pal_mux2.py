@@ -29,7 +29,13 @@ Bottom half:
   that taps the strap.
 - Pins (Metal1, M1_VIA wide): F on its line under the island; A and B on their lines down
   from the PMOS row; S on a stub at its column's pad, SB on its line up to its column (each
-  of S and SB has a pin in both halves, joined by the column).
+  of S and SB has a pin in both halves, joined by the column); B has a second pin on its
+  line at the pass strip's B pad (its turn, an AB pin, is where a chain's AB jumper lands).
+- Chain jumpers (pin_points, JUMPER_TRACKS; cells/pal_chain/pal_chain.py): A's pass pad and
+  B's sit Mn.b on Metal2 from a Via1/Metal2 stub down the F pin, the clamp's FB stack Metal2
+  is one landing high so that A's stub reaches the lower jumper track above it. F's stub
+  reaches the upper track only (B's Metal2 track passes under the F pin): a mux drives its
+  jumpers as a p1 stage of a chain.
 Nothing on Metal2/Metal3 comes near a rail's centre line (the kit's PDN via stacks).
 
 Usage: python cells/pal_mux2/pal_mux2.py GDSDIR [LEFDIR]
@@ -176,8 +182,9 @@ def geometry():
     g["pass_x0"] = snap(x_f - probe.contact("F"))
     ps = mos.place(g["pass_x0"], 0, PASS_ITEMS)
     (sx0, sx1, _), (ax0, ax1, _), (bx0, bx1, _), (tx0, tx1, _) = (ps.gate(i) for i in range(4))
-    # A/B pads: their Via1's "v" landing keeps M1.b from the F pin (M1_VIA wide)
-    g["x_pa"] = snap(x_f - T.M1_VIA / 2 - K.M1_b - VS / 2)
+    # A/B pads: their Via1's "v" landings keep M1.b from the F pin (M1_VIA wide) and, on
+    # Metal2, Mn.b from a chain's F stub (pin_points: a VS-wide Metal2 stub down the F line)
+    g["x_pa"] = snap(x_f - max(T.M1_VIA / 2 + K.M1_b, VS / 2 + K.Mn_b) - VS / 2)
     g["x_pb"] = snap(2 * x_f - g["x_pa"])
     # S/SB pads on the pad row, M1.b beside the A/B lines
     g["x_ps"] = snap(min(g["x_pa"] - VS / 2 - K.M1_b - M1W / 2, sx1 - mos.PAD / 2))
@@ -310,21 +317,26 @@ def draw(phase: str) -> Drawing:
     vl(d, x_a, t["A"], row_bot + 2 * (hc + K.M1_c1), "A", "wire:A")
     d.via(1, x_a, t["A"], "A", "via:A", below="h", above="h")
     vs(d, t["A"], x_a, x_pa, "A", "wire:A", w=VS, layer="Metal2")
-    d.via(1, x_pa, t["A"], "A", "via:A", below="v", above="h")
+    d.via(1, x_pa, t["A"], "A", "via:A", below="v", above="v")
     vl(d, x_pa, yhi - hc - K.M1_c1, t["A"], "A", "wire:A")
-    a_pin = Box(x_a - T.M1_VIA / 2, t["A"], x_a + T.M1_VIA / 2, snap(ypb - hc - K.M1_c1 - 0.1))
+    # A's pin: its line from the row, down over the Via1 to its track (a chain's A jumper
+    # lands on that via: pin_points)
+    a_pin = Box(x_a - T.M1_VIA / 2, snap(t["A"] - VS / 2), x_a + T.M1_VIA / 2, snap(ypb - hc - K.M1_c1 - 0.1))
     d.pin("Metal1", a_pin, "A")
     # B
     vl(d, x_b, t["B"], row_bot + 2 * (hc + K.M1_c1), "B", "wire:B")
     d.via(1, x_b, t["B"], "B", "via:B", below="v", above="h")
     vs(d, t["B"], x_b, x_pb, "B", "wire:B", w=VS, layer="Metal2")
-    d.via(1, x_pb, t["B"], "B", "via:B", below="v", above="h")
+    d.via(1, x_pb, t["B"], "B", "via:B", below="v", above="v")
     b_y0 = snap(yhi - hc - K.M1_c1)
     d.add("Metal1", Box(x_pb - VS / 2, b_y0, x_pb + VS / 2,
                         max(snap(t["B"] + VL / 2), snap(b_y0 + K.M1_d / VS + K.grid))), "B", "wire:B")
     # B's pin: on its line from the row, below the S pad's via
     b_pin = Box(x_b - T.M1_VIA / 2, t["B"], x_b + T.M1_VIA / 2, snap(s_m1_y0 - K.M1_b))
     d.pin("Metal1", b_pin, "B")
+    # and a second B pin on its line at the pass pad: its turn is where a chain's AB jumper
+    # lands (pin_points; A's track crosses the column above)
+    d.pin("Metal1", Box(x_pb - VS / 2, b_y0, x_pb + VS / 2, snap(t["B"] + VL / 2)), "B")
     # SB: its pad in the row down to its track, along to the pass strip's SB pad; from
     # there on Metal1 to its column in the right gap
     vl(d, x_sbp, t["SB"], ypb + hc + K.M1_c1, "SB", "wire:SB")
@@ -408,14 +420,48 @@ def draw(phase: str) -> Drawing:
     # at the clamp: a square Metal2 (Mn.d) set off to the left, clear of SB's track
     d.via(2, x_cfb, y3, "FB", "via:FB", below="h", above="h")
     d.via(1, x_cfb, y3, "FB", "via:FB", below="v", above="h")
-    sq = snap(math.sqrt(K.Mn_d) + K.grid)
-    off = snap(sq / 2 - K.Vn_a / 2 - K.Vn_c1)
-    d.add("Metal2", centred(x_cfb - off, y3, sq, sq), "FB", "via:FB")
+    # its Metal2 (Mn.d) grown to the left, only a landing high: a chain's A stub (pin_points)
+    # comes down to its lower jumper track above it
+    m2_w = snap(K.Mn_d / VL + K.grid)
+    d.add("Metal2", Box(x_cfb + VL / 2 - m2_w, y3 - VL / 2, x_cfb + VL / 2, y3 + VL / 2), "FB", "via:FB")
     vl(d, g["x_cfb"], yn - hc - K.M1_c1, t["FB"], "FB", "wire:FB")
 
     # the top half and what is not turned; the tap on the spine (p1: its turn)
     T.finish(d, W, pc, MIRROR, x_sp2)
     return d
+
+
+# the jumper tracks (pal_chain's tracks(): 0 the lower, 1 the upper, counted in the pin's own
+# half) each pin's stub reaches; a pin not named reaches both. B's Metal2 track passes under
+# the F pin, so F's stub reaches only the upper track: a mux stage drives its jumpers as a p1
+# (odd) stage of a chain does.
+JUMPER_TRACKS = {"F": (1,), "FB": (1,)}
+
+
+def pin_points():
+    """The per-rail contract of a chain's jumpers: {pin: (x, y)} for F, FB and the first input
+    pair A, AB, where a Via1 on the pin's Metal1 and a vertical Metal2 stub to pal_chain's
+    jumper tracks (JUMPER_TRACKS) clear the cell's own metal. F on its pin under the island;
+    A on its pin's Via1 to A's track (its stub goes down past the clamp's FB stack or up
+    along A's track, clear of ZB's Metal2); AB on the turn of B's second pin, at the pass
+    strip's B pad (B's column is crossed by A's track). FB is the turn of F."""
+    g = geometry()
+    d = draw("p0")
+    pins = {}
+    for sh in d.shapes:
+        if sh.layer == "Metal1" and sh.tag == f"pin:{sh.net}":
+            pins.setdefault(sh.net, []).append(sh.box)
+    f_pin = pins["F"][0]
+    a_pin = pins["A"][0]
+    b_pin = next(b for b in pins["B"] if abs(b.cx - g["x_pb"]) < 1e-6)
+    f = (g["x_f"], snap(f_pin.y0 + VL / 2))
+    a = (snap(a_pin.cx), g["t_A"])
+    b = (g["x_pb"], g["t_B"])
+    assert b_pin.y0 < b[1] < b_pin.y1, "AB's point off B's pad pin"
+
+    def turn(p):
+        return (snap(WIDTH - p[0]), snap(S.HEIGHT - p[1]))
+    return {"F": f, "FB": turn(f), "A": a, "AB": turn(b)}
 
 
 def ffb_fault():

@@ -13,13 +13,14 @@ MACRO pal_mux2_p0
     DIRECTION INPUT ;
     PORT
       LAYER Metal1 ;
-        RECT 2.765 2.320 2.975 2.885 ;
+        RECT 2.765 2.215 2.975 2.885 ;
     END
   END A
   PIN AB
     DIRECTION INPUT ;
     PORT
       LAYER Metal1 ;
+        RECT 8.400 5.785 8.610 6.220 ;
         RECT 12.960 4.930 13.170 5.930 ;
     END
   END AB
@@ -28,13 +29,14 @@ MACRO pal_mux2_p0
     PORT
       LAYER Metal1 ;
         RECT 4.110 1.630 4.320 2.630 ;
+        RECT 8.670 1.340 8.880 1.775 ;
     END
   END B
   PIN BB
     DIRECTION INPUT ;
     PORT
       LAYER Metal1 ;
-        RECT 14.305 4.675 14.515 5.240 ;
+        RECT 14.305 4.675 14.515 5.345 ;
     END
   END BB
   PIN S
@@ -116,10 +118,9 @@ MACRO pal_mux2_p0
       RECT 2.300 0.930 2.460 1.345 ;
       RECT 2.645 1.270 2.855 1.560 ;
       RECT 2.670 0.490 2.830 1.270 ;
-      RECT 2.725 2.215 3.015 2.320 ;
-      RECT 2.725 2.320 2.765 2.425 ;
+      RECT 2.725 2.215 2.765 2.425 ;
       RECT 2.790 2.885 2.950 3.245 ;
-      RECT 2.975 2.320 3.015 2.425 ;
+      RECT 2.975 2.215 3.015 2.425 ;
       RECT 3.170 0.915 3.380 1.205 ;
       RECT 3.195 1.205 3.355 3.245 ;
       RECT 3.540 2.825 3.750 3.260 ;
@@ -128,44 +129,42 @@ MACRO pal_mux2_p0
       RECT 4.480 2.810 4.690 3.245 ;
       RECT 6.125 3.055 6.335 3.200 ;
       RECT 6.150 5.180 6.310 5.490 ;
-      RECT 6.335 6.490 8.300 6.650 ;
+      RECT 6.335 6.490 8.270 6.650 ;
       RECT 6.995 5.300 8.435 5.460 ;
       RECT 6.995 5.460 7.205 6.290 ;
       RECT 7.330 0.400 7.620 0.725 ;
       RECT 7.415 4.525 7.705 4.735 ;
-      RECT 7.470 0.910 7.730 1.070 ;
+      RECT 7.440 0.910 7.700 1.070 ;
+      RECT 7.465 2.910 7.675 3.200 ;
       RECT 7.480 4.180 8.200 4.340 ;
       RECT 7.480 4.340 7.640 4.525 ;
       RECT 7.480 4.735 7.640 5.080 ;
-      RECT 7.495 2.910 7.705 3.200 ;
-      RECT 7.520 1.070 7.680 2.910 ;
-      RECT 7.860 2.175 8.070 2.465 ;
-      RECT 7.885 1.340 8.045 2.175 ;
+      RECT 7.490 1.070 7.650 2.910 ;
+      RECT 7.830 2.175 8.040 2.465 ;
+      RECT 7.855 1.340 8.015 2.175 ;
       RECT 7.900 6.835 8.190 7.160 ;
-      RECT 8.065 6.355 8.275 6.490 ;
+      RECT 8.035 6.355 8.245 6.490 ;
       RECT 8.225 4.550 8.485 4.710 ;
       RECT 8.275 0.490 8.435 2.090 ;
       RECT 8.275 2.800 8.435 3.220 ;
       RECT 8.275 3.220 8.770 3.380 ;
       RECT 8.275 4.710 8.435 5.300 ;
-      RECT 8.430 5.785 8.640 6.220 ;
       RECT 8.510 4.180 9.005 4.340 ;
-      RECT 8.640 1.340 8.850 1.775 ;
       RECT 8.795 2.850 9.055 3.010 ;
       RECT 8.845 2.100 10.285 2.260 ;
       RECT 8.845 2.260 9.005 2.850 ;
       RECT 8.845 4.340 9.005 4.760 ;
       RECT 8.845 5.470 9.005 7.070 ;
-      RECT 8.980 0.910 10.945 1.070 ;
-      RECT 9.005 1.070 9.215 1.205 ;
+      RECT 9.010 0.910 10.945 1.070 ;
+      RECT 9.035 1.070 9.245 1.205 ;
       RECT 9.080 3.220 9.800 3.380 ;
       RECT 9.090 0.400 9.380 0.725 ;
-      RECT 9.210 5.095 9.420 5.385 ;
-      RECT 9.235 5.385 9.395 6.220 ;
-      RECT 9.550 6.490 9.810 6.650 ;
+      RECT 9.240 5.095 9.450 5.385 ;
+      RECT 9.265 5.385 9.425 6.220 ;
       RECT 9.575 2.825 9.865 3.035 ;
-      RECT 9.575 4.360 9.785 4.650 ;
-      RECT 9.600 4.650 9.760 6.490 ;
+      RECT 9.580 6.490 9.840 6.650 ;
+      RECT 9.605 4.360 9.815 4.650 ;
+      RECT 9.630 4.650 9.790 6.490 ;
       RECT 9.640 2.480 9.800 2.825 ;
       RECT 9.640 3.035 9.800 3.220 ;
       RECT 9.660 6.835 9.950 7.160 ;
@@ -178,12 +177,11 @@ MACRO pal_mux2_p0
       RECT 13.530 4.300 13.740 4.735 ;
       RECT 13.900 6.355 14.110 6.645 ;
       RECT 13.925 4.315 14.085 6.355 ;
-      RECT 14.265 5.135 14.305 5.240 ;
-      RECT 14.265 5.240 14.555 5.345 ;
+      RECT 14.265 5.135 14.305 5.345 ;
       RECT 14.330 4.315 14.490 4.675 ;
       RECT 14.425 6.000 14.635 6.290 ;
       RECT 14.450 6.290 14.610 7.070 ;
-      RECT 14.515 5.135 14.555 5.240 ;
+      RECT 14.515 5.135 14.555 5.345 ;
       RECT 14.820 6.005 16.060 6.215 ;
       RECT 14.820 6.215 14.980 6.630 ;
       RECT 14.875 4.300 15.085 4.735 ;
@@ -202,30 +200,34 @@ MACRO pal_mux2_p0
       RECT 2.195 2.970 2.405 3.010 ;
       RECT 2.195 3.010 3.750 3.220 ;
       RECT 2.195 3.220 2.405 3.260 ;
-      RECT 2.510 1.225 2.890 1.310 ;
-      RECT 2.510 1.310 2.895 1.520 ;
-      RECT 2.510 1.520 2.890 1.610 ;
-      RECT 2.725 2.215 8.110 2.425 ;
-      RECT 3.130 0.955 9.255 1.165 ;
+      RECT 2.395 1.270 2.895 1.560 ;
+      RECT 2.725 2.215 8.040 2.425 ;
+      RECT 3.130 0.955 9.285 1.165 ;
       RECT 3.540 2.970 3.750 3.010 ;
       RECT 3.540 3.220 3.750 3.260 ;
-      RECT 4.070 1.525 8.890 1.735 ;
-      RECT 4.440 2.950 7.745 3.160 ;
+      RECT 4.070 1.525 8.880 1.735 ;
+      RECT 4.440 2.950 7.715 3.160 ;
       RECT 6.995 5.600 7.205 6.290 ;
       RECT 7.415 4.135 7.705 6.835 ;
       RECT 7.415 6.835 16.395 7.045 ;
-      RECT 8.025 6.395 14.150 6.605 ;
-      RECT 8.390 5.825 13.210 6.035 ;
-      RECT 9.170 5.135 14.555 5.345 ;
-      RECT 9.535 4.400 12.840 4.610 ;
+      RECT 7.830 2.175 8.040 2.215 ;
+      RECT 7.830 2.425 8.040 2.465 ;
+      RECT 7.995 6.395 14.150 6.605 ;
+      RECT 8.400 5.785 8.610 5.825 ;
+      RECT 8.400 5.825 13.210 6.035 ;
+      RECT 8.400 6.035 8.610 6.075 ;
+      RECT 8.670 1.485 8.880 1.525 ;
+      RECT 8.670 1.735 8.880 1.775 ;
+      RECT 9.240 5.095 9.450 5.135 ;
+      RECT 9.240 5.135 14.555 5.345 ;
+      RECT 9.240 5.345 9.450 5.385 ;
+      RECT 9.565 4.400 12.840 4.610 ;
       RECT 9.575 0.725 9.865 3.425 ;
       RECT 10.075 1.270 10.285 1.960 ;
       RECT 13.530 4.300 13.740 4.340 ;
       RECT 13.530 4.340 15.085 4.550 ;
       RECT 13.530 4.550 13.740 4.590 ;
-      RECT 14.385 6.040 14.770 6.250 ;
-      RECT 14.390 5.950 14.770 6.040 ;
-      RECT 14.390 6.250 14.770 6.335 ;
+      RECT 14.385 6.000 14.885 6.290 ;
       RECT 14.875 4.300 15.085 4.340 ;
       RECT 14.875 4.550 15.085 4.590 ;
       RECT 15.395 6.395 15.685 6.605 ;

@@ -1,4 +1,4 @@
-# pal_chain8: PC and PCB are power clocks (sine sources that drive the cells' channels), not
+# PC and PCB are power clocks (sine sources that drive the cells' channels), not
 # a clock tree to be buffered; CTS would split them (it tries to, even with the nets
 # dont_touch: ODB-0372). This ORFS has no SKIP_CTS, so clock_tree_synthesis is replaced by a
 # no-op for this step only. The SDC clocks stay as they are for the later stages.

@@ -1,4 +1,5 @@
-# pal_chain8: put stage s0 right over a VDD via stack of the platform's power grid.
+# put one stage of ours (ACORN_OVER_STACK, default s0) right over a VDD via stack of the
+# platform's power grid.
 # pdngen (floorplan stage, before placement) drops a Metal1->TopMetal1 via stack on every
 # VDD rail where a VDD TopMetal1 stripe crosses it; a double-height cell of ours has its VDD rail
 # at mid-height. The cell keeps its Metal2/Metal3 out of that rail's band (acorn/slice.py
@@ -21,8 +22,9 @@ if { [llength $vias] == 0 } { error "acorn: no VDD via stack on a Metal1 rail in
 # of a double-height cell whose origin is on the R0 row one row below
 array set r0 {}
 foreach r $rows { if { [$r getOrient] eq "R0" } { set r0([lindex [$r getOrigin] 1]) 1 } }
-set inst [$block findInst s0]
-if { $inst eq "NULL" } { error "acorn: no instance s0" }
+set over [expr { [info exists ::env(ACORN_OVER_STACK)] ? $::env(ACORN_OVER_STACK) : "s0" }]
+set inst [$block findInst $over]
+if { $inst eq "NULL" } { error "acorn: no instance $over (ACORN_OVER_STACK)" }
 set w [[$inst getMaster] getWidth]
 set h [[$inst getMaster] getHeight]
 set placed 0
@@ -35,7 +37,7 @@ foreach v [lsort -index 0 -integer $vias] {
   $inst setOrient R0
   $inst setLocation $x $y
   $inst setPlacementStatus FIRM
-  puts "acorn: s0 fixed at ([expr {double($x) / $dbu}], [expr {double($y) / $dbu}]) over the VDD via stack at x [expr {double($vx0) / $dbu}]..[expr {double($vx1) / $dbu}]"
+  puts "acorn: $over fixed at ([expr {double($x) / $dbu}], [expr {double($y) / $dbu}]) over the VDD via stack at x [expr {double($vx0) / $dbu}]..[expr {double($vx1) / $dbu}]"
   set placed 1
   break
 }

@@ -1,4 +1,4 @@
-# pal_chain8: guard OpenRCX against ODB-0390. The PC/PCB straps of two abutting cells of ours form
+# guard OpenRCX against ODB-0390. The PC/PCB straps of two abutting cells of ours form
 # one Metal3 bar made of two pins of the same net; when the router lands a via exactly on the
 # shared cell edge, the wire point lies in both pins and odb's order_wires (run by
 # extract_parasitics) stops with "order_wires failed: net PCB, shorts to another term".

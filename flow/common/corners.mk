@@ -1,4 +1,4 @@
-# pal_chain8: our Liberty in each ORFS corner (read by config.mk and flow/Makefile; override
+# our Liberty in each ORFS corner, every block (read by config.mk and flow/Makefile; override
 # on the make command line). Slow and fast are picked by the Liberty values, not by name, at
 # the block's clock (10 MHz, transition = the sine's 10-90 % time) and fanout 1: SLOW is the
 # file with the largest clock-to-output delay + setup (it bounds the max/setup checks), FAST

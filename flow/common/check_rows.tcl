@@ -3,8 +3,8 @@
 # above, VSS on top) and must not be flipped about the x axis (LEF SYMMETRY Y: R0 or MY
 # only). Errors out otherwise.
 set block [ord::get_db_block]
-set row_h [[[lindex [$block getRows] 0] getSite] getHeight]
-proc acorn_ours { m } { return [expr { [$m getHeight] == 2 * $::row_h }] }
+set ::acorn_row_h [[[lindex [$block getRows] 0] getSite] getHeight]
+proc acorn_ours { m } { return [expr { [$m getHeight] == 2 * $::acorn_row_h }] }
 array set row_orient {}
 foreach r [$block getRows] { set row_orient([lindex [$r getOrigin] 1]) [$r getOrient] }
 set bad 0
@@ -23,7 +23,7 @@ foreach inst [$block getInsts] {
 }
 if { $bad } { error "acorn: $bad double-height instance(s) not on an R0 row / wrongly flipped" }
 
-# At least one of our cells must sit over a VDD via stack (pre_place.tcl puts s0 there): the
+# At least one of our cells must sit over a VDD via stack (pre_place.tcl puts one there): the
 # block's DRC and LVS then show that the cell tolerates the power grid's stacks.
 source [file join [file dirname [info script]] pdn_vias.tcl]
 set vias [acorn_rail_vias $block]
