@@ -218,16 +218,22 @@ $(B)/sim/xcheck.json: $(B)/sim/grid.json $(CHAIN8_DEPS)
 xcheck: $(B)/sim/xcheck.json
 
 # --- the placed and routed block -------------------------------------------------------
-$(B)/flow/pal_chain8/pal_chain8.txt: $(GEN_DEPS) $(LIBCORNERS:%=liberty/acorn_pal_%.lib) $(wildcard flow/pal_chain8/*) \
-    flow/Makefile flow/block_db.tcl signoff/block.py signoff/drc.py signoff/lvs.py
-	$(MAKE) -C flow pal_chain8 PY=$(PY) NUM_CORES=$(NPROC)
-block: $(B)/flow/pal_chain8/pal_chain8.txt
+# every block of flow/Makefile (its DESIGNS): ORFS, then merged kit DRC and LVS
+BLOCKS := pal_chain8 pal_muxchain
+define BLOCK_RULE
+$(B)/flow/$(1)/$(1).txt: $(GEN_DEPS) $(CELL_PY) $(CELL_JSON) acorn/designs.py $(LIBCORNERS:%=liberty/acorn_pal_%.lib) \
+    $(wildcard flow/$(1)/* flow/common/*) flow/Makefile flow/block_db.tcl signoff/block.py signoff/drc.py signoff/lvs.py \
+    signoff/verilog/netlist.py
+	$(MAKE) -C flow $(1) PY=$(PY) NUM_CORES=$(NPROC)
+endef
+$(foreach b,$(BLOCKS),$(eval $(call BLOCK_RULE,$(b))))
+block: $(foreach b,$(BLOCKS),$(B)/flow/$(b)/$(b).txt)
 
 # --- reports ----------------------------------------------------------------------------
 SIGNOFF := rules lef drc lvs extra lefcheck xor pex sim rtl liberty sta grid tiecheck xcheck block
 reports: $(SIGNOFF) refs
 	$(PY) -m signoff.report --build $(B) --out $(B)/reports $(LIBCORNERS:%=--corner %)
-	cp $(B)/flow/pal_chain8/pal_chain8.txt $(B)/reports/pal_chain8.txt
+	$(foreach b,$(BLOCKS),cp $(B)/flow/$(b)/$(b).txt $(B)/reports/$(b).txt;)
 	$(MAKE) --no-print-directory datasheet
 	@echo; cat $(B)/reports/not_yet_met.txt
 

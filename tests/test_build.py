@@ -1,5 +1,6 @@
 """The sign-off build: every step's result, read back from build/ (make lib made it)."""
 import json
+import pathlib
 import re
 
 import pytest
@@ -9,6 +10,7 @@ from signoff import goals
 from signoff.sim import corners
 
 LIBCORNERS = list(corners.LIB_CORNERS)
+ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 CELLS = library.forms()                      # every phase form of every registered cell
 LAYOUTS = CELLS + ["pal_chain2", "pal_chain8", "abut_array"]
@@ -49,6 +51,28 @@ def test_extracted_chain_carries_the_pattern(build, corner):
     assert all(len(b) >= 16 for b in r["bits"].values())
 
 
+@pytest.mark.parametrize("design", DESIGNS)
+def test_design_layout_signs_off(build, design):
+    assert re.search(r"^total 0$", (build / "drc" / design / "summary.txt").read_text(), re.M)
+    assert (build / "lvs" / design / "summary.txt").read_text().splitlines()[0] == "match"
+
+
+@pytest.mark.parametrize("design", DESIGNS)
+@pytest.mark.parametrize("corner", LIBCORNERS)
+def test_design_carries_its_pattern_and_agrees_with_icarus(build, design, corner):
+    r = json.loads((build / "sim" / f"{design}_{corner}.json").read_text())
+    assert r["pass"] and r["freq_hz"] == 10e6, r.get("errors")
+    text = (build / "sim" / f"compare_{design}_{corner}.txt").read_text().strip()
+    assert "agree" in text.splitlines()[-1] and "DISAGREE" not in text, text
+
+
+@pytest.mark.parametrize("design", DESIGNS)
+def test_design_grid_passes(build, design):
+    g = json.loads((build / "sim" / f"grid_{design}.json").read_text())
+    gated = [p for p in g["points"] if p.get("kind") in ("gate", "mismatch")]
+    assert gated and all(p["pass"] for p in gated), [p["id"] for p in gated if not p["pass"]]
+
+
 @pytest.mark.parametrize("corner", LIBCORNERS)
 def test_chain_agrees_with_icarus(build, corner):
     assert (build / "sim" / f"compare_{corner}.txt").read_text().strip().endswith("agree (8 stages)")
@@ -70,12 +94,23 @@ def test_opensta_reads_the_liberty(build):
     assert (build / "sta.txt").read_text().rstrip().endswith("\nPASS")
 
 
-def test_block_routes_and_signs_off(build):
-    text = (build / "flow" / "pal_chain8" / "pal_chain8.txt").read_text()
+BLOCKS = ["pal_chain8", "pal_muxchain"]           # the Makefile's BLOCKS
+DESIGNS = ["pal_muxchain"]                        # the Makefile's DESIGNS (beside pal_chain8)
+
+
+def test_the_makefile_lists_these_blocks_and_designs():
+    text = (ROOT / "Makefile").read_text()
+    assert re.search(r"^BLOCKS := (.*)$", text, re.M).group(1).split() == BLOCKS
+    assert re.search(r"^DESIGNS := (.*)$", text, re.M).group(1).split() == DESIGNS
+
+
+@pytest.mark.parametrize("name", BLOCKS)
+def test_block_routes_and_signs_off(build, name):
+    text = (build / "flow" / name / f"{name}.txt").read_text()
     assert "DRC (kit deck, --no_density, flat): 0 violations" in text
     assert "LVS (kit deck, deep, CDL from write_cdl -include_fillers): match" in text
     uses = {}
-    for s in designs.chain(8).stages:
+    for s in designs.get(name).stages:
         uses[s.cell] = uses.get(s.cell, 0) + 1
     for cell, n in uses.items():
         assert re.search(rf"^\s+{cell}\s+{n}$", text, re.M), f"block lacks {n} x {cell}"
