@@ -13,6 +13,8 @@ LIBCORNERS = list(corners.LIB_CORNERS)
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 CELLS = library.forms()                      # every phase form of every registered cell
+BLOCKS = ["pal_chain8", "pal_muxchain"]      # the Makefile's BLOCKS
+DESIGNS = ["pal_muxchain"]                   # the Makefile's DESIGNS (beside pal_chain8)
 LAYOUTS = CELLS + ["pal_chain2", "pal_chain8", "abut_array"]
 
 
@@ -92,10 +94,6 @@ def test_liberty_regenerates_and_resimulates(build, corner):
 
 def test_opensta_reads_the_liberty(build):
     assert (build / "sta.txt").read_text().rstrip().endswith("\nPASS")
-
-
-BLOCKS = ["pal_chain8", "pal_muxchain"]           # the Makefile's BLOCKS
-DESIGNS = ["pal_muxchain"]                        # the Makefile's DESIGNS (beside pal_chain8)
 
 
 def test_the_makefile_lists_these_blocks_and_designs():
