@@ -6,9 +6,11 @@ Modules, one job each:
              pre_layout on extracted netlists, renamed repeat definitions)
   ngspice    run folders (.spiceinit, one thread), batch runs, wrdata reader, worker pool
   waves      crossing times, integrals on non-uniform time grids
-  bench      PAL chain testbench text (N stages + 2 terminating, sine power clocks, pattern
-             input, local mismatch seed)
-  sampler    bits per stage at clock peaks, margins (worst from half rise to peak), pass,
+  designplan a design (acorn/designs.py) as the bench and sampler see it: node names,
+             input pulses, stages, terminating stages
+  bench      PAL chain testbench text (a design's stages + 2 terminating, sine power clocks,
+             pattern inputs, local mismatch seed)
+  sampler    bits per output net at its clock peaks against the design's model, margins (worst from half rise to peak), pass,
              energy per stage per cycle over whole pattern repeats
   chain      CLI: one chain run -> JSON
   stepcheck  CLI: halve the timestep (or sample a pattern later), compare figures

@@ -8,6 +8,14 @@ PCB-phase stage output: a B-source v(PCB) * bit(t), with bit k held over
 peak of its own clock, at t = kT + (i+1)T/2.
 Devices come from any netlist file(s); cells are connected by pin NAME.
 
+Any design of acorn/designs.py (ChainSpec.design; the N-stage chain is designs.chain(N)):
+every primary input pair is a B-source pulse of its phase's clock times its pattern bit
+(a p1 input v(pcb) * bit as above, a p0 input v(pc) * bit with bit k held over
+[kT, (k+1)T], between PC's zeros), every stage a call of its registered phase form (ports
+from cells/<cell>/cell.json, found by name in the netlists) behind its own clock meters;
+node names and terminators: designplan.py. The N-stage chain's deck is the same text
+with or without the design (tests/test_designsim.py holds it).
+
 Every chain ends in TERM_STAGES (two) terminating stages that are simulated but neither
 sampled nor counted in the energy: a single terminating stage whose own outputs are
 unloaded fails and sticks, and biases the last real stage (KIT.md).
@@ -17,11 +25,13 @@ import math
 import pathlib
 from dataclasses import dataclass, field
 
-from . import corners, netlist, ngspice
+from acorn import designs, library
+
+from . import corners, designplan, netlist, ngspice
 
 PINS = ("A", "AB", "F", "FB", "PC", "PCB", "VDD", "VSS")
 PATTERN = "11101000"
-TERM_STAGES = 2
+TERM_STAGES = designplan.TERM_STAGES
 OPTIONS = ".options chgtol=1e-17 trtol=1"
 
 
@@ -73,6 +83,25 @@ class Cells:
 
     def call(self, inst: str, phase: int, conn: dict) -> str:
         exact, pins = self.ports[self.p0 if phase == 0 else self.p1]
+        return netlist.call(inst, exact, pins, conn)
+
+    def form(self, form: str) -> tuple[str, list[str]]:
+        """(name in the deck, ports) of a registered phase form: the definition with
+        exactly the registry's ports (cells/<cell>/cell.json). The buffer forms named by
+        this object's defaults (pal_buf_p0/p1) are p0/p1, so --p0/--p1 rename them."""
+        for ph, default in ((0, Cells.p0), (1, Cells.p1)):
+            if form == default:
+                return self.ports[self.p0 if ph == 0 else self.p1]
+        if form not in self.ports:
+            try:
+                cell, _ = library.form(form)
+            except library.CellError as e:
+                raise netlist.NetlistError(str(e)) from None
+            self.ports[form] = self.find(form, cell.ports)
+        return self.ports[form]
+
+    def call_form(self, inst: str, form: str, conn: dict) -> str:
+        exact, pins = self.form(form)
         return netlist.call(inst, exact, pins, conn)
 
 
@@ -127,8 +156,8 @@ class ChainSpec:
     freq: float = 10e6
     corner: str = "tt"
     temp_c: float | None = None
-    stages: int = 8
-    pattern: str = PATTERN
+    stages: int = 8                 # the N-stage chain (without a design; with one, its count)
+    pattern: str = PATTERN          # with a design: its first (data) input's pattern
     steps_per_period: int = 400
     warm_periods: float = 1.5
     repeats: int = 2                # whole pattern repeats sampled and integrated
@@ -136,63 +165,115 @@ class ChainSpec:
     cload_f: float = 0.0            # extra load on every F/FB, farad
     terminate: bool = True          # TERM_STAGES dummy stages load the last stage (not
                                     # sampled, not counted in the energy)
-    chain_cell: str | None = None   # a whole extracted chain subckt (ports DIN DINB F<i>
-                                    # FB<i> PC PCB VDD VSS) in place of N stage calls
+    chain_cell: str | None = None   # a whole extracted chain subckt (ports: the design's
+                                    # nets, e.g. DIN DINB F<i> FB<i>, and PC PCB VDD VSS) in
+                                    # place of the stage calls
     seed: int | None = None         # local mismatch with this seed (None: nominal corner)
+    design: str | None = None       # a design of acorn/designs.py (None: the N-stage chain)
+
+    def key(self) -> str:
+        """repr without design=None: the chain's run folders keep their names."""
+        r = repr(self)
+        return r.replace(", design=None", "") if self.design is None else r
+
+    def get_design(self):
+        return designplan.for_spec(self.design, self.stages, self.pattern)
+
+    def plan(self) -> designplan.Plan:
+        return designplan.plan(self.get_design())
 
     def n_periods(self) -> float:
         """Start (the warm-up, at least until the first terminating stage carries bit 0,
         rounded up to a whole period) + whole pattern repeats: every stage is sampled on
-        at least `repeats` pattern lengths and the energy integral spans exactly them."""
+        at least `repeats` pattern lengths and the energy integral spans exactly them.
+        For a design: its longest latency and its joint pattern length (the lcm of its
+        inputs' patterns); for the N-stage chain these are N and the pattern."""
         if self.periods is not None:
             return self.periods
         if self.repeats < 1:
             raise SystemExit(f"repeats {self.repeats}: need at least 1")
-        start = math.ceil(max(self.warm_periods, (self.stages + 1) / 2) - 1e-9)
-        return start + self.repeats * len(self.pattern)
+        if self.design is None:
+            lat, plen = self.stages, len(self.pattern)
+        else:
+            p = self.plan()
+            lat, plen = p.max_latency, p.period_bits
+        start = math.ceil(max(self.warm_periods, (lat + 1) / 2) - 1e-9)
+        return start + self.repeats * plen
 
 
 def chain(spec: ChainSpec, cells: Cells, folder: pathlib.Path) -> list[str]:
-    """Write folder/bench.cir for an N-stage chain; returns the saved vector names."""
-    if spec.stages < 4:
+    """Write folder/bench.cir for the spec's design (or N-stage chain); returns the saved
+    vector names."""
+    if spec.design is None and spec.stages < 4:
         raise SystemExit(f"stages {spec.stages}: need at least 4")
     if not spec.pattern or set(spec.pattern) - {"0", "1"}:
         raise SystemExit(f"pattern {spec.pattern!r}: need a string of 0/1")
+    return design_deck(spec, spec.plan(), cells, folder)
+
+
+def design_deck(spec: ChainSpec, plan: designplan.Plan, cells: Cells,
+                folder: pathlib.Path) -> list[str]:
+    """Write folder/bench.cir for a design: every primary input pair a pulse of its phase's
+    clock times its pattern bit (B-sources on a 0/1 PWL), every stage a call of its cell
+    (ports by name from the netlists) behind 0 V meters on its clock pins, or the whole
+    design as one chain_cell, then the terminating stages. Returns the saved vectors."""
+    d = plan.design
     c = corners.get(spec.corner, spec.temp_c)
     T = 1.0 / spec.freq
     n = spec.n_periods()
-    L = [*header(c, f"PAL chain {spec.stages} stages, {spec.freq/1e6:g} MHz, {c.name}", spec.seed),
-         *cells.includes(folder), *clock_sources(spec.freq, c.vpeak),
-         bit_pwl("BIT", "bit", spec.pattern, T, n),
-         "BINA in_a 0 V = v(pcb) * v(bit)",
-         "BINAB in_ab 0 V = v(pcb) * (1 - v(bit))"]
-    vecs = ["v(pc)", "v(pcb)", "i(vpc)", "i(vpcb)", "v(in_a)", "v(in_ab)"]
-    a, ab = "in_a", "in_ab"
-    first = 0
+    n_st = len(plan.stages)
+    # the N-stage chain keeps its title; other designs are named
+    what = "chain" if d == designs.chain(n_st, plan.inputs[0].pattern) else d.name
+    L = [*header(c, f"PAL {what} {n_st} stages, {spec.freq/1e6:g} MHz, {c.name}", spec.seed),
+         *cells.includes(folder), *clock_sources(spec.freq, c.vpeak)]
+    vecs = ["v(pc)", "v(pcb)", "i(vpc)", "i(vpcb)"]
+    for inp in plan.inputs:
+        L += [bit_pwl(inp.bit.upper(), inp.bit, inp.pattern, T, n, offset=inp.offset(T)),
+              _pulse(inp.node, inp.clock, inp.bit, False), _pulse(inp.cnode, inp.clock, inp.bit, True)]
+        vecs += [f"v({inp.node})", f"v({inp.cnode})"]
+    rails = dict(PC="pc", PCB="pcb", VDD="vdd", VSS="vss")
     if spec.chain_cell:
         exact, pins = cells.find(spec.chain_cell)
-        conn = dict(DIN=a, DINB=ab, PC="pc", PCB="pcb", VDD="vdd", VSS="vss")
-        for i in range(spec.stages):
-            conn[f"F{i}"], conn[f"FB{i}"] = f"s{i}_f", f"s{i}_fb"
-            vecs += [f"v(s{i}_f)", f"v(s{i}_fb)"]
+        conn = {net: node for net, node in plan.nodes.items()}
+        conn.update(rails)
+        for o in plan.outputs:
+            vecs += [f"v({o.node})", f"v({o.cnode})"]
         L.append(netlist.call("XCHAIN", exact, pins, conn))
-        first = spec.stages
-        a, ab = f"s{first - 1}_f", f"s{first - 1}_fb"
-    for i in range(first, spec.stages + (TERM_STAGES if spec.terminate else 0)):
-        f, fb = f"s{i}_f", f"s{i}_fb"
-        # 0 V meters on each stage's two clock pins: per-stage clock energy
-        L += [f"VIPC{i} pc s{i}_pc 0", f"VIPCB{i} pcb s{i}_pcb 0"]
-        L.append(cells.call(f"XS{i}", i % 2, dict(A=a, AB=ab, F=f, FB=fb, PC=f"s{i}_pc",
-                                                   PCB=f"s{i}_pcb", VDD="vdd", VSS="vss")))
-        if spec.cload_f > 0:
-            L += [f"CLF{i} {f} 0 {spec.cload_f:.6e}", f"CLFB{i} {fb} 0 {spec.cload_f:.6e}"]
-        if i < spec.stages:
-            vecs += [f"v({f})", f"v({fb})", f"i(vipc{i})", f"i(vipcb{i})"]
-        else:
-            vecs += [f"i(vipc{i})", f"i(vipcb{i})"]
-        a, ab = f, fb
+    else:
+        for s in plan.stages:
+            # 0 V meters on each stage's two clock pins: per-stage clock energy
+            pc, pcb = f"{s.inst}_pc".lower(), f"{s.inst}_pcb".lower()
+            L += [f"VIPC{s.index} pc {pc} 0", f"VIPCB{s.index} pcb {pcb} 0"]
+            L.append(cells.call_form(f"X{s.inst.upper()}", s.form,
+                                     dict(s.conn, PC=pc, PCB=pcb, VDD="vdd", VSS="vss")))
+            cell, _ = library.form(s.form)
+            for t, cp in cell.outputs:
+                L += _loads(spec, s.index, t, s.conn[t], cp, s.conn[cp])
+            for t, cp in cell.outputs:
+                vecs += [f"v({s.conn[t]})", f"v({s.conn[cp]})"]
+            vecs += [f"i(vipc{s.index})", f"i(vipcb{s.index})"]
+    for t in (plan.terms if spec.terminate else []):
+        L += [f"VIPC{t.index} pc s{t.index}_pc 0", f"VIPCB{t.index} pcb s{t.index}_pcb 0"]
+        L.append(cells.call(f"XS{t.index}", t.phase, dict(A=t.a, AB=t.ab, F=t.f, FB=t.fb,
+                                                          PC=f"s{t.index}_pc", PCB=f"s{t.index}_pcb",
+                                                          VDD="vdd", VSS="vss")))
+        L += _loads(spec, t.index, "F", t.f, "FB", t.fb)
+        vecs += [f"i(vipc{t.index})", f"i(vipcb{t.index})"]
     step = T / spec.steps_per_period
     L.append(ngspice.control(vecs, f"tran {step:.6e} {n * T:.6e} 0 {step:.6e}"))
     L.append(".end")
     (folder / "bench.cir").write_text("\n".join(L) + "\n")
     return vecs
+
+
+def _pulse(node: str, clock: str, bit: str, complement: bool) -> str:
+    """B-source: the clock times the bit (or 1 - bit), named after its node (BINA: in_a)."""
+    name = "BIN" + node[3:].upper() if node.startswith("in_") else "B" + node.upper()
+    return f"{name} {node} 0 V = v({clock}) * " + (f"(1 - v({bit}))" if complement else f"v({bit})")
+
+
+def _loads(spec: ChainSpec, i: int, tpin: str, tnode: str, cpin: str, cnode: str) -> list[str]:
+    if spec.cload_f <= 0:
+        return []
+    return [f"CL{tpin.upper()}{i} {tnode} 0 {spec.cload_f:.6e}",
+            f"CL{cpin.upper()}{i} {cnode} 0 {spec.cload_f:.6e}"]

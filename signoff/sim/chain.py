@@ -1,6 +1,6 @@
 """CLI: simulate one PAL chain and report bits per stage, margins and energy as JSON.
 
-  $PYTHON_EXE -m signoff.sim.chain --freq 10e6 --corner tt [--stages 8]
+  $PYTHON_EXE -m signoff.sim.chain --freq 10e6 --corner tt [--stages 8 | --design NAME]
       [--netlist cells/pal_buf/pal_buf.cdl] [--p0 pal_buf_p0 --p1 pal_buf_p1]
       [--steps 400] [--cload 0] [--temp C] [--repeats 2] [--seed N]
       [--margin-offset-mv 0] [--out FILE.json]
@@ -11,10 +11,11 @@ margin M run with offset M - 99 must fail)."""
 import argparse
 import json
 import pathlib
+import resource
 import sys
 import time
 
-from . import bench, corners, netlist, ngspice, sampler
+from . import bench, corners, designplan, netlist, ngspice, sampler
 
 DEFAULT_NETLIST = ngspice.ROOT / "cells/pal_buf/pal_buf.cdl"
 
@@ -24,38 +25,53 @@ def run(spec: bench.ChainSpec, files, p0="pal_buf_p0", p1="pal_buf_p1", tag=None
     """One chain run in build/sim/<group>/<tag>_<key>/: callers that may run the same spec at
     the same time (the sign-off run and the grid) use different groups."""
     cells = bench.Cells([pathlib.Path(f) for f in files], p0, p1).resolve()
+    plan = spec.plan()
+    size = f"n{spec.stages}" if spec.design is None else spec.design
     tag = tag or (f"{spec.corner}" + ("" if spec.temp_c is None else f"_{spec.temp_c:g}C")
-                  + f"_{spec.freq/1e6:g}MHz_n{spec.stages}_s{spec.steps_per_period}"
+                  + f"_{spec.freq/1e6:g}MHz_{size}_s{spec.steps_per_period}"
                   + ("" if spec.seed is None else f"_seed{spec.seed}")
                   + ("" if spec.terminate else "_open") + (f"_{spec.chain_cell}" if spec.chain_cell else ""))
     # one run folder per distinct run: the netlists are part of the name
     import hashlib
     key = hashlib.sha1(("\n".join(str(pathlib.Path(f).resolve()) for f in files)
-                        + repr(spec) + p0 + p1).encode()).hexdigest()[:8]
+                        + spec.key() + p0 + p1).encode()).hexdigest()[:8]
     folder = ngspice.run_folder(group, f"{tag}_{key}")
     bench.chain(spec, cells, folder)
-    t0 = time.time()
+    t0, c0 = time.time(), _child_cpu()
     ngspice.run(folder)
+    cpu = _child_cpu() - c0
     w = ngspice.read_wrdata(folder / "waves.txt")
-    r = sampler.sample(w, spec.freq, spec.stages, spec.pattern, spec.warm_periods,
-                       margin_offset_v)
+    r = sampler.sample_plan(w, spec.freq, plan, spec.warm_periods, margin_offset_v)
     r.update(freq_hz=spec.freq, corner=spec.corner,
-             temp_c=corners.get(spec.corner, spec.temp_c).temp_c, stages=spec.stages,
-             pattern=spec.pattern, steps_per_period=spec.steps_per_period,
+             temp_c=corners.get(spec.corner, spec.temp_c).temp_c, stages=len(plan.stages),
+             design=plan.design.name, pattern=spec.pattern,
+             inputs={i.net: {"phase": f"p{i.phase}", "pattern": i.pattern} for i in plan.inputs},
+             steps_per_period=spec.steps_per_period,
              warm_periods=spec.warm_periods, periods=spec.n_periods(), seed=spec.seed,
              cload_f=spec.cload_f, terminated=spec.terminate,
              netlists=[str(f) for f in files], run_folder=str(folder),
-             seconds=round(time.time() - t0, 2))
+             seconds=round(time.time() - t0, 2), cpu_seconds=round(cpu, 2))
     (folder / "result.json").write_text(json.dumps(r, indent=1) + "\n")
     return r
+
+
+def _child_cpu() -> float:
+    """CPU seconds (user + system) of this process's finished children: ngspice's."""
+    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return ru.ru_utime + ru.ru_stime
 
 
 def add_common(ap):
     ap.add_argument("--netlist", action="append", help="netlist file(s) with the cells")
     ap.add_argument("--p0", default="pal_buf_p0")
     ap.add_argument("--p1", default="pal_buf_p1")
-    ap.add_argument("--stages", type=int, default=8)
-    ap.add_argument("--pattern", default=bench.PATTERN)
+    ap.add_argument("--stages", type=int, default=None,
+                    help="the N-stage chain (default 8; with --design only its own count)")
+    ap.add_argument("--design", default=None,
+                    help="a design of acorn/designs.py (e.g. pal_muxchain) in place of the "
+                         "N-stage chain; --pattern is its first input's pattern")
+    ap.add_argument("--pattern", default=bench.PATTERN,
+                    help="input bit pattern (with --design: its first input's)")
     ap.add_argument("--steps", type=int, default=400, help="fixed steps per PC period")
     ap.add_argument("--cload", type=float, default=0.0, help="load on each F/FB, farad")
     ap.add_argument("--no-terminate", action="store_true",
@@ -72,10 +88,13 @@ def add_common(ap):
 
 
 def spec_from(a, freq, corner) -> bench.ChainSpec:
-    return bench.ChainSpec(freq=freq, corner=corner, temp_c=a.temp, stages=a.stages,
+    """The spec of the parsed arguments; with --design, the design's stage count."""
+    stages = designplan.stage_count(a.design, a.stages)
+    return bench.ChainSpec(freq=freq, corner=corner, temp_c=a.temp, stages=stages,
                            pattern=a.pattern, steps_per_period=a.steps, cload_f=a.cload,
                            terminate=not a.no_terminate, chain_cell=a.chain_cell,
-                           warm_periods=a.warm, repeats=a.repeats, seed=a.seed)
+                           warm_periods=a.warm, repeats=a.repeats, seed=a.seed,
+                           design=a.design)
 
 
 def main(argv=None):
@@ -85,6 +104,7 @@ def main(argv=None):
                     help="a process corner (tt, ss, ...) or a Liberty corner (tt_1p20V_27C: "
                          "its process at its temperature)")
     ap.add_argument("--out")
+    ap.add_argument("--group", default="chain", help="run folders under build/sim/GROUP/")
     ap.add_argument("--margin-offset-mv", type=float, default=0.0,
                     help="subtracted from every interval margin (test knob)")
     add_common(ap)
@@ -94,8 +114,8 @@ def main(argv=None):
         a.corner, a.temp = lc.process, lc.temp_c if a.temp is None else a.temp
     try:
         r = run(spec_from(a, a.freq, a.corner), a.netlist or [DEFAULT_NETLIST], a.p0, a.p1,
-                margin_offset_v=a.margin_offset_mv * 1e-3)
-    except netlist.NetlistError as e:
+                group=a.group, margin_offset_v=a.margin_offset_mv * 1e-3)
+    except (netlist.NetlistError, designplan.DesignError) as e:
         print(f"chain: {e}", file=sys.stderr)
         return 2
     txt = json.dumps(r, indent=1)

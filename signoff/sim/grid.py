@@ -10,6 +10,14 @@ leaves an earlier output in place).
       [--margin-offset-mv 0] [--out build/sim/grid.json]
 (the per-cell extractions first: they are the two terminating stages, bench.Cells)
 
+  $PYTHON_EXE -m signoff.sim.grid --design pal_muxchain --points signoff/sim/grid_points_pal_muxchain.txt
+      --netlist CELL ... [--netlist DESIGN.pex.spice --chain-cell pal_muxchain]
+      [--cload 2e-15] [--group grid_pal_muxchain] [--out F.json]
+(a design of acorn/designs.py: flat, every stage a call of its cell from the netlists, or
+its whole extraction as --chain-cell (ports: the design's nets); a point's pattern is the
+design's (designplan.for_spec); the rows add per-stage margins, per-stage energy (flat
+only: a chain cell has one clock pair) and the CPU seconds of each run)
+
 A point passes when every stage carries the pattern and its worst winner-minus-loser from
 half rise to peak is at least sampler.MARGIN_BOUND_V (100 mV). Run length is count-based:
 STEPS_PER_PERIOD fixed steps a PC period; WARM_PERIODS dropped (the first terminating stage
@@ -26,7 +34,7 @@ import time
 
 from signoff import runutil
 
-from . import bench, chain, gridreport, gridtable, ngspice, sampler
+from . import bench, chain, designplan, gridreport, gridtable, ngspice, sampler
 
 STEPS_PER_PERIOD = 200
 WARM_PERIODS = 4.5
@@ -35,28 +43,41 @@ STAGES = 8
 
 
 def spec_for(pt: gridtable.Point, stages=STAGES, steps=STEPS_PER_PERIOD,
-             chain_cell=None) -> bench.ChainSpec:
+             chain_cell=None, design=None, cload_f=0.0) -> bench.ChainSpec:
+    """A point's spec: the N-stage chain, or a design (its stage count; the point's pattern
+    on its first input; repeats cover SAMPLED_PERIODS of its joint pattern)."""
+    plen = len(pt.pattern)
+    if design is not None:
+        d = designplan.for_spec(design, stages, pt.pattern)
+        stages, plen = len(d.stages), math.lcm(*(len(i[3]) for i in d.inputs))
     return bench.ChainSpec(freq=pt.mhz * 1e6, corner=pt.corner, temp_c=pt.temp_c, stages=stages,
                            pattern=pt.pattern, steps_per_period=steps, warm_periods=WARM_PERIODS,
-                           repeats=math.ceil(SAMPLED_PERIODS / len(pt.pattern)),
-                           chain_cell=chain_cell, seed=pt.seed)
+                           repeats=math.ceil(SAMPLED_PERIODS / plen), cload_f=cload_f,
+                           chain_cell=chain_cell, seed=pt.seed, design=design)
 
 
 def run_point(job) -> dict:
-    """One point's run -> its grid row (also the tie check's runner)."""
-    pt, spec, files, p0, p1, offset = job
+    """One point's run -> its grid row (also the tie check's runner). job: (point, spec,
+    files, p0, p1, margin offset[, run folder group])."""
+    pt, spec, files, p0, p1, offset, *rest = job
+    group = rest[0] if rest else "grid"
     row = {"id": pt.id, "set": pt.set, "kind": pt.kind, "corner": pt.corner,
            "temp_c": pt.temp_c, "mhz": pt.mhz, "pattern": pt.pattern, "seed": pt.seed}
     try:
-        r = chain.run(spec, files, p0, p1, tag=pt.id, group="grid", margin_offset_v=offset)
+        r = chain.run(spec, files, p0, p1, tag=pt.id, group=group, margin_offset_v=offset)
     except Exception as e:     # a failed run is a miss of its point, not of the grid run
         return {**row, "pass": False, "bits_pass": False, "error": str(e).splitlines()[0],
                 "margin_mv": None, "energy_fj": None, "failing_stages": [], "seconds": None}
-    return {**row, "pass": r["pass"], "bits_pass": r["bits_pass"],
-            "margin_mv": round(r["worst_margin_v"] * 1e3, 2),
-            "energy_fj": r["energy_fj_per_stage_cycle"],
-            "failing_stages": [k for k, v in r["stage_pass"].items() if not v],
-            "periods": r["periods"], "run_folder": r["run_folder"], "seconds": r["seconds"]}
+    out = {**row, "pass": r["pass"], "bits_pass": r["bits_pass"],
+           "margin_mv": round(r["worst_margin_v"] * 1e3, 2),
+           "energy_fj": r["energy_fj_per_stage_cycle"],
+           "failing_stages": [k for k, v in r["stage_pass"].items() if not v],
+           "periods": r["periods"], "run_folder": r["run_folder"], "seconds": r["seconds"]}
+    if spec.design is not None:          # a design's rows: per stage energy and margins, CPU
+        out.update(energy_fj_by_stage=r["energy_fj_by_stage"],
+                   margin_mv_by_stage={k: round(v * 1e3, 2) for k, v in r["margin_v"].items()},
+                   cpu_seconds=r["cpu_seconds"])
+    return out
 
 
 def mismatch_summary(rows: list[dict]) -> dict:
@@ -96,10 +117,19 @@ def fmax_mhz(rows: list[dict]):
     return best
 
 
-def summarize(rows, files, chain_cell, stages, steps, offset_v) -> dict:
+def summarize(rows, files, chain_cell, stages, steps, offset_v, design=None, cload_f=0.0) -> dict:
     gated = [r for r in rows if r["kind"] in gridtable.GATED]
     energies = [r["energy_fj"] for r in gated if r["energy_fj"] is not None]
-    return {"netlists": [rel(f) for f in files], "chain_cell": chain_cell, "stages": stages,
+    extra = {}
+    if design is not None:               # a design's grid names it, its stages and loads
+        d = designplan.for_spec(design, stages, None)
+        extra = {"design": design, "stage_cells": {str(i): [s.inst, s.cell]
+                                                    for i, s in enumerate(d.stages)},
+                 "inputs": {t: {"phase": ph, "pattern": pat} for t, _c, ph, pat in d.inputs},
+                 "cload_f": cload_f}
+    elif cload_f:
+        extra = {"cload_f": cload_f}
+    return {**extra, "netlists": [rel(f) for f in files], "chain_cell": chain_cell, "stages": stages,
             "terminating_stages": bench.TERM_STAGES, "steps_per_period": steps,
             "warm_periods": WARM_PERIODS, "sampled_periods": SAMPLED_PERIODS,
             "margin_bound_mv": sampler.MARGIN_BOUND_V * 1e3, "margin_offset_mv": offset_v * 1e3,
@@ -151,7 +181,14 @@ def main(argv=None):
     ap.add_argument("--chain-cell", default=None)
     ap.add_argument("--p0", default="pal_buf_p0")
     ap.add_argument("--p1", default="pal_buf_p1")
-    ap.add_argument("--stages", type=int, default=STAGES)
+    ap.add_argument("--stages", type=int, default=None,
+                    help=f"the N-stage chain (default {STAGES}; with --design only its own count)")
+    ap.add_argument("--design", default=None,
+                    help="a design of acorn/designs.py (e.g. pal_muxchain); a point's pattern "
+                         "drives its first input")
+    ap.add_argument("--cload", type=float, default=0.0,
+                    help="load on every F/FB, farad (a schematic netlist's wiring)")
+    ap.add_argument("--group", default="grid", help="run folders under build/sim/GROUP/")
     ap.add_argument("--steps", type=int, default=STEPS_PER_PERIOD)
     ap.add_argument("--workers", type=int, default=2)
     ap.add_argument("--only", default=None, help="comma list of sets to run (default all)")
@@ -167,20 +204,30 @@ def main(argv=None):
             if unknown:
                 raise gridtable.TableError(f"{a.points}: no set(s) {', '.join(sorted(unknown))}")
             points = [p for p in points if p.set in only]
-        if a.stages < 4 or a.steps < 10:
-            raise SystemExit(f"--stages {a.stages} / --steps {a.steps}: need >= 4 / >= 10")
+        a.stages = designplan.stage_count(a.design, a.stages, STAGES)
+        if a.design is None and a.stages < 4:
+            raise SystemExit(f"--stages {a.stages}: need >= 4")
+        if a.steps < 10:
+            raise SystemExit(f"--steps {a.steps}: need >= 10")
         cells = bench.Cells([pathlib.Path(f) for f in a.netlist], a.p0, a.p1).resolve()
         if a.chain_cell:
             cells.find(a.chain_cell)
-    except SystemExit as e:            # TableError, NetlistError: the message names the file
+        if a.cload < 0:
+            raise SystemExit(f"--cload {a.cload}: need >= 0")
+        if a.design is not None:         # every stage's cell in the netlists, the design sound
+            plan = designplan.plan(designplan.for_spec(a.design, a.stages, None))
+            if not a.chain_cell:
+                for s in plan.stages:
+                    cells.form(s.form)
+    except SystemExit as e:            # TableError, NetlistError, DesignError: names the file
         print(f"grid: {e}", file=sys.stderr)
         return 2
     offset = a.margin_offset_mv * 1e-3
-    jobs = [(p, spec_for(p, a.stages, a.steps, a.chain_cell), a.netlist, a.p0, a.p1, offset)
-            for p in points]
+    jobs = [(p, spec_for(p, a.stages, a.steps, a.chain_cell, a.design, a.cload), a.netlist, a.p0,
+             a.p1, offset, a.group) for p in points]
     t0 = time.time()
     rows = ngspice.pool_map(run_point, jobs, a.workers)
-    res = summarize(rows, a.netlist, a.chain_cell, a.stages, a.steps, offset)
+    res = summarize(rows, a.netlist, a.chain_cell, a.stages, a.steps, offset, a.design, a.cload)
     res["wall_seconds"] = round(time.time() - t0, 1)
     res["problems"] = check(res, points)
     runutil.atomic_write(a.out, json.dumps(res, indent=1) + "\n")

@@ -22,10 +22,28 @@ def _row(r) -> str:
     return f"  {name:<30} {verdict:<5} {_num(r['margin_mv'], '6.0f'):>6} {_num(r['energy_fj'], '8.3f'):>8}"
 
 
+def stage_table(res: dict) -> list[str]:
+    """A design's grid: energy fJ per stage per cycle and margin mV of every stage, a point a
+    line (stages by index; the header names each stage's instance and cell)."""
+    cells = res["stage_cells"]
+    keys = sorted(cells, key=int)
+    L = [f"per stage (a design; cload {res.get('cload_f', 0) * 1e15:g} fF a node): "
+         + ", ".join(f"{k} {cells[k][0]} {cells[k][1]}" for k in keys),
+         f"  {'point':<30} " + " ".join(f"{'fJ ' + cells[k][0]:>8}" for k in keys)
+         + " " + " ".join(f"{'mV ' + cells[k][0]:>7}" for k in keys)]
+    for r in res["points"]:
+        e, m = r.get("energy_fj_by_stage") or {}, r.get("margin_mv_by_stage") or {}
+        name = r["id"] if r["seed"] is not None else \
+            f"{r['corner']} {r['temp_c']:g} C {r['mhz']:g} MHz {r['pattern']}"
+        L.append(f"  {name:<30} " + " ".join(f"{_num(e.get(k), '8.3f'):>8}" for k in keys)
+                 + " " + " ".join(f"{_num(m.get(k), '7.0f'):>7}" for k in keys))
+    return L
+
+
 def text(res: dict) -> str:
     pts = res["points"]
-    L = [f"Sign-off grid: {res['chain_cell'] or 'chain'} ({res['stages']} stages + "
-         f"{res['terminating_stages']} terminating), 1.2 V PC peak; netlists:",
+    L = [f"Sign-off grid: {res['chain_cell'] or res.get('design') or 'chain'} ({res['stages']} "
+         f"stages + {res['terminating_stages']} terminating), 1.2 V PC peak; netlists:",
          *(f"  {n}" for n in res["netlists"]),
          f"{res['steps_per_period']} steps a PC period, {res['warm_periods']:g} periods warm-up, "
          f">= {res['sampled_periods']} sampled (whole pattern repeats)",
@@ -45,6 +63,8 @@ def text(res: dict) -> str:
     meas = [r for r in pts if r["kind"] == "measure"]
     if meas:
         L += ["", "measured, not gated", head] + [_row(r) for r in meas]
+    if res.get("stage_cells"):
+        L += ["", *stage_table(res)]
     worst = res["energy_worst_fj"]
     L += ["", f"highest frequency passing the whole grid: "
               f"{_num(res['fmax_mhz'], 'g')} MHz; worst energy over the gated points: "

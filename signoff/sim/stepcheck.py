@@ -7,6 +7,7 @@ half rise, and the worst over half rise -> peak).
 
   $PYTHON_EXE -m signoff.sim.stepcheck --freq 10e6 --corner tt --steps 400 [--out F.json]
       [--grid]   take steps, warm-up and sampled periods from the sign-off grid (signoff.sim.grid)
+      [--design NAME]  a design of acorn/designs.py (its joint pattern length: the warm shift)
 Exit 0 when the bits agree, energy moves < --tol (default 1 %) and margins < 5 mV."""
 import argparse
 import json
@@ -14,7 +15,7 @@ import math
 import pathlib
 import sys
 
-from . import chain, grid, ngspice
+from . import chain, designplan, grid, ngspice
 
 TOL_ENERGY = 0.01
 TOL_MARGIN_V = 0.005
@@ -47,16 +48,23 @@ def main(argv=None):
     ap.add_argument("--out")
     chain.add_common(ap)
     a = ap.parse_args(argv)
-    if a.grid:
-        a.steps, a.warm = grid.STEPS_PER_PERIOD, grid.WARM_PERIODS
-        a.repeats = math.ceil(grid.SAMPLED_PERIODS / len(a.pattern))
+    try:
+        # the pattern length a run spans whole repeats of: a design's joint pattern
+        plen = len(a.pattern) if a.design is None else designplan.plan(
+            designplan.for_spec(a.design, a.stages, a.pattern)).period_bits
+        if a.grid:
+            a.steps, a.warm = grid.STEPS_PER_PERIOD, grid.WARM_PERIODS
+            a.repeats = math.ceil(grid.SAMPLED_PERIODS / plen)
+        base = chain.spec_from(a, a.freq, a.corner)
+        other = chain.spec_from(a, a.freq, a.corner)
+    except designplan.DesignError as e:
+        print(f"stepcheck: {e}", file=sys.stderr)
+        return 2
     files = a.netlist or [chain.DEFAULT_NETLIST]
-    base = chain.spec_from(a, a.freq, a.corner)
-    other = chain.spec_from(a, a.freq, a.corner)
     if a.vary == "step":
         other.steps_per_period = 2 * a.steps
     else:
-        other.warm_periods = a.warm + len(a.pattern)
+        other.warm_periods = a.warm + plen
     # one group a kind of check: a step and a warm check of one point may run side by side
     jobs = [(sp, files, a.p0, a.p1, f"stepcheck_{a.vary}") for sp in (base, other)]
     r1, r2 = ngspice.pool_map(_one, jobs, a.workers)
