@@ -7,8 +7,41 @@ F or FB, a cross-coupled PMOS pair restores the winner. One sinusoidal power clo
 even stages, PC-bar (PCB, 180 degrees) odd ones; each stage delays its input by half a PC
 period.
 
-Cells so far: `pal_buf` in two phase forms, `pal_buf_p0` (powered by PC) and `pal_buf_p1`
-(powered by PCB), and `pal_chain<N>`, a chain assembled from them by abutment.
+Cells so far, each in two phase forms, `_p0` (powered by PC) and `_p1` (powered by PCB):
+`pal_buf`, the buffer stage, and `pal_mux2`, a 2-input multiplexer stage (F = A.S + B.SB).
+Designs assembled from them by script (`acorn/designs.py`): `pal_chain<N>` (N buffer
+stages by abutment) and `pal_muxchain` (a chain with a `pal_mux2` stage that selects
+between two delayed copies of the pattern, its select toggling).
+
+## The cell registry: a cell is one folder
+
+`acorn/library.py` holds `REGISTRY`, one line a cell folder. `cells/<cell>/cell.json` is the
+cell's one description: its pins as dual-rail pairs (`inputs`, `outputs`), its `function`
+(the true output of the true input rails, e.g. `(A & S) | (B & ~S)`), its port order
+(`ports`) and its phase forms with the power clock each taps (`phases`). Everything else
+derives from it: the Makefile's per-cell rules (`scripts/cellsmk.py` writes `build/cells.mk`),
+the LEF pin directions and uses (`acorn/lef.py`; a drawn pin that is not a port is an error),
+the Liberty jobs, pin groups and functions, the Verilog checks and testbenches, the planted
+faults (each runs on every cell whose drawing has the shapes it damages), the abutment array,
+the reports (`reports/<cell>.txt`), the datasheets and the tests, which walk the registry.
+
+The folder holds the generator `<cell>.py` (klayout.db; the shared slice template
+`acorn/template.py` draws the rails, tap strips, straps, guard rings, the own-clock island,
+the VDD side wells and the boundary, the generator only its devices and wiring), the
+hand-written `<cell>.cdl`, the Verilog model `<cell>.v`, the datasheet prose `datasheet.md`
+and the committed LEFs `<cell>_p0.lef`, `<cell>_p1.lef`.
+
+**Adding a cell** touches its folder and one registry line:
+1. `cells/<cell>/`: `cell.json`, `<cell>.py` (API as `pal_buf.py`: `draw(phase)`,
+   `build(gdsdir, lefdir)`, `WIDTH`, `PHASES`, `MIRROR` (the net renaming of its 180-degree
+   turn), `geometry()`, and `pin_points()` if a chain's jumpers are to reach it),
+   `<cell>.cdl`, `<cell>.v`, `datasheet.md`;
+2. its name in `REGISTRY`;
+3. `make lef-update liberty-update reports-update` to commit its generated LEF, its Liberty
+   groups and its report, and a README row for its width (`tests/test_layout.py` asks for one).
+A cell that only a design exercises also needs that design in `acorn/designs.py` (and, for a
+sign-off grid of its own, `signoff/sim/grid_points_<design>.txt` and the design in the
+Makefile's `DESIGNS`).
 
 ## The stage
 
@@ -33,6 +66,29 @@ clock: both ties were simulated on the chain (schematic, 2 fF loads) and gave ma
 5 mV of each other, the VDD tie 17 % less energy at ff 125 C 1 MHz; a VDD well also merges
 with a kit neighbour's well. VDD is therefore a real supply of the cell now (the wells of
 PF/PB), though it carries only junction leakage.
+
+## The multiplexer stage
+
+`pal_mux2` (F = A.S + B.SB, FB = AB.S + BB.SB) is the same kind of stage with a two-branch pass
+network a rail and the clamp's gate condition the complementary function; 22 lv devices,
+every one W 0.15 um (hand CDL: `cells/pal_mux2/pal_mux2.cdl`):
+
+| device | type | from -> to | gate | bulk | L (um) |
+|---|---|---|---|---|---|
+| SA, NA / SB, NB | sg13_lv_nmos, in series | own clock -> XA -> F / own clock -> XB -> F | S, A / SB, B | VSS | 0.13 |
+| SAB, NAB / SBB, NBB | sg13_lv_nmos, in series | own clock -> XAB -> FB / own clock -> XBB -> FB | S, AB / SB, BB | VSS | 0.13 |
+| Q1 / Q2 | sg13_lv_pmos | own clock -> F / FB | FB / F | own clock | 0.13 |
+| PFA, PFB / PBA, PBB | sg13_lv_pmos | AB, BB -> ZF / A, B -> ZB | SB, S / SB, S | VDD | 0.13 |
+| PF / PB | sg13_lv_pmos | ZF -> gF / ZB -> gB | own clock | VDD | 0.50 |
+| CF / CB, RF1+RF2 / RB1+RB2 | sg13_lv_nmos | as `pal_buf`'s | | VSS | 0.13 |
+
+ZF carries AB when S is 1 and BB when S is 0 (the complementary function's pulse), so gF
+means "FB wins, while the own clock is low", as in `pal_buf`. The select sits next to the
+clock in each branch. The cell is 36 sites wide, on the same floorplan as `pal_buf`; its
+180-degree turn renames F<->FB, A<->BB, AB<->B, S<->SB (S and SB each have a Metal1 pin in
+both halves, joined by a GatPoly column outside the island). Its F stub reaches only the
+upper jumper track, so in a hand-assembled chain a `pal_mux2` stage sits at an odd (p1)
+position (`cells/pal_chain/pal_chain.py` refuses anything else, naming the track).
 
 ## Two commands
 
@@ -94,20 +150,34 @@ stdcell LEF and GDS; never typed). `tests/test_layout.py` checks this table agai
 
 ## Pins
 
-`A AB F FB PC PCB VDD VSS` everywhere (CDL, LEF, Verilog, Liberty). A/AB: dual-rail input;
-F/FB: dual-rail output; PC/PCB: the two power-clock straps (every cell carries both, a
-`_p0` cell taps PC, a `_p1` cell PCB); VDD/VSS: the rails (VDD ties PF/PB's wells only).
+A cell's ports, in the order of its `cell.json` `ports`, everywhere (CDL, LEF, Verilog,
+Liberty): `pal_buf` `A AB F FB PC PCB VDD VSS`, `pal_mux2` `A AB B BB S SB F FB PC PCB VDD VSS`.
+A/AB, B/BB, S/SB: dual-rail inputs; F/FB: dual-rail output; PC/PCB: the two power-clock
+straps (every cell carries both, a `_p0` cell taps PC, a `_p1` cell PCB); VDD/VSS: the
+rails (VDD ties the clamp PMOS wells only).
 
 ## Layout of the repository
 
-- `acorn/` rule table, slice template, drawing primitives, LEF writer, kit locator, cell list
-- `cells/<cell>/` one generator (klayout.db), hand-written CDL, Verilog model, datasheet, LEFs
+- `acorn/` rule table (`rules_kit.py`, `slice.py`), the slice template (`template.py`),
+  drawing primitives (`draw.py`, `mos.py`), LEF writer, kit locator, the cell registry
+  (`library.py`), designs made of cells with their expected-bit model (`designs.py`) and
+  their CDL writer (`design_cdl.py`)
+- `cells/<cell>/` one description (`cell.json`), one generator (klayout.db), hand-written CDL,
+  Verilog model, datasheet prose, LEFs; `cells/pal_chain/` lays chains and designs out
 - `signoff/` one module a check: `drc`, `lvs`, `extra` (our GR/FFB rules), `lefcheck`,
-  `kit_xor`, `pex` (Magic), `netgen_lvs`, `abut`, `faults`, `block`, `report`, `goals`;
+  `kit_xor`, `pex` (Magic), `netgen_lvs`, `abut`, `faults`, `block`, `report`, `goals`, the
+  datasheet (`datasheet`: `dsinputs` reads, `dsvalues`/`dstables`/`figures`/`pictures` make);
   `signoff/sim/` ngspice benches, sampler, Liberty writer, comparisons; `signoff/verilog/`
-  the Icarus bench with delays and setup/hold limits from the Liberty (OpenSTA writes the SDF)
-- `flow/` the OpenROAD (ORFS) block `pal_chain8` with the kit's tech LEF and power grid
-- `liberty/` committed Liberty, one file a corner; `reports/` committed short reports
+  the Icarus side: `libfacts` and `sta` read the Liberty and have OpenSTA write the SDF,
+  `netlist` and `testbench` write a design's Verilog, `tchecks` the checks' limits, `icarus`
+  runs it, `simout` and `verdict` read and judge its output, `run` the CLI
+- `flow/` the OpenROAD (ORFS) blocks `pal_chain8` and `pal_muxchain`; what every block shares
+  (the registry's cells and Liberty, hooks, flow settings) in `flow/common/`
+- `mk/` make fragments: `designs.mk` (a design's layout, extraction, runs, Icarus, grid),
+  `refs.mk`; `scripts/cellsmk.py` writes the registry's make rules
+- `liberty/` committed Liberty, one file a corner; `reports/` committed short reports:
+  `<cell>.txt` one a registered cell, `not_yet_met.txt`, `grid.txt` and `grid_<design>.txt`,
+  `<block>.txt`
 - `tests/` pytest; inputs we wrote in `tests/cases/`, files from elsewhere in `tests/fixtures/`
 
 ## Sign-off, each step a failure on a miss
