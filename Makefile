@@ -114,7 +114,7 @@ include mk/designs.mk
 pex: $(CELL_PEX) $(B)/pex/pal_chain8/pal_chain8.pex.spice $(foreach d,$(DESIGNS),$(B)/pex/$(d)/$(d).pex.spice)
 
 # the extracted 8-stage chain, and first the per-cell extractions: its two terminating
-# stages are the first pal_buf_p0/p1 with exactly the pins A AB F FB PC PCB VDD VSS
+# stages are the first p0/p1 forms of the chain cell (acorn/designs.py) with exactly its ports
 CHAIN8_DEPS := $(CELL_PEX) $(B)/pex/pal_chain8/pal_chain8.pex.spice
 CHAIN8_SIM  := $(CHAIN8_DEPS:%=--netlist %) --chain-cell pal_chain8
 

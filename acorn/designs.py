@@ -20,6 +20,13 @@ from dataclasses import dataclass, field
 from acorn import library
 
 PATTERN = "11101000"
+CHAIN_CELL = "pal_buf"      # the cell a pal_chain<N> is made of (its forms alternate p0, p1)
+
+
+def chain_forms() -> tuple:
+    """The chain cell's (p0 form, p1 form): the subcircuit names every chain bench calls."""
+    c = library.cell(CHAIN_CELL)
+    return tuple(f for f in c.forms)
 
 
 @dataclass(frozen=True)
@@ -149,7 +156,7 @@ def chain(n: int = 8, pattern: str = PATTERN) -> Design:
     stages, a, ab = [], "DIN", "DINB"
     for i in range(n):
         f, fb = f"F{i}", f"FB{i}"
-        stages.append(Stage(f"s{i}", f"pal_buf_p{i % 2}", (("A", a), ("AB", ab), ("F", f), ("FB", fb))))
+        stages.append(Stage(f"s{i}", chain_forms()[i % 2], (("A", a), ("AB", ab), ("F", f), ("FB", fb))))
         a, ab = f, fb
     return Design(f"pal_chain{n}", (("DIN", "DINB", "p1", pattern),), tuple(stages)).check()
 

@@ -2,7 +2,7 @@
 
 Power clocks: PC = V/2 - V/2 cos(wt) (SIN with -90 deg phase), PCB 180 deg from it
 (SIN with +90 deg). PC is 0 at t = 0 and peaks at T/2; PCB peaks at t = kT.
-Stage i is pal_buf_p(i mod 2): stage 0 is powered by PC, so its input must look like a
+Stage i of a chain is the chain cell's p(i mod 2) form: stage 0 is powered by PC, so its input must look like a
 PCB-phase stage output: a B-source v(PCB) * bit(t), with bit k held over
 [(k-1/2)T, (k+1/2)T] (switching where PCB = 0). Stage i then carries bit k at the
 peak of its own clock, at t = kT + (i+1)T/2.
@@ -40,12 +40,13 @@ class Cells:
     """Where the two phase forms come from: files and subckt names, with their port lists.
     A subckt name defined again in a later file is renamed in that file's copy (ngspice
     would keep the first and ignore the rest): a hierarchical chain extraction and the
-    per-cell extractions may each define pal_buf_p0, with other ports. The phase forms are
-    the first definitions, in file order, whose ports are exactly PINS (a chain
-    extraction's internal view with extra ports is passed over)."""
+    per-cell extractions may each define the chain cell's p0 form, with other ports. The
+    phase forms (by default the chain cell's, acorn/designs.py chain_forms()) are the first
+    definitions, in file order, whose ports are exactly PINS (a chain extraction's internal
+    view with extra ports is passed over)."""
     files: list
-    p0: str = "pal_buf_p0"
-    p1: str = "pal_buf_p1"
+    p0: str = designs.chain_forms()[0]
+    p1: str = designs.chain_forms()[1]
     ports: dict = field(default_factory=dict)
     renames: list = field(default_factory=list)
 
@@ -88,7 +89,7 @@ class Cells:
     def form(self, form: str) -> tuple[str, list[str]]:
         """(name in the deck, ports) of a registered phase form: the definition with
         exactly the registry's ports (cells/<cell>/cell.json). The buffer forms named by
-        this object's defaults (pal_buf_p0/p1) are p0/p1, so --p0/--p1 rename them."""
+        this object's defaults (the chain cell's forms) are p0/p1, so --p0/--p1 rename them."""
         for ph, default in ((0, Cells.p0), (1, Cells.p1)):
             if form == default:
                 return self.ports[self.p0 if ph == 0 else self.p1]

@@ -1,7 +1,7 @@
 """CLI: simulate one PAL chain and report bits per stage, margins and energy as JSON.
 
   $PYTHON_EXE -m signoff.sim.chain --freq 10e6 --corner tt [--stages 8 | --design NAME]
-      [--netlist cells/pal_buf/pal_buf.cdl] [--p0 pal_buf_p0 --p1 pal_buf_p1]
+      [--netlist CELL.cdl ...] [--p0 FORM --p1 FORM]  (default: the chain cell's hand CDL and forms)
       [--steps 400] [--cload 0] [--temp C] [--repeats 2] [--seed N]
       [--margin-offset-mv 0] [--out FILE.json]
 Exit 0 when the point passes (every stage carries the pattern and the worst margin over
@@ -15,12 +15,14 @@ import resource
 import sys
 import time
 
+from acorn import designs, library
+
 from . import bench, corners, designplan, netlist, ngspice, sampler
 
-DEFAULT_NETLIST = ngspice.ROOT / "cells/pal_buf/pal_buf.cdl"
+DEFAULT_NETLIST = library.cell(designs.CHAIN_CELL).cdl
 
 
-def run(spec: bench.ChainSpec, files, p0="pal_buf_p0", p1="pal_buf_p1", tag=None,
+def run(spec: bench.ChainSpec, files, p0=bench.Cells.p0, p1=bench.Cells.p1, tag=None,
         group="chain", margin_offset_v: float = 0.0) -> dict:
     """One chain run in build/sim/<group>/<tag>_<key>/: callers that may run the same spec at
     the same time (the sign-off run and the grid) use different groups."""
@@ -63,8 +65,8 @@ def _child_cpu() -> float:
 
 def add_common(ap):
     ap.add_argument("--netlist", action="append", help="netlist file(s) with the cells")
-    ap.add_argument("--p0", default="pal_buf_p0")
-    ap.add_argument("--p1", default="pal_buf_p1")
+    ap.add_argument("--p0", default=bench.Cells.p0)
+    ap.add_argument("--p1", default=bench.Cells.p1)
     ap.add_argument("--stages", type=int, default=None,
                     help="the N-stage chain (default 8; with --design only its own count)")
     ap.add_argument("--design", default=None,

@@ -3,8 +3,8 @@ chain, one single-thread ngspice run a point in build/sim/grid/<point>_<key>/, a
 --workers runs; one JSON out (written to a .tmp, then renamed: a crash or bad input
 leaves an earlier output in place).
 
-  $PYTHON_EXE -m signoff.sim.grid --netlist build/pex/pal_buf_p0/pal_buf_p0.pex.spice
-      --netlist build/pex/pal_buf_p1/pal_buf_p1.pex.spice
+  $PYTHON_EXE -m signoff.sim.grid --netlist build/pex/<p0 form>/<p0 form>.pex.spice
+      --netlist build/pex/<p1 form>/<p1 form>.pex.spice
       --netlist build/pex/pal_chain8/pal_chain8.pex.spice --chain-cell pal_chain8
       [--points signoff/sim/grid_points.txt] [--workers N] [--only SET,SET]
       [--margin-offset-mv 0] [--out build/sim/grid.json]
@@ -179,8 +179,8 @@ def main(argv=None):
     ap.add_argument("--points", default=str(gridtable.DEFAULT))
     ap.add_argument("--netlist", action="append", required=True)
     ap.add_argument("--chain-cell", default=None)
-    ap.add_argument("--p0", default="pal_buf_p0")
-    ap.add_argument("--p1", default="pal_buf_p1")
+    ap.add_argument("--p0", default=bench.Cells.p0)
+    ap.add_argument("--p1", default=bench.Cells.p1)
     ap.add_argument("--stages", type=int, default=None,
                     help=f"the N-stage chain (default {STAGES}; with --design only its own count)")
     ap.add_argument("--design", default=None,

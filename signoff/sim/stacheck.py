@@ -12,7 +12,8 @@ PC/PCB at 10 MHz, PCB half a period after PC, set_clock_transition = the sine's 
   block  the routed pal_chain8 as ORFS wrote it (results/.../6_final.v) with its OpenRCX
          parasitics (6_final.spef); without a SPEF (the flow's RCX guard can skip it) it runs
          with no parasitics, says so, and its energy is judged by the unwired bounds;
-  two    a 2-stage chain pal_buf_p0 -> pal_buf_p1 on the block's port names, no wires.
+  two    a 2-stage chain p0 -> p1 of the chain cell (acorn/designs.py) on the block's port
+         names, no wires.
 The SDC is read after `set_cmd_units -capacitance pF`: in ORFS the kit's Liberty (pF) is
 read first and sets the SDC's units; ours are fF, and set_load 0.005 would be 0.005 fF.
 F/FB switching activity (set_power_activity): a PAL output rises and falls in every cycle
@@ -52,6 +53,8 @@ import subprocess
 import sys
 import tempfile
 
+from acorn import designs
+
 from . import bench, charbench, corners, ngspice
 
 ROOT = ngspice.ROOT
@@ -64,10 +67,10 @@ TWO = """module pal_chain2 (PC, PCB, DIN, DINB, DOUT, DOUTB);
   input PC, PCB, DIN, DINB;
   output DOUT, DOUTB;
   wire d1, d1b;
-  pal_buf_p0 s0 (.A(DIN), .AB(DINB), .F(d1), .FB(d1b), .PC(PC), .PCB(PCB));
-  pal_buf_p1 s1 (.A(d1), .AB(d1b), .F(DOUT), .FB(DOUTB), .PC(PC), .PCB(PCB));
+  {0} s0 (.A(DIN), .AB(DINB), .F(d1), .FB(d1b), .PC(PC), .PCB(PCB));
+  {1} s1 (.A(d1), .AB(d1b), .F(DOUT), .FB(DOUTB), .PC(PC), .PCB(PCB));
 endmodule
-"""
+""".format(*designs.chain_forms())
 
 NUM = r"-?\d+(?:\.\d*)?(?:e[-+]?\d+)?"
 

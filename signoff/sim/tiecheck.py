@@ -109,7 +109,7 @@ def main(argv=None):
     except (SystemExit, runutil.RunError, json.JSONDecodeError) as e:
         print(f"tiecheck: {e}", file=sys.stderr)
         return 2
-    jobs = [(p, grid.spec_for(p, chain_cell=a.chain_cell), files, "pal_buf_p0", "pal_buf_p1", 0.0)
+    jobs = [(p, grid.spec_for(p, chain_cell=a.chain_cell), files, bench.Cells.p0, bench.Cells.p1, 0.0)
             for p in points]
     other = ngspice.pool_map(grid.run_point, jobs, a.workers)
     rows = compare(g["points"], other)
