@@ -9,6 +9,9 @@ from acorn.draw import LAYERS, Box, Drawing
 
 CHAIN = library.generator("pal_chain")
 FORMS = library.cells()                      # [(generator, phase form, phase)]
+BUF_FORMS = designs.chain_forms()            # the chain cell's (p0, p1) forms
+MUX_CELL = next(s.form[0] for s in designs.mux_chain().stages if s.form[0].name != designs.CHAIN_CELL)
+MUX_FORM = {MUX_CELL.phase(f): f for f in MUX_CELL.forms}     # {"p0": form, "p1": form}
 DBU = 0.001
 RULES = {"Metal1": K.M1_b, "Metal2": K.Mn_b, "Metal3": K.Mn_b}
 
@@ -80,7 +83,7 @@ def test_pin_points_cover_the_jumper_rails(gen, form, phase):
 @pytest.mark.parametrize("gen,form,phase", FORMS)
 def test_pin_points_lie_on_the_pins(gen, form, phase):
     """Each point lies on the cell's Metal1 pin of that name: inside the merged Metal1 polygon
-    that carries the pin's labelled box (pal_buf's A point is on its A line, above the box),
+    that carries the pin's labelled box (the buffer's A point is on its A line, above the box),
     and only that net's Metal1 is there. (The Via1's own landing is the stub's.)"""
     d = library.generator(gen).draw(phase)
     for pin, (x, y) in _contract(gen)[0].items():
@@ -99,15 +102,18 @@ def on_pin(d, pin, x, y):
 
 
 @pytest.mark.parametrize("dx,ok", [(0.0, True), (K.grid, False)])
-def test_on_pin_limit(dx, ok):
-    """The mux's F point moved to its pin's right edge passes, a grid step past it fails."""
-    gen = library.generator("pal_mux2")
-    d = gen.draw("p0")
-    x, y = gen.pin_points()["F"]
-    edge = max(s.box.x1 for s in d.shapes if s.layer == "Metal1" and s.tag == "pin:F"
+@pytest.mark.parametrize("gen,form,phase", FORMS)
+def test_on_pin_limit(gen, form, phase, dx, ok):
+    """Each cell's true output point moved to its pin's right edge passes, a grid step past
+    it fails; the point is not on the complement's pin."""
+    f, fb = library.cell(gen).outputs[0]
+    g = library.generator(gen)
+    d = g.draw(phase)
+    x, y = g.pin_points()[f]
+    edge = max(s.box.x1 for s in d.shapes if s.layer == "Metal1" and s.tag == f"pin:{f}"
                and s.box.x0 <= x <= s.box.x1 and s.box.y0 <= y <= s.box.y1)
-    assert on_pin(d, "F", S.snap(edge + dx), y) == ok
-    assert not on_pin(d, "FB", x, y)
+    assert on_pin(d, f, S.snap(edge + dx), y) == ok
+    assert not on_pin(d, fb, x, y)
 
 
 @pytest.mark.parametrize("gen,form,phase", FORMS)
@@ -120,32 +126,43 @@ def test_stubs_clear_the_cells_own_metal(gen, form, phase):
             assert not probs, f"{form}: {pin}'s stub to track {k}: {probs}"
 
 
-def test_stub_check_catches_a_stub_the_mux_does_not_declare():
-    """pal_mux2's F reaches only the upper track: B's Metal2 track passes under the F pin."""
-    gen = library.generator("pal_mux2")
-    d = gen.draw("p1")
-    pt = gen.pin_points()["F"]
-    assert 0 not in gen.JUMPER_TRACKS["F"]
-    assert any("Metal2" in p for p in stub_problems(d, _stub(d, "F", pt, 0)))
+UNDECLARED = [(gen, form, phase, pin, k) for gen, form, phase in FORMS
+              for pin, ks in _contract(gen)[1].items() for k in (0, 1) if k not in ks]
+
+
+@pytest.mark.parametrize("gen,form,phase,pin,k", UNDECLARED)
+def test_stub_check_catches_a_stub_the_cell_does_not_declare(gen, form, phase, pin, k):
+    """A stub to a track the cell's JUMPER_TRACKS leaves out is caught (the mux's F reaches
+    only the upper track: B's Metal2 track passes under the F pin)."""
+    g = library.generator(gen)
+    d = g.draw(phase)
+    assert k not in g.JUMPER_TRACKS[pin]
+    assert any("Metal2" in p for p in stub_problems(d, _stub(d, pin, g.pin_points()[pin], k)))
+
+
+def _out_stub(gen, phase):
+    """A cell's drawing, its true output's stub to the upper track it declares, the point."""
+    f = library.cell(gen).outputs[0][0]
+    g = library.generator(gen)
+    d = g.draw(phase)
+    pt = g.pin_points()[f]
+    k = max(_contract(gen)[1].get(f, (0, 1)))
+    return d, _stub(d, f, pt, k), pt
 
 
 @pytest.mark.parametrize("gap,ok", [(K.Mn_b, True), (S.snap(K.Mn_b - K.grid), False)])
-def test_stub_check_spacing_limit(gap, ok):
-    """A foreign Metal2 box beside pal_buf's F stub: at Mn.b passes, a grid step nearer fails."""
-    gen = library.generator("pal_buf")
-    d = gen.draw("p0")
-    pt = gen.pin_points()["F"]
-    stub = _stub(d, "F", pt, 1)
+@pytest.mark.parametrize("gen,form,phase", FORMS)
+def test_stub_check_spacing_limit(gen, form, phase, gap, ok):
+    """A foreign Metal2 box beside a cell's F stub: at Mn.b passes, a grid step nearer fails."""
+    d, stub, pt = _out_stub(gen, phase)
     x1 = max(s.box.x1 for s in stub.shapes if s.layer == "Metal2")
     d.add("Metal2", Box(x1 + gap, pt[1], x1 + gap + 0.5, pt[1] + 0.5), "X")
     assert (not stub_problems(d, stub)) == ok
 
 
-def test_stub_check_catches_a_short():
-    gen = library.generator("pal_buf")
-    d = gen.draw("p0")
-    pt = gen.pin_points()["F"]
-    stub = _stub(d, "F", pt, 1)
+@pytest.mark.parametrize("gen,form,phase", FORMS)
+def test_stub_check_catches_a_short(gen, form, phase):
+    d, stub, pt = _out_stub(gen, phase)
     x1 = max(s.box.x1 for s in stub.shapes if s.layer == "Metal2")
     d.add("Metal2", Box(x1, pt[1], x1 + 0.5, pt[1] + 0.5), "X")
     assert any("touches" in p for p in stub_problems(d, stub))
@@ -163,9 +180,24 @@ def _lay(design):
     return CHAIN.design_jumpers(design, gens, xs)
 
 
+def _stage(inst, form, ins, outs):
+    """A stage of a phase form: its input pairs (cell.json order) on the net pairs `ins`, its
+    output pairs on `outs`."""
+    cell, _ = library.form(form)
+    assert len(ins) == len(cell.inputs) and len(outs) == len(cell.outputs), form
+    conn = {p: n for pairs, nets in ((cell.inputs, ins), (cell.outputs, outs))
+            for pair, two in zip(pairs, nets) for p, n in zip(pair, two)}
+    return designs.Stage(inst, form, tuple((p, conn[p]) for p in cell.ports if p in conn))
+
+
 def _buf(i, a, ab, f=None):
     f = f or f"F{i}"
-    return designs.Stage(f"s{i}", f"pal_buf_p{i % 2}", (("A", a), ("AB", ab), ("F", f), ("FB", "FB" + f[1:])))
+    return _stage(f"s{i}", BUF_FORMS[i % 2], [(a, ab)], [(f, "FB" + f[1:])])
+
+
+def _pin(form, k=0):
+    """A phase form's k-th input pin (pairs flattened, cell.json order), for the messages."""
+    return library.form(form)[0].input_pins[k]
 
 
 def _design(stages, inputs=(("DIN", "DINB", "p1", "1100"),)):
@@ -173,7 +205,7 @@ def _design(stages, inputs=(("DIN", "DINB", "p1", "1100"),)):
 
 
 def test_muxchain_jumpers_land_on_the_pin_points():
-    design = designs.get("pal_muxchain")
+    design = designs.mux_chain()
     d, total = _lay(design)
     gens = [library.generator(s.form[0].name) for s in design.stages]
     xs = [sum(g.WIDTH for g in gens[:i]) for i in range(len(gens))]
@@ -202,13 +234,14 @@ def test_muxchain_jumpers_land_on_the_pin_points():
 
 def test_refuses_a_non_adjacent_driver():
     st = [_buf(0, "DIN", "DINB"), _buf(1, "F0", "FB0"), _buf(2, "F1", "FB1"), _buf(3, "F0", "FB0")]
-    with pytest.raises(ValueError, match=r"s3\.A on F0: driven by s0, which is not the stage before"):
+    a = _pin(BUF_FORMS[1])
+    with pytest.raises(ValueError, match=rf"s3\.{a} on F0: driven by s0, which is not the stage before"):
         _lay(_design(st))
 
 
 def test_refuses_a_crossed_pair():
     st = [_buf(0, "DIN", "DINB"), _buf(1, "FB0", "F0")]
-    with pytest.raises(ValueError, match=r"s1\.A on FB0: .*complement rail"):
+    with pytest.raises(ValueError, match=rf"s1\.{_pin(BUF_FORMS[1])} on FB0: .*complement rail"):
         _lay(_design(st))
 
 
@@ -216,19 +249,20 @@ def test_refuses_a_stage_output_on_a_later_input_pair():
     """The jumpers reach a stage's first input pair only: a mux whose B pair the stage
     before drives (A from a primary input) is refused."""
     st = [_buf(0, "DIN", "DINB"), _buf(1, "F0", "FB0"), _buf(2, "F1", "FB1"),
-          designs.Stage("m3", "pal_mux2_p1", (("A", "DA"), ("AB", "DAB"), ("B", "F2"), ("BB", "FB2"),
-                                              ("S", "DS"), ("SB", "DSB"), ("F", "F3"), ("FB", "FB3")))]
+          _stage("m3", MUX_FORM["p1"], [("DA", "DAB"), ("F2", "FB2"), ("DS", "DSB")], [("F3", "FB3")])]
     ins = (("DIN", "DINB", "p1", "1100"), ("DA", "DAB", "p0", "10"), ("DS", "DSB", "p0", "10"))
-    with pytest.raises(ValueError, match=r"m3\.B on F2: .*not the first input pair"):
+    b = _pin(MUX_FORM["p1"], 2)                 # the second pair's true rail
+    with pytest.raises(ValueError, match=rf"m3\.{b} on F2: .*not the first input pair"):
         _lay(_design(st, ins))
 
 
 def test_refuses_a_mux_at_a_track_it_cannot_reach():
-    """A pal_mux2_p0 stage (even) would drive its F jumper on the lower track."""
+    """A mux p0 stage (even) would drive its F jumper on the lower track."""
+    form = MUX_FORM["p0"]
     st = [_buf(0, "DIN", "DINB"), _buf(1, "F0", "FB0"),
-          designs.Stage("m2", "pal_mux2_p0", (("A", "F1"), ("AB", "FB1"), ("B", "DB"), ("BB", "DBB"),
-                                              ("S", "DS"), ("SB", "DSB"), ("F", "F2"), ("FB", "FB2"))),
+          _stage("m2", form, [("F1", "FB1"), ("DB", "DBB"), ("DS", "DSB")], [("F2", "FB2")]),
           _buf(3, "F2", "FB2")]
     ins = (("DIN", "DINB", "p1", "1100"), ("DB", "DBB", "p1", "10"), ("DS", "DSB", "p1", "10"))
-    with pytest.raises(ValueError, match=r"m2 \(pal_mux2_p0\) F's stub does not reach jumper track 0"):
+    f = MUX_CELL.outputs[0][0]
+    with pytest.raises(ValueError, match=rf"m2 \({form}\) {f}'s stub does not reach jumper track 0"):
         _lay(_design(st, ins))

@@ -1,20 +1,22 @@
-"""The datasheet is rendered from this build: every placeholder filled, the grid's figures
-those of build/sim/grid.json, a row per Liberty corner in both tables with the chain's
-energy beside the Liberty's, and bad input named."""
+"""The chain cell's datasheet (acorn/designs.py CHAIN_CELL) is rendered from this build:
+every placeholder filled, the grid's figures those of build/sim/grid.json, a row per Liberty
+corner in both tables with the chain's energy beside the Liberty's, and bad input named."""
 import json
 import pathlib
 import re
 
 import pytest
 
+from acorn import designs
 from signoff import datasheet, figures
 from signoff.sim import corners
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+CELL = designs.CHAIN_CELL          # the cell the grid and the chain runs sign off
 
 
 def test_datasheet_is_complete_and_quotes_the_grid(build):
-    text = (build / "datasheet" / "pal_buf.md").read_text()
+    text = (build / "datasheet" / f"{CELL}.md").read_text()
     assert "{{" not in text and "}}" not in text
     g = json.loads((build / "sim" / "grid.json").read_text())
     gated = [r for r in g["points"] if r["kind"] in ("gate", "mismatch")]
@@ -27,7 +29,7 @@ def test_datasheet_is_complete_and_quotes_the_grid(build):
 
 @pytest.mark.parametrize("corner", list(corners.LIB_CORNERS))
 def test_datasheet_has_every_liberty_corner(build, corner):
-    text = (build / "datasheet" / "pal_buf.md").read_text()
+    text = (build / "datasheet" / f"{CELL}.md").read_text()
     rows = [ln for ln in text.splitlines() if ln.startswith(f"| `{corner}` |")]
     assert len(rows) == 2, f"{corner}: {len(rows)} table rows, expected 2 (Liberty, chain)"
     j = json.loads((build / "sim" / f"chain_{corner}.json").read_text())
@@ -57,8 +59,8 @@ def _chain(path, corner, **kw):
 
 
 def _run(tmp_path, capsys, *extra):
-    out = tmp_path / "ds" / "pal_buf.md"
-    rc = datasheet.main(["--cell", "pal_buf", "--out", str(out), "--build", str(tmp_path / "b"), *extra])
+    out = tmp_path / "ds" / f"{CELL}.md"
+    rc = datasheet.main(["--cell", CELL, "--out", str(out), "--build", str(tmp_path / "b"), *extra])
     return rc, capsys.readouterr().err, out
 
 

@@ -17,26 +17,43 @@ from signoff.sim import bench, chain, designplan, grid, gridtable, ngspice, samp
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-BUF = ROOT / "cells" / "pal_buf" / "pal_buf.cdl"
-MUX = ROOT / "cells" / "pal_mux2" / "pal_mux2.cdl"
 BOUND = sampler.MARGIN_BOUND_V
 Stage, Design = designs.Stage, designs.Design
+# the cells by the designs they belong to: the chain's (a buffer), and the mux chain's other
+BUF_CELL = library.cell(designs.CHAIN_CELL)
+P0, P1 = designs.chain_forms()
+CHAIN8 = designs.chain(8).name                  # the design the goldens are the deck of
+MUXCHAIN = designs.mux_chain()
+MUX_STAGE = next(s for s in MUXCHAIN.stages if s.form[0].name != designs.CHAIN_CELL)
+MUX_CELL = MUX_STAGE.form[0]
+MUX_P1 = next(f for f in MUX_CELL.forms if MUX_CELL.phase(f) == "p1")
+BUF, MUX = BUF_CELL.cdl, MUX_CELL.cdl
 
 
 @pytest.fixture
 def mux(monkeypatch):
-    """pal_mux2 in the registry (the lead adds it to REGISTRY; until then, here only)."""
-    if "pal_mux2" not in library.REGISTRY:
-        monkeypatch.setattr(library, "REGISTRY", library.REGISTRY + ["pal_mux2"])
+    """The mux chain's cell in the registry (the lead adds it to REGISTRY; until then, here only)."""
+    if MUX_CELL.name not in library.REGISTRY:
+        monkeypatch.setattr(library, "REGISTRY", library.REGISTRY + [MUX_CELL.name])
+
+
+def stage(inst, form, ins, outs) -> Stage:
+    """A stage of a phase form: its input pairs (cell.json order) on the net pairs `ins`, its
+    output pairs on `outs`."""
+    cell, _ = library.form(form)
+    assert len(ins) == len(cell.inputs) and len(outs) == len(cell.outputs), form
+    conn = {p: n for pairs, nets in ((cell.inputs, ins), (cell.outputs, outs))
+            for pair, two in zip(pairs, nets) for p, n in zip(pair, two)}
+    return Stage(inst, form, tuple((p, conn[p]) for p in cell.ports if p in conn))
 
 
 def two_input() -> Design:
     """DIN (p1) through two p0 buffers, one of them crossed (the complement); a p1 mux picks
-    between them by DS, a p0 input: F2 = DIN if DS else ~DIN, half a period later."""
-    st = (Stage("s0", "pal_buf_p0", (("A", "DIN"), ("AB", "DINB"), ("F", "F0"), ("FB", "FB0"))),
-          Stage("s1", "pal_buf_p0", (("A", "DINB"), ("AB", "DIN"), ("F", "F1"), ("FB", "FB1"))),
-          Stage("m2", "pal_mux2_p1", (("A", "F0"), ("AB", "FB0"), ("B", "F1"), ("BB", "FB1"),
-                                      ("S", "DS"), ("SB", "DSB"), ("F", "F2"), ("FB", "FB2"))))
+    between them by DS, a p0 input: F2 = DIN if DS else ~DIN, half a period later (the mux's
+    input pairs in cell.json order: the one taken when S, the other, the select S)."""
+    st = (stage("s0", P0, [("DIN", "DINB")], [("F0", "FB0")]),
+          stage("s1", P0, [("DINB", "DIN")], [("F1", "FB1")]),
+          stage("m2", MUX_P1, [("F0", "FB0"), ("F1", "FB1"), ("DS", "DSB")], [("F2", "FB2")]))
     return Design("two_in", (("DIN", "DINB", "p1", "11101000"), ("DS", "DSB", "p0", "1100")),
                   st).check()
 
@@ -47,9 +64,9 @@ def two_input() -> Design:
     ("pal_chain8_bench.cir", [BUF], dict(steps_per_period=200, warm_periods=4.5, repeats=1,
                                          cload_f=2e-15)),
     ("pal_chain8_cell_bench.cir", [BUF, CASES / "fake_chain8.spice"],
-     dict(chain_cell="pal_chain8", steps_per_period=200, warm_periods=4.5, repeats=1, seed=7,
+     dict(chain_cell=CHAIN8, steps_per_period=200, warm_periods=4.5, repeats=1, seed=7,
           corner="ss", temp_c=-40, freq=100e6))])
-@pytest.mark.parametrize("how", [dict(stages=8), dict(design="pal_chain8")])
+@pytest.mark.parametrize("how", [dict(stages=8), dict(design=CHAIN8)])
 def test_pal_chain8_deck_is_the_one_before_designs(tmp_path, golden, files, kw, how):
     """The goldens were written by the bench before it read designs (git 3200445)."""
     bench.chain(bench.ChainSpec(**kw, **how), bench.Cells(files).resolve(), tmp_path)
@@ -58,7 +75,7 @@ def test_pal_chain8_deck_is_the_one_before_designs(tmp_path, golden, files, kw, 
 
 def test_run_folder_key_of_the_chain_is_kept():
     assert "design" not in bench.ChainSpec().key()
-    assert "design='pal_chain8'" in bench.ChainSpec(design="pal_chain8").key()
+    assert f"design={CHAIN8!r}" in bench.ChainSpec(design=CHAIN8).key()
 
 
 # --- a p0 input is a PC pulse train -------------------------------------------------------
@@ -69,7 +86,7 @@ def _pwl(deck: str, name: str):
 
 
 def test_p0_input_is_pc_times_its_bit_held_between_pc_zeros(tmp_path, mux):
-    spec = bench.ChainSpec(design="pal_muxchain", steps_per_period=50, warm_periods=4.5, repeats=1)
+    spec = bench.ChainSpec(design=MUXCHAIN.name, steps_per_period=50, warm_periods=4.5, repeats=1)
     plan = spec.plan()
     p0 = [i for i in plan.inputs if i.phase == 0]
     din = next(i for i in plan.inputs if i.phase == 1)
@@ -196,7 +213,7 @@ def test_sampler_needs_a_whole_joint_pattern(mux):
 # --- a stage reading its own phase, and other bad designs, are refused -------------------
 
 def own_phase() -> Design:
-    st = (Stage("s0", "pal_buf_p1", (("A", "DIN"), ("AB", "DINB"), ("F", "F0"), ("FB", "FB0"))),)
+    st = (stage("s0", P1, [("DIN", "DINB")], [("F0", "FB0")]),)
     return Design("own_phase", (("DIN", "DINB", "p1", "1100"),), st)
 
 
@@ -204,7 +221,8 @@ def test_a_stage_reading_its_own_phase_is_refused():
     with pytest.raises(designplan.DesignError) as e:
         designplan.plan(own_phase())
     msg = str(e.value)
-    assert "design own_phase" in msg and "s0.A on DIN" in msg and "own phase (p1)" in msg
+    pin = BUF_CELL.inputs[0][0]
+    assert "design own_phase" in msg and f"s0.{pin} on DIN" in msg and "own phase (p1)" in msg
 
 
 def test_the_bench_and_the_grid_refuse_it_before_any_run(monkeypatch, tmp_path, capsys):
@@ -225,21 +243,21 @@ def test_unknown_design_names_the_known_ones():
     env = dict(os.environ, PYTHONPATH=str(ROOT), OMP_NUM_THREADS="1")
     p = subprocess.run([sys.executable, "-m", "signoff.sim.chain", "--design", "nosuch"],
                        capture_output=True, text=True, cwd=ROOT, env=env)
-    assert p.returncode == 2 and "nosuch" in p.stderr and "pal_chain8" in p.stderr
+    assert p.returncode == 2 and "nosuch" in p.stderr and all(n in p.stderr for n in designs.DESIGNS)
 
 
 def test_a_design_cell_missing_from_the_netlists_is_named(mux, tmp_path, capsys):
     pts = tmp_path / "points.txt"
     pts.write_text("one  gate  tt  27  10  11101000  -\n")
-    rc = grid.main(["--design", "pal_muxchain", "--points", str(pts), "--netlist", str(BUF),
+    rc = grid.main(["--design", MUXCHAIN.name, "--points", str(pts), "--netlist", str(BUF),
                     "--out", str(tmp_path / "g.json")])
     err = capsys.readouterr().err
-    assert rc == 2 and "pal_mux2_p1" in err and "pal_buf.cdl" in err
+    assert rc == 2 and MUX_STAGE.cell in err and BUF.name in err
 
 
 # --- the mux chain's grid table and spec -------------------------------------------------
 
-MUX_POINTS = ROOT / "signoff" / "sim" / "grid_points_pal_muxchain.txt"
+MUX_POINTS = ROOT / "signoff" / "sim" / f"grid_points_{MUXCHAIN.name}.txt"
 
 
 def test_muxchain_points_are_the_briefs():
@@ -257,11 +275,11 @@ def test_muxchain_points_are_the_briefs():
 
 def test_muxchain_spec_spans_whole_joint_patterns(mux):
     pt = gridtable.Point("x", "gate", "tt", 27, 10, "11101000")
-    sp = grid.spec_for(pt, design="pal_muxchain", cload_f=2e-15)
+    sp = grid.spec_for(pt, design=MUXCHAIN.name, cload_f=2e-15)
     assert sp.stages == 8 and sp.cload_f == 2e-15
     assert sp.repeats == math.ceil(grid.SAMPLED_PERIODS / 8) and sp.n_periods() == 5 + 8
     p2 = gridtable.Point("x", "gate", "tt", 27, 10, "10")    # DIN 10, DS 1100: lcm 4
-    sp2 = grid.spec_for(p2, design="pal_muxchain")
+    sp2 = grid.spec_for(p2, design=MUXCHAIN.name)
     pats = {t: pat for t, _c, _ph, pat in sp2.get_design().inputs}
     assert pats["DIN"] == "10" and pats["DS"] == "1100"
     assert sp2.repeats == 2 and sp2.n_periods() == 5 + 8
@@ -269,11 +287,11 @@ def test_muxchain_spec_spans_whole_joint_patterns(mux):
 
 def test_stages_that_contradict_the_design_are_refused(tmp_path, capsys):
     assert designplan.stage_count(None, None) == 8 and designplan.stage_count(None, 4) == 4
-    assert designplan.stage_count("pal_chain8", None) == 8 == designplan.stage_count("pal_chain8", 8)
-    with pytest.raises(designplan.DesignError, match="--stages 6: design pal_chain8 has 8 stages"):
-        designplan.stage_count("pal_chain8", 6)
+    assert designplan.stage_count(CHAIN8, None) == 8 == designplan.stage_count(CHAIN8, 8)
+    with pytest.raises(designplan.DesignError, match=f"--stages 6: design {CHAIN8} has 8 stages"):
+        designplan.stage_count(CHAIN8, 6)
     pts = tmp_path / "points.txt"
     pts.write_text("one  gate  tt  27  10  11101000  -\n")
-    rc = grid.main(["--design", "pal_chain8", "--stages", "6", "--points", str(pts),
+    rc = grid.main(["--design", CHAIN8, "--stages", "6", "--points", str(pts),
                     "--netlist", str(BUF), "--out", str(tmp_path / "g.json")])
     assert rc == 2 and "has 8 stages" in capsys.readouterr().err

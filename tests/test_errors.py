@@ -9,6 +9,8 @@ import sys
 
 import pytest
 
+from acorn import library
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 
@@ -18,11 +20,12 @@ def _run(*args):
     return subprocess.run([sys.executable, *args], capture_output=True, text=True, cwd=ROOT, env=env)
 
 
-def test_lvs_names_a_cdl_without_the_cell(build, tmp_path):
-    p = _run("-m", "signoff.lvs", str(build / "gds/pal_buf_p0.gds"), str(CASES / "no_subckt.cdl"),
-             "pal_buf_p0", str(tmp_path / "lvs"))
+@pytest.mark.parametrize("form", library.forms())
+def test_lvs_names_a_cdl_without_the_cell(build, tmp_path, form):
+    p = _run("-m", "signoff.lvs", str(build / f"gds/{form}.gds"), str(CASES / "no_subckt.cdl"),
+             form, str(tmp_path / "lvs"))
     assert p.returncode == 1
-    assert "no_subckt.cdl" in p.stdout and "no .SUBCKT pal_buf_p0" in p.stdout
+    assert "no_subckt.cdl" in p.stdout and f"no .SUBCKT {form}" in p.stdout
 
 
 def test_libcompare_names_a_broken_liberty():
@@ -41,10 +44,12 @@ def test_charjob_on_a_bad_netlist_keeps_the_old_job(tmp_path):
     assert out.read_text() == "{}"
 
 
-def test_generator_refuses_an_unknown_phase():
-    from acorn.library import generator
-    with pytest.raises(ValueError, match="unknown phase 'p2'"):
-        generator("pal_buf").draw("p2")
+@pytest.mark.parametrize("cell", library.all_cells(), ids=lambda c: c.name)
+def test_generator_refuses_an_unknown_phase(cell):
+    bad = f"p{len(cell.phases)}"
+    assert bad not in cell.phases
+    with pytest.raises(ValueError, match=f"unknown phase '{bad}'"):
+        cell.generator().draw(bad)
 
 
 def test_chain_refuses_no_stages(tmp_path):

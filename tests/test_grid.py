@@ -12,12 +12,17 @@ import sys
 import numpy as np
 import pytest
 
+from acorn import designs, library
 from signoff import goals
 from signoff.sim import bench, chain, grid, gridreport, gridtable, netlist, ngspice, sampler, stepcheck
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-CDL = ROOT / "cells" / "pal_buf" / "pal_buf.cdl"        # hand CDL: short real runs
+CELL = library.cell(designs.CHAIN_CELL)                 # the cell the chain is made of
+CDL = CELL.cdl                                          # its hand CDL: short real runs
+P0, P1 = designs.chain_forms()                          # the subcircuits a chain bench calls
+PORTS = " ".join(CELL.ports)
+IN, OUT = CELL.inputs[0][0], CELL.outputs[0][0]         # a made-up body's two nodes
 BOUND_MV = sampler.MARGIN_BOUND_V * 1e3
 # a short run with the grid's steps, warm-up and sampled periods on the smallest chain
 SHORT = ["--stages", "4", "--steps", str(grid.STEPS_PER_PERIOD), "--warm", str(grid.WARM_PERIODS),
@@ -327,7 +332,7 @@ def test_grid_cli_on_bad_input_names_the_file_and_keeps_the_old_output(tmp_path)
     assert p.returncode == 2 and f"{pts}:1" in p.stderr
     good = tmp_path / "points.txt"
     good.write_text(ONE_POINT)
-    for net, words in ((CASES / "no_subckt.cdl", ("no_subckt.cdl", "pal_buf_p0")),
+    for net, words in ((CASES / "no_subckt.cdl", ("no_subckt.cdl", P0)),
                        (tmp_path / "absent.cdl", ("absent.cdl", "not found"))):
         p = _run("-m", "signoff.sim.grid", "--points", str(good), "--netlist", str(net),
                  "--out", str(out))
@@ -337,33 +342,37 @@ def test_grid_cli_on_bad_input_names_the_file_and_keeps_the_old_output(tmp_path)
     assert out.read_text() == "earlier good output\n"
 
 
-P1 = ".subckt pal_buf_p1 A AB F FB PC PCB VDD VSS\nR1 A F 1k\n.ends\n"
+P1_TEXT = f".subckt {P1} {PORTS}\nR1 {IN} {OUT} 1k\n.ends\n"
 
 
 def test_a_cell_with_other_pins_is_refused_naming_the_file(tmp_path):
     bad = tmp_path / "extra_port.cdl"
-    bad.write_text(".subckt pal_buf_p0 A AB F FB PC PCB VDD VSS X1\nR1 A F 1k\n.ends\n" + P1)
+    bad.write_text(f".subckt {P0} {PORTS} X1\nR1 {IN} {OUT} 1k\n.ends\n" + P1_TEXT)
     with pytest.raises(netlist.NetlistError, match="extra_port.cdl"):
         bench.Cells([bad]).resolve()
 
 
 def test_a_later_definition_is_renamed_not_silently_dropped(tmp_path):
-    """A hierarchical chain extraction may define pal_buf_p0 with other ports: its copy is
-    renamed, calls included, and the terminators take the definition with exactly PINS."""
+    """A hierarchical chain extraction may define the chain cell's p0 form with other ports:
+    its copy is renamed, calls included, and the terminators take the definition with
+    exactly PINS."""
+    ports = PORTS.split()
+    other = " ".join(ports[-1:] + ports[:-1])                 # another order, and one more
+    call = " ".join(["0", "A", "B"] + ["0"] * (len(ports) + 1 - 3))
     chainfile = tmp_path / "chain.spice"
-    chainfile.write_text(".subckt pal_buf_p0 VSS A F AB FB VDD PC PCB N1\nR1 A N1 1k\n.ends\n"
-                         ".subckt top A B\nX1 0 A B 0 0 0 0 0 0 pal_buf_p0\n.ends\n")
+    chainfile.write_text(f".subckt {P0} {other} N1\nR1 {IN} N1 1k\n.ends\n"
+                         f".subckt top A B\nX1 {call} {P0}\n.ends\n")
     cellfile = tmp_path / "cells.cdl"
-    cellfile.write_text(P1.replace("p1", "p0").replace("ends", "ends pal_buf_p0") + P1)
+    cellfile.write_text(f".subckt {P0} {PORTS}\nR1 {IN} {OUT} 1k\n.ends {P0}\n" + P1_TEXT)
     cells = bench.Cells([chainfile, cellfile]).resolve()
-    name, pins = cells.ports["pal_buf_p0"]
-    assert name == "pal_buf_p0__f1" and pins[0] == "A"
-    assert cells.ports["pal_buf_p1"][0] == "pal_buf_p1"
+    name, pins = cells.ports[P0]
+    assert name == f"{P0}__f1" and pins[0] == ports[0]
+    assert cells.ports[P1][0] == P1
     lines = cells.includes(tmp_path)
     copy1 = (tmp_path / "cells1_cells.spice").read_text()
-    assert ".subckt pal_buf_p0__f1 A AB" in copy1 and ".ends pal_buf_p0__f1" in copy1
+    assert f".subckt {P0}__f1 {ports[0]} {ports[1]}" in copy1 and f".ends {P0}__f1" in copy1
     assert len(lines) == 2
-    assert "X1 0 A B 0 0 0 0 0 0 pal_buf_p0\n" in (tmp_path / "cells0_chain.spice").read_text()
+    assert f"X1 {call} {P0}\n" in (tmp_path / "cells0_chain.spice").read_text()
 
 
 def test_extracted_netlists_carry_the_chosen_pre_layout(tmp_path):
@@ -378,8 +387,7 @@ def test_extracted_netlists_carry_the_chosen_pre_layout(tmp_path):
 
 def test_a_failed_run_is_a_miss_that_names_its_deck(tmp_path):
     bad = tmp_path / "broken.cdl"
-    bad.write_text(".subckt pal_buf_p0 A AB F FB PC PCB VDD VSS\nXN1 F A PC VSS no_such_model\n.ends\n"
-                   + P1)
+    bad.write_text(f".subckt {P0} {PORTS}\nXN1 {OUT} {IN} PC VSS no_such_model\n.ends\n" + P1_TEXT)
     pts = tmp_path / "points.txt"
     pts.write_text(ONE_POINT)
     out = tmp_path / "grid.json"

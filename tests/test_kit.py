@@ -5,7 +5,10 @@ import subprocess
 import sys
 import pathlib
 
+from acorn import library
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+FORM = library.forms()[0]          # any registered phase form: the tool stops at the kit
 
 
 def _run(args, **env):
@@ -14,7 +17,7 @@ def _run(args, **env):
 
 
 def test_unknown_kit_says_nokit_in_a_tool():
-    p = _run(["-m", "signoff.drc", "build/gds/pal_buf_p0.gds", "pal_buf_p0", "/tmp/acorn_nokit_drc"],
+    p = _run(["-m", "signoff.drc", f"build/gds/{FORM}.gds", FORM, "/tmp/acorn_nokit_drc"],
              PDK_ROOT="/nonexistent/pdk")
     assert p.returncode != 0
     assert "nokit" in p.stdout + p.stderr

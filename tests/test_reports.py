@@ -203,7 +203,7 @@ def _write(p: pathlib.Path, text: str):
 
 def _stand_ins(tmp_path, monkeypatch, cells, size=(20.16, 7.56)):
     """A build, Liberty folder and LEFs with everything the reports of `cells` read at CORNER
-    (the made-up Liberty tests/cases/acorn_pal_mux2_made_up_tt.lib has pal_buf and pal_mux2);
+    (the made-up Liberty tests/cases/acorn_pal_mux2_made_up_tt.lib has the buffer's and the mux's forms);
     no xcheck/tiecheck JSON. Returns (build, lib_dir)."""
     b, lib_dir, lefs = tmp_path / "b", tmp_path / "lib", tmp_path / "lef"
     _write(lib_dir / f"acorn_pal_{CORNER}.lib", (ROOT / "tests/cases/acorn_pal_mux2_made_up_tt.lib").read_text())

@@ -13,13 +13,15 @@ import sys
 
 import pytest
 
+from acorn import designs, library
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CORNERS = ["tt_1p20V_27C", "ss_1p20V_m40C", "ss_1p20V_125C", "ff_1p20V_m40C", "ff_1p20V_125C"]
 FREQ = 10e6
 PERIOD = 1e9 / FREQ            # ns
 STAGES = 4
 JUST = 0.002                   # ns past / short of a limit: 2 Icarus time steps (1 ps)
-MODEL = ROOT / "cells" / "pal_buf" / "pal_buf.v"
+CHAIN = designs.chain(STAGES)  # the design signoff.verilog.run --stages STAGES simulates
 
 
 def lib(corner):
@@ -101,15 +103,28 @@ def test_icarus_has_no_timing_checks_of_its_own(tmp_path):
     assert "NOTIFIER" not in r.stdout
 
 
-def test_the_two_models_differ_only_in_their_clock():
-    text = MODEL.read_text()
-    p0 = text[text.index("module pal_buf_p0"):text.index("endmodule") + 9]
-    p1 = text[text.index("module pal_buf_p1"):text.rindex("endmodule") + 9]
-    assert "wire clk = PC;" in p0 and "wire clk = PCB;" in p1
-    assert "posedge clk" in p0 and "(posedge PCB =>" in p1
-    as_p0 = (p1.replace("pal_buf_p1", "pal_buf_p0").replace("wire clk = PCB;", "wire clk = PC;")
-             .replace("edge PCB =>", "edge PC =>"))
-    assert as_p0 == p0
+def module(text, name):
+    """Verilog module `name`, from its `module` line to its `endmodule`."""
+    i = text.index(f"module {name} ")
+    return text[i:text.index("endmodule", i) + 9]
+
+
+@pytest.mark.parametrize("cell", library.all_cells(), ids=lambda c: c.name)
+def test_the_two_models_differ_only_in_their_clock(cell):
+    """Every registered cell's model file: each phase form's module is the first form's with
+    its own name and its own clock (cell.json phases), in `wire clk` and the specify paths."""
+    text = cell.verilog.read_text()
+    first = cell.forms[0]
+    mods = {f: module(text, f) for f in cell.forms}
+    for f, m in mods.items():
+        clk = cell.clock(f)
+        assert f"wire clk = {clk};" in m and "posedge clk" in m and f"(posedge {clk} =>" in m, f
+    assert len(set(cell.clock(f) for f in cell.forms)) == len(cell.forms) > 1
+    for f in cell.forms[1:]:
+        clk, clk0 = cell.clock(f), cell.clock(first)
+        as_first = (mods[f].replace(f, first).replace(f"wire clk = {clk};", f"wire clk = {clk0};")
+                    .replace(f"edge {clk} =>", f"edge {clk0} =>"))
+        assert as_first == mods[first], f
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -120,7 +135,7 @@ def test_nominal_chain_flags_nothing(corner, nominal):
     assert "no violation" in p.stdout and "PAL-CHECK" not in (folder / "sim.log").read_text()
     # the negative cell_fall arcs were clamped to 0 for Icarus, said so, and checked at 0
     assert s["clamped"] and all(c["sdf"] < 0 and c["used"] == 0.0 for c in s["clamped"])
-    assert not re.search(r"\(-\d", (folder / f"pal_chain{STAGES}.sdf").read_text())
+    assert not re.search(r"\(-\d", (folder / f"{CHAIN.name}.sdf").read_text())
     falls = [r for r in s["delay_check"] if r["edge"] == "fall"]
     assert falls and all(r["ok"] and r["sim"] == 0.0 and "clamped" in r["note"] for r in falls)
 
@@ -130,8 +145,8 @@ def test_limits_are_the_liberty_arcs_at_the_clock_slew(corner, nominal):
     folder, p, s = nominal(corner)
     text = lib(corner).read_text()
     vh = (folder / "sdf_checks.vh").read_text()
-    for i in range(STAGES):
-        cell = f"pal_buf_p{i % 2}"
+    for i, stage in enumerate(CHAIN.stages):
+        cell = stage.cell
         assert f"defparam dut.s{i}.CHECKS = 1;" in vh
         for name, v in s["limits"][f"s{i}"].items():
             kind, pin = name.split("_")

@@ -3,7 +3,7 @@
 The models alone (tests/cases/tb_pal_mux2.v): the truth table at both phases, all 8 input
 combinations, against the registry's function; x on a missing and on an invalid S pulse.
 The flow (signoff.verilog.run) on the made-up Liberty tests/cases/acorn_pal_mux2_made_up_tt.lib
-(pal_buf's numbers under pal_mux2's pins; tests/cases/make_mux2_lib.py): setup and hold
+(the buffer's numbers under the mux's pins; tests/cases/make_mux2_lib.py): setup and hold
 misses on S and on B flagged 2 ps past the limit and not 2 ps inside, the limits read from
 each run's SDF (run.json); pal_muxchain's Icarus bits equal Design.value on every stage;
 a Liberty without pal_mux2 is refused by name.

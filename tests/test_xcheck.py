@@ -6,12 +6,13 @@ import pathlib
 
 import pytest
 
+from acorn import designs
 from signoff.sim import grid, xcheck
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-CHAIN8 = ["--netlist", "build/pex/pal_buf_p0/pal_buf_p0.pex.spice",
-          "--netlist", "build/pex/pal_buf_p1/pal_buf_p1.pex.spice",
-          "--netlist", "build/pex/pal_chain8/pal_chain8.pex.spice", "--chain-cell", "pal_chain8"]
+CHAIN_LAYOUT = designs.chain(grid.STAGES).name   # the extracted chain the grid runs (--chain-cell)
+CHAIN8 = [a for f in (*designs.chain_forms(), CHAIN_LAYOUT)
+          for a in ("--netlist", f"build/pex/{f}/{f}.pex.spice")] + ["--chain-cell", CHAIN_LAYOUT]
 M, E = 200.0, 3.0          # an honest bench's figures: margin mV, energy fJ
 
 
@@ -64,11 +65,11 @@ def test_bad_input_names_the_file(tmp_path, capsys):
     assert xcheck.main(["--grid", str(bad), "--points", "x", *CHAIN8]) == 2
     assert "bad.json" in capsys.readouterr().err
     one = tmp_path / "one.json"
-    one.write_text(json.dumps({"points": [{"id": "a"}], "chain_cell": "pal_chain8"}))
+    one.write_text(json.dumps({"points": [{"id": "a"}], "chain_cell": CHAIN_LAYOUT}))
     assert xcheck.main(["--grid", str(one), "--points", "b", *CHAIN8]) == 2
     err = capsys.readouterr().err
     assert "one.json" in err and "no point(s) b" in err
-    rows = {"points": [{"id": "a"}], "chain_cell": "pal_chain8", "stages": grid.STAGES,
+    rows = {"points": [{"id": "a"}], "chain_cell": CHAIN_LAYOUT, "stages": grid.STAGES,
             "steps_per_period": 100, "warm_periods": grid.WARM_PERIODS,
             "sampled_periods": grid.SAMPLED_PERIODS, "terminating_stages": 2}
     one.write_text(json.dumps(rows))
@@ -78,7 +79,7 @@ def test_bad_input_names_the_file(tmp_path, capsys):
     one.write_text(json.dumps(rows))
     nonet = tmp_path / "nonet.spice"
     assert xcheck.main(["--grid", str(one), "--points", "a", "--netlist", str(nonet),
-                        "--chain-cell", "pal_chain8"]) == 2
+                        "--chain-cell", CHAIN_LAYOUT]) == 2
     assert "nonet.spice" in capsys.readouterr().err
 
 
