@@ -31,6 +31,11 @@ Bottom half:
   from the PMOS row; S on a stub at its column's pad, SB on its line up to its column (each
   of S and SB has a pin in both halves, joined by the column); B has a second pin on its
   line at the pass strip's B pad (its turn, an AB pin, is where a chain's AB jumper lands).
+  A's and B's Metal2 tracks are pins as well (the turns: BB's and AB's): no Via1 + Metal2
+  landing fits on A's Metal1 stub (Mn.b from A's own track and ZB's Metal2, both OBS), and
+  one on B's stubs overlaps B's track; OpenROAD's pin access (DRT-0073) found no access
+  point for A, AB, B, BB with the tracks as OBS. A's track takes a Via2 (no Metal3 within
+  Mn.b of it), B's track is what a Via1 on B's Metal1 pins lands beside.
 - Chain jumpers (pin_points, JUMPER_TRACKS; cells/pal_chain/pal_chain.py): A's pass pad and
   B's sit Mn.b on Metal2 from a Via1/Metal2 stub down the F pin, the clamp's FB stack Metal2
   is one landing high so that A's stub reaches the lower jumper track above it. F's stub
@@ -319,6 +324,10 @@ def draw(phase: str) -> Drawing:
     vs(d, t["A"], x_a, x_pa, "A", "wire:A", w=VS, layer="Metal2")
     d.via(1, x_pa, t["A"], "A", "via:A", below="v", above="v")
     vl(d, x_pa, yhi - hc - K.M1_c1, t["A"], "A", "wire:A")
+    # A's Metal2 track is a pin too: the router's Via2 lands on it (no Via1 + Metal2 landing
+    # fits on A's Metal1 stub, Mn.b from this track and ZB's Metal2 above it)
+    d.pin("Metal2", Box(x_a - VL / 2, t["A"] - VS / 2, x_pa + VS / 2, t["A"] + VS / 2), "A")
+    d.pin("Metal2", centred(x_pa, t["A"], VS, VL), "A")
     # A's pin: its line from the row, down over the Via1 to its track (a chain's A jumper
     # lands on that via: pin_points)
     a_pin = Box(x_a - T.M1_VIA / 2, snap(t["A"] - VS / 2), x_a + T.M1_VIA / 2, snap(ypb - hc - K.M1_c1 - 0.1))
@@ -328,6 +337,10 @@ def draw(phase: str) -> Drawing:
     d.via(1, x_b, t["B"], "B", "via:B", below="v", above="h")
     vs(d, t["B"], x_b, x_pb, "B", "wire:B", w=VS, layer="Metal2")
     d.via(1, x_pb, t["B"], "B", "via:B", below="v", above="v")
+    # B's Metal2 track and its landing at the pass pad are pins too: a router's Via1 on B's
+    # Metal1 pins lands on or beside them
+    d.pin("Metal2", Box(x_b - VL / 2, t["B"] - VS / 2, x_pb + VS / 2, t["B"] + VS / 2), "B")
+    d.pin("Metal2", centred(x_pb, t["B"], VS, VL), "B")
     b_y0 = snap(yhi - hc - K.M1_c1)
     d.add("Metal1", Box(x_pb - VS / 2, b_y0, x_pb + VS / 2,
                         max(snap(t["B"] + VL / 2), snap(b_y0 + K.M1_d / VS + K.grid))), "B", "wire:B")

@@ -14,6 +14,10 @@ MACRO pal_mux2_p0
     PORT
       LAYER Metal1 ;
         RECT 2.765 2.215 2.975 2.885 ;
+      LAYER Metal2 ;
+        RECT 2.725 2.215 8.040 2.425 ;
+        RECT 7.830 2.175 8.040 2.215 ;
+        RECT 7.830 2.425 8.040 2.465 ;
     END
   END A
   PIN AB
@@ -22,6 +26,10 @@ MACRO pal_mux2_p0
       LAYER Metal1 ;
         RECT 8.400 5.785 8.610 6.220 ;
         RECT 12.960 4.930 13.170 5.930 ;
+      LAYER Metal2 ;
+        RECT 8.400 5.785 8.610 5.825 ;
+        RECT 8.400 5.825 13.210 6.035 ;
+        RECT 8.400 6.035 8.610 6.075 ;
     END
   END AB
   PIN B
@@ -30,6 +38,10 @@ MACRO pal_mux2_p0
       LAYER Metal1 ;
         RECT 4.110 1.630 4.320 2.630 ;
         RECT 8.670 1.340 8.880 1.775 ;
+      LAYER Metal2 ;
+        RECT 4.070 1.525 8.880 1.735 ;
+        RECT 8.670 1.485 8.880 1.525 ;
+        RECT 8.670 1.735 8.880 1.775 ;
     END
   END B
   PIN BB
@@ -37,6 +49,10 @@ MACRO pal_mux2_p0
     PORT
       LAYER Metal1 ;
         RECT 14.305 4.675 14.515 5.345 ;
+      LAYER Metal2 ;
+        RECT 9.240 5.095 9.450 5.135 ;
+        RECT 9.240 5.135 14.555 5.345 ;
+        RECT 9.240 5.345 9.450 5.385 ;
     END
   END BB
   PIN S
@@ -201,26 +217,14 @@ MACRO pal_mux2_p0
       RECT 2.195 3.010 3.750 3.220 ;
       RECT 2.195 3.220 2.405 3.260 ;
       RECT 2.395 1.270 2.895 1.560 ;
-      RECT 2.725 2.215 8.040 2.425 ;
       RECT 3.130 0.955 9.285 1.165 ;
       RECT 3.540 2.970 3.750 3.010 ;
       RECT 3.540 3.220 3.750 3.260 ;
-      RECT 4.070 1.525 8.880 1.735 ;
       RECT 4.440 2.950 7.715 3.160 ;
       RECT 6.995 5.600 7.205 6.290 ;
       RECT 7.415 4.135 7.705 6.835 ;
       RECT 7.415 6.835 16.395 7.045 ;
-      RECT 7.830 2.175 8.040 2.215 ;
-      RECT 7.830 2.425 8.040 2.465 ;
       RECT 7.995 6.395 14.150 6.605 ;
-      RECT 8.400 5.785 8.610 5.825 ;
-      RECT 8.400 5.825 13.210 6.035 ;
-      RECT 8.400 6.035 8.610 6.075 ;
-      RECT 8.670 1.485 8.880 1.525 ;
-      RECT 8.670 1.735 8.880 1.775 ;
-      RECT 9.240 5.095 9.450 5.135 ;
-      RECT 9.240 5.135 14.555 5.345 ;
-      RECT 9.240 5.345 9.450 5.385 ;
       RECT 9.565 4.400 12.840 4.610 ;
       RECT 9.575 0.725 9.865 3.425 ;
       RECT 10.075 1.270 10.285 1.960 ;
