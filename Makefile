@@ -38,7 +38,10 @@ CHAIN8_PORTS := DIN,DINB,$(shell seq -s, 0 7 | sed 's/\([0-9]\)/F\1,FB\1/g'),PC,
 
 CDL_pal_chain2 := cells/pal_chain/pal_chain2.cdl
 CELL_PY := $(filter %.py,$(CELL_SRC))
-GRID_DEPS := $(wildcard signoff/sim/*.py)
+# what a chain run, the grid and its checks import (not the characterization's modules)
+GRID_DEPS := $(addprefix signoff/sim/,__init__.py bench.py chain.py corners.py designplan.py grid.py \
+               gridreport.py gridtable.py netlist.py ngspice.py sampler.py stepcheck.py waves.py) \
+             signoff/runutil.py acorn/designs.py acorn/library.py
 VERILOG_SRC := $(filter %.v,$(CELL_SRC)) acorn/designs.py acorn/library.py $(wildcard signoff/verilog/*.py signoff/verilog/*.v)
 
 .PHONY: lib test setup rules gds lef drc lvs extra lefcheck xor pex sim rtl liberty sta \
