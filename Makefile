@@ -19,7 +19,7 @@ export OMP_NUM_THREADS := 1
 # the registry changes): CELL_NAMES, CELLS (every phase form), CDL_<form>, LEF_<form>
 GEN_DEPS := $(wildcard acorn/*.py)
 include $(B)/cells.mk
-$(B)/cells.mk: acorn/library.py scripts/cellsmk.py $(wildcard cells/*/cell.json)
+$(B)/cells.mk: acorn/library.py acorn/designs.py scripts/cellsmk.py $(wildcard cells/*/cell.json)
 	$(PY) scripts/cellsmk.py $@
 
 CHAINS  := pal_chain2
@@ -118,7 +118,7 @@ pex: $(CELL_PEX) $(B)/pex/pal_chain8/pal_chain8.pex.spice $(foreach d,$(DESIGNS)
 
 # the extracted 8-stage chain, and first the per-cell extractions: its two terminating
 # stages are the first p0/p1 forms of the chain cell (acorn/designs.py) with exactly its ports
-CHAIN8_DEPS := $(CELL_PEX) $(B)/pex/pal_chain8/pal_chain8.pex.spice
+CHAIN8_DEPS := $(foreach c,$(CHAIN_FORMS),$(B)/pex/$(c)/$(c).pex.spice) $(B)/pex/pal_chain8/pal_chain8.pex.spice
 CHAIN8_SIM  := $(CHAIN8_DEPS:%=--netlist %) --chain-cell pal_chain8
 
 # the extracted 8-stage chain at each Liberty corner, 10 MHz, pattern ...11101000...

@@ -1,6 +1,7 @@
 """Write the Makefile fragment that the registry implies (acorn/library.py REGISTRY and
 cells/<cell>/cell.json): the cell and form lists, each form's CDL and committed LEF, and
-one layout rule a cell (its generator writes both phase forms' GDS and LEF together).
+one layout rule a cell (its generator writes both phase forms' GDS and LEF together); and
+CHAIN_FORMS, the forms a pal_chain<N> is made of (acorn/designs.py).
 The top Makefile includes it (build/cells.mk) and remakes it when the registry changes.
 
     $PYTHON_EXE scripts/cellsmk.py build/cells.mk
@@ -11,7 +12,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from acorn import library  # noqa: E402
+from acorn import designs, library  # noqa: E402
 
 
 def text() -> str:
@@ -21,6 +22,7 @@ def text() -> str:
          f"CELLS := {' '.join(library.forms())}",
          f"CELL_JSON := {' '.join(str(c.folder.relative_to(ROOT) / 'cell.json') for c in cells)}",
          f"CELL_SRC := {' '.join(str(p.relative_to(ROOT)) for c in cells for p in (c.script, c.cdl, c.verilog))}",
+         f"CHAIN_FORMS := {' '.join(designs.chain_forms())}",
          ""]
     for c in cells:
         cdl = c.cdl.relative_to(ROOT)
