@@ -4,6 +4,7 @@ with charbench.OPTIONS and again with the grid's tight bench.OPTIONS (trtol 1); 
 must agree within the tolerances below, far inside the Liberty's 1 % regeneration gate.
 
   $PYTHON_EXE -m signoff.sim.charcheck --netlist P0 --netlist P1 [--workers N] [--out JSON]
+      [--cell pal_mux2]      (the same points on another cell's bench; its netlists too)
 Exit 0 when every figure agrees, 1 when one does not, 2 on bad input."""
 import argparse
 import json
@@ -13,7 +14,7 @@ from dataclasses import replace
 
 from signoff import runutil
 
-from . import bench, charbench, charsearch, ngspice
+from . import bench, charbench, charcell, charsearch, ngspice
 
 REL = 0.0025           # delays, transitions, energies, capacitances (table points)
 ABS_PS = 1.0           # or this, for times
@@ -53,6 +54,26 @@ def compare(a: dict, b: dict, table=True, rel=REL, abs_ps=ABS_PS, margin_mv=MARG
     return probs
 
 
+def points_for(cell: str) -> list:
+    """POINTS for a registered cell: the library stage's as they are; another cell's table
+    points with its table drive (segments), its search points with its first pair moving
+    and the others held, as charjob runs them."""
+    if cell == charcell.STAGE_CELL:
+        return list(POINTS)
+    c = charcell.check(charcell.describe(cell))
+    pattern, drive, _ = charcell.segments(c, charbench.PATTERN)
+    x = c.inputs[0][0]
+    out = []
+    for p in POINTS:
+        if p.shift == 0:
+            out.append(replace(p, cell=cell, pattern=pattern, drive=drive,
+                               segment=len(charbench.PATTERN) if len(c.inputs) > 1 else 0))
+        else:
+            out.append(replace(p, cell=cell, drive=charcell.drive(c, x) if len(c.inputs) > 1 else (),
+                               moved=(x,) if len(c.inputs) > 1 else ()))
+    return out
+
+
 def _one(job):
     pt, files = job
     cells = bench.Cells([pathlib.Path(f) for f in files]).resolve()
@@ -64,26 +85,31 @@ def main(argv=None):
     ap.add_argument("--netlist", action="append", required=True)
     ap.add_argument("--workers", type=int, default=2)
     ap.add_argument("--out")
+    ap.add_argument("--cell", default=charcell.STAGE_CELL,
+                    help="the registered cell whose bench is checked (default: the library stage, pal_buf)")
     a = ap.parse_args(argv)
     try:
-        bench.Cells([pathlib.Path(f) for f in a.netlist]).resolve()
+        cells = bench.Cells([pathlib.Path(f) for f in a.netlist]).resolve()
+        points = points_for(a.cell)
+        for f in charcell.describe(a.cell).forms:
+            cells.find(f, list(charcell.describe(a.cell).ports))
     except SystemExit as e:
         print(f"charcheck: {e}", file=sys.stderr)
         return 2
-    jobs = [(p, a.netlist) for p in POINTS] + [(replace(p, options=bench.OPTIONS), a.netlist) for p in POINTS]
+    jobs = [(p, a.netlist) for p in points] + [(replace(p, options=bench.OPTIONS), a.netlist) for p in points]
     res = ngspice.pool_map(_one, jobs, a.workers)
     rows, bad = [], []
-    for p, x, y in zip(POINTS, res[:len(POINTS)], res[len(POINTS):]):
+    for p, x, y in zip(points, res[:len(points)], res[len(points):]):
         probs = compare(x, y, table=p.shift == 0)
         rows.append({"point": p.tag(), "problems": probs, "seconds": [x["seconds"], y["seconds"]]})
         bad += [f"{p.tag()}: {q}" for q in probs]
-    out = {"options": charbench.OPTIONS, "tight": bench.OPTIONS, "rel": REL, "abs_ps": ABS_PS, "abs_ff": ABS_FF,
+    out = {"cell": a.cell, "options": charbench.OPTIONS, "tight": bench.OPTIONS, "rel": REL, "abs_ps": ABS_PS, "abs_ff": ABS_FF,
            "margin_mv": MARGIN_MV, "points": rows, "pass": not bad}
     if a.out:
         runutil.atomic_write(a.out, json.dumps(out, indent=1) + "\n")
     for b in bad:
         print(f"charcheck: {b}", file=sys.stderr)
-    print(f"charcheck: {len(POINTS)} points, {charbench.OPTIONS!r} against {bench.OPTIONS!r}: "
+    print(f"charcheck: {'' if a.cell == charcell.STAGE_CELL else a.cell + ': '}{len(points)} points, {charbench.OPTIONS!r} against {bench.OPTIONS!r}: "
           + ("converged" if not bad else "NOT converged"))
     return 0 if not bad else 1
 

@@ -2,7 +2,9 @@
 characterizer's bench, and its own measuring code.
 
   B-source (pattern x PCB) -> S0 (p0) -> S1 (p1) -> ... -> S<stages-1>
-Stage i is pal_buf_p(i mod 2) on the shared clocks; on chosen stages extra grounded C on F
+Stage i is pal_buf_p(i mod 2) on the shared clocks, or a cell under check (`duts`: its main
+input pair on the chain, each other pair on a side chain of two stages from a held source,
+which the shift never moves); on chosen stages extra grounded C on F
 and FB, and extra fanout: n - 1 more stages on F/FB, each ending in two more (as a chain
 ends); the B-source and the stages before a chosen one may run on clocks shifted by a time
 (the skew of a real clock tree). 0 V meters on every stage's PC, PCB and A/AB pins. Two
@@ -10,7 +12,8 @@ stages after the last measured one end the chain. VDD reaches each stage through
 too (the clamp PMOS wells: leakage).
 
 measure() reads, per measured stage k, with the thresholds it is given (those the Liberty
-file states): own clock 50 % rise -> winner rise crossing; own clock 50 % fall -> winner
+file states), the worst over the cycles and also per winning output (`rails`): own clock
+50 % rise -> winner rise crossing; own clock 50 % fall -> winner
 fall crossing; transitions scaled to the 10-90 % equivalent of a raised cosine; the worst
 of winner-minus-loser over [half rise, peak] of stage k and of stage k+1; energy per cycle
 into stage k through each clock pin; input charge and clock-pin charges. Everything by
@@ -21,7 +24,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import bench, corners, ngspice, waves
+from . import bench, charcell, corners, netlist, ngspice, waves
 
 PATTERN = "11101000"
 STEPS = 200
@@ -39,12 +42,41 @@ class Run:
     shift_before: int = 0
     stages: int = 8
     steps: int = STEPS
+    duts: tuple = ()           # ((stage, phase form, main true pin, ((pin, bit), ...)), ...):
+                               # that stage is the form; its main pair reads the chain, every
+                               # other pair its own side chain holding the bit (see dut_plan)
 
     def tag(self) -> str:
         ld = "_".join(f"s{k}c{c * 1e15:.3f}" for k, c in self.loads) or "c0"
         fo = "_".join(f"s{k}n{n}" for k, n in self.fanout) or "n1"
+        du = "" if not self.duts else "_" + "_".join(
+            f"s{k}{form}{main}" + "".join(f"{p}{b}" for p, b in held) for k, form, main, held in self.duts)
         return (f"{self.corner}_{self.temp_c:g}C_f{self.freq / 1e6:.6g}MHz_{ld}_{fo}"
-                f"_sh{self.shift * 1e12:.1f}ps_b{self.shift_before}_{self.stages}s_{self.steps}")
+                f"_sh{self.shift * 1e12:.1f}ps_b{self.shift_before}_{self.stages}s_{self.steps}{du}")
+
+    def dut(self, k: int):
+        for d in self.duts:
+            if d[0] == k:
+                return d
+        return None
+
+
+def dut_plan(form: str, stage: int, main: str, held: dict | None = None) -> tuple:
+    """A `duts` entry: the phase form at `stage` (its clock must be the stage's: even stages on
+    PC), the pair of `main` on the chain, the others held at `held` (default: main's first
+    sensitizing configuration, which must make the output follow main: the chain after the
+    stage carries the pattern as it is)."""
+    c, phase = charcell.of_form(form)
+    if phase != stage % 2:
+        raise charcell.CharError(f"{form}: taps {charcell.CLOCK_OF_PHASE[phase]}, stage {stage} is on "
+                                 f"{charcell.CLOCK_OF_PHASE[stage % 2]}")
+    if held is None:
+        held = charcell.sensitizing(c, main)[0][0]
+    x = c.inputs[charcell.pair_index(c, main)][0]
+    for v in (0, 1):
+        if charcell.output_of(c, {**held, x: v}) != v:
+            raise charcell.CharError(f"{c.folder / 'cell.json'}: with {held} the output does not follow {x}")
+    return (stage, form, x, tuple(sorted((p, int(b)) for p, b in held.items())))
 
 
 def _clock(name, node, freq, h, phase_deg):
@@ -79,8 +111,13 @@ def deck(r: Run, cells: bench.Cells, folder: pathlib.Path, park=None) -> None:
         pc, pcb = ("pcs", "pcbs") if sh else ("pc", "pcb")
         L += [f"VA{i} {a} x{i}a 0", f"VAB{i} {ab} x{i}ab 0",
               f"VC{i} {pc} x{i}pc 0", f"VCB{i} {pcb} x{i}pcb 0", f"VD{i} vdd x{i}vdd 0"]
-        L.append(cells.call(f"XS{i}", i % 2, dict(A=f"x{i}a", AB=f"x{i}ab", F=f"f{i}", FB=f"fb{i}",
-                                                   PC=f"x{i}pc", PCB=f"x{i}pcb", VDD=f"x{i}vdd", VSS="vss")))
+        conn = dict(A=f"x{i}a", AB=f"x{i}ab", F=f"f{i}", FB=f"fb{i}",
+                    PC=f"x{i}pc", PCB=f"x{i}pcb", VDD=f"x{i}vdd", VSS="vss")
+        du = r.dut(i)
+        if du is None:
+            L.append(cells.call(f"XS{i}", i % 2, conn))
+        else:
+            L += _dut(du, conn, cells, park, c.vpeak)
         if loads.get(i, 0) > 0:
             L += [f"CL{i} f{i} 0 {loads[i]:.6e}", f"CLB{i} fb{i} 0 {loads[i]:.6e}"]
         for j in range(dict(r.fanout).get(i, 1) - 1):
@@ -103,11 +140,46 @@ def deck(r: Run, cells: bench.Cells, folder: pathlib.Path, park=None) -> None:
             own_high = (i % 2 == 0) == (park == "pc")
             ns += [f"v(f{i})={c.vpeak if own_high and PATTERN[0] == '1' else 0}",
                    f"v(fb{i})={c.vpeak if own_high and PATTERN[0] == '0' else 0}"]
+        for du in r.duts:        # the side chains: a stage on the held-high clock keeps its bit
+            for y, b in du[3]:
+                for j, ph in ((0, (du[0] - 2) % 2), (1, (du[0] - 1) % 2)):
+                    own_high = (ph == 0) == (park == "pc")
+                    ns += [f"v(y{du[0]}{y.lower()}{j}f)={c.vpeak if own_high and b == 1 else 0}",
+                           f"v(y{du[0]}{y.lower()}{j}fb)={c.vpeak if own_high and b == 0 else 0}"]
         L.append(".nodeset " + " ".join(ns))
         prints = " ".join(f"i(vc{i}) i(vcb{i}) i(vd{i})" for i in range(STAGES))
         L += [".control", "set num_threads=1", "op", f"print {prints} i(vvdd) > op.txt", "quit", ".endc"]
     L.append(".end")
     (folder / "lc.cir").write_text("\n".join(L) + "\n")
+
+
+def _dut(du, conn: dict, cells: bench.Cells, park, vpeak: float) -> list:
+    """The DUT's call with its main pair on the chain (conn A/AB) and every other pair on a
+    side chain of two library stages (phases stage-2, stage-1) from a held B-source on the
+    clock before them; the side chains never move with the chain's shift."""
+    k, form, main, held = du
+    c, _ = charcell.of_form(form)
+    clk = ("pc", "pcb")
+    out = []
+    dc = {"F": conn.pop("F"), "FB": conn.pop("FB"), "A": conn.pop("A"), "AB": conn.pop("AB")}
+    (of, ofb), = c.outputs
+    m = c.inputs[charcell.pair_index(c, main)]
+    pins = {m[0]: dc["A"], m[1]: dc["AB"], of: dc["F"], ofb: dc["FB"]}
+    for y, b in held:
+        yb = c.complement(y)
+        n = f"y{k}{y.lower()}"
+        src = clk[(k - 1) % 2]
+        out += [f"B{n}s {n}sa 0 V = v({src}) * {b}", f"B{n}sb {n}sab 0 V = v({src}) * {1 - b}"]
+        prev = (f"{n}sa", f"{n}sab")
+        for j, ph in ((0, (k - 2) % 2), (1, (k - 1) % 2)):
+            out.append(cells.call(f"X{n}{j}", ph, dict(A=prev[0], AB=prev[1], F=f"{n}{j}f", FB=f"{n}{j}fb",
+                                                       PC="pc", PCB="pcb", VDD="vdd", VSS="vss")))
+            prev = (f"{n}{j}f", f"{n}{j}fb")
+        pins[y], pins[yb] = prev
+    pins.update(conn)
+    exact, ports = cells.find(form, list(c.ports))
+    out.append(netlist.call(f"XS{k}", exact, ports, pins))
+    return out
 
 
 def simulate(r: Run, cells: bench.Cells, key: str) -> dict:
@@ -175,6 +247,7 @@ def measure(w: dict, r: Run, k: int, th: Thresholds, vpeak: float) -> dict:
     out = {"rise_d": [], "fall_d": [], "rise_t": [], "fall_t": [], "margin": [], "margin_next": [],
            "q_in": {"A": [], "AB": []}, "q_rise": [], "q_fall": [], "q_oth": [], "measurable": True,
            "bits_ok": True}
+    rails = {}          # per winning rail (bit 1: the true output, 0: its complement)
     j = 0
     peaks = []
     while True:
@@ -218,10 +291,11 @@ def measure(w: dict, r: Run, k: int, th: Thresholds, vpeak: float) -> dict:
         if not len(before):
             out["measurable"] = False
             continue
-        out["rise_d"].append(orr[0] - cr[0])
-        out["rise_t"].append((o90[0] - orr[0]) / _cos_time(th.rise, th.slew_hi) * full)
-        out["fall_d"].append(off[0] - cf[0])
-        out["fall_t"].append((off[0] - before[-1]) / _cos_time(th.fall, th.slew_hi) * full)
+        fig = {"rise_d": orr[0] - cr[0], "rise_t": (o90[0] - orr[0]) / _cos_time(th.rise, th.slew_hi) * full,
+               "fall_d": off[0] - cf[0], "fall_t": (off[0] - before[-1]) / _cos_time(th.fall, th.slew_hi) * full}
+        for key, v in fig.items():
+            out[key].append(v)
+            rails.setdefault(b, {}).setdefault(key, []).append(v)
         lo = p - T                                   # the driver's clock minimum before this one
         qin = waves.integral(t, w[f"i(va{k})" if b == "1" else f"i(vab{k})"], lo, lo + T / 2)
         out["q_in"]["A" if b == "1" else "AB"].append(qin)
@@ -238,7 +312,13 @@ def measure(w: dict, r: Run, k: int, th: Thresholds, vpeak: float) -> dict:
     if out["measurable"]:
         for key in ("rise_d", "fall_d", "rise_t", "fall_t"):
             res[key + "_ns"] = max(out[key]) * 1e9
-        res["cap_ff"] = {"A": max(out["q_in"]["A"]) / vpeak * 1e15, "AB": max(out["q_in"]["AB"]) / vpeak * 1e15,
+        du = r.dut(k)       # the stage's input pair: the DUT's main pair, or the stage's A/AB
+        a, ab = ("A", "AB") if du is None else (du[2], charcell.of_form(du[1])[0].complement(du[2]))
+        of, ofb = ("F", "FB") if du is None else charcell.of_form(du[1])[0].outputs[0]
+        # per output pin (the rail that won): a cell's two outputs need not be images
+        res["rails"] = {pin: {key + "_ns": max(v) * 1e9 for key, v in rails.get(b, {}).items()}
+                        for pin, b in ((of, "1"), (ofb, "0"))}
+        res["cap_ff"] = {a: max(out["q_in"]["A"]) / vpeak * 1e15, ab: max(out["q_in"]["AB"]) / vpeak * 1e15,
                          "own_rise": max(out["q_rise"]) / vpeak * 1e15,
                          "own_fall": max(out["q_fall"]) / vpeak * 1e15,
                          "other": max(out["q_oth"]) / vpeak * 1e15}

@@ -3,8 +3,18 @@ chain with its own measuring code), at the table's corners and inside it.
 
   $PYTHON_EXE -m signoff.sim.libcheck --lib liberty/acorn_pal_tt_1p20V_27C.lib
       --netlist P0.pex.spice --netlist P1.pex.spice [--set full|quick] [--workers N]
-      [--out build/liberty/libcheck_<corner>.json]
+      [--out build/liberty/libcheck_<corner>.json] [--cell pal_mux2 ...]
 
+Every cell of the file is checked (--cell: only those registered cells), each a group of
+its phase forms: the form on PC is chain stage 2, the form on PCB stage 5, each driven by a
+chain stage (pal_buf, the library stage: its forms must be in the file). A cell with several
+input pairs (pal_mux2) sits in the chain as a DUT whose main pair reads the chain while each
+other pair comes from its own side chain holding the main pair's first sensitizing
+configuration (lcbench.dut_plan); the arcs run once per pair as main pair and the Liberty's
+figure (the worst the characterizer found) is compared with the worst of those runs; the
+setup/hold checks run on each pair's true pin, moving only that pair; max_capacitance and
+min_period with the first pair as main (as characterized); leakage against the largest of
+the configurations.
 Checks (pal_buf_p0 is chain stage 2, pal_buf_p1 stage 5, each driven by a chain stage):
   arcs      cell_rise/fall, rise/fall_transition of F and FB; energy a cycle (the own clock
             pin's internal power + one output's); A/AB and clock pin capacitances; at
@@ -36,13 +46,13 @@ import time
 
 from signoff import runutil
 
-from . import bench, charbench, charsearch, corners, lcbench, libmodel, ngspice, sampler
+from . import bench, charbench, charcell, charsearch, corners, lcbench, libmodel, ngspice, sampler
 
 REL = 0.05
 ABS_PS = 2.0
 ABS_LEAK_PW = 0.01
 BEYOND = 1.25            # a load or frequency this much past the stated limit must fail
-STAGE = {"pal_buf_p0": 2, "pal_buf_p1": 5}
+STAGE_AT = (2, 5)        # the chain stage of a cell's form on PC (even) and on PCB (odd)
 
 
 def agree(sim: float, lib: float, rel=REL, abs_=0.0) -> bool:
@@ -59,8 +69,33 @@ def run_passes(m_list) -> bool:
                and m["margin_next_v"] >= sampler.MARGIN_BOUND_V for m in m_list)
 
 
+class Group:
+    """The phase forms of one registered cell in the Liberty, their chain stages (the form on
+    PC at STAGE[0], on PCB at STAGE[1]) and the configurations the chain runs: the stage cell
+    (pal_buf) as a plain chain; any other cell as a DUT per stage whose main input pair is
+    each pair in turn (the others on side chains holding that pair's first sensitizing
+    configuration, as the characterizer ran it)."""
+
+    def __init__(self, desc, forms: dict):
+        self.desc = desc
+        self.stage = forms                                   # {form: chain stage}
+        self.plain = desc.name == charcell.STAGE_CELL
+        pairs = [desc.inputs[0][0]] if self.plain else [t for t, _ in desc.inputs]
+        self.pairs = pairs
+
+    def duts(self, main: str, stages=None) -> tuple:
+        """The Run.duts of the configuration with `main` on the chain ((): the plain chain)."""
+        if self.plain:
+            return ()
+        return tuple(lcbench.dut_plan(f, k, main) for f, k in self.stage.items()
+                     if stages is None or k in stages)
+
+    def main_pins(self, main: str) -> tuple:
+        return tuple(self.desc.inputs[charcell.pair_index(self.desc, main)])
+
+
 class Checker:
-    def __init__(self, lib, files, workers):
+    def __init__(self, lib, files, workers, only=()):
         self.lib = lib
         self.lc = corner_of(lib)
         self.c = self.lc.corner()
@@ -73,6 +108,25 @@ class Checker:
                                      slew_hi=lib.threshold("slew_upper_threshold_pct_rise"))
         self.rows, self.problems = [], []
         self.key = charbench.run_key(self.cells)
+        groups = {}
+        for name in lib.cells:
+            desc, phase = charcell.of_form(name)
+            groups.setdefault(desc.name, (desc, {}))[1][name] = STAGE_AT[phase]
+        unknown = sorted(set(only) - set(groups))
+        if unknown:
+            raise SystemExit(f"{lib.path}: no cell {', '.join(unknown)} (it has {', '.join(sorted(groups))})")
+        self.groups = [Group(d, f) for n, (d, f) in groups.items() if not only or n in only]
+        for g in self.groups:
+            charcell.check(g.desc)
+            for form in g.stage:
+                self.cells.find(form, list(g.desc.ports))
+        # the chain's stages, drivers and loads are the stage cell: its forms must be in the file
+        st = charcell.describe(charcell.STAGE_CELL)
+        self.stage_form = {charcell.of_form(f)[1]: f for f in st.forms}
+        for f in st.forms:
+            lib.cell(f)
+        p0 = lib.cell(self.stage_form[0])
+        self.c_stage = max(p0.attr(x, "capacitance") for x in p0.inputs[:2])
 
     # ---- running -----------------------------------------------------------------------
     def sim(self, runs, stages):
@@ -87,54 +141,70 @@ class Checker:
 
     # ---- the checks ----------------------------------------------------------------------
     def arcs(self, quick):
-        p0 = self.lib.cell("pal_buf_p0")
+        for g in self.groups:
+            self._arcs(g, quick)
+
+    def _arcs(self, g, quick):
         f_fast, f_slow = max(self.lc.table_mhz), min(self.lc.table_mhz)
         # inside: the middle (in transition, index_1) of the two widest gaps above 10 MHz,
         # where the delay bends most
         rows = sorted(self.lc.table_mhz)
         gaps = sorted(((b / a, a, b) for a, b in zip(rows, rows[1:]) if a >= 10), reverse=True)[:2]
         mids = [2 / (1 / a + 1 / b) for _, a, b in gaps]
-        c_in = max(p0.attr("A", "capacitance"), p0.attr("AB", "capacitance"))
-        cmax = {n: self.lib.cell(n).attr("F", "max_capacitance") for n in STAGE}
+        c_in = self.c_stage                                   # a fanout stage's input
+        out0 = {n: self.lib.cell(n).outputs[0] for n in g.stage}
+        cmax = {n: self.lib.cell(n).attr(out0[n], "max_capacitance") for n in g.stage}
         pts = [("fastest, fanout 1", f_fast, 1, 0.0)]
         if not quick:
             pts += [("slowest, fanout 1", f_slow, 1, 0.0), ("fastest, max load", f_fast, 1, None),
                     ("slowest, max load", f_slow, 1, None)]
             pts += [("between rows, fanout 3", f, 3, 0.0) for f in mids]
-        runs = []
+        runs, plan = [], []
         for label, f, n, c in pts:
-            loads = tuple((k, (cmax[cell] - c_in) * 1e-15 if c is None else c) for cell, k in STAGE.items())
+            loads = tuple((k, (cmax[cell] - c_in) * 1e-15 if c is None else c) for cell, k in g.stage.items())
             loads = tuple((k, x) for k, x in loads if x > 0)
-            runs.append(lcbench.Run(f * 1e6, self.lc.process, self.lc.temp_c, loads=loads,
-                                    fanout=tuple((k, n) for k in STAGE.values() if n > 1)))
-        res = self.sim(runs, list(STAGE.values()))
-        own_caps = {cell: [] for cell in STAGE}
-        for (label, f, n, c), (r, ms) in zip(pts, res):
+            for main in g.pairs:
+                runs.append(lcbench.Run(f * 1e6, self.lc.process, self.lc.temp_c, loads=loads,
+                                        fanout=tuple((k, n) for k in g.stage.values() if n > 1),
+                                        duts=g.duts(main)))
+                plan.append((label, f, n, c, main))
+        res = self.sim(runs, list(g.stage.values()))
+        own_caps = {cell: [] for cell in g.stage}
+        by_pt = {}
+        for (label, f, n, c, main), (r, ms) in zip(plan, res):
+            by_pt.setdefault((label, f, n, c), []).append((main, ms))
+        for (label, f, n, c), runs_ in by_pt.items():
             tr = charbench.sine_transition(f * 1e6) * 1e9
-            for cell, k in STAGE.items():
-                m = ms[k]
+            for cell, k in g.stage.items():
                 cl = self.lib.cell(cell)
                 load = n * c_in + (cmax[cell] - c_in if c is None else 0.0)
-                if not m["measurable"] or not m["bits_ok"]:
+                ms = [(main, m[k]) for main, m in runs_]
+                if any(not m["measurable"] or not m["bits_ok"] for _, m in ms):
                     self.problems.append(f"{cell} {label}: the run does not carry the pattern measurably")
                     continue
                 where = f"{cell} {label} ({f:g} MHz, {load:.2f} fF)"
-                for pin in ("F", "FB"):
+                worst = "" if g.plain else f", worst of the arcs through {'/'.join(g.pairs)}"
+                for pin in cl.outputs:
                     for kind, key in (("cell_rise", "rise_d_ns"), ("cell_fall", "fall_d_ns"),
                                       ("rise_transition", "rise_t_ns"), ("fall_transition", "fall_t_ns")):
                         lv = cl.arc(pin, kind, tr, load)
-                        self.check(f"{where} {pin} {kind}", m[key], lv, agree(m[key], lv, REL, ABS_PS / 1e3), "ns")
+                        # the cycles this output won (a cell's F and FB need not be images)
+                        sim = max(m["rails"][pin][key] for _, m in ms)
+                        self.check(f"{where} {pin} {kind}{worst}", sim, lv, agree(sim, lv, REL, ABS_PS / 1e3), "ns")
                 e = cl.energy(tr, load)
-                self.check(f"{where} energy a cycle", m["energy_fj"], e, agree(m["energy_fj"], e), "fJ")
-                for pin in ("A", "AB"):
-                    if n == 1 and c == 0.0:      # the pin capacitance is a max over the table
-                        lc = cl.attr(pin, "capacitance")
-                        self.check(f"{where} {pin} capacitance >= this run's", lc * (1 + REL), m["cap_ff"][pin],
-                                   lc * (1 + REL) >= m["cap_ff"][pin], "fF")
-                own_caps[cell].append(m["cap_ff"])
+                sim = max(m["energy_fj"] for _, m in ms)
+                self.check(f"{where} energy a cycle{worst}", sim, e, agree(sim, e), "fJ")
+                for main, m in ms:
+                    for pin in g.main_pins(main):
+                        if n == 1 and c == 0.0:      # the pin capacitance is a max over the table
+                            lc = cl.attr(pin, "capacitance")
+                            self.check(f"{where} {pin} capacitance >= this run's", lc * (1 + REL), m["cap_ff"][pin],
+                                       lc * (1 + REL) >= m["cap_ff"][pin], "fF")
+                    own_caps[cell].append(m["cap_ff"])
                 oth = "PCB" if cl.own == "PC" else "PC"
                 lo = cl.attr(oth, "capacitance")
-                self.check(f"{where} {oth} capacitance", m["cap_ff"]["other"], lo, agree(m["cap_ff"]["other"], lo), "fF")
+                sim = max(m["cap_ff"]["other"] for _, m in ms)
+                self.check(f"{where} {oth} capacitance", sim, lo, agree(sim, lo), "fF")
         for cell, caps in own_caps.items():
             if not caps:
                 continue
@@ -149,24 +219,32 @@ class Checker:
             self.check(f"{cell} {cl.own} capacitance is the largest", cap, rc, cap >= rc, "fF")
 
     def window(self, quick):
-        cell, k = "pal_buf_p0", STAGE["pal_buf_p0"]
-        cl, drv = self.lib.cell(cell), self.lib.cell("pal_buf_p1")
-        c_in = max(cl.attr("A", "capacitance"), cl.attr("AB", "capacitance"))
-        wf = sorted(self.lc.window_mhz)
-        gaps = sorted(((b / a, a, b) for a, b in zip(wf, wf[1:])), reverse=True)[:2]
-        freqs = [max(wf)] + ([] if quick else [2 / (1 / a + 1 / b) for _, a, b in gaps])
+        for g in self.groups:
+            for main in g.pairs:
+                self._window(g, main, quick)
+
+    def _window(self, g, main, quick):
+        cell = next(f for f, k in g.stage.items() if k == STAGE_AT[0])
+        k = g.stage[cell]
+        cl, drv = self.lib.cell(cell), self.lib.cell(self.stage_form[1])
+        pin = main
+        c_in = max(cl.attr(x, "capacitance") for x in g.main_pins(main))
         runs, plan = [], []
-        for f in freqs:
-            T = 1e3 / f
-            tr = charbench.sine_transition(f * 1e6) * 1e9
-            d = drv.arc("F", "cell_rise", tr, c_in)
-            step = charsearch.MAX_SHIFT / 2 ** charsearch.WINDOW_STEPS * T
-            cap = charsearch.MAX_SHIFT * T
-            for side, sign in (("setup", 1), ("hold", -1)):
-                ttype, kind, t = cl.constraint("A", side)
-                if kind != "rise_constraint":
-                    self.problems.append(f"{cell}/A {ttype}: {kind}; a PAL input is timed on its rise")
-                    continue
+        # each side at its own table's fastest row and halfway (in transition) across the two
+        # widest gaps between its rows (setup and hold rows may differ)
+        for side, sign in (("setup", 1), ("hold", -1)):
+            ttype, kind, t = cl.constraint(pin, side)
+            if kind != "rise_constraint":
+                self.problems.append(f"{cell}/{pin} {ttype}: {kind}; a PAL input is timed on its rise")
+                continue
+            wf = sorted(float(f"{charbench.freq_for_transition(x * 1e-9) / 1e6:.6g}") for x in t["index_1"])
+            gaps = sorted(((b / a, a, b) for a, b in zip(wf, wf[1:])), reverse=True)[:2]
+            for f in [max(wf)] + ([] if quick else [2 / (1 / a + 1 / b) for _, a, b in gaps]):
+                T = 1e3 / f
+                tr = charbench.sine_transition(f * 1e6) * 1e9
+                d = drv.arc(drv.outputs[0], "cell_rise", tr, c_in)
+                step = charsearch.MAX_SHIFT / 2 ** charsearch.WINDOW_STEPS * T
+                cap = charsearch.MAX_SHIFT * T
                 val = libmodel.interp(t["index_1"], [], t["values"], tr)
                 slack = libmodel.window_slack(ttype, val, T, d)
                 tol = max(REL * abs(slack), ABS_PS / 1e3)
@@ -175,44 +253,62 @@ class Checker:
                 for expect, shift in ((True, slack - tol), (False, slack + step + tol))[:1 if capped else 2]:
                     plan.append((f, side, ttype, val, slack, expect, shift))
                     runs.append(lcbench.Run(f * 1e6, self.lc.process, self.lc.temp_c,
-                                            shift=sign * shift * 1e-9, shift_before=k, stages=k + 3))
+                                            shift=sign * shift * 1e-9, shift_before=k, stages=k + 3,
+                                            duts=g.duts(main, stages=(k,))))
         res = self.sim(runs, [k]) if runs else []
         for (f, side, ttype, val, slack, expect, shift), (r, ms) in zip(plan, res):
             ok = run_passes([ms[k]])
-            self.check(f"{cell}/A {ttype} {val:.4g} ns at {f:g} MHz: input {'later' if side == 'setup' else 'earlier'} "
+            self.check(f"{cell}/{pin} {ttype} {val:.4g} ns at {f:g} MHz: input {'later' if side == 'setup' else 'earlier'} "
                        f"by {shift:.4g} ns (slack {slack:.4g}) {'passes' if expect else 'fails'}",
                        "pass" if ok else "fail", "pass" if expect else "fail", ok == expect)
 
     def limits(self):
-        cell, k = "pal_buf_p0", STAGE["pal_buf_p0"]
+        for g in self.groups:
+            self._limits(g)
+
+    def _limits(self, g):
+        cell = next(f for f, k in g.stage.items() if k == STAGE_AT[0])
+        k = g.stage[cell]
         cl = self.lib.cell(cell)
-        c_in = max(cl.attr("A", "capacitance"), cl.attr("AB", "capacitance"))
-        cg = cl.attr("F", "max_capacitance") - c_in
+        cg = cl.attr(cl.outputs[0], "max_capacitance") - self.c_stage
         f = max(self.lc.table_mhz)
         fmax = 1e3 / cl.attr(cl.own, "min_period")
         plan = [("max_capacitance", True, f, cg * (1 - REL)), ("max_capacitance", False, f, cg * BEYOND),
                 ("min_period", True, fmax * (1 - REL), cg), ("min_period", False, fmax * BEYOND, cg)]
-        runs = [lcbench.Run(ff * 1e6, self.lc.process, self.lc.temp_c, loads=((k, c * 1e-15),), stages=k + 3)
-                for _, _, ff, c in plan]
-        for (what, expect, ff, c), (r, ms) in zip(plan, self.sim(runs, [k])):
-            ok = run_passes([ms[k]])
-            self.check(f"{cell} {what}: {ff:.4g} MHz, fanout 1 + {c:.3g} fF {'passes' if expect else 'fails'}",
+        # every arc (each pair as the main one): the limit must hold for all of them, and past
+        # it at least one must fail
+        runs = [lcbench.Run(ff * 1e6, self.lc.process, self.lc.temp_c, loads=((k, c * 1e-15),), stages=k + 3,
+                            duts=g.duts(main, stages=(k,)))
+                for _, _, ff, c in plan for main in g.pairs]
+        res = self.sim(runs, [k])
+        n = len(g.pairs)
+        for i, (what, expect, ff, c) in enumerate(plan):
+            ok = run_passes([ms[k] for _, ms in res[i * n:(i + 1) * n]])
+            self.check(f"{cell} {what}: {ff:.4g} MHz, fanout 1 + {c:.3g} fF {'passes' if expect else 'fails'}"
+                       + ("" if g.plain else f" (arcs through {'/'.join(g.pairs)})"),
                        "pass" if ok else "fail", "pass" if expect else "fail", ok == expect)
 
     def leakage(self):
-        r = lcbench.Run(max(self.lc.table_mhz) * 1e6, self.lc.process, self.lc.temp_c)
-        for clock in ("pc", "pcb"):
-            p = lcbench.park(r, self.cells, self.key, clock)
-            for cell, k in STAGE.items():
+        for g in self.groups:
+            self._leakage(g)
+
+    def _leakage(self, g):
+        parks = {}
+        for main in g.pairs:
+            r = lcbench.Run(max(self.lc.table_mhz) * 1e6, self.lc.process, self.lc.temp_c, duts=g.duts(main))
+            for clock in ("pc", "pcb"):
+                parks.setdefault(clock, []).append(lcbench.park(r, self.cells, self.key, clock))
+        for clock, ps in parks.items():
+            for cell, k in g.stage.items():
                 cl = self.lib.cell(cell)
                 when = cl.own if cl.own.lower() == clock else "!" + cl.own
                 lk = cl.leakage()
                 if when not in lk:
                     self.problems.append(f"{cell}: no leakage_power when {when}")
                     continue
-                sim = p[k] * 1e12
-                self.check(f"{cell} leakage_power when {when}", sim, lk[when],
-                           agree(sim, lk[when], REL, ABS_LEAK_PW), "pW")
+                sim = max(p[k] for p in ps) * 1e12
+                self.check(f"{cell} leakage_power when {when}" + ("" if g.plain else ", largest of the configurations"),
+                           sim, lk[when], agree(sim, lk[when], REL, ABS_LEAK_PW), "pW")
 
 
 def _r(v):
@@ -233,12 +329,12 @@ def main(argv=None):
     ap.add_argument("--set", choices=("full", "quick"), default="full")
     ap.add_argument("--workers", type=int, default=2)
     ap.add_argument("--out")
+    ap.add_argument("--cell", action="append", default=[],
+                    help="check only this cell (a registered cell, e.g. pal_mux2; repeatable; default: every cell)")
     a = ap.parse_args(argv)
     try:
         lib = libmodel.Library(a.lib)
-        ch = Checker(lib, a.netlist, a.workers)
-        for cell in STAGE:
-            lib.cell(cell)
+        ch = Checker(lib, a.netlist, a.workers, a.cell)
     except SystemExit as e:
         print(f"libcheck: {a.lib}: {e}", file=sys.stderr)
         return 2
@@ -252,6 +348,7 @@ def main(argv=None):
     except libmodel.ModelError as e:
         ch.problems.append(f"the Liberty cannot be read as a timer reads it: {e}")
     res = {"lib": a.lib, "corner": ch.lc.name, "set": a.set, "rel": REL, "abs_ps": ABS_PS,
+           "cells": [g.desc.name for g in ch.groups],
            "checks": ch.rows, "problems": ch.problems, "pass": not ch.problems,
            "wall_seconds": round(time.time() - t0, 1)}
     if a.out:

@@ -1,6 +1,6 @@
 """CLI: compare two Liberty files entry by entry (a regenerated file against the committed one).
 
-  $PYTHON_EXE -m signoff.sim.libcompare A.lib B.lib [--rel 0.01]
+  $PYTHON_EXE -m signoff.sim.libcompare A.lib B.lib [--rel 0.01] [--cell pal_buf_p0 ...]
 
 Both files are flattened to {path: value}: every simple and complex attribute and every
 table (index_1, index_2, values) of every group, a group named by its kind and its name or,
@@ -77,11 +77,21 @@ def _numbers(s: str):
     return None
 
 
-def compare(pa, pb, rel=0.01):
+def compare(pa, pb, rel=0.01, cells=()):
+    """Differences of B against A; `cells`: only those cell groups (e.g. the cells a file
+    had before another cell joined it)."""
     la, lb = libparse.parse(pa), libparse.parse(pb)
     if units(la) != units(lb):
         raise libparse.LibertyError(f"units differ: {units(la)} vs {units(lb)}")
     fa, fb = flatten(la), flatten(lb)
+    if cells:
+        keep = tuple(f"cell({c})/" for c in cells)
+        for f, p in ((fa, pa), (fb, pb)):
+            missing = [c for c, k in zip(cells, keep) if not any(x.startswith(k) for x in f)]
+            if missing:
+                raise libparse.LibertyError(f"{p}: no cell {', '.join(missing)}")
+        fa = {k: v for k, v in fa.items() if k.startswith(keep)}
+        fb = {k: v for k, v in fb.items() if k.startswith(keep)}
     diffs, checked = [], 0
     worst = {"rel": 0.0, "where": ""}
     for k in sorted(set(fa) ^ set(fb)):
@@ -112,9 +122,11 @@ def main(argv=None):
     ap.add_argument("a")
     ap.add_argument("b")
     ap.add_argument("--rel", type=float, default=0.01)
+    ap.add_argument("--cell", action="append", default=[],
+                    help="compare only this cell's group (repeatable; default: the whole file)")
     a = ap.parse_args(argv)
     try:
-        diffs, n, worst = compare(a.a, a.b, a.rel)
+        diffs, n, worst = compare(a.a, a.b, a.rel, a.cell)
     except libparse.LibertyError as e:
         print(f"libcompare: {e}", file=sys.stderr)
         return 2

@@ -47,6 +47,16 @@ class Cell:
     group: libparse.Group
     tmpl: dict
 
+    @property
+    def inputs(self) -> list:
+        """Data input pins (direction input, not a clock), in file order."""
+        return [g.args[0] for g in self.group.find("pin")
+                if g.attrs.get("direction") == "input" and g.attrs.get("clock") != "true"]
+
+    @property
+    def outputs(self) -> list:
+        return [g.args[0] for g in self.group.find("pin") if g.attrs.get("direction") == "output"]
+
     def pin(self, name):
         p = self.group.one("pin", name)
         if p is None:
@@ -92,8 +102,8 @@ class Cell:
         raise ModelError(f"{self.name}/{pin}: no {side} arc")
 
     def energy(self, tr, load) -> float:
-        """Energy a cycle (fJ): the own clock pin's rise+fall power + one output's rise+fall
-        power (one winning output rises and falls a cycle)."""
+        """Energy a cycle (fJ): the own clock pin's rise+fall power + one output's (the first
+        output pin's) rise+fall power (one winning output rises and falls a cycle)."""
         tot = 0.0
         ip = self.pin(self.own).one("internal_power")
         if ip is None:
@@ -101,9 +111,12 @@ class Cell:
         for k in ("rise_power", "fall_power"):
             t = libparse.table(ip.one(k), self.tmpl)
             tot += interp(t["index_1"], [], t["values"], tr)
-        op = self.pin("F").one("internal_power")
+        if not self.outputs:
+            raise ModelError(f"{self.name}: no output pin")
+        out = self.outputs[0]
+        op = self.pin(out).one("internal_power")
         if op is None:
-            raise ModelError(f"{self.name}/F: no internal_power")
+            raise ModelError(f"{self.name}/{out}: no internal_power")
         for k in ("rise_power", "fall_power"):
             t = libparse.table(op.one(k), self.tmpl)
             tot += interp(t["index_1"], t["index_2"], t["values"], tr, load)

@@ -19,7 +19,7 @@ What each group holds (the header of every file says the same):
         while it rises (rise) / falls (fall), largest over the table, with the ranges
   max_capacitance  fanout 1 + the largest grounded C that passes at the fastest table
         frequency; min_period: the highest passing frequency at that load"""
-from . import charbench, charsearch
+from . import charbench, charcell, charsearch
 
 TIME_DIGITS = 5
 
@@ -46,33 +46,78 @@ def _table(L, ind, kind, tmpl, idx1, idx2, vals, nd=TIME_DIGITS):
     L.append(f"{ind}}}")
 
 
+def pins_of(job: dict) -> dict:
+    """Input pairs, output pair and function of a job's cell: the description the job carries,
+    else the registry's (acorn/library.py)."""
+    d = job.get("description")
+    if d is None:
+        c, _ = charcell.of_form(job["cell"])
+        d = {"inputs": c.inputs, "outputs": c.outputs, "function": c.function}
+    return {"inputs": [list(p) for p in d["inputs"]], "outputs": [list(p) for p in d["outputs"]],
+            "function": d["function"]}
+
+
+def liberty_function(expr: str) -> str:
+    """A description's function (& | ~ ^) in Liberty's syntax (& | ! ^)."""
+    return expr.replace("~", "!")
+
+
+def windows_of(job: dict) -> dict:
+    """{true input pin: (pins, {mhz: window})}: every pair's windows (a single-pair job: its
+    `window` for its one pair)."""
+    if "windows" in job:
+        return {x: (w["pins"], w["by_mhz"]) for x, w in job["windows"].items()}
+    (x, xb), = pins_of(job)["inputs"]
+    return {x: ([x, xb], job["window"])}
+
+
 def cell_data(job: dict) -> dict:
     """The numbers of one cell's Liberty group, from its job."""
     pts = job["points"]
+    io = pins_of(job)
+    ins = [p for pair in io["inputs"] for p in pair]
     freqs = sorted({p["mhz"] for p in pts}, reverse=True)             # ascending transition
-    c_in = max(max(p["cap_ff"]["A"], p["cap_ff"]["AB"]) for p in pts)
+    # a fanout stage's input (a library stage, pal_buf): metered where the DUT is another
+    # cell ("load_in"), else the DUT's own input (the DUT is that stage)
+    if all("load_in" in p["cap_ff"] for p in pts):
+        c_in = max(p["cap_ff"]["load_in"] for p in pts)
+    else:
+        c_in = max(max(p["cap_ff"][x] for x in ins[:2]) for p in pts)
     loads = sorted({(p["fanout"], p["cload_ff"]) for p in pts}, key=lambda x: x[0] * c_in + x[1])
     by = {(p["mhz"], p["fanout"], p["cload_ff"]): p for p in pts}
     grid = [[by[(f, n, c)] for n, c in loads] for f in freqs]
     idx1 = [charbench.sine_transition(f * 1e6) * 1e9 for f in freqs]
     idx2 = [n * c_in + c for n, c in loads]
-    d = {"idx1": idx1, "idx2": idx2, "freqs": freqs, "c_in": c_in, "arcs": {}, "energy": {}}
-    for pin in ("F", "FB"):
+    d = {"idx1": idx1, "idx2": idx2, "freqs": freqs, "c_in": c_in, "arcs": {}, "energy": {},
+         "inputs": ins, "outputs": io["outputs"][0], "function": io["function"]}
+    for pin in io["outputs"][0]:
         for key in ("rise_d", "rise_t", "fall_d", "fall_t"):
             d["arcs"][(pin, key)] = [[q["arcs"][pin][key] * 1e9 for q in r] for r in grid]
     base = [r[0]["energy_own_fj"] for r in grid]                          # fanout 1, no C
     d["energy"]["clock"] = base
     d["energy"]["output"] = [[(q["energy_own_fj"] - b) / 2 for q in r] for r, b in zip(grid, base)]
-    caps = {k: [p["cap_ff"][k] for p in pts] for k in ("A", "AB", "own_rise", "own_fall", "other")}
+    caps = {k: [p["cap_ff"][k] for p in pts if k in p["cap_ff"]] for k in ins + ["own_rise", "own_fall", "other"]}
+    missing = [k for k, v in caps.items() if not v]
+    if missing:
+        raise SystemExit(f"{job['cell']}: no table point measured the pin(s) {', '.join(missing)}")
     d["caps"] = caps
-    win = job["window"]
-    wf = sorted(win, key=float, reverse=True)
-    d["w_idx1"] = [charbench.sine_transition(float(f) * 1e6) * 1e9 for f in wf]
-    d["setup"] = {p: [win[f]["late_lead_ns"][p] for f in wf] for p in ("A", "AB")}
-    d["hold"] = {p: [win[f]["period_ns"] / 2 - win[f]["early_lead_ns"][p] for f in wf] for p in ("A", "AB")}
+    d["w_idx1"], d["setup"], d["hold"] = {}, {}, {}
+    for _, (pins, win) in windows_of(job).items():
+        # a row is "MHz" (both sides) or "MHz:late" / "MHz:early" (one side, an added row)
+        mhz = lambda k: float(k.split(":")[0])  # noqa: E731
+        for side, key in (("setup", "late"), ("hold", "early")):
+            wf = sorted((k for k in win if f"{key}_lead_ns" in win[k]), key=mhz, reverse=True)
+            for p in pins:
+                d["w_idx1"][(p, side)] = [charbench.sine_transition(mhz(f) * 1e6) * 1e9 for f in wf]
+                d[side][p] = [win[f]["late_lead_ns"][p] if side == "setup" else
+                              win[f]["period_ns"] / 2 - win[f]["early_lead_ns"][p] for f in wf]
+    missing = [p for p in ins if p not in d["setup"]]
+    if missing:
+        raise SystemExit(f"{job['cell']}: no arrival window for the pin(s) {', '.join(missing)}")
     d["max_cap"] = c_in + job["max_load"]["cload_ff"]
     d["min_period"] = 1e3 / job["max_freq"]["freq_mhz"]
-    d["max_tr_out"] = max(max(max(r) for r in d["arcs"][(p, k)]) for p in ("F", "FB") for k in ("rise_t", "fall_t"))
+    d["max_tr_out"] = max(max(max(r) for r in d["arcs"][(p, k)]) for p in io["outputs"][0]
+                          for k in ("rise_t", "fall_t"))
     d["leak_pw"] = {k: v["nw"] * 1e3 for k, v in job["leakage"].items()}
     return d
 
@@ -83,6 +128,7 @@ def text(corner, jobs: dict, areas: dict, netlist_names) -> str:
     data = {cell: cell_data(j) for cell, j in jobs.items()}
     max_tr = max(max(max(d["idx1"]), d["max_tr_out"]) for d in data.values())
     any_job = next(iter(jobs.values()))
+    multi = [cell for cell, d in data.items() if len(d["inputs"]) > 2]
     L = []
     a = L.append
     a(f"/* acorn-chain PAL cells, corner {corner.name}: written by signoff/sim/liberty.py from our own")
@@ -118,7 +164,22 @@ def text(corner, jobs: dict, areas: dict, netlist_names) -> str:
     a("   Pin capacitances: input charge / peak, the largest over the table (slow and hot, mostly")
     a("   leakage); the own clock's fall capacitance is the charge it gets back (0 where none).")
     a("   Supplies: PC and PCB are the real supplies (clock pins here); VDD ties only the clamp")
-    a("   PMOS wells (junction leakage), VSS the NMOS bulks and clamps. */")
+    a("   PMOS wells (junction leakage), VSS the NMOS bulks and clamps.")
+    if multi:
+        a("   Cells with several input pairs (" + ", ".join(multi) + "): every pair is driven by its own")
+        a("   source -> PRE -> DRV chain of library stages. Tables: one run a point whose pattern takes")
+        a("   each pair in turn (4 cycles ...1100... on it, the others holding its first sensitizing")
+        a("   configuration, chosen from the cell's function); delays, transitions, pin capacitances")
+        a("   the worst over all cycles, energies the largest over the segments. The loads (index_2)")
+        a("   are fanout x the fanout stage's input capacitance (a library stage), + grounded C.")
+        a("   setup_rising / hold_falling on every input pin, each from the arrival window of its own")
+        a("   pair (only that pair's drivers moved, the others held as above), with rows also halfway")
+        a("   (in transition) between the setup/hold rows above: such a cell's windows bend between")
+        a("   them. max_capacitance and min_period hold for every pair's arc (one search run takes")
+        a("   each in turn); leakage_power the largest over the pairs' configurations. The ff's")
+        a("   next_state is the cell's function. */")
+    else:
+        L[-1] += " */"
     a(f"library (acorn_pal_{corner.name}) {{")
     a('  comment : "acorn-chain PAL cells (pass-transistor adiabatic logic), power-clocked by PC/PCB";')
     a("  delay_model : table_lookup;")
@@ -158,7 +219,7 @@ def text(corner, jobs: dict, areas: dict, netlist_names) -> str:
     a("  }")
     a("  lu_table_template (pal_window) {")
     a("    variable_1 : related_pin_transition;")
-    a(f"    index_1 ({_row(d0['w_idx1'])});")
+    a(f"    index_1 ({_row(d0['w_idx1'][(d0['inputs'][0], 'setup')])});")
     a("  }")
     a("  power_lut_template (pal_energy_clock) {")
     a("    variable_1 : input_transition_time;")
@@ -191,20 +252,21 @@ def text(corner, jobs: dict, areas: dict, netlist_names) -> str:
             a("    }")
         a("    ff (IQ, IQN) {")
         a(f'      clocked_on : "{own}";')
-        a('      next_state : "A";')
+        a(f'      next_state : "{liberty_function(d["function"])}";')
         a("    }")
-        for pin in ("A", "AB"):
+        for pin in d["inputs"]:
             a(f"    pin ({pin}) {{")
             a("      direction : input;")
             a(f"      capacitance : {max(cp[pin]):.4f};")
             a(f"      max_transition : {_f(d['max_tr_out'])};")
             a("      related_power_pin : VDD;")
             a("      related_ground_pin : VSS;")
-            for ttype, vals in (("setup_rising", d["setup"][pin]), ("hold_falling", d["hold"][pin])):
+            for ttype, side in (("setup_rising", "setup"), ("hold_falling", "hold")):
                 a("      timing () {")
                 a(f'        related_pin : "{own}";')
                 a(f"        timing_type : {ttype};")
-                _table(L, "        ", "rise_constraint", "pal_window", d["w_idx1"], None, vals)
+                _table(L, "        ", "rise_constraint", "pal_window", d["w_idx1"][(pin, side)], None,
+                       d[side][pin])
                 a("      }")
             a("    }")
         a(f"    pin ({own}) {{")
@@ -234,10 +296,10 @@ def text(corner, jobs: dict, areas: dict, netlist_names) -> str:
         a("      related_power_pin : VDD;")
         a("      related_ground_pin : VSS;")
         a("    }")
-        for pin in ("F", "FB"):
+        for pin in d["outputs"]:
             a(f"    pin ({pin}) {{")
             a("      direction : output;")
-            a(f'      function : "{"IQ" if pin == "F" else "IQN"}";')
+            a(f'      function : "{"IQ" if pin == d["outputs"][0] else "IQN"}";')
             a(f"      max_capacitance : {d['max_cap']:.4f};")
             a("      related_power_pin : VDD;")
             a("      related_ground_pin : VSS;")
