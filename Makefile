@@ -144,36 +144,48 @@ rtl: $(LIBCORNERS:%=$(B)/sim/compare_%.txt) $(foreach d,$(DESIGNS),$(LIBCORNERS:
 # extracted cells; a corner's jobs merged into its file (signoff/sim/liberty.py). The
 # merged file must match the committed one within 1 % (or 0.5 ps, 0.01 fF, 0.001 fJ,
 # 0.001 pW); libcheck re-simulates every kind of entry on an independent chain bench.
-CHAR_DEPS := $(addprefix signoff/sim/,charjob.py charbench.py charsearch.py bench.py corners.py \
-               netlist.py ngspice.py sampler.py waves.py)
+# `make lib` regenerates every cell at the typical corner and the chain cell's forms at
+# every corner (a multi-input cell's window searches cost about nine buffer jobs a form
+# and corner: its committed groups at the other corners are re-simulated by libcheck);
+# LIB_REGEN=all regenerates every cell at every corner, as `make liberty-update` does.
+CHAR_DEPS := $(addprefix signoff/sim/,charjob.py charbench.py charsearch.py charcell.py bench.py corners.py \
+               designplan.py netlist.py ngspice.py sampler.py waves.py) acorn/library.py $(CELL_JSON)
+LIB_REGEN ?= tt
+LIB_TT := tt_1p20V_27C
+lib_cells = $(if $(filter all,$(LIB_REGEN))$(filter $(LIB_TT),$(1)),$(LIB_CELLS),$(CHAIN_FORMS))
 define JOB_RULE
 $(B)/liberty/jobs/$(1)/$(2).json: $(CELL_PEX) $(CHAR_DEPS)
 	$(PY) -m signoff.sim.charjob --cell $(2) --corner $(1) $(CELL_PEX:%=--netlist %) \
 	  --workers $(JOB_WORKERS) --out $$@
 endef
 $(foreach c,$(LIBCORNERS),$(foreach x,$(LIB_CELLS),$(eval $(call JOB_RULE,$(c),$(x)))))
-$(B)/liberty/acorn_pal_%.lib: $$(foreach x,$(LIB_CELLS),$(B)/liberty/jobs/$$*/$$(x).json) \
-    signoff/sim/liberty.py signoff/sim/libwriter.py
-	$(PY) -m signoff.sim.liberty --corner $* $(foreach x,$(LIB_CELLS),--job $(B)/liberty/jobs/$*/$(x).json) --out $@
-$(B)/liberty/compare_%.txt: $(B)/liberty/acorn_pal_%.lib liberty/acorn_pal_%.lib signoff/sim/libcompare.py
-	$(PY) -m signoff.sim.libcompare liberty/acorn_pal_$*.lib $< > $@.tmp || { cat $@.tmp; exit 1; }
-	mv $@.tmp $@
-LIBCHECK_SET = $(if $(filter tt_1p20V_27C,$*),full,quick)
+define LIB_RULE
+$(B)/liberty/acorn_pal_$(1).lib: $(foreach x,$(call lib_cells,$(1)),$(B)/liberty/jobs/$(1)/$(x).json) \
+    signoff/sim/liberty.py signoff/sim/libwriter.py $(foreach x,$(LIB_CELLS),$(LEF_$(x)))
+	$(PY) -m signoff.sim.liberty --corner $(1) $(foreach x,$(call lib_cells,$(1)),--job $(B)/liberty/jobs/$(1)/$(x).json) --out $$@
+$(B)/liberty/compare_$(1).txt: $(B)/liberty/acorn_pal_$(1).lib liberty/acorn_pal_$(1).lib signoff/sim/libcompare.py
+	$(PY) -m signoff.sim.libcompare liberty/acorn_pal_$(1).lib $$< $(foreach x,$(call lib_cells,$(1)),--cell $(x)) \
+	  > $$@.tmp || { cat $$@.tmp; exit 1; }
+	mv $$@.tmp $$@
+endef
+$(foreach c,$(LIBCORNERS),$(eval $(call LIB_RULE,$(c))))
+LIBCHECK_SET = $(if $(filter $(LIB_TT),$*),full,quick)
 $(B)/liberty/libcheck_%.json: liberty/acorn_pal_%.lib $(CELL_PEX) signoff/sim/libcheck.py \
-    signoff/sim/lcbench.py signoff/sim/libmodel.py
+    signoff/sim/lcbench.py signoff/sim/libmodel.py signoff/sim/charcell.py
 	$(PY) -m signoff.sim.libcheck --lib $< $(CELL_PEX:%=--netlist %) --set $(LIBCHECK_SET) \
 	  --workers $(JOB_WORKERS) --out $@.tmp > $@.txt 2>&1 || { cat $@.txt; exit 1; }
 	mv $@.tmp $@
-# the bench's ngspice options have converged (against the grid's tighter ones)
-$(B)/liberty/charcheck.json: $(CELL_PEX) $(CHAR_DEPS) signoff/sim/charcheck.py
-	$(PY) -m signoff.sim.charcheck $(CELL_PEX:%=--netlist %) --workers $(JOB_WORKERS) --out $@.tmp \
+# the bench's ngspice options have converged (against the grid's tighter ones), per cell
+$(B)/liberty/charcheck_%.json: $(CELL_PEX) $(CHAR_DEPS) signoff/sim/charcheck.py
+	$(PY) -m signoff.sim.charcheck --cell $* $(CELL_PEX:%=--netlist %) --workers $(JOB_WORKERS) --out $@.tmp \
 	  > $@.txt 2>&1 || { cat $@.txt; exit 1; }
 	mv $@.tmp $@
 liberty: $(LIBCORNERS:%=$(B)/liberty/compare_%.txt) $(LIBCORNERS:%=$(B)/liberty/libcheck_%.json) \
-    $(B)/liberty/charcheck.json
-# every corner's Liberty from fresh runs, copied over the committed files
-liberty-update: $(LIBCORNERS:%=$(B)/liberty/acorn_pal_%.lib)
-	cp $^ liberty/
+    $(CELL_NAMES:%=$(B)/liberty/charcheck_%.json)
+# every corner's Liberty from fresh runs of every cell, copied over the committed files
+liberty-update:
+	$(MAKE) LIB_REGEN=all $(LIBCORNERS:%=$(B)/liberty/acorn_pal_%.lib)
+	cp $(LIBCORNERS:%=$(B)/liberty/acorn_pal_%.lib) liberty/
 
 # OpenSTA on every Liberty corner (signoff/sim/stacheck.py): the routed block with its SPEF and
 # a 2-stage chain under the block's SDC; setup/hold between stages, internal power vs the grid
