@@ -412,6 +412,22 @@ with trtol 1 (seen once: tt 1 MHz, the input 0.44 periods late).
   `max_transition` on A/AB the largest output transition in the tables. The slowest clock is
   not a Liberty attribute: the grid gates 1 MHz (0.3 MHz at tt and ff 125 C).
 
+**Cells with several input pairs** (`pal_mux2`; `signoff/sim/charcell.py`): every input pair
+has its own source -> PRE -> DRV chain. The sensitizing configurations come from the
+description's function (`cell.json`): an arc through pair X holds the other pairs where the
+output depends on X (`pal_mux2`: A with S=1, B with S=0, S with A != B). A table point is one
+run in which each pair in turn carries the pattern while the others hold their first
+configuration (A with S=1 B=0, B with S=0 A=0, S with A=1 B=0); every figure is the worst
+over the segments, the energy the largest. `setup_rising`/`hold_falling` sit on every input
+pin, each from a window in which only that pair's drivers move. A multi-input cell's windows
+bend between the buffer's rows (B's hold window at 1.5 MHz is 0.25 of a period, at 1 and
+3 MHz 0.375), so its windows have nine rows (1, 1.5, 3, 4.6, 10, 15, 30, 46, 100 MHz) and a
+search step half as fine; `max_capacitance` and `min_period` must hold for every pair, and
+the leakage is the largest over the configurations. Such a job costs about nine buffer jobs,
+so `make lib` regenerates every cell at `tt_1p20V_27C` and the buffer at every corner (the
+mux's committed groups at the other four corners are re-simulated by libcheck there);
+`make liberty-update` (LIB_REGEN=all) regenerates every cell at every corner.
+
 **Independent check** (`make liberty`, `signoff/sim/libcheck.py`): a plain chain with its
 own measuring code (`signoff/sim/lcbench.py`) re-simulates every kind of entry: delays and
 transitions of F and FB, energy a cycle, pin capacitances at the corners of the table
