@@ -182,20 +182,36 @@ rails (VDD ties the clamp PMOS wells only).
 
 ## Sign-off, each step a failure on a miss
 
-DRC with the kit's `run_drc.py --no_density` (cells, 2- and 8-stage chains, an abutment
-array of every cell beside every cell and beside the kit's filler and decap, the routed
-block); LVS with the kit's `run_lvs.py` against the hand CDL, read from the `.lvsdb` (its
-exit code is 0 on a mismatch); our GR/FFB check (guard rings, F/FB edges and images, the
-whole cell its own 180-degree turn); Magic extraction and netgen; the sign-off grid of the
-extracted 8-stage chain at every corner, -40 to 125 C, 0.3 to 100 MHz and under local
-mismatch (below); the clamp PMOS's VDD tie against the other clock; ngspice at tt and ss
-(`cornerMOSlv`, 27 C, the kit's `.spiceinit`, one thread) on the extracted 8-stage chain at
-10 MHz with the pattern ...11101000..., sampled at each clock peak and compared with Icarus
-on the Verilog models; Liberty regenerated from the extracted cells and compared
-with the committed files (1 %, below), every kind of Liberty entry re-simulated on an
-independent bench (5 % or 2 ps, below); OpenSTA times a 2-stage netlist and the routed block
-at every corner; OpenROAD places and routes the block, whose merged GDS passes the kit's DRC
-and LVS; a KLayout XOR finds no cell equal to a kit cell.
+Every step runs for every registered cell (each phase form) and every design.
+DRC with the kit's `run_drc.py --no_density` (cells, 2- and 8-stage chains, `pal_muxchain`,
+an abutment array of every cell beside every cell and beside the kit's filler and decap, the
+routed blocks); LVS with the kit's `run_lvs.py` against the hand CDL (a design's against its
+CDL written from `acorn/designs.py`), read from the `.lvsdb` (its exit code is 0 on a
+mismatch); our GR/FFB check (guard rings, F/FB edges and images, the whole cell its own
+180-degree turn under the generator's net renaming); Magic extraction and netgen; the
+sign-off grid of the extracted 8-stage chain and of the extracted `pal_muxchain` at every
+corner, -40 to 125 C, 0.3 to 100 MHz and under local mismatch (below); the clamp PMOS's VDD
+tie against the other clock; ngspice at every Liberty corner on the extracted 8-stage chain
+and `pal_muxchain` at 10 MHz (`cornerMOSlv`, the kit's `.spiceinit`, one thread), sampled at
+each clock peak against the design's expected bits and compared with Icarus on the Verilog
+models; Liberty regenerated from the extracted cells and compared with the committed files
+(1 %, below), every kind of Liberty entry re-simulated on an independent bench (5 % or 2 ps,
+below); OpenSTA times a 2-stage netlist and the routed `pal_chain8` block at every corner;
+OpenROAD places and routes the blocks `pal_chain8` and `pal_muxchain`, whose merged GDS pass
+the kit's DRC and LVS; a KLayout XOR finds no cell equal to a kit cell; planted faults
+(`signoff/faults.py`, each on every cell it applies to, among them on `pal_mux2` A and S
+swapped and its inner node ZB cut) must each be caught by their check.
+
+**`pal_muxchain`** (`acorn/designs.py`): s0-s2 buffer stages from DIN, then `pal_mux2_p1`
+with A from s2, B from DB (a PC-phase input carrying the pattern one bit older than A), S from
+DS (...1100...), then four buffer stages: the mux selects between two copies of the pattern
+one bit apart while S toggles, so its output matches neither. `cells/pal_chain/pal_chain.py`
+lays it out (Metal3 jumpers between neighbours, top-level pins on the mux's B and S pins),
+`mk/designs.mk` holds its rules; its grid points are `signoff/sim/grid_points_pal_muxchain.txt`
+(every corner x -40/27/125 C x 1/10/100 MHz, 0.3 MHz at ff and tt 125 C, 10 mismatch seeds at
+tt 27 C 10 MHz and at ss -40 C 100 MHz; report `reports/grid_pal_muxchain.txt`). The
+hierarchical chain extraction gives one clock pair for the whole chain, so its energy is a
+mean over its stages.
 
 The 10 MHz chain runs that Icarus is compared with run at every Liberty corner (below), each
 at its process and temperature. A chain needs time to flush after power-up: those runs drop
