@@ -293,6 +293,14 @@ bulk moved from VDD to the other clock and requires the VDD tie to be as good: m
 
 ### The block (`flow/pal_chain8`)
 
+Every block of ours shares `flow/common/` (`acorn.mk`: the registry's cells and our Liberty,
+the hooks that keep PC/PCB and the data rails untouched, fix one stage (`ACORN_OVER_STACK`)
+over a VDD via stack of the power grid, check rows and orientation of every double-height
+cell, guard OpenRCX; `corners.mk`: our Liberty in each ORFS corner). `flow/pal_muxchain/`
+places and routes `pal_muxchain` (its netlist written from the design, the mux over the VDD
+via stack) beside the kit's decap and fill; merged kit DRC and LVS must be clean
+(`reports/pal_muxchain.txt`). OpenSTA does not time it yet (`make sta` times `pal_chain8`).
+
 Its constraints, as `flow/pal_chain8/constraint.sdc`, `config.mk` and `corners.mk` set them
 (`tests/test_block_constraints.py` reads them, the ORFS platform's `config.mk` and
 `setRC.tcl` and our Liberty files, and compares them with this table):
