@@ -219,14 +219,18 @@ the first periods (`WARM` in the Makefile), the grid its own (below).
 
 ### The Verilog models (`make rtl`)
 
-`cells/pal_buf/pal_buf.v` models a stage digitally. A power clock is 1 while its sine is
-above half its peak. An input pulse is latched at its rail's rise (A: 1, AB: 0); the stage
-takes it at its own clock's rise and drives it on F/FB while the clock is high, 0/0 while
-it is low. A missing or invalid pulse gives x.
+`cells/<cell>/<cell>.v` models a stage digitally. A power clock is 1 while its sine is
+above half its peak. An input pulse is latched at its rail's rise (A: 1, AB: 0), each input
+pair on its own; the stage takes them at its own clock's rise and drives the description's
+function on F/FB while the clock is high, 0/0 while it is low. A missing or invalid pulse
+on any pair gives x (for `pal_mux2` also on the unselected pair: conservative).
 
 Delays and setup/hold limits come from each committed Liberty file. OpenSTA's `write_sdf`
 writes the SDF, with the clock transition set to the sine's 10-90 % time (0.29517/f).
-`signoff/verilog/run.py` gives Icarus a copy with the clock edges put back on the IOPATHs.
+`signoff.verilog.run` gives Icarus a copy with the clock edges put back on the IOPATHs; the
+structural netlist and the testbench are written from the design (`acorn/designs.py`:
+every primary input a pulse train of its phase, every stage's outputs sampled at its clock's
+peaks against the design's expected bits).
 The negative `cell_fall` (a falling output timed at 70 %, the clock at 50 %) is clamped to 0
 in that copy: the output falls with its clock. The clamp is listed in `run.json` and checked
 at 0.
@@ -236,10 +240,11 @@ Icarus 13 implements neither `$setup`/`$hold` nor SDF TIMINGCHECK (a test pins t
 parameters of each model instance, and the models check them: at the clock's rise, the
 winning rail rose at least SETUP before it; the next rise comes at least HOLD after the
 clock's fall (HOLD is negative: that long before it). A violation prints
-`PAL-CHECK VIOLATION <instance> SETUP|HOLD A|AB: required ... ns, actual ... ns` and fails
+`PAL-CHECK VIOLATION <instance> SETUP|HOLD <pin>: required ... ns, actual ... ns` and fails
 the run; so do a simulated delay that differs from the SDF copy, a period below
-`min_period`, and a wrong bit. Every Liberty corner runs the 8-stage chain at 10 MHz with no
-violation, and its bits equal the extracted chain's at that corner.
+`min_period`, and a wrong bit. Every Liberty corner runs the 8-stage chain and
+`pal_muxchain` at 10 MHz with no violation, and their bits equal the extracted designs' at
+that corner.
 `tests/test_verilog_checks.py` moves DIN (`--tdrv`) to plant a setup miss and a hold miss at
 every corner: a clear miss and one 2 ps past each limit must be flagged, one 2 ps inside
 must not.
