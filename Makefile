@@ -262,7 +262,8 @@ DATASHEET_DEPS := signoff/datasheet.py signoff/dsinputs.py signoff/dstables.py s
     signoff/figures.py signoff/pictures.py signoff/sim/libmodel.py
 datasheet: $(CELL_NAMES:%=$(B)/datasheet/%.md)
 $(B)/datasheet/%.md: cells/%/datasheet.md cells/%/cell.json $(DATASHEET_DEPS) $(LIBCORNERS:%=liberty/acorn_pal_%.lib) \
-    $(LIBCORNERS:%=$(B)/sim/chain_%.json) $(B)/sim/grid.json $$(addprefix $(B)/gds/,$$(addsuffix .gds,$$(FORMS_$$*))) $$(foreach f,$$(FORMS_$$*),$$(LEF_$$f))
+    $(LIBCORNERS:%=$(B)/sim/chain_%.json) $(B)/sim/grid.json \
+    $(foreach d,$(DESIGNS),$(LIBCORNERS:%=$(B)/sim/$(d)_%.json) $(B)/sim/grid_$(d).json) $$(addprefix $(B)/gds/,$$(addsuffix .gds,$$(FORMS_$$*))) $$(foreach f,$$(FORMS_$$*),$$(LEF_$$f))
 	$(PY) -m signoff.datasheet --cell $* --out $@ --build $(B) --lib-dir liberty $(LIBCORNERS:%=--corner %)
 
 include mk/refs.mk

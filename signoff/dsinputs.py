@@ -8,7 +8,9 @@ which of them are missing.
              the cell: <build>/sim/chain_<corner>.json for the first design (the chain
              pal_buf is signed off in), <build>/sim/<design>_<corner>.json for another
              (--runs PATTERN, with {corner}, relative to the build, overrides it)
-  grid       <build>/sim/grid.json (--grid), read only when the template quotes it
+  grid       the grid of the cell's design (design_files: <build>/sim/grid.json for the first,
+             <build>/sim/grid_<design>.json for another; --grid), read only when the template
+             quotes it
   waves      the nominal run's <run_folder>/waves.txt (--waves)
 missing() lists, before anything is read, every one of the cell's own inputs (template,
 LEF, CDL, Liberty files and their cells, runs) that is not there, so that a cell not yet
@@ -74,7 +76,9 @@ def resolve(a) -> Inputs:
                   lef=pathlib.Path(a.lef or c.lef(form)),
                   gds=pathlib.Path(a.gds or build / "gds" / f"{form}.gds"), cdl=c.cdl,
                   lib_dir=pathlib.Path(a.lib_dir), corners=figures.lib_corners(a.corner), build=build,
-                  runs=runs, design=design, grid=pathlib.Path(a.grid or build / "sim" / "grid.json"),
+                  runs=runs, design=design,
+                  grid=pathlib.Path(a.grid or build / design_files(design.name)["grid"] if design else
+                                    a.grid or build / "sim" / "grid.json"),
                   waves=pathlib.Path(a.waves) if a.waves else None)
 
 

@@ -23,12 +23,11 @@ CF then empties F, and RF1+RF2 in series empty GF once the clock is up. The same
 with A, B, ZB and GB. Twenty-two devices, every one W 0.15 µm (hand CDL
 `cells/pal_mux2/pal_mux2.cdl`).
 
-**Not signed off yet.** The cell has no layout sign-off, extraction or sign-off grid of its
-own so far. A schematic spike of the chain (CDL, 2 fF on every node) kept winner-minus-loser
-well above the grid's 100 mV bound at tt 27 C 10 MHz, ss -40 C 100 MHz, ff 125 C 1 MHz and
-tt 125 C 0.3 MHz, but only 64-70 mV at ff 125 C 0.3 MHz (pal_buf in the same place: 220 mV),
-with about three times pal_buf's leakage energy there. Until its own grid passes, treat
-0.3 MHz at ff 125 C as outside its range.
+**Signed off in `pal_muxchain`** (acorn/designs.py; every corner, -40 to 125 C, 0.3 to
+100 MHz, in CI): the extracted chain (three buffer stages, the mux, four buffer stages) kept
+winner-minus-loser ≥ {{grid_bound_mv}} mV from half rise to peak at **{{grid_pass}} of
+{{grid_total}}** gated points; the worst is **{{grid_worst_mv}} mV** ({{grid_worst_at}}).
+Every point passes up to **{{grid_fmax_mhz}} MHz**. Mismatch: {{grid_mismatch}}.
 
 ## Pins (same order everywhere: `A AB B BB S SB F FB PC PCB VDD VSS`)
 
