@@ -329,6 +329,10 @@ NEEDS = {
     "lvs_clamp_bulk": ["ring:vdd", "link:PB"],
 }
 GEOMETRY_NEEDS = {"lvs_inner_cut": ["ring_top", "well_y0"]}
+# libcheck's set that catches a Liberty fault (the quick set: the first arc point, the
+# fastest window, max_cap, min_period, leakage); a min given for a max needs the full set's
+# capacitance check
+LIB_CHECK_SET = {"lib_cap_min_for_max": "full"}
 PAIRS_NEEDED = {"lvs_swap_a_s": 2}          # input pairs a cell must have
 
 

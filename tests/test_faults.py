@@ -2,6 +2,7 @@
 A fault that is not caught fails here (signoff/faults.py lists them and where they apply:
 every fault on every registered cell whose drawing it applies to)."""
 import json
+import os
 import subprocess
 import sys
 
@@ -43,8 +44,10 @@ def test_fault_is_caught(build, tmp_path, name, form):
     elif catcher == "libcheck":
         pex = [build / "pex" / f / f"{f}.pex.spice" for f in library.forms()]
         out = tmp_path / "libcheck.json"
-        cmd = [sys.executable, "-m", "signoff.sim.libcheck", "--lib", str(bad), "--set", "full",
-               "--workers", "2", "--out", str(out)] + [a for p in pex for a in ("--netlist", str(p))]
+        workers = str(max(2, len(os.sched_getaffinity(0))))
+        cmd = [sys.executable, "-m", "signoff.sim.libcheck", "--lib", str(bad), "--cell", cell.name,
+               "--set", faults.LIB_CHECK_SET.get(name, "quick"), "--workers", workers,
+               "--out", str(out)] + [a for p in pex for a in ("--netlist", str(p))]
         p = subprocess.run(cmd, capture_output=True, text=True, cwd=build.parent)
         assert p.returncode == 1, p.stdout + p.stderr
         assert json.loads(out.read_text())["pass"] is False
