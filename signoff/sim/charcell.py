@@ -14,10 +14,10 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-from acorn import library  # noqa: E402
+from acorn import designs, library  # noqa: E402
 
 CLOCK_OF_PHASE = ("PC", "PCB")       # a bench phase: 0 = the form on PC, 1 = the form on PCB
-STAGE_CELL = "pal_buf"               # the library stage of every source / PRE / DRV / fanout
+STAGE_CELL = designs.CHAIN_CELL      # the library stage of every source / PRE / DRV / fanout
 
 
 class CharError(SystemExit):
