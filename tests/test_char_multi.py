@@ -13,13 +13,6 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 CDL = [ROOT / "cells/pal_mux2/pal_mux2.cdl", ROOT / "cells/pal_buf/pal_buf.cdl"]
 
 
-@pytest.fixture(autouse=True)
-def mux_registered(monkeypatch):
-    """pal_mux2 in the registry for these tests (until the lead adds it to REGISTRY)."""
-    if "pal_mux2" not in library.REGISTRY:
-        monkeypatch.setattr(library, "REGISTRY", library.REGISTRY + ["pal_mux2"])
-
-
 def mux():
     return charcell.describe("pal_mux2")
 

@@ -18,15 +18,6 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 DROP = 4
 
 
-@pytest.fixture(autouse=True)
-def mux_registered(monkeypatch):
-    """pal_mux2 in the registry for this test (until the lead registers it)."""
-    if "pal_mux2" not in library.REGISTRY:
-        monkeypatch.setattr(library, "REGISTRY", library.REGISTRY + ["pal_mux2"])
-    yield
-    library.cell.cache_clear()            # no cached pal_mux2 outlives the registry entry
-
-
 @pytest.fixture(scope="module")
 def rtl(tmp_path_factory):
     """Per-net bits.json of pal_chain8 and pal_muxchain (models' default delays)."""

@@ -16,15 +16,6 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 CORNER = "tt_1p20V_27C"
 
 
-@pytest.fixture(autouse=True)
-def mux_registered(monkeypatch):
-    """pal_mux2 in the registry for this test (until the lead registers it)."""
-    if "pal_mux2" not in library.REGISTRY:
-        monkeypatch.setattr(library, "REGISTRY", library.REGISTRY + ["pal_mux2"])
-    yield
-    library.cell.cache_clear()            # no cached pal_mux2 outlives the registry entry
-
-
 def _main(capsys, *args):
     rc = datasheet.main(list(args))
     return rc, capsys.readouterr()
@@ -95,6 +86,11 @@ def _stand_ins(tmp_path):
         "worst_margin_half_v": 0.5, "worst_margin_v": 0.5, "energy_fj_per_stage_cycle": 3.0,
         "freq_hz": 1e7, "corner": "tt", "temp_c": 27.0, "stages": 8, "pattern": "11101000",
         "run_folder": str(run_folder)}))
+    (sim / "grid_pal_muxchain.json").write_text(json.dumps({     # the mux's design's grid
+        "points": [{"id": "tt_27C_10MHz_11101000", "kind": "gate", "pass": True, "margin_mv": 432.0}],
+        "margin_bound_mv": 100.0, "fmax_mhz": 100.0,
+        "mismatch": {"mc_tt": {"corner": "tt", "temp_c": 27.0, "mhz": 10.0, "passes": 3, "n": 3,
+                               "min_mv": 401.0}}}))
     return lib_dir, lef, gds
 
 
@@ -107,6 +103,7 @@ def test_mux_page_renders_once_its_inputs_exist(tmp_path, capsys):
     text = out.read_text()
     assert "{{" not in text and "}}" not in text
     assert "20.160 × 7.560 µm" in text and "pal_mux2_p0 at 10 MHz" in text
+    assert "**1 of 1** gated points" in text and "**432 mV**\n(tt_27C_10MHz_11101000)" in text
     assert f"| `{CORNER}` |" in text and "sg13_lv_nmos W=0.15u L=0.13u" in text
     assert "stages s0, s1, s2, m3" in text
     assert (out.parent / "pal_mux2_layout.png").stat().st_size > 0

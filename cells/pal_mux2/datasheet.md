@@ -25,9 +25,10 @@ with A, B, ZB and GB. Twenty-two devices, every one W 0.15 µm (hand CDL
 
 **Signed off in `pal_muxchain`** (acorn/designs.py; every corner, -40 to 125 C, 0.3 to
 100 MHz, in CI): the extracted chain (three buffer stages, the mux, four buffer stages) kept
-winner-minus-loser ≥ {{grid_bound_mv}} mV from half rise to peak at **{{grid_pass}} of
-{{grid_total}}** gated points; the worst is **{{grid_worst_mv}} mV** ({{grid_worst_at}}).
-Every point passes up to **{{grid_fmax_mhz}} MHz**. Mismatch: {{grid_mismatch}}.
+winner-minus-loser ≥ {{grid_bound_mv}} mV from half rise to peak at
+**{{grid_pass}} of {{grid_total}}** gated points; the worst is **{{grid_worst_mv}} mV**
+({{grid_worst_at}}). Every point passes up to **{{grid_fmax_mhz}} MHz**. Mismatch:
+{{grid_mismatch}}.
 
 ## Pins (same order everywhere: `A AB B BB S SB F FB PC PCB VDD VSS`)
 
