@@ -329,10 +329,11 @@ NEEDS = {
     "lvs_clamp_bulk": ["ring:vdd", "link:PB"],
 }
 GEOMETRY_NEEDS = {"lvs_inner_cut": ["ring_top", "well_y0"]}
-# libcheck's set that catches a Liberty fault (the quick set: the first arc point, the
-# fastest window, max_cap, min_period, leakage); a min given for a max needs the full set's
-# capacitance check
-LIB_CHECK_SET = {"lib_cap_min_for_max": "full"}
+# the libcheck that must catch a Liberty fault: its set (quick: the first arc point, the
+# fastest window, max_cap, min_period, leakage; a min given for a max needs the full set's
+# capacitance check) and the one kind of check that sees the damage
+LIB_CHECK = {"lib_delay_doubled": ("quick", "arcs"), "lib_rise_fall_swapped": ("quick", "arcs"),
+             "lib_hold_sense": ("quick", "window"), "lib_cap_min_for_max": ("full", "arcs")}
 PAIRS_NEEDED = {"lvs_swap_a_s": 2}          # input pairs a cell must have
 
 

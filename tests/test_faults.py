@@ -45,14 +45,19 @@ def test_fault_is_caught(build, tmp_path, name, form):
         pex = [build / "pex" / f / f"{f}.pex.spice" for f in library.forms()]
         out = tmp_path / "libcheck.json"
         workers = str(max(2, len(os.sched_getaffinity(0))))
+        which, kinds = faults.LIB_CHECK[name]
         cmd = [sys.executable, "-m", "signoff.sim.libcheck", "--lib", str(bad), "--cell", cell.name,
-               "--set", faults.LIB_CHECK_SET.get(name, "quick"), "--workers", workers,
+               "--set", which, "--kinds", kinds, "--workers", workers,
                "--out", str(out)] + [a for p in pex for a in ("--netlist", str(p))]
         p = subprocess.run(cmd, capture_output=True, text=True, cwd=build.parent)
         assert p.returncode == 1, p.stdout + p.stderr
         assert json.loads(out.read_text())["pass"] is False
     else:
         pytest.fail(f"fault {name}: unknown catcher {catcher}")
+
+
+def test_every_liberty_fault_names_its_check():
+    assert {n for n, (_, c, _) in faults.FAULTS.items() if c == "libcheck"} == set(faults.LIB_CHECK)
 
 
 def test_every_fault_applies_somewhere():

@@ -3,7 +3,7 @@ chain with its own measuring code), at the table's corners and inside it.
 
   $PYTHON_EXE -m signoff.sim.libcheck --lib liberty/acorn_pal_tt_1p20V_27C.lib
       --netlist P0.pex.spice --netlist P1.pex.spice [--set full|quick] [--workers N]
-      [--out build/liberty/libcheck_<corner>.json] [--cell pal_mux2 ...]
+      [--out build/liberty/libcheck_<corner>.json] [--cell pal_mux2 ...] [--kinds arcs,window,...]
 
 Every cell of the file is checked (--cell: only those registered cells), each a group of
 its phase forms: the form on PC is chain stage 2, the form on PCB stage 5, each driven by a
@@ -329,9 +329,17 @@ def main(argv=None):
     ap.add_argument("--set", choices=("full", "quick"), default="full")
     ap.add_argument("--workers", type=int, default=2)
     ap.add_argument("--out")
+    ap.add_argument("--kinds", default="arcs,window,limits,leakage",
+                    help="the kinds of check to run (comma list; default all): a planted fault's test "
+                         "runs only the kind that must catch it")
     ap.add_argument("--cell", action="append", default=[],
                     help="check only this cell (a registered cell, e.g. pal_mux2; repeatable; default: every cell)")
     a = ap.parse_args(argv)
+    kinds = [k for k in a.kinds.split(",") if k]
+    unknown = sorted(set(kinds) - {"arcs", "window", "limits", "leakage"})
+    if unknown or not kinds:
+        print(f"libcheck: --kinds {a.kinds!r}: not of arcs, window, limits, leakage", file=sys.stderr)
+        return 2
     try:
         lib = libmodel.Library(a.lib)
         ch = Checker(lib, a.netlist, a.workers, a.cell)
@@ -341,13 +349,12 @@ def main(argv=None):
     t0 = time.time()
     quick = a.set == "quick"
     try:
-        ch.arcs(quick)
-        ch.window(quick)
-        ch.limits()
-        ch.leakage()
+        for k in kinds:
+            {"arcs": lambda: ch.arcs(quick), "window": lambda: ch.window(quick),
+             "limits": ch.limits, "leakage": ch.leakage}[k]()
     except libmodel.ModelError as e:
         ch.problems.append(f"the Liberty cannot be read as a timer reads it: {e}")
-    res = {"lib": a.lib, "corner": ch.lc.name, "set": a.set, "rel": REL, "abs_ps": ABS_PS,
+    res = {"lib": a.lib, "corner": ch.lc.name, "set": a.set, "kinds": kinds, "rel": REL, "abs_ps": ABS_PS,
            "cells": [g.desc.name for g in ch.groups],
            "checks": ch.rows, "problems": ch.problems, "pass": not ch.problems,
            "wall_seconds": round(time.time() - t0, 1)}
