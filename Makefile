@@ -144,15 +144,16 @@ rtl: $(LIBCORNERS:%=$(B)/sim/compare_%.txt) $(foreach d,$(DESIGNS),$(LIBCORNERS:
 # extracted cells; a corner's jobs merged into its file (signoff/sim/liberty.py). The
 # merged file must match the committed one within 1 % (or 0.5 ps, 0.01 fF, 0.001 fJ,
 # 0.001 pW); libcheck re-simulates every kind of entry on an independent chain bench.
-# `make lib` regenerates every cell at the typical corner and the chain cell's forms at
-# every corner (a multi-input cell's window searches cost about nine buffer jobs a form
-# and corner: its committed groups at the other corners are re-simulated by libcheck);
-# LIB_REGEN=all regenerates every cell at every corner, as `make liberty-update` does.
+# `make lib` regenerates the chain cell's forms at every corner and every cell's first form
+# at the typical corner (a multi-input cell's window searches cost about nine buffer jobs a
+# form and corner: its other committed groups are re-simulated by libcheck, not
+# regenerated); LIB_REGEN=all regenerates every form at every corner, as
+# `make liberty-update` does.
 CHAR_DEPS := $(addprefix signoff/sim/,charjob.py charbench.py charsearch.py charcell.py bench.py corners.py \
                designplan.py netlist.py ngspice.py sampler.py waves.py) acorn/library.py $(CELL_JSON)
 LIB_REGEN ?= tt
 LIB_TT := tt_1p20V_27C
-lib_cells = $(if $(filter all,$(LIB_REGEN))$(filter $(LIB_TT),$(1)),$(LIB_CELLS),$(CHAIN_FORMS))
+lib_cells = $(if $(filter all,$(LIB_REGEN)),$(LIB_CELLS),$(sort $(CHAIN_FORMS) $(if $(filter $(LIB_TT),$(1)),$(FIRST_FORMS))))
 define JOB_RULE
 $(B)/liberty/jobs/$(1)/$(2).json: $(CELL_PEX) $(CHAR_DEPS)
 	$(PY) -m signoff.sim.charjob --cell $(2) --corner $(1) $(CELL_PEX:%=--netlist %) \

@@ -1,7 +1,8 @@
 """Write the Makefile fragment that the registry implies (acorn/library.py REGISTRY and
 cells/<cell>/cell.json): the cell and form lists, each form's CDL and committed LEF, and
 one layout rule a cell (its generator writes both phase forms' GDS and LEF together); and
-CHAIN_FORMS, the forms a pal_chain<N> is made of (acorn/designs.py).
+CHAIN_FORMS, the forms a pal_chain<N> is made of (acorn/designs.py), and FIRST_FORMS, each
+cell's first phase form.
 The top Makefile includes it (build/cells.mk) and remakes it when the registry changes.
 
     $PYTHON_EXE scripts/cellsmk.py build/cells.mk
@@ -23,6 +24,7 @@ def text() -> str:
          f"CELL_JSON := {' '.join(str(c.folder.relative_to(ROOT) / 'cell.json') for c in cells)}",
          f"CELL_SRC := {' '.join(str(p.relative_to(ROOT)) for c in cells for p in (c.script, c.cdl, c.verilog))}",
          f"CHAIN_FORMS := {' '.join(designs.chain_forms())}",
+         f"FIRST_FORMS := {' '.join(c.forms[0] for c in cells)}",
          ""]
     for c in cells:
         cdl = c.cdl.relative_to(ROOT)

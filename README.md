@@ -453,9 +453,11 @@ bend between the buffer's rows (B's hold window at 1.5 MHz is 0.25 of a period, 
 3 MHz 0.375), so its windows have nine rows (1, 1.5, 3, 4.6, 10, 15, 30, 46, 100 MHz) and a
 search step half as fine; `max_capacitance` and `min_period` must hold for every pair, and
 the leakage is the largest over the configurations. Such a job costs about nine buffer jobs,
-so `make lib` regenerates every cell at `tt_1p20V_27C` and the buffer at every corner (the
-mux's committed groups at the other four corners are re-simulated by libcheck there);
-`make liberty-update` (LIB_REGEN=all) regenerates every cell at every corner.
+so `make lib` regenerates the buffer's forms at every corner and every cell's first form at
+`tt_1p20V_27C` (`pal_mux2_p0`) and compares them with the committed files; the mux's other
+committed groups are re-simulated by libcheck (the full set at tt, the quick set at the other
+corners) but not regenerated in CI. `make liberty-update` (LIB_REGEN=all) regenerates every
+form at every corner.
 
 **Independent check** (`make liberty`, `signoff/sim/libcheck.py`): a plain chain with its
 own measuring code (`signoff/sim/lcbench.py`) re-simulates every kind of entry: delays and
