@@ -6,11 +6,13 @@ import pathlib
 
 import pytest
 
-from acorn import library
+from acorn import designs, library
 from signoff.sim import bench, charbench, charcell, charjob, corners, lcbench, libparse, libwriter
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-CDL = [ROOT / "cells/pal_mux2/pal_mux2.cdl", ROOT / "cells/pal_buf/pal_buf.cdl"]
+BUF = designs.CHAIN_CELL                   # the library stage every bench is built of
+P0, P1 = designs.chain_forms()
+CDL = [ROOT / "cells/pal_mux2/pal_mux2.cdl", library.cell(BUF).cdl]
 
 
 def mux():
@@ -35,7 +37,7 @@ def test_mux_sensitization_follows_the_function():
 
 
 def test_buf_sensitization_is_its_one_input():
-    c = charcell.describe("pal_buf")
+    c = charcell.describe(BUF)
     assert charcell.sensitizing(c, "A") == [({}, 1)]
     assert charcell.segments(c, "1100") == ("1100", (), ["A"])
 
@@ -137,7 +139,7 @@ def test_a_window_moves_only_its_pair(tmp_path):
 def test_the_buf_bench_has_no_load_meter(tmp_path):
     # pal_buf's deck keeps its text (its Liberty must not move): the fanout-input meter is
     # only for a DUT that is not the library stage
-    cells = bench.Cells([ROOT / "cells/pal_buf/pal_buf.cdl"]).resolve()
+    cells = bench.Cells([library.cell(BUF).cdl]).resolve()
     charbench.write(charbench.Point(phase=0, freq=10e6), cells, tmp_path)
     deck = (tmp_path / "bench.cir").read_text()
     assert "VMLF" not in deck and "XPRE " in deck and "BINA in_a 0 V = v(pcbs) * v(bit)" in deck
@@ -181,7 +183,7 @@ def test_lcbench_deck_gives_every_held_pair_a_side_chain(tmp_path):
     deck = (tmp_path / "lc.cir").read_text()
     lines = {ln.split()[0]: ln.split() for ln in deck.splitlines() if ln.split()}
     # the held pairs come from their own two stages on the unshifted clocks
-    assert lines["Xy2a0"][-1] == "pal_buf_p0" and lines["Xy2a1"][-1] == "pal_buf_p1"
+    assert lines["Xy2a0"][-1] == P0 and lines["Xy2a1"][-1] == P1
     assert "pcs" not in lines["Xy2a0"] and "pcbs" not in lines["Xy2b1"]
     assert lines["By2as"][-1] == "1" and lines["By2bs"][-1] == "0"
     # the DUT: S/SB on the chain, A/B from the side chains
@@ -254,7 +256,7 @@ def test_job_plan_of_the_mux_and_of_the_buf():
     assert quick["windows"][0]["mhz"] == charjob.dense_rows(lc.window_mhz)
     # pal_buf: the points as they always were (no drive, no segments, every pair moved)
     for q in (False, True):
-        b = charjob.plan("pal_buf_p0", lc, quick=q)
+        b = charjob.plan(P0, lc, quick=q)
         assert b["table"] == dict(phase=0, corner="tt", temp_c=27.0, pattern="1100", drive=())
         assert b["windows"][0]["point"] == dict(phase=0, corner="tt", temp_c=27.0, drive=(), moved=())
         assert b["windows"][0]["mhz"] == list(lc.window_mhz)
@@ -303,7 +305,7 @@ def test_dense_window_rows_of_a_multi_input_cell():
     assert rows == [1, 1.5, 3, 4.61538, 10, 15, 30, 46.1538, 100]
     pl = charjob.plan("pal_mux2_p0", lc)
     assert all(w["mhz"] == rows for w in pl["windows"])
-    assert charjob.plan("pal_buf_p0", lc)["windows"][0]["mhz"] == list(lc.window_mhz)
+    assert charjob.plan(P0, lc)["windows"][0]["mhz"] == list(lc.window_mhz)
 
 
 def test_setup_and_hold_rows_may_differ():

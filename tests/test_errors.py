@@ -9,7 +9,7 @@ import sys
 
 import pytest
 
-from acorn import library
+from acorn import designs, library
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -34,14 +34,17 @@ def test_libcompare_names_a_broken_liberty():
     assert "broken.lib" in p.stdout + p.stderr
 
 
-def test_charjob_on_a_bad_netlist_keeps_the_old_job(tmp_path):
-    out = tmp_path / "pal_buf_p0.json"
+@pytest.mark.parametrize("form", [c.forms[0] for c in library.all_cells()])
+def test_charjob_on_a_bad_netlist_keeps_the_old_job(tmp_path, form):
+    out = tmp_path / f"{form}.json"
     out.write_text("{}")
-    p = _run("-m", "signoff.sim.charjob", "--corner", "tt_1p20V_27C", "--cell", "pal_buf_p0",
+    p = _run("-m", "signoff.sim.charjob", "--corner", "tt_1p20V_27C", "--cell", form,
              "--netlist", str(CASES / "no_subckt.cdl"), "--out", str(out))
     assert p.returncode == 2
-    assert "pal_buf_p0" in p.stdout + p.stderr and "no_subckt.cdl" in p.stdout + p.stderr
-    assert out.read_text() == "{}"
+    # it names the first subcircuit it misses: the form, or a library stage its bench needs
+    err = p.stdout + p.stderr
+    assert any(f"'{f}' not found" in err for f in (form, *designs.chain_forms())), err
+    assert "no_subckt.cdl" in err and out.read_text() == "{}"
 
 
 @pytest.mark.parametrize("cell", library.all_cells(), ids=lambda c: c.name)

@@ -9,9 +9,12 @@ import sys
 
 import pytest
 
+from acorn import designs, library
 from signoff.sim import corners, libcheck, libcompare, liberty
 
 ROOT = liberty.ngspice.ROOT
+P0, P1 = designs.chain_forms()
+CHAIN_CDL = str(library.cell(designs.CHAIN_CELL).cdl)
 LIBS = {c: ROOT / "liberty" / f"acorn_pal_{c}.lib" for c in corners.LIB_CORNERS}
 TT = LIBS["tt_1p20V_27C"]
 
@@ -28,16 +31,17 @@ def test_liberty_parser_reads_every_group(corner):
     from liberty.parser import parse_liberty
     lib = parse_liberty(LIBS[corner].read_text())
     cells = {c.args[0]: c for c in lib.get_groups("cell")}
-    assert set(cells) == {"pal_buf_p0", "pal_buf_p1"}
+    assert set(cells) == set(library.forms())
     for name, c in cells.items():
-        own = "PC" if name.endswith("p0") else "PCB"
+        cell, _ = library.form(name)
+        own = cell.clock(name)
         pins = {p.args[0]: p for p in c.get_groups("pin")}
         assert len(c.get_groups("leakage_power")) == 2
         assert pins[own].get_groups("internal_power")
-        for p in ("A", "AB"):
+        for p in cell.input_pins:
             types = sorted(t["timing_type"] for t in pins[p].get_groups("timing"))
             assert types == ["hold_falling", "setup_rising"], (name, p, types)
-        for p in ("F", "FB"):
+        for p in cell.output_pins:
             types = sorted(t["timing_type"] for t in pins[p].get_groups("timing"))
             assert types == ["falling_edge", "rising_edge"]
             assert pins[p].get_groups("internal_power")
@@ -93,7 +97,7 @@ def test_resimulation_gate_two_ps(d_ps, ok):
 
 def test_merge_refuses_a_job_of_another_corner(tmp_path):
     job = tmp_path / "job.json"
-    job.write_text(json.dumps({"cell": "pal_buf_p0", "phase": 0, "corner": "ss_1p20V_m40C", "points": [],
+    job.write_text(json.dumps({"cell": P0, "phase": 0, "corner": "ss_1p20V_m40C", "points": [],
                                "window": {}, "max_load": {}, "max_freq": {}, "leakage": {}}))
     out = tmp_path / "out.lib"
     shutil.copy(TT, out)
@@ -113,10 +117,10 @@ def test_merge_refuses_a_file_that_is_no_job(tmp_path):
 
 
 def test_charjob_refuses_an_unknown_corner_and_cell(tmp_path):
-    for args, word in ((["--corner", "nokit_1p20V_27C", "--cell", "pal_buf_p0"], "nokit_1p20V_27C"),
-                       (["--corner", "tt_1p20V_27C", "--cell", "pal_buf"], "pal_buf")):
+    for args, word in ((["--corner", "nokit_1p20V_27C", "--cell", P0], "nokit_1p20V_27C"),
+                       (["--corner", "tt_1p20V_27C", "--cell", designs.CHAIN_CELL], designs.CHAIN_CELL)):
         p = subprocess.run([sys.executable, "-m", "signoff.sim.charjob", *args, "--netlist",
-                            str(ROOT / "cells/pal_buf/pal_buf.cdl"), "--out", str(tmp_path / "j.json")],
+                            CHAIN_CDL, "--out", str(tmp_path / "j.json")],
                            capture_output=True, text=True, cwd=ROOT)
         assert p.returncode == 2 and word in p.stderr, p.stderr
         assert not (tmp_path / "j.json").exists()
@@ -124,7 +128,7 @@ def test_charjob_refuses_an_unknown_corner_and_cell(tmp_path):
 
 def test_libcheck_names_a_missing_liberty(tmp_path):
     p = subprocess.run([sys.executable, "-m", "signoff.sim.libcheck", "--lib", str(tmp_path / "none.lib"),
-                        "--netlist", str(ROOT / "cells/pal_buf/pal_buf.cdl")], capture_output=True, text=True, cwd=ROOT)
+                        "--netlist", CHAIN_CDL], capture_output=True, text=True, cwd=ROOT)
     assert p.returncode == 2 and "none.lib" in p.stderr
 
 
@@ -132,7 +136,7 @@ def test_libcheck_refuses_an_unknown_corner(tmp_path):
     bad = tmp_path / "x.lib"
     bad.write_text(TT.read_text().replace("library (acorn_pal_tt_1p20V_27C)", "library (acorn_pal_nokit_1p20V_27C)"))
     p = subprocess.run([sys.executable, "-m", "signoff.sim.libcheck", "--lib", str(bad),
-                        "--netlist", str(ROOT / "cells/pal_buf/pal_buf.cdl")], capture_output=True, text=True, cwd=ROOT)
+                        "--netlist", CHAIN_CDL], capture_output=True, text=True, cwd=ROOT)
     assert p.returncode == 2 and "nokit_1p20V_27C" in p.stderr
 
 
