@@ -14,6 +14,7 @@ import tkinter
 
 import pytest
 
+from acorn import designs
 from signoff.sim import charbench, corners, libparse
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -91,14 +92,19 @@ def _interp(xs, ys, x):
     raise ValueError(f"{x} outside {xs}")
 
 
+BLOCK_CELLS = {s.cell for s in designs.get("pal_chain8").stages}     # the cells the block uses
+
+
 def bounds(lib: pathlib.Path, tr: float) -> dict:
-    """At clock transition tr and fanout 1 (index_2's first load), over both cells and pins:
-    the largest clock-to-output delay plus setup (what a setup check needs) and the smallest
-    delay minus hold (the room a hold check has)."""
+    """At clock transition tr and fanout 1 (index_2's first load), over the block's cells and
+    their pins: the largest clock-to-output delay plus setup (what a setup check needs) and
+    the smallest delay minus hold (the room a hold check has)."""
     L = libparse.parse(lib)
     tm = libparse.templates(L)
     d, setup, hold = [], [], []
     for cell in L.find("cell"):
+        if cell.args[0] not in BLOCK_CELLS:
+            continue
         for pin in cell.find("pin"):
             for t in pin.find("timing"):
                 kind = t.attrs.get("timing_type")

@@ -181,7 +181,15 @@ def test_muxchain_without_checks(tmp_path):
 
 
 def test_a_liberty_without_the_mux_is_refused_by_name(tmp_path):
-    s, err = flow(tmp_path, "pal_muxchain", lib=ROOT / "liberty" / "acorn_pal_tt_1p20V_27C.lib")
+    from signoff import faults
+    text = (ROOT / "liberty" / "acorn_pal_tt_1p20V_27C.lib").read_text()
+    for form in ("pal_mux2_p0", "pal_mux2_p1"):          # the committed file, the mux taken out
+        if f"cell ({form})" in text:
+            a, b = faults._cell_span(text, form, "committed Liberty")
+            text = text[:a] + text[b:]
+    lib = tmp_path / "acorn_pal_tt_1p20V_27C.lib"
+    lib.write_text(text)
+    s, err = flow(tmp_path, "pal_muxchain", lib=lib)
     assert err and "acorn_pal_tt_1p20V_27C.lib: no cell pal_mux2_p1" in err
 
 
