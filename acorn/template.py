@@ -15,6 +15,7 @@ Helpers here:
   finish            the turn, VDD rail, straps, the strap tap via, boundary, the clock's net
 Every number comes from acorn/rules_kit.py and acorn/slice.py.
 """
+from acorn import mos
 from acorn import rules_kit as K
 from acorn import slice as S
 from acorn.draw import Box
@@ -188,3 +189,27 @@ def build(name, phases, draw, width, gdsdir, lefdir=None):
             tmp.replace(out)
             written.append(out)
     return written
+
+
+# the clamp of one output: [gB | own clock, own clock | VSS | gB | FB] (RB1, RB2, CB)
+CLAMP_ITEMS = [("c", "GB"), ("g", "PC", K.Gat_a), ("s", K.Gat_b), ("g", "PC", K.Gat_a), ("c", "VSS"),
+               ("g", "GB", K.Gat_a), ("c", "FB")]
+
+
+def clamp(d, x0, yn, yp, pc):
+    """The clamp strip at x0 (row centre yn) with its gates up to pads at yp: RB1/RB2's two
+    gates on one poly bar with one contact, CB's pad flush with its gate's right edge (Gat.b
+    from the RB bar). Returns (strip, RB contact x, CB pad x)."""
+    cl = mos.strip(d, x0, yn, clocked(CLAMP_ITEMS, pc), "CB")
+    (r1x0, _, _), (_, r2x1, _) = cl.gate(0), cl.gate(1)
+    rb_x = snap((r1x0 + r2x1) / 2)
+    ny0, _ = cl.narrow
+    for gx0, gx1, _ in (cl.gate(0), cl.gate(1)):
+        d.add("GatPoly", Box(gx0, ny0 - K.Gat_c, gx1, yp), pc, "gate:RB")
+    d.add("GatPoly", Box(r1x0, yp - mos.PAD / 2, r2x1, yp + mos.PAD / 2), pc, "gate:RB")
+    d.contact(rb_x, yp, pc, "gcont:RB")
+    _, cb_x1, _ = cl.gate(2)
+    cb_pad_x = snap(cb_x1 - mos.PAD / 2)
+    assert cb_pad_x - mos.PAD / 2 - r2x1 >= K.Gat_b - 1e-6
+    mos.gate_to_pad(d, cl, 2, cb_pad_x, yp, "GB", "CB")
+    return cl, rb_x, cb_pad_x

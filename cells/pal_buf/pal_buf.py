@@ -47,8 +47,6 @@ L_PB = S.L_CLAMP_P             # the clamp-gate PMOS: long (acorn/slice.py says 
 N1_ITEMS = [("c", "PC"), ("g", "A", K.Gat_a), ("c", "F")]
 Q1_ITEMS = [("c", "F"), ("g", "FB", K.Gat_a), ("c", "PC")]
 PB_ITEMS = [("c", "GB"), ("g", "PC", L_PB), ("c", "A")]
-CLAMP_ITEMS = [("c", "GB"), ("g", "PC", K.Gat_a), ("s", K.Gat_b), ("g", "PC", K.Gat_a), ("c", "VSS"),
-               ("g", "GB", K.Gat_a), ("c", "FB")]          # RB1, RB2, CB
 M1_VIA = T.M1_VIA                 # a Metal1 line a router's Via1 can land on: 0.21
 HALF_CUT = T.HALF_CUT
 
@@ -135,21 +133,9 @@ def draw(phase: str) -> Drawing:
     assert abs(n1.contact("F") - x_f) < 1e-6, n1.contacts
     a_pad_x = snap(x_f - M1_VIA / 2 - K.M1_b - hc)     # A's pad M1 clears the F pin
     mos.gate_to_pad(d, n1, 0, a_pad_x, yp, "A", "N1")
-    cl = mos.strip(d, g["clamp_x0"], yn, T.clocked(CLAMP_ITEMS, pc), "CB")
-    # RB1/RB2: both gates up to one poly bar with one contact
-    (r1x0, _, _), (_, r2x1, _) = cl.gate(0), cl.gate(1)
-    rb_x = snap((r1x0 + r2x1) / 2)
-    ny0, _ = cl.narrow
-    for gx0, gx1, _ in (cl.gate(0), cl.gate(1)):
-        d.add("GatPoly", Box(gx0, ny0 - K.Gat_c, gx1, yp), pc, "gate:RB")
-    d.add("GatPoly", Box(r1x0, yp - mos.PAD / 2, r2x1, yp + mos.PAD / 2), pc, "gate:RB")
-    d.contact(rb_x, yp, pc, "gcont:RB")
-    # CB's pad ends flush with its gate's right edge: Gat.b from the RB bar, its Metal1
-    # M1.b from FB's drop at the strip's end
-    cb_x0, cb_x1, _ = cl.gate(2)
-    cb_pad_x = snap(cb_x1 - mos.PAD / 2)
-    assert cb_pad_x - mos.PAD / 2 - r2x1 >= K.Gat_b - 1e-6
-    mos.gate_to_pad(d, cl, 2, cb_pad_x, yp, "GB", "CB")
+    # the clamp (template): RB1/RB2 on one poly bar, CB's pad flush with its gate's right
+    # edge, its Metal1 M1.b from FB's drop at the strip's end
+    cl, rb_x, cb_pad_x = T.clamp(d, g["clamp_x0"], yn, yp, pc)
     # VSS: CB/RB2's source straight down to the rail
     x_vss = cl.contact("VSS")
     T.vline(d, x_vss, 0, yn + hc + K.M1_c1, "VSS", "sd:CB:VSS")

@@ -70,8 +70,7 @@ L_PB = S.L_CLAMP_P
 PASS_ITEMS = [("c", "PC"), ("g", "S", L), ("s", K.Gat_b), ("g", "A", L), ("c", "F"),
               ("g", "B", L), ("s", K.Gat_b), ("g", "SB", L), ("c", "PC")]
 Q1_ITEMS = [("c", "F"), ("g", "FB", L), ("c", "PC")]
-CLAMP_ITEMS = [("c", "GB"), ("g", "PC", L), ("s", K.Gat_b), ("g", "PC", L), ("c", "VSS"),
-               ("g", "GB", L), ("c", "FB")]          # RB1, RB2, CB
+CLAMP_ITEMS = T.CLAMP_ITEMS                       # RB1, RB2, CB (the template's clamp)
 PBA_ITEMS = [("c", "GB"), ("g", "PC", L_PB), ("c", "ZB"), ("g", "SB", L), ("c", "A")]   # PB, PBA
 PBB_ITEMS = [("c", "ZB"), ("g", "S", L), ("c", "B")]                                   # PBB
 HC = T.HALF_CUT
@@ -250,18 +249,7 @@ def draw(phase: str) -> Drawing:
         d.add("Metal1", Box(x - VL / 2, m1d_y0, x + VL / 2, yn + VS / 2), "PC", "via:spine:N")
 
     # --- the clamp [GB | c c | VSS | GB | FB] (RB1, RB2, CB), as pal_buf's ---
-    cl = mos.strip(d, g["clamp_x0"], yn, T.clocked(CLAMP_ITEMS, pc), "CB")
-    (r1x0, _, _), (_, r2x1, _) = cl.gate(0), cl.gate(1)
-    rb_x = snap((r1x0 + r2x1) / 2)
-    ny0, _ = cl.narrow
-    for gx0, gx1, _ in (cl.gate(0), cl.gate(1)):
-        d.add("GatPoly", Box(gx0, ny0 - K.Gat_c, gx1, yp), pc, "gate:RB")
-    d.add("GatPoly", Box(r1x0, yp - mos.PAD / 2, r2x1, yp + mos.PAD / 2), pc, "gate:RB")
-    d.contact(rb_x, yp, pc, "gcont:RB")
-    cb_x0, cb_x1, _ = cl.gate(2)
-    cb_pad_x = snap(cb_x1 - mos.PAD / 2)
-    assert cb_pad_x - mos.PAD / 2 - r2x1 >= K.Gat_b - 1e-6
-    mos.gate_to_pad(d, cl, 2, cb_pad_x, yp, "GB", "CB")
+    cl, rb_x, cb_pad_x = T.clamp(d, g["clamp_x0"], yn, yp, pc)
     vl(d, cl.contact("VSS"), 0, yn + hc + K.M1_c1, "VSS", "sd:CB:VSS")
     d.via(1, rb_x, yp, "PC", "via:spine:RB", below="h", above="h")
     T.m1_area(d, rb_x, yp, "PC", "via:spine:RB", left=False)
