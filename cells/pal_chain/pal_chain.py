@@ -105,6 +105,19 @@ def stage_net(i, rail):
     return f"{rail}{i}"
 
 
+def _finish(ly, top, width, outdir: pathlib.Path, name: str) -> pathlib.Path:
+    """The top cell's boundary (width x the slice height); write OUTDIR/<name>.gds through a
+    temporary name (a failed write leaves the earlier file)."""
+    li = ly.layer(*K.prBoundary_boundary)
+    top.shapes(li).insert(db.Box(0, 0, round(width / ly.dbu), round(S.HEIGHT / ly.dbu)))
+    outdir.mkdir(parents=True, exist_ok=True)
+    out = outdir / f"{name}.gds"
+    tmp = out.with_name(out.stem + ".tmp.gds")
+    ly.write(str(tmp))
+    tmp.replace(out)
+    return out
+
+
 def build(n: int, outdir: pathlib.Path) -> pathlib.Path:
     if n < 1:
         raise ValueError(f"pal_chain: need at least one stage, got {n}")
@@ -116,14 +129,7 @@ def build(n: int, outdir: pathlib.Path) -> pathlib.Path:
     for i in range(n):
         m = masters["p0" if i % 2 == 0 else "p1"]
         top.insert(db.CellInstArray(m.cell_index(), db.Trans(round(i * BUF.WIDTH / ly.dbu), 0)))
-    li = ly.layer(*K.prBoundary_boundary)
-    top.shapes(li).insert(db.Box(0, 0, round(n * BUF.WIDTH / ly.dbu), round(S.HEIGHT / ly.dbu)))
-    outdir.mkdir(parents=True, exist_ok=True)
-    out = outdir / f"{name}.gds"
-    tmp = out.with_name(out.stem + ".tmp.gds")
-    ly.write(str(tmp))
-    tmp.replace(out)
-    return out
+    return _finish(ly, top, n * BUF.WIDTH, outdir, name)
 
 
 def _points(gen, phase):
@@ -278,14 +284,7 @@ def build_design(name: str, outdir: pathlib.Path) -> pathlib.Path:
     top = d.to_cell(ly, name)
     for s, x0 in zip(design.stages, xs):
         top.insert(db.CellInstArray(masters[s.cell].cell_index(), db.Trans(round(x0 / ly.dbu), 0)))
-    li = ly.layer(*K.prBoundary_boundary)
-    top.shapes(li).insert(db.Box(0, 0, round(total / ly.dbu), round(S.HEIGHT / ly.dbu)))
-    outdir.mkdir(parents=True, exist_ok=True)
-    out = outdir / f"{name}.gds"
-    tmp = out.with_name(out.stem + ".tmp.gds")
-    ly.write(str(tmp))
-    tmp.replace(out)
-    return out
+    return _finish(ly, top, total, outdir, name)
 
 
 if __name__ == "__main__":
